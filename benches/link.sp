@@ -1,0 +1,88 @@
+link: the whole demodulator, transistors with the calibration FSM, 10% ASK, 4 preamble + 16 scored bits
+* Record (architecture, "Benches and rows"): power-up, en at 2 us, calibration while the carrier is
+* unmodulated, then Manchester chips from t0 = 44 us: 4 preamble bits (1111) and 16 scored bits
+* (1001 1011 0001 0110; bit 1 = chips H L, bit 0 = chips L H), so runs of two chips occur in both
+* senses. Chip time 5 us (100 kbit/s). H = full carrier, L = (1 - depth) of it.
+* Each modulation edge is a 0.25 us linear ramp (0.2 us 10-90%) centred on its chip boundary, so the
+* source's 50% points are the boundaries that scripts/score_link.py scores from (design review R11).
+* The carrier is a 10 MHz sine, 0 V DC, from the bench through Rs = 1 kohm with 0.5 pF pad capacitance.
+* Figures: scripts/score_link.py (post) prints chip_errors, delay_us, idd_ua from link.dat.
+
+.param vpk_run={vpk} dep={depth}
+.param fcar=10e6 t0=44u tchip=5u
+
+* ---- supplies: power-up ramps, 1 uA bias from the bench (drawn from vdd: counted in idd)
+Vdd  vdd  0 pwl(0 0 1u {vdd})
+Vddl vddl 0 pwl(0 0 1u {vddl})
+Ibias vdd ibias pwl(0 0 1u 1u)
+
+* ---- carrier: envelope factor on node mod (1 or 1 - depth), sine through Rs and the pad
+Vmod mod 0 pwl(0 1
++ 48.875u 1 49.125u {1-dep}
++ 53.875u {1-dep} 54.125u 1
++ 58.875u 1 59.125u {1-dep}
++ 63.875u {1-dep} 64.125u 1
++ 68.875u 1 69.125u {1-dep}
++ 73.875u {1-dep} 74.125u 1
++ 78.875u 1 79.125u {1-dep}
++ 83.875u {1-dep} 84.125u 1
++ 88.875u 1 89.125u {1-dep}
++ 98.875u {1-dep} 99.125u 1
++ 103.875u 1 104.125u {1-dep}
++ 108.875u {1-dep} 109.125u 1
++ 118.875u 1 119.125u {1-dep}
++ 123.875u {1-dep} 124.125u 1
++ 128.875u 1 129.125u {1-dep}
++ 138.875u {1-dep} 139.125u 1
++ 148.875u 1 149.125u {1-dep}
++ 153.875u {1-dep} 154.125u 1
++ 158.875u 1 159.125u {1-dep}
++ 168.875u {1-dep} 169.125u 1
++ 173.875u 1 174.125u {1-dep}
++ 178.875u {1-dep} 179.125u 1
++ 183.875u 1 184.125u {1-dep}
++ 188.875u {1-dep} 189.125u 1
++ 198.875u 1 199.125u {1-dep}
++ 208.875u {1-dep} 209.125u 1
++ 218.875u 1 219.125u {1-dep}
++ 223.875u {1-dep} 224.125u 1
++ 228.875u 1 229.125u {1-dep}
++ 238.875u {1-dep} 239.125u 1)
+Bcar car 0 V = {vpk_run} * v(mod) * sin(2*pi*{fcar}*time)
+Rs   car rf_in 1k
+Cpad rf_in 0 0.5p
+
+* ---- logic inputs through 1 kohm with 5 ns edges: 1 MHz calibration clock, reset, enable
+Vclk  clk_s  0 pulse(0 {vddl} 1.5u 5n 5n 495n 1u)
+Rclk  clk_s  clk 1k
+Vrst  rst_s  0 pwl(0 0 1.5u 0 1.505u {vddl})
+Rrst  rst_s  rst_n 1k
+Ven   en_s   0 pwl(0 0 2u 0 2.005u {vddl})
+Ren   en_s   en 1k
+
+* ---- the macro and its calibration FSM (d_cosim, outputs through sg13g2_buf_1 on vddl)
+.include spice/auburn_demod.spice
+.include spice/cal_fsm_io.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+xdut rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 auburn_demod
+xfsm clk rst_n en dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl 0 cal_fsm_io
+* dout's load: one sg13g2_buf_1 input plus 10 fF (architecture, "Benches and rows")
+xld  dout_b dout vddl 0 sg13g2_buf_1
+Cld  dout 0 10f
+
+.option method=gear reltol=1e-4
+.save v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
+.tran 2n 245u 0 4n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata link.dat v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
+echo "t0_us 44" > link_pattern.txt
+echo "tchip_us 5" >> link_pattern.txt
+echo "preamble_chips 8" >> link_pattern.txt
+echo "chips HLHLHLHLHLLHLHHLHLLHHLHLLHLHLHHLLHHLHLLH" >> link_pattern.txt
+.endc
+.end
