@@ -1,0 +1,74 @@
+calib: start-up calibration of the whole demodulator with its FSM, unmodulated carrier, from power-up
+* Power-up of vdd and vddl in 1 us, reset released at 1.5 us, en at 2 us, 1 MHz clock; the carrier
+* (10 MHz, peak {vpk}, unmodulated) through Rs = 1 kohm and 0.5 pF from t = 0.
+* Prints (architecture, "Benches and rows"; design review R8, R9):
+*   done_us         en to done (row calibration_time, <= 40 us)
+*   code            trim code held after done (to agree with the trim bench's code within 1 LSB)
+*   idd_cal_ua      mean vdd current from en to done (budget <= 12 uA), idd_cal_peak_ua its peak
+*   env_settle_mv   env at the first SAR trial against env at done (0.5 us means; <= 1 mV wanted)
+*   tie_diff_mv     env - mean at the first SAR trial (false differential through the tie switch)
+
+.param vpk_run={vpk}
+
+Vdd  vdd  0 pwl(0 0 1u {vdd})
+Vddl vddl 0 pwl(0 0 1u {vddl})
+Ibias vdd ibias pwl(0 0 1u 1u)
+
+Bcar car 0 V = {vpk_run} * sin(2*pi*10e6*time)
+Rs   car rf_in 1k
+Cpad rf_in 0 0.5p
+
+Vclk  clk_s  0 pulse(0 {vddl} 1.5u 5n 5n 495n 1u)
+Rclk  clk_s  clk 1k
+Vrst  rst_s  0 pwl(0 0 1.5u 0 1.505u {vddl})
+Rrst  rst_s  rst_n 1k
+Ven   en_s   0 pwl(0 0 2u 0 2.005u {vddl})
+Ren   en_s   en 1k
+
+.include spice/auburn_demod.spice
+.include spice/cal_fsm_io.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+xdut rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 auburn_demod
+xfsm clk rst_n en dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl 0 cal_fsm_io
+xld  dout_b dout vddl 0 sg13g2_buf_1
+Cld  dout 0 10f
+
+.option method=gear reltol=1e-4
+.save v(done) v(hyst_en) v(tie) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(vddl)
++ i(vdd) v(xdut.env) v(xdut.mean) v(dout)
+.tran 2n 46u 0 4n
+
+.control
+run
+let half = v(vddl)[length(v(vddl)) - 1] / 2
+meas tran t_done when v(done)=$&half rise=1
+meas tran t_sar  when v(hyst_en)=$&half fall=1
+let t_code = t_done + 1e-6
+meas tran vb0 find v(trim0) at=$&t_code
+meas tran vb1 find v(trim1) at=$&t_code
+meas tran vb2 find v(trim2) at=$&t_code
+meas tran vb3 find v(trim3) at=$&t_code
+meas tran vb4 find v(trim4) at=$&t_code
+meas tran vb5 find v(trim5) at=$&t_code
+meas tran qcal integ i(vdd) from=2e-6 to=$&t_done
+meas tran ipk min i(vdd) from=2e-6 to=$&t_done
+let t_sar0 = t_sar - 0.5e-6
+let t_fin0 = t_done - 1e-6
+let t_fin1 = t_done - 0.5e-6
+meas tran env_sar avg v(xdut.env) from=$&t_sar0 to=$&t_sar
+meas tran mean_sar avg v(xdut.mean) from=$&t_sar0 to=$&t_sar
+meas tran env_fin avg v(xdut.env) from=$&t_fin0 to=$&t_fin1
+let done_us = (t_done - 2e-6) * 1e6
+let code = (vb0 > half) + 2 * (vb1 > half) + 4 * (vb2 > half) + 8 * (vb3 > half) + 16 * (vb4 > half) + 32 * (vb5 > half)
+let idd_cal_ua = -qcal / (t_done - 2e-6) * 1e6
+let idd_cal_peak_ua = -ipk * 1e6
+let env_settle_mv = abs(env_sar - env_fin) * 1e3
+let tie_diff_mv = (env_sar - mean_sar) * 1e3
+echo "done_us = $&done_us"
+echo "code = $&code"
+echo "idd_cal_ua = $&idd_cal_ua"
+echo "idd_cal_peak_ua = $&idd_cal_peak_ua"
+echo "env_settle_mv = $&env_settle_mv"
+echo "tie_diff_mv = $&tie_diff_mv"
+.endc
+.end
