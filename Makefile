@@ -31,3 +31,42 @@ cosim: build/cosim/cal_fsm.vvp
 build/cosim/cal_fsm.vvp: $(RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $(RTL)
+
+SIM        := signoff sim $(CONFIG)
+SEEDS      ?= 40
+
+.PHONY: typ calib corners mismatch check test layout model datasheet clean
+
+# ---- what a user types
+typ: netlist cosim            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
+	$(SIM) link --corner tt --at vpk=0.4,1.2 --out build/signoff/typ
+
+calib: netlist cosim          ## start-up calibration with the FSM, tt
+	$(SIM) calib --corner tt --out build/signoff/calib
+
+corners: netlist cosim        ## link, calib and trim (nominal seed) at tt, slow and fast
+	$(SIM) link calib trim --corner tt,slow,fast --samples 0 --out build/signoff/corners
+
+mismatch: netlist cosim       ## trim bench over SEEDS mismatch seeds at each of its corners
+	$(SIM) trim --samples $(SEEDS) --out build/signoff/mismatch
+
+test:                         ## measurement scripts' known-answer tests
+	$(PYTHON) -m pytest -q tests
+
+check: netlist cosim test     ## the README's test command: build, pytest, sign-off of every configuration
+	@set -eo pipefail; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# ---- parts not built yet: each names its pending row
+layout:
+	@echo "make layout: not built yet (pending row 'layout' in signoff/pending)"; exit 1
+model:
+	@echo "make model: not built yet (pending row 'model' in signoff/pending)"; exit 1
+datasheet:
+	@echo "make datasheet: not built yet (pending row 'datasheet' in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build
