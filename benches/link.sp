@@ -1,7 +1,8 @@
 link: the whole demodulator, transistors with the calibration FSM, 10% ASK, 4 preamble + 16 scored bits
 * Record (architecture, "Benches and rows"): power-up, en at 2 us, calibration while the carrier is
-* unmodulated, then Manchester chips from t0 = 44 us: 4 preamble bits (1111) and 16 scored bits
-* (1001 1011 0001 0110; bit 1 = chips H L, bit 0 = chips L H), so runs of two chips occur in both
+* unmodulated and then idle: done comes by 40 us and the carrier stays unmodulated for more than
+* 20 us after it, as a reader may leave it (second review, case 3); then Manchester chips from
+* t0 = 64 us: 4 preamble bits (1111) and 16 scored bits (1001 1011 0001 0110; bit 1 = chips H L, bit 0 = chips L H), so runs of two chips occur in both
 * senses. Chip time 5 us (100 kbit/s). H = full carrier, L = (1 - depth) of it.
 * Each modulation edge is a 0.25 us linear ramp (0.2 us 10-90%) centred on its chip boundary, so the
 * source's 50% points are the boundaries that scripts/score_link.py scores from (design review R11).
@@ -9,7 +10,7 @@ link: the whole demodulator, transistors with the calibration FSM, 10% ASK, 4 pr
 * Figures: scripts/score_link.py (post) prints chip_errors, delay_us, idd_ua from link.dat.
 
 .param vpk_run={vpk} dep={depth}
-.param fcar=10e6 t0=44u tchip=5u
+.param fcar=10e6
 
 * ---- supplies: power-up ramps, 1 uA bias from the bench (drawn from vdd: counted in idd)
 Vdd  vdd  0 pwl(0 0 1u {vdd})
@@ -18,36 +19,36 @@ Ibias vdd ibias pwl(0 0 1u 1u)
 
 * ---- carrier: envelope factor on node mod (1 or 1 - depth), sine through Rs and the pad
 Vmod mod 0 pwl(0 1
-+ 48.875u 1 49.125u {1-dep}
-+ 53.875u {1-dep} 54.125u 1
-+ 58.875u 1 59.125u {1-dep}
-+ 63.875u {1-dep} 64.125u 1
 + 68.875u 1 69.125u {1-dep}
 + 73.875u {1-dep} 74.125u 1
 + 78.875u 1 79.125u {1-dep}
 + 83.875u {1-dep} 84.125u 1
 + 88.875u 1 89.125u {1-dep}
-+ 98.875u {1-dep} 99.125u 1
-+ 103.875u 1 104.125u {1-dep}
-+ 108.875u {1-dep} 109.125u 1
-+ 118.875u 1 119.125u {1-dep}
-+ 123.875u {1-dep} 124.125u 1
-+ 128.875u 1 129.125u {1-dep}
-+ 138.875u {1-dep} 139.125u 1
++ 93.875u {1-dep} 94.125u 1
++ 98.875u 1 99.125u {1-dep}
++ 103.875u {1-dep} 104.125u 1
++ 108.875u 1 109.125u {1-dep}
++ 118.875u {1-dep} 119.125u 1
++ 123.875u 1 124.125u {1-dep}
++ 128.875u {1-dep} 129.125u 1
++ 138.875u 1 139.125u {1-dep}
++ 143.875u {1-dep} 144.125u 1
 + 148.875u 1 149.125u {1-dep}
-+ 153.875u {1-dep} 154.125u 1
-+ 158.875u 1 159.125u {1-dep}
-+ 168.875u {1-dep} 169.125u 1
-+ 173.875u 1 174.125u {1-dep}
-+ 178.875u {1-dep} 179.125u 1
-+ 183.875u 1 184.125u {1-dep}
++ 158.875u {1-dep} 159.125u 1
++ 168.875u 1 169.125u {1-dep}
++ 173.875u {1-dep} 174.125u 1
++ 178.875u 1 179.125u {1-dep}
 + 188.875u {1-dep} 189.125u 1
-+ 198.875u 1 199.125u {1-dep}
++ 193.875u 1 194.125u {1-dep}
++ 198.875u {1-dep} 199.125u 1
++ 203.875u 1 204.125u {1-dep}
 + 208.875u {1-dep} 209.125u 1
 + 218.875u 1 219.125u {1-dep}
-+ 223.875u {1-dep} 224.125u 1
-+ 228.875u 1 229.125u {1-dep}
-+ 238.875u {1-dep} 239.125u 1)
++ 228.875u {1-dep} 229.125u 1
++ 238.875u 1 239.125u {1-dep}
++ 243.875u {1-dep} 244.125u 1
++ 248.875u 1 249.125u {1-dep}
++ 258.875u {1-dep} 259.125u 1)
 Bcar car 0 V = {vpk_run} * v(mod) * sin(2*pi*{fcar}*time)
 Rs   car rf_in 1k
 Cpad rf_in 0 0.5p
@@ -72,7 +73,7 @@ Cld  dout 0 10f
 
 .option method=gear reltol=1e-4
 .save v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
-.tran 2n 245u 0 4n
+.tran 2n 265u 0 4n
 
 .control
 run
@@ -80,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata link.dat v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
-echo "t0_us 44" > link_pattern.txt
+echo "t0_us 64" > link_pattern.txt
 echo "tchip_us 5" >> link_pattern.txt
 echo "preamble_chips 8" >> link_pattern.txt
 echo "chips HLHLHLHLHLLHLHHLHLLHHLHLLHLHLHHLLHHLHLLH" >> link_pattern.txt
