@@ -119,6 +119,8 @@ def trips(t, x, y, level):
 class Window:
     hi: float
     lo: float
+    t_hi: float = None   # when the rising trip happened (s)
+    t_lo: float = None   # when the falling trip happened (s)
 
     @property
     def centre(self):
@@ -137,7 +139,7 @@ def window(t, x, y, level, allow_negative=False):
     if len(rising) != 1 or len(falling) != 1:
         raise RampError(f"expected one rising and one falling trip, found {len(rising)} and {len(falling)} "
                         "(no crossing, or chatter at the threshold)")
-    w = Window(rising[0][1], falling[0][1])
+    w = Window(rising[0][1], falling[0][1], rising[0][0], falling[0][0])
     if w.width < 0 and not allow_negative:
         raise RampError(f"trip_hi {w.hi:g} below trip_lo {w.lo:g}: swapped edges")
     return w
@@ -149,6 +151,29 @@ def max_rate_near(t, x, trip, span):
     for k in range(1, len(t)):
         if min(abs(x[k] - trip), abs(x[k - 1] - trip)) <= span and t[k] > t[k - 1]:
             rate = max(rate, abs(x[k] - x[k - 1]) / (t[k] - t[k - 1]))
+    return rate
+
+
+def max_rate_through(t, x, when, span):
+    """The largest |dx/dt| over the one pass of x through the band trip +- span that holds the
+    trip at time `when` (trip = x(when)): the samples contiguous in time around `when` whose x
+    stays inside the band, with the two segments that enter and leave it. Other passes through
+    the band (a fast return after the output has switched) are not this trip's approach."""
+    if not (len(t) == len(x)) or len(t) < 2:
+        raise RampError("time and input have different lengths or fewer than 2 samples")
+    if not t[0] <= when <= t[-1]:
+        raise RampError(f"trip time {when:.6g} s lies outside the record")
+    k = next(i for i in range(1, len(t)) if t[i] >= when)
+    trip = x[k - 1] + (x[k] - x[k - 1]) * ((when - t[k - 1]) / (t[k] - t[k - 1]) if t[k] > t[k - 1] else 1.0)
+    first, last = k - 1, k
+    while first > 0 and abs(x[first] - trip) <= span:
+        first -= 1
+    while last < len(t) - 1 and abs(x[last] - trip) <= span:
+        last += 1
+    rate = 0.0
+    for i in range(first, last):
+        if t[i + 1] > t[i]:
+            rate = max(rate, abs(x[i + 1] - x[i]) / (t[i + 1] - t[i]))
     return rate
 
 

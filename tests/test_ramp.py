@@ -150,3 +150,29 @@ def test_missing_vector(tmp_path):
 
 def test_cli_fails_on_bad_file(tmp_path):
     assert ramp.main([str(tmp_path / "absent.txt"), "--x", "a", "--y", "b", "--level", "0.6"]) == 1
+
+
+def test_max_rate_through_one_pass_only():
+    # slow (0.05 mV/us) up through a trip at 1 mV, then a fast (2 mV/us) return through the band
+    ts, xs, t = [], [], 0.0
+    x = -3e-3
+    while x < 3.5e-3:
+        ts.append(t); xs.append(x)
+        t += 1e-6; x += 0.05e-3
+    while x > -3e-3:
+        ts.append(t); xs.append(x)
+        t += 0.1e-6; x -= 0.2e-3
+    when = ts[next(i for i, v in enumerate(xs) if v >= 1e-3)]
+    assert ramp.max_rate_through(ts, xs, when, 2e-3) == pytest.approx(50.0, rel=1e-6)
+    assert ramp.max_rate_near(ts, xs, 1e-3, 2e-3) == pytest.approx(2000.0, rel=1e-6)
+
+
+def test_max_rate_through_counts_the_entering_segment():
+    ts = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    xs = [-5e-3, -1.5e-3, -1.45e-3, -1.4e-3, 0.0]     # a 3.5 mV jump ends inside the band
+    assert ramp.max_rate_through(ts, xs, 2e-6, 2e-3) == pytest.approx(3500.0)
+
+
+def test_max_rate_through_outside_record():
+    with pytest.raises(ramp.RampError, match="outside"):
+        ramp.max_rate_through([0.0, 1.0], [0.0, 1.0], 2.0, 0.1)
