@@ -1,0 +1,165 @@
+peakdet: peak detector with the lpf attached, envelope gain, common mode, fall slew, ripple, current (R10)
+* Cells: peakdet, lpf. Bias: a copy of the comparator's master diode (sg13_hv_nmos w=1u l=4u) fed by
+* 1 uA from its own {vdd} source, so idd_pd_ua counts the peak detector alone (its own vdd source).
+* Carrier: 10 MHz sine, 0 V DC, amplitude vpk times the factor on node mod, from the bench through
+* Rs = 1 kohm and 0.5 pF of pad capacitance. env and mean carry the comparator's input gates
+* (50 fF each) and the wire between the blocks (8 fF each).
+* One run for each peak amplitude, 0.25, 0.4 and 1.2 V:
+*   0 - 1 us     supplies ramp up; tie = 1 (vddl level through 1 kohm, 5 ns edges)
+*   8 us         tie released
+*   25.8 - 26.8 us steady: env common mode, 10 MHz ripple on env (peak to peak), supply current;
+*                startup_us = last time env is more than 1 mV away from that steady value
+*   27 us        carrier down by 10% (0.19 us 10-90% edge)
+*   29.5 - 30 us envelope after the step: gain = d(env) / d(carrier peak)
+*   32 us        carrier down to 30% of vpk: env falls at the sink's slew; at 1.2 V the slew is read
+*                between 0.1 V and 0.3 V below the level before the fall
+* (modulation ramps start off the carrier's negative peaks: one starting there stopped ngspice
+* with a too-small time step)
+* Figures: gain_0v25, gain_0v4, gain_1v2, env_cm_0v25_v, env_cm_0v4_v, env_cm_1v2_v, ripple_*_mv,
+* ripple_mv (worst of the three), fall_slew_v_per_us (1.2 V), idd_*_ua and idd_pd_ua (worst),
+* startup_*_us and startup_us (worst).
+
+.param vpk_run=0.4
+.param fcar=10e6
+
+Vdd  vdd  0 pwl(0 0 1u {vdd})
+Vddp vddp 0 pwl(0 0 1u {vdd})
+Vddl vddl 0 pwl(0 0 1u {vddl})
+Vbs  vbs  0 pwl(0 0 1u {vdd})
+Ib   vbs  vbn pwl(0 0 1u 1u)
+* copy of the comparator's master bias diode
+XMB  vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+
+* tie: 1 until 8 us, through 1 kohm with 5 ns edges
+Vtie tie_s 0 pwl(0 0 1u {vddl} 8u {vddl} 8.005u 0)
+Rtie tie_s tie 1k
+
+* carrier envelope factor: 1, then 0.9 from 27 us, then 0.3 from 32 us (linear 0.24 us ramps)
+Vmod mod 0 pwl(0 1 26.88u 1 27.12u 0.9 31.88u 0.9 32.12u 0.3)
+Bcar car 0 V = {vpk_run} * v(mod) * sin(2*pi*{fcar}*time)
+Rs   car rf_in 1k
+Cpad rf_in 0 0.5p
+
+xpd  rf_in pk vbn vddp 0 peakdet
+xlpf pk env mean tie vdd vddl 0 lpf
+* the comparator's input gates and the wire to it
+Cle  env  0 58f
+Clm  mean 0 58f
+
+.option method=gear reltol=1e-4
+.save v(pk) v(env) v(mean) v(mod) i(vddp)
+.tran 2n 36u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* ---- 0.25 V peak
+alterparam vpk_run = 0.25
+reset
+run
+meas tran ea avg v(env) from=25.8u to=26.8u
+meas tran eb avg v(env) from=29.5u to=30u
+meas tran rp pp v(env) from=25.8u to=26.8u
+meas tran ii avg i(vddp) from=25.8u to=26.8u
+let gain_0v25 = (ea - eb) / (0.1 * 0.25)
+let env_cm_0v25_v = ea
+let dst = abs(v(env) - ea)
+meas tran tst when dst=1m cross=LAST from=0.5u to=26.8u
+let startup_0v25_us = tst * 1e6
+let ripple_0v25_mv = rp * 1e3
+let idd_0v25_ua = -ii * 1e6
+wrdata peakdet_0v25.dat v(pk) v(env) v(mean) v(mod)
+set g1 = "$&gain_0v25"
+set c1 = "$&env_cm_0v25_v"
+set r1 = "$&ripple_0v25_mv"
+set i1 = "$&idd_0v25_ua"
+set s1 = "$&startup_0v25_us"
+
+* ---- 0.4 V peak
+alterparam vpk_run = 0.4
+reset
+run
+meas tran ea avg v(env) from=25.8u to=26.8u
+meas tran eb avg v(env) from=29.5u to=30u
+meas tran rp pp v(env) from=25.8u to=26.8u
+meas tran ii avg i(vddp) from=25.8u to=26.8u
+let gain_0v4 = (ea - eb) / (0.1 * 0.4)
+let env_cm_0v4_v = ea
+let dst = abs(v(env) - ea)
+meas tran tst when dst=1m cross=LAST from=0.5u to=26.8u
+let startup_0v4_us = tst * 1e6
+let ripple_0v4_mv = rp * 1e3
+let idd_0v4_ua = -ii * 1e6
+wrdata peakdet_0v4.dat v(pk) v(env) v(mean) v(mod)
+set g2 = "$&gain_0v4"
+set c2 = "$&env_cm_0v4_v"
+set r2 = "$&ripple_0v4_mv"
+set i2 = "$&idd_0v4_ua"
+set s2 = "$&startup_0v4_us"
+
+* ---- 1.2 V peak, and the fall slew
+alterparam vpk_run = 1.2
+reset
+run
+meas tran ea avg v(env) from=25.8u to=26.8u
+meas tran eb avg v(env) from=29.5u to=30u
+meas tran rp pp v(env) from=25.8u to=26.8u
+meas tran ii avg i(vddp) from=25.8u to=26.8u
+meas tran ec avg v(env) from=31.5u to=31.85u
+let l1 = ec - 0.1
+let l2 = ec - 0.3
+meas tran tf1 when v(env)=l1 fall=1 from=31.85u
+meas tran tf2 when v(env)=l2 fall=1 from=31.85u
+let gain_1v2 = (ea - eb) / (0.1 * 1.2)
+let env_cm_1v2_v = ea
+let dst = abs(v(env) - ea)
+meas tran tst when dst=1m cross=LAST from=0.5u to=26.8u
+let startup_1v2_us = tst * 1e6
+let ripple_1v2_mv = rp * 1e3
+let idd_1v2_ua = -ii * 1e6
+let fall_slew_v_per_us = 0.2 / ((tf2 - tf1) * 1e6)
+wrdata peakdet_1v2.dat v(pk) v(env) v(mean) v(mod)
+
+let g1 = $g1
+let c1 = $c1
+let r1 = $r1
+let i1 = $i1
+let g2 = $g2
+let c2 = $c2
+let r2 = $r2
+let i2 = $i2
+let s1 = $s1
+let s2 = $s2
+let s3 = startup_1v2_us
+let s12 = (s1 + s2 + abs(s1 - s2)) / 2
+let smax = (s12 + s3 + abs(s12 - s3)) / 2
+* worst of three: max(a, b) = (a + b + |a - b|) / 2, twice
+let r3 = ripple_1v2_mv
+let r12 = (r1 + r2 + abs(r1 - r2)) / 2
+let rmax = (r12 + r3 + abs(r12 - r3)) / 2
+let i3 = idd_1v2_ua
+let i12 = (i1 + i2 + abs(i1 - i2)) / 2
+let imax = (i12 + i3 + abs(i12 - i3)) / 2
+echo "gain_0v25 = $&g1"
+echo "gain_0v4 = $&g2"
+echo "gain_1v2 = $&gain_1v2"
+echo "env_cm_0v25_v = $&c1"
+echo "env_cm_0v4_v = $&c2"
+echo "env_cm_1v2_v = $&env_cm_1v2_v"
+echo "ripple_0v25_mv = $&r1"
+echo "ripple_0v4_mv = $&r2"
+echo "ripple_1v2_mv = $&ripple_1v2_mv"
+echo "ripple_mv = $&rmax"
+echo "fall_slew_v_per_us = $&fall_slew_v_per_us"
+echo "idd_0v25_ua = $&i1"
+echo "idd_0v4_ua = $&i2"
+echo "idd_1v2_ua = $&idd_1v2_ua"
+echo "idd_pd_ua = $&imax"
+echo "startup_0v25_us = $&s1"
+echo "startup_0v4_us = $&s2"
+echo "startup_1v2_us = $&s3"
+echo "startup_us = $&smax"
+.endc
+.end
