@@ -68,11 +68,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ---- the bench around the cells
 VCM = 0.6          # V: env/mean common mode during calibration (budget 0.2 V .. vdd - 1.4 V)
-# The lpf's output resistances. Stand-ins until the lpf lands: R1 of the R1-C1 env filter is
-# planned at 50-100 kohm (tau1 0.24 us); with tie on, the mean node sits on env through the tie
-# switch, so it sees env's resistance too (R2, far larger, is in parallel and negligible).
-R_ENV = 75e3       # ohm
-R_MEAN = 75e3      # ohm
+# The lpf's output resistances and capacitors as the comparator sees them in calibration (tie on;
+# xschem/lpf.sch): env through R1B (360 kohm) from the first filter node n1, which R1A (115 kohm)
+# feeds; mean through the tie switch (about 10 kohm) from n1. From one source: env 475 kohm with
+# C1B (0.12 pF) at env, mean 125 kohm with C2 (3 pF) at mean.
+R_ENV = 475e3      # ohm
+R_MEAN = 125e3     # ohm
+C_ENV = 0.12e-12   # F: C1B
+C_MEAN = 3.0e-12   # F: C2
 C_WIRE = 8e-15     # F: estimated wire load on inp and inn, as at the level above
 R_CTRL = 1e3       # ohm: clock and control edges from the bench
 T_EDGE = 5e-9      # s: their edges
@@ -297,6 +300,8 @@ class Bench:
             f"rmean sn inn {R_MEAN:g}",
             f"cw_inp inp 0 {C_WIRE:g}",
             f"cw_inn inn 0 {C_WIRE:g}",
+            f"c1b inp 0 {C_ENV:g}",
+            f"c2 inn 0 {C_MEAN:g}",
             "* the cells; dout loads one sg13g2_buf_1 input and 10 fF",
             "xcmp inp inn out tp tn hyst_en ibias vbn vdd vddl 0 comparator",
             "xdac tp tn trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd vddl 0 trimdac",
