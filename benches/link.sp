@@ -79,7 +79,7 @@ Cld  dout 0 10f
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata link.dat v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
 echo "t0_us 64" > link_pattern.txt
 echo "tchip_us 5" >> link_pattern.txt

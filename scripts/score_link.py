@@ -85,10 +85,12 @@ def read_waveforms(path):
             rows.append(vals)
     if len(rows) < 100:
         raise ScoreError(f"{path}: only {len(rows)} rows")
+    # a time that goes back is garbled; a repeated time (a breakpoint printed twice, or two
+    # points closer than the printed digits) keeps its first row only
+    if any(b[0] < a[0] for a, b in zip(rows, rows[1:])):
+        raise ScoreError(f"{path}: time goes backwards")
+    rows = [r for i, r in enumerate(rows) if i == 0 or r[0] > rows[i - 1][0]]
     cols = {name: [r[i] for r in rows] for i, name in enumerate(COLUMNS)}
-    t = cols["time"]
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise ScoreError(f"{path}: time is not increasing")
     return cols
 
 

@@ -141,3 +141,29 @@ def test_command_line_fails_on_empty_folder(tmp_path):
     p = subprocess.run([sys.executable, sl.__file__, str(tmp_path)], capture_output=True, text=True)
     assert p.returncode == 0
     assert "chip_errors = 0" in p.stdout
+
+
+def _rewrite_time(folder, edit):
+    path = os.path.join(folder, "link.dat")
+    with open(path) as f:
+        lines = f.readlines()
+    edit(lines)
+    with open(path, "w") as f:
+        f.writelines(lines)
+
+
+def test_repeated_time_is_kept_once_backwards_time_fails(tmp_path):
+    make_run(tmp_path, rise_delay=0.4e-6, fall_delay=0.6e-6)
+
+    def repeat(lines):                 # a breakpoint printed twice: the same row again
+        lines.insert(3001, lines[3000])
+    _rewrite_time(tmp_path, repeat)
+    r = run(tmp_path)
+    assert r["chip_errors"] == 0
+    assert r["delay_us"] == pytest.approx(0.6, abs=0.03)
+
+    def backwards(lines):              # two rows swapped: time goes back
+        lines[4000], lines[4001] = lines[4001], lines[4000]
+    _rewrite_time(tmp_path, backwards)
+    with pytest.raises(sl.ScoreError, match="backwards"):
+        run(tmp_path)
