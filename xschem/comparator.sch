@@ -28,7 +28,7 @@ T {MB0: master diode, 1 uA from ibias; every block mirrors 1 uA per w=1u l=4u fr
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R0 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vbn}
-T {R0: rppd about 2 kohm between the diode's drain and the vbn line; carries no DC current, keeps the bench's source node off the mirror gates} 430 -60 0 0 0.15 0.15 {}
+T {R0: rppd, about 2 kohm, joins the ibias pin to the vbn line: the port list names both, and one xschem net has one name. Only gates hang on vbn, so no DC current flows and vbn = V(ibias); with the ~0.2 pF of mirror gates it is a 0.4 ns pole, far above any signal} 430 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MNB1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l7 lab=pb}
 C {lab_pin.sym} 820 30 0 1 {name=l8 lab=vss}
@@ -46,55 +46,55 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1620 30 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} 1620 0 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=pb}
-T {MPT1: tail unit 1 of 4: 1 uA each, separate instances, tail 4 uA} 1660 -60 0 0 0.15 0.15 {}
+T {MPT1: tail unit 1 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 1660 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MPT2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 2020 30 0 1 {name=l20 lab=tail}
 C {lab_pin.sym} 2020 0 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=pb}
-T {MPT2: tail unit 2 of 4: 1 uA each, separate instances, tail 4 uA} 2060 -60 0 0 0.15 0.15 {}
+T {MPT2: tail unit 2 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 2060 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPT3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l24 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=pb}
-T {MPT3: tail unit 3 of 4: 1 uA each, separate instances, tail 4 uA} 60 140 0 0 0.15 0.15 {}
+T {MPT3: tail unit 3 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 60 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MPT4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 420 230 0 1 {name=l28 lab=tail}
 C {lab_pin.sym} 420 200 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 380 200 0 0 {name=l30 lab=pb}
-T {MPT4: tail unit 4 of 4: 1 uA each, separate instances, tail 4 uA} 460 140 0 0 0.15 0.15 {}
+T {MPT4: tail unit 4 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 460 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M1a l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 820 230 0 1 {name=l32 lab=tn}
 C {lab_pin.sym} 820 200 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l34 lab=inp}
-T {M1a: input pair half, w=20u l=1u: weak/moderate inversion at 1.0 uA, gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 860 140 0 0 0.15 0.15 {}
+T {M1a: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 860 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=M1b l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 1220 230 0 1 {name=l36 lab=tn}
 C {lab_pin.sym} 1220 200 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=inp}
-T {M1b: input pair half, w=20u l=1u: weak/moderate inversion at 1.0 uA, gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 1260 140 0 0 0.15 0.15 {}
+T {M1b: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 1260 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=M2a l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 1620 230 0 1 {name=l40 lab=tp}
 C {lab_pin.sym} 1620 200 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=inn}
-T {M2a: input pair half, w=20u l=1u: weak/moderate inversion at 1.0 uA, gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 1660 140 0 0 0.15 0.15 {}
+T {M2a: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 1660 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=M2b l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 2020 230 0 1 {name=l44 lab=tp}
 C {lab_pin.sym} 2020 200 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1980 200 0 0 {name=l46 lab=inn}
-T {M2b: input pair half, w=20u l=1u: weak/moderate inversion at 1.0 uA, gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 2060 140 0 0 0.15 0.15 {}
+T {M2b: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 2060 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l47 lab=tn}
 C {lab_pin.sym} 20 430 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=tn}
-T {M3_0: M3 diode finger 1/6 on tn, 0.5u/4u unit: strong-ish inversion, small area keeps tn light} 60 340 0 0 0.15 0.15 {}
+T {M3_0: M3 diode finger 1/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 60 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M4_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l51 lab=tp}
 C {lab_pin.sym} 420 430 0 1 {name=l52 lab=vss}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 820 370 0 1 {name=l55 lab=tn}
 C {lab_pin.sym} 820 430 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l58 lab=tn}
-T {M3_1: M3 diode finger 2/6 on tn, 0.5u/4u unit: strong-ish inversion, small area keeps tn light} 860 340 0 0 0.15 0.15 {}
+T {M3_1: M3 diode finger 2/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 860 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M4_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l59 lab=tp}
 C {lab_pin.sym} 1220 430 0 1 {name=l60 lab=vss}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1620 370 0 1 {name=l63 lab=tn}
 C {lab_pin.sym} 1620 430 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1620 400 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=tn}
-T {M3_2: M3 diode finger 3/6 on tn, 0.5u/4u unit: strong-ish inversion, small area keeps tn light} 1660 340 0 0 0.15 0.15 {}
+T {M3_2: M3 diode finger 3/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 1660 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=M4_2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l67 lab=tp}
 C {lab_pin.sym} 2020 430 0 1 {name=l68 lab=vss}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l71 lab=tn}
 C {lab_pin.sym} 20 630 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=tn}
-T {M3_3: M3 diode finger 4/6 on tn, 0.5u/4u unit: strong-ish inversion, small area keeps tn light} 60 540 0 0 0.15 0.15 {}
+T {M3_3: M3 diode finger 4/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 60 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M4_3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l75 lab=tp}
 C {lab_pin.sym} 420 630 0 1 {name=l76 lab=vss}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l79 lab=tn}
 C {lab_pin.sym} 820 630 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l82 lab=tn}
-T {M3_4: M3 diode finger 5/6 on tn, 0.5u/4u unit: strong-ish inversion, small area keeps tn light} 860 540 0 0 0.15 0.15 {}
+T {M3_4: M3 diode finger 5/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 860 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M4_4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l83 lab=tp}
 C {lab_pin.sym} 1220 630 0 1 {name=l84 lab=vss}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1620 570 0 1 {name=l87 lab=tn}
 C {lab_pin.sym} 1620 630 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=tn}
-T {M3_5: M3 diode finger 6/6 on tn, 0.5u/4u unit: strong-ish inversion, small area keeps tn light} 1660 540 0 0 0.15 0.15 {}
+T {M3_5: M3 diode finger 6/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 1660 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=M4_5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l91 lab=tp}
 C {lab_pin.sym} 2020 630 0 1 {name=l92 lab=vss}
@@ -349,3 +349,9 @@ C {capa.sym} 800 1800 0 0 {name=CW_pm m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 800 1770 0 1 {name=l215 lab=pm}
 C {lab_pin.sym} 800 1830 0 1 {name=l216 lab=vss}
 T {CW_pm: estimated wire load on pm, not a device} 830 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPT5 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 820 1830 0 1 {name=l218 lab=tail}
+C {lab_pin.sym} 820 1800 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 780 1800 0 0 {name=l220 lab=pb}
+T {MPT5: tail unit 5 of 5, w=4u l=4u like MPB: 1 uA; the fifth unit buys the gm for 0.5 us at 4 mV at fast} 860 1740 0 0 0.15 0.15 {}
