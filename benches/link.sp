@@ -71,7 +71,10 @@ xfsm clk rst_n en dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl
 xld  dout_b dout vddl 0 sg13g2_buf_1
 Cld  dout 0 10f
 
-.option method=gear reltol=1e-4
+* reltol 3e-4 (the other benches use 1e-4): 39% less CPU for the link record (R7: 214 s against
+* 131 s for the first 90 us at tt, 0.4 V); the two records agree to 0.45 mV on mean, the same
+* calibration code and done time, and dout edges within 30 ns (design notes: link run time).
+.option method=gear reltol=3e-4
 .save v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
 .tran 2n 265u 0 4n
 

@@ -28,6 +28,9 @@ Runs of one sample (one ngspice each, one after another):
      --half-rate) from SPAN + LAG_MAX before each coarse trip to SPAN past it, FAST_RATE
      elsewhere. Afterwards the rate is checked on the record over the pass within SPAN of each
      measured trip; if it exceeds FINE_RATE, a second pass is placed on the first one's trips.
+  D  forward and backward DC sweeps in linear mode at code 100000: cal_window_mv (a DC point
+     starts from the last one's solution, so only a bistable circuit trips at different inputs
+     in the two senses).
   S  static search (--static, or the nominal seed): bisection of the code by holding vd = 0
      for STATIC_HOLD at hyst_en = 0 and reading dout (dout = 1: the trip lies below 0, raise
      the code), then slow ramps at the last code with dout = 1 and the one above it; the code
@@ -39,9 +42,10 @@ Prints `name = value` lines:
   centre_mv      centre of the hysteresis window at that code (hyst_en = 1)
   hyst_mv        width of that window
   trip_hi_mv, trip_lo_mv   its rising and falling trips
-  cal_window_mv  width of the linear-mode window at code 100000 (R1: must be 0). What it reads
-                 is the comparator's lag along the fine ramp: at tt 0.46, 0.28, 0.17, 0.10 mV
-                 at 0.2, 0.1, 0.05, 0.025 mV/us, shrinking toward 0 with the rate
+  cal_window_mv  width of the linear-mode window at code 100000 from forward and backward DC
+                 sweeps (run D, 5 uV steps; R1: must be 0)
+  lin_window_ramp_mv  the same window read on the fine ramps: the comparator's lag along the
+                 ramp (at tt 0.46, 0.28, 0.17, 0.10 mV at 0.2, 0.1, 0.05, 0.025 mV/us)
   done_us        en to done in run A
   fine_rate_mv_us  the largest input rate within SPAN of any measured fine trip; fine_passes
   coarse_lag_hyst_mv, coarse_lag_lin_mv   how far the coarse trips lay outside the fine ones
@@ -107,6 +111,9 @@ STATIC_W = 3e-3            # V: static trip ramps from -W to +W and back at STAT
 STATIC_RATE = 250.0        # V/s: 0.25 mV/us
 MAXSTEP = 250e-9           # s: largest time step (12.5 uV of vd at 0.05 mV/us; against 100 ns it moved
                            # the tt trips by < 3 uV)
+
+DC_SPAN = 1e-3             # V: DC sweeps run from this far below the lower trip to this far above
+DC_STEP = 5e-6             # V: DC sweep step (the window's resolution)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CTRL = ["hyst_en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
@@ -190,6 +197,44 @@ def window_of(waves, t_from, t_to, vddl, linear=False):
     except ramp.RampError as error:
         raise BenchError(f"{error} (between {t_from * 1e6:.2f} and "
                          f"{'end' if t_to is None else f'{t_to * 1e6:.2f} us'})") from None
+
+
+def read_dc(path, names):
+    """A wrdata file of a DC sweep: its header names the sweep ('v-sweep') and then `names`;
+    returns {name: column}. A missing, short or garbled file is a BenchError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} missing")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines or lines[0] != ["v-sweep"] + list(names):
+        raise BenchError(f"{path}: header {lines[0] if lines else '(empty)'} is not v-sweep {' '.join(names)}")
+    cols = {n: [] for n in lines[0]}
+    for k, row in enumerate(lines[1:], start=2):
+        if len(row) != len(lines[0]):
+            raise BenchError(f"{path}:{k}: {len(row)} columns, expected {len(lines[0])}")
+        try:
+            for n, v in zip(lines[0], row):
+                cols[n].append(float(v))
+        except ValueError:
+            raise BenchError(f"{path}:{k}: not a number") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two points")
+    return cols
+
+
+def dc_trip(x, y, level):
+    """The one input value where a DC sweep's output y crosses level (x in sweep order, up or
+    down), linearly interpolated. No crossing, or more than one, is an error."""
+    if len(x) != len(y) or len(x) < 2:
+        raise BenchError("DC sweep: fewer than two points, or columns of unequal length")
+    hits = []
+    for k in range(1, len(x)):
+        a, b = y[k - 1] - level, y[k] - level
+        if (a < 0) != (b < 0):
+            hits.append(x[k - 1] + (x[k] - x[k - 1]) * (-a) / (b - a))
+    if len(hits) != 1:
+        raise BenchError(f"DC sweep: {len(hits)} crossings of {level:.3g} V, expected one")
+    return hits[0]
 
 
 def hysteresis(trip_a, trip_b):
@@ -374,6 +419,45 @@ class Bench:
         return read_waves(out)
 
 
+    def run_dc(self, name, text, v_from, v_to, step, saves):
+        """Forward and backward DC sweeps of the differential source vdp (vdn held at 0, so
+        vd = vdp) from v_from to v_to and back; each point starts from the last one's solution,
+        so a bistable circuit trips at different inputs in the two senses. Returns the two
+        records (up, down)."""
+        outs = [self.dir / f"{name}_{d}.txt" for d in ("up", "dn")]
+        for out in outs:
+            if out.exists():
+                out.unlink()
+        control = "\n".join([
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"dc vdp {v_from:.9g} {v_to:.9g} {step:.9g}",
+            "let vd = v(sp) - v(sn)",
+            f"wrdata {outs[0].name} vd " + " ".join(saves),
+            f"dc vdp {v_to:.9g} {v_from:.9g} {-step:.9g}",
+            "let vd = v(sp) - v(sn)",
+            f"wrdata {outs[1].name} vd " + " ".join(saves),
+            "quit",
+            ".endc",
+            ".end",
+        ])
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(text + control + "\n")
+        log = self.dir / f"{name}.log"
+        t0 = os.times()
+        with open(log, "w") as f:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=f,
+                                  stderr=subprocess.STDOUT)
+        t1 = os.times()
+        self.cpu += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+        bad = log_failure(log.read_text(errors="replace"))
+        if proc.returncode != 0 or bad:
+            raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
+        return [read_dc(out, ["vd"] + saves) for out in outs]
+
+
 # ------------------------------------------------------------------ the runs
 def ramp_updown(p, w, rate, hold=T_HOLD):
     """Append to p: step to -w, hold, up to +w, hold, down to -w, hold. Returns the times the
@@ -479,9 +563,21 @@ def measure(env, fine=FINE_RATE, static=False):
                              f"(allowed {fine / 1e3:.3g}) after two passes")
         est, lag = [w_hyst.hi, w_hyst.lo, w_lin.hi, w_lin.lo], LAG_RETRY
 
+    # ---- D: forward and backward DC sweeps at mid code in linear mode (R1: the calibration-mode
+    # window is 0 when A_cal < 1; a ramp cannot show it, since the comparator's lag along any
+    # ramp opens a window of its own). Hysteresis mode is not read this way: there Newton can
+    # leave a branch before its true trip (seen at slow), so its window comes from the ramps.
+    ctl_lin = Controls(vddl, False, TRIM_MID)
+    lin_up, lin_dn = bench.run_dc("d_dc_lin", bench.deck("DC sweeps, linear mode", Pwl(0.0).hold(1e-6),
+                                  False, ctl_lin), w_lin.centre - DC_SPAN, w_lin.centre + DC_SPAN,
+                                  DC_STEP, ["v(dout)"])
+    trips = [dc_trip(r["vd"], r["v(dout)"], vddl / 2) for r in (lin_up, lin_dn)]
+    cal_window = abs(trips[0] - trips[1])
+
     centre, width, hi, lo = hysteresis(w_hyst.hi, w_hyst.lo)
     figures = [("offset_mv", w_lin.centre * 1e3), ("code", code), ("centre_mv", centre * 1e3),
-               ("hyst_mv", width * 1e3), ("cal_window_mv", w_lin.width * 1e3),
+               ("hyst_mv", width * 1e3), ("cal_window_mv", cal_window * 1e3),
+               ("lin_window_ramp_mv", w_lin.width * 1e3),
                ("trip_hi_mv", hi * 1e3), ("trip_lo_mv", lo * 1e3), ("done_us", (t_done - T_EN) * 1e6),
                ("fine_rate_mv_us", rate / 1e3), ("fine_passes", attempt),
                ("coarse_lag_hyst_mv", (coarse_hyst.width - width) / 2 * 1e3),

@@ -246,3 +246,45 @@ def test_main_exits_non_zero_on_bench_error(monkeypatch, tmp_path, capsys):
     assert tb.main([]) == 1
     captured = capsys.readouterr()
     assert "boom" in captured.err and "=" not in captured.out
+
+
+# ---- run D: DC sweeps (cal_window_mv)
+def test_dc_trip_up_and_down_sweeps_of_a_window():
+    xs = [i * 1e-4 for i in range(-100, 101)]                       # -10 .. +10 mV
+    up = hysteresis_comparator(xs, 3e-3, -5e-3)                      # trips at +3 mV rising
+    dn = hysteresis_comparator(xs[::-1], 3e-3, -5e-3, start_high=True)   # and -5 mV falling
+    t_up = tb.dc_trip(xs, up, VDDL / 2)
+    t_dn = tb.dc_trip(xs[::-1], dn, VDDL / 2)
+    assert t_up == pytest.approx(3e-3, abs=1.1e-4)
+    assert t_dn == pytest.approx(-5e-3, abs=1.1e-4)
+    assert abs(t_up - t_dn) == pytest.approx(8e-3, abs=2.2e-4)     # window width, either order
+
+
+def test_dc_trip_no_window_reads_zero_width():
+    xs = [i * 1e-5 for i in range(-100, 101)]
+    y = [VDDL / (1 + pow(2.718281828, -(x - 2e-4) / 2e-5)) for x in xs]   # single-valued, trip +0.2 mV
+    t_up = tb.dc_trip(xs, y, VDDL / 2)
+    t_dn = tb.dc_trip(xs[::-1], y[::-1], VDDL / 2)
+    assert t_up == pytest.approx(2e-4, abs=2e-6)
+    assert abs(t_up - t_dn) < 1e-9
+
+
+@pytest.mark.parametrize("y, match", [([0.0] * 5, "0 crossings"),
+                                      ([0.0, 1.2, 0.0, 1.2, 1.2], "3 crossings")])
+def test_dc_trip_needs_exactly_one_crossing(y, match):
+    with pytest.raises(tb.BenchError, match=match):
+        tb.dc_trip([0, 1, 2, 3, 4], y, VDDL / 2)
+
+
+def test_read_dc_missing_and_garbled(tmp_path):
+    with pytest.raises(tb.BenchError, match="missing"):
+        tb.read_dc(tmp_path / "none.txt", ["vd", "v(dout)"])
+    bad = write(tmp_path / "t.txt", ["time", "vd", "v(dout)"], [[0, 1], [0, 1], [0, 1]])
+    with pytest.raises(tb.BenchError, match="header"):
+        tb.read_dc(bad, ["vd", "v(dout)"])
+    good = write(tmp_path / "g.txt", ["v-sweep", "vd", "v(dout)"], [[0, 1e-3], [0, 1e-3], [0, 1.2]])
+    cols = tb.read_dc(good, ["vd", "v(dout)"])
+    assert cols["v(dout)"] == [0.0, 1.2]
+    good.write_text(good.read_text().replace("1.200000000e+00", "1.2x"))
+    with pytest.raises(tb.BenchError, match="not a number"):
+        tb.read_dc(good, ["vd", "v(dout)"])
