@@ -71,10 +71,12 @@ xfsm clk rst_n en dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl
 xld  dout_b dout vddl 0 sg13g2_buf_1
 Cld  dout 0 10f
 
-* reltol 3e-4 (the other benches use 1e-4): 39% less CPU for the link record (R7: 214 s against
-* 131 s for the first 90 us at tt, 0.4 V); the two records agree to 0.45 mV on mean, the same
-* calibration code and done time, and dout edges within 30 ns (design notes: link run time).
-.option method=gear reltol=3e-4
+* Integration: trapezoidal, reltol 3e-4 (the block benches use gear at 1e-4), for the link run
+* time (R7). CPU for the first 90 us at tt on one core: 0.4 V peak, gear 1e-4 214 s, gear 3e-4
+* 131 s; 1.2 V peak, gear 3e-4 180 s, trap 3e-4 117 s. Each step kept the calibration code and
+* done time; trap 3e-4 against gear 3e-4: dout edges within 2 ns, mean within 0.3 mV in 0.5 us
+* averages (design notes: link run time).
+.option reltol=3e-4
 .save v(mod) v(dout) i(vdd) v(xdut.env) v(xdut.mean) v(done) v(vddl)
 .tran 2n 265u 0 4n
 

@@ -331,6 +331,9 @@ class Bench:
             f".include {STDCELLS}",
             ".include cal_fsm_io.spice",
             ".option method=gear reltol=1e-4",
+            "* a start for the operating point near the master diode's voltage: without it, 2 of",
+            "* 120 mismatch samples once diverged there (ibias at -33 kV, then 'Timestep too small')",
+            ".nodeset v(ibias)=0.85 v(vbn)=0.85",
             "* supplies; the 1 uA bias from its own copy of vdd",
             "vsup vdd 0 {vdd}",
             "vsupl vddl 0 {vddl}",
@@ -422,40 +425,41 @@ class Bench:
     def run_dc(self, name, text, v_from, v_to, step, saves):
         """Forward and backward DC sweeps of the differential source vdp (vdn held at 0, so
         vd = vdp) from v_from to v_to and back; each point starts from the last one's solution,
-        so a bistable circuit trips at different inputs in the two senses. Returns the two
-        records (up, down)."""
-        outs = [self.dir / f"{name}_{d}.txt" for d in ("up", "dn")]
-        for out in outs:
+        so a bistable circuit trips at different inputs in the two senses. Each sweep is its
+        own ngspice run of the same circuit (the same seed, so the same mismatch): d_cosim's
+        Icarus run can't be reused by a second analysis in one process (it hung there).
+        Returns the two records (up, down)."""
+        records = []
+        for sense, (a, b, st) in (("up", (v_from, v_to, step)), ("dn", (v_to, v_from, -step))):
+            out = self.dir / f"{name}_{sense}.txt"
             if out.exists():
                 out.unlink()
-        control = "\n".join([
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"dc vdp {v_from:.9g} {v_to:.9g} {step:.9g}",
-            "let vd = v(sp) - v(sn)",
-            f"wrdata {outs[0].name} vd " + " ".join(saves),
-            f"dc vdp {v_to:.9g} {v_from:.9g} {-step:.9g}",
-            "let vd = v(sp) - v(sn)",
-            f"wrdata {outs[1].name} vd " + " ".join(saves),
-            "quit",
-            ".endc",
-            ".end",
-        ])
-        deck = self.dir / f"{name}.sp"
-        deck.write_text(text + control + "\n")
-        log = self.dir / f"{name}.log"
-        t0 = os.times()
-        with open(log, "w") as f:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=f,
-                                  stderr=subprocess.STDOUT)
-        t1 = os.times()
-        self.cpu += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-        bad = log_failure(log.read_text(errors="replace"))
-        if proc.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
-        return [read_dc(out, ["vd"] + saves) for out in outs]
+            control = "\n".join([
+                ".control",
+                "set num_threads=1",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"dc vdp {a:.9g} {b:.9g} {st:.9g}",
+                "let vd = v(sp) - v(sn)",
+                f"wrdata {out.name} vd " + " ".join(saves),
+                "quit",
+                ".endc",
+                ".end",
+            ])
+            deck = self.dir / f"{name}_{sense}.sp"
+            deck.write_text(text + control + "\n")
+            log = self.dir / f"{name}_{sense}.log"
+            t0 = os.times()
+            with open(log, "w") as f:
+                proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=f,
+                                      stderr=subprocess.STDOUT)
+            t1 = os.times()
+            self.cpu += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+            bad = log_failure(log.read_text(errors="replace"))
+            if proc.returncode != 0 or bad:
+                raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
+            records.append(read_dc(out, ["vd"] + saves))
+        return records
 
 
 # ------------------------------------------------------------------ the runs
