@@ -112,7 +112,8 @@ STATIC_RATE = 250.0        # V/s: 0.25 mV/us
 MAXSTEP = 250e-9           # s: largest time step (12.5 uV of vd at 0.05 mV/us; against 100 ns it moved
                            # the tt trips by < 3 uV)
 
-DC_SPAN = 1e-3             # V: DC sweeps run from this far below the lower trip to this far above
+DC_SPAN = 1e-3             # V: DC sweeps run from this far below the fine ramps' lower linear-mode
+                           # trip to this far above their upper one
 DC_STEP = 5e-6             # V: DC sweep step (the window's resolution)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -573,7 +574,7 @@ def measure(env, fine=FINE_RATE, static=False):
     # leave a branch before its true trip (seen at slow), so its window comes from the ramps.
     ctl_lin = Controls(vddl, False, TRIM_MID)
     lin_up, lin_dn = bench.run_dc("d_dc_lin", bench.deck("DC sweeps, linear mode", Pwl(0.0).hold(1e-6),
-                                  False, ctl_lin), w_lin.centre - DC_SPAN, w_lin.centre + DC_SPAN,
+                                  False, ctl_lin), w_lin.lo - DC_SPAN, w_lin.hi + DC_SPAN,
                                   DC_STEP, ["v(dout)"])
     trips = [dc_trip(r["vd"], r["v(dout)"], vddl / 2) for r in (lin_up, lin_dn)]
     cal_window = abs(trips[0] - trips[1])
@@ -589,13 +590,15 @@ def measure(env, fine=FINE_RATE, static=False):
 
     # ---- S: static search
     if static:
-        figures.append(("static_code", static_search(bench, vddl)))
+        figures.append(("static_code", static_search(bench, vddl, w_lin.width)))
     figures += [("sim_retries", bench.retries), ("cpu_s", round(bench.cpu, 1))]
     return figures
 
 
-def static_search(bench, vddl):
-    """Bisection on dout at vd = 0 after STATIC_HOLD (linear mode), then the closer of two trips."""
+def static_search(bench, vddl, lin_width=0.0):
+    """Bisection on dout at vd = 0 after STATIC_HOLD (linear mode), then the closer of two trips.
+    The trip ramps span +-(STATIC_W + lin_width): a linear mode with a window of its own (A_cal
+    above 1) still gives both trips."""
     def decide(c):
         ctl = Controls(vddl, False, c)
         vd = Pwl(0.0).hold(STATIC_HOLD)
@@ -612,8 +615,8 @@ def static_search(bench, vddl):
     best, best_trip = None, None
     for c in sorted({code, min(code + 1, 63)}):
         ctl = Controls(vddl, False, c)
-        vd = Pwl(-STATIC_W)
-        t_up, _ = ramp_updown(vd, STATIC_W, STATIC_RATE)
+        vd = Pwl(-STATIC_W - lin_width)
+        t_up, _ = ramp_updown(vd, STATIC_W + lin_width, STATIC_RATE)
         s = bench.run(f"s_trip{c:02d}", bench.deck(f"static trip at code {c}", vd, False, ctl),
                       vd.t, ["v(dout)"])
         w, _ = window_of(s, t_up, None, vddl, linear=True)
