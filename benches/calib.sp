@@ -59,7 +59,7 @@ meas tran env_sar avg v(xdut.env) from=$&t_sar0 to=$&t_sar
 meas tran mean_sar avg v(xdut.mean) from=$&t_sar0 to=$&t_sar
 meas tran env_fin avg v(xdut.env) from=$&t_fin0 to=$&t_fin1
 let done_us = (t_done - 2e-6) * 1e6
-let code = (vb0 > half) + 2 * (vb1 > half) + 4 * (vb2 > half) + 8 * (vb3 > half) + 16 * (vb4 > half) + 32 * (vb5 > half)
+let code = (vb0 gt half) + 2 * (vb1 gt half) + 4 * (vb2 gt half) + 8 * (vb3 gt half) + 16 * (vb4 gt half) + 32 * (vb5 gt half)
 let idd_cal_ua = -qcal / (t_done - 2e-6) * 1e6
 let idd_cal_peak_ua = -ipk * 1e6
 let env_settle_mv = abs(env_sar - env_fin) * 1e3

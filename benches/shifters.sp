@@ -61,7 +61,7 @@ let hyst_on1_v  = h_on1
 let hyst_off1_v = h_off1
 let hyst_on2_v  = h_on2
 let hyst_off2_v = h_off2
-let shifter_failures = (tie_on1_mv >= 2) + (tie_on2_mv >= 2) + (tie_off1_mv <= 20) + (tie_off2_mv <= 20) + (h_on1 <= 0.9 * vsup) + (h_on2 <= 0.9 * vsup) + (h_off1 >= 0.1 * vsup) + (h_off2 >= 0.1 * vsup)
+let shifter_failures = (tie_on1_mv ge 2) + (tie_on2_mv ge 2) + (tie_off1_mv le 20) + (tie_off2_mv le 20) + (h_on1 le 0.9 * vsup) + (h_on2 le 0.9 * vsup) + (h_off1 ge 0.1 * vsup) + (h_off2 ge 0.1 * vsup)
 echo "tie_on1_mv = $&tie_on1_mv"
 echo "tie_off1_mv = $&tie_off1_mv"
 echo "tie_on2_mv = $&tie_on2_mv"
