@@ -16,8 +16,9 @@ approaches the 15 mV half swing of a 0.4 V carrier at 10% depth.
 
 What the project does: the row ``hysteresis_mismatch`` holds ``trim.hyst_mv`` to the
 specification's 6-16 mV on every one of 40 mismatch seeds at each of the three corners (the same
-samples as the centre row). The loads and cross-coupled fingers are sized for it (see the
-comparator schematic's comments).
+samples as the centre row). With the first-cut loads (12 and 14 um2 a side) the 120 seeds give
+9.1-13.5 mV at tt, 8.0-12.3 mV at slow and 10.5-14.5 mV at fast (whole sign-off run,
+2026-12-23): the row is met, with 1.5 mV of margin at fast.
 
 Case 2: level shifters at high vdd and low vddl
 -----------------------------------------------
@@ -31,7 +32,8 @@ would ever be decoded.
 What the project does: the bench ``shifters`` switches ``tie`` (through the lpf's switch, seen on
 env and mean) and ``hyst_en`` (the comparator's shifted gate node) both ways. The row ``shifters``
 requires no failed check at every corner, and ``shifters_hv_low`` at the slow corner with vdd
-raised to 3.6 V (vddl stays 1.08 V). Both gate CI.
+raised to 3.6 V (vddl stays 1.08 V). Both gate CI, and both are met: the shifted nodes reach
+within a few nanovolts of each rail in every case.
 
 Case 3: the fast-acquire option
 -------------------------------

@@ -1,0 +1,81 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry: what failed, why, what changed. Figures name the run that showed them
+(`signoff sim signoff/auburn_demod.toml BENCH --corner C`, schematic netlists, 2026-12-23).
+
+## peakdet
+- **Envelope gain 0.68 against the 0.75 budget** (peakdet bench, tt). Cause: body effect of the
+  follower Mdet with its body on vss (n near 1.2) on top of the Cc divider. Fix: Mdet in the
+  kit's isolated p-well (isolbox) with its body on pk; gain 0.80-0.87 at tt.
+- **Replica diode pulled 130 mV low at 1.2 V peak.** Cause: the carrier leaked through Rb into the
+  weak (0.12 uA) replica diode and was rectified there. Fix: Crep (0.8 pF cap_cmim) on the replica
+  node.
+- **Start-up slower than 14 us.** Cause: a 0.05 uA replica feed could not charge Cc and Crep in
+  time. Fix: 0.12 uA feed and a start-up kick (MK, CKS, RKS) that adds current for a few us after
+  the supply ramp. Still open at slow: env settles to 1 mV only 19.7 us after power-up (see
+  the pending list, item review_r9_start_up).
+- **A 1:8 PMOS feed mirror at l = 10 um settled slowly.** Cause: its own gate capacitance. Fix:
+  1:4 at l = 4 um.
+
+## lpf
+- **Tie on env could not meet R1 (C1 + C2) <= 1 us at slow together with the slew and ripple
+  budgets.** Cause: rppd's substrate capacitance (about 47.5 aF a square, 0.92 pF for the 5 Mohm
+  R2) puts at least 2.5 pF on the mean side even with C2 = 0. Fix: R1 split in two sections
+  (R1A-C1A to the node n1, then R1B-C1B to env); the tie switch joins mean to n1, which only R1A
+  (115 kohm) charges. At DC env equals n1, so env = mean while tied.
+- **Ripple over budget with one RC section at 1 uA.** Fix: the two-section R1-C1 above.
+
+## comparator, trimdac, outbuf
+- **Comparator delay 0.535 us at 4 mV beyond the trip at fast, over the 0.5 us budget** (comparator
+  step bench, 4 uA tail). Fix: a fifth tail unit (5 uA): 0.460 us. The tail now exceeds the
+  plan's 2-4 uA budget; the comparator's 7.5 uA stays inside its 8 uA.
+- **Trim step shrank with the larger tail.** Fix: the DAC's reference diodes cut from 20 to 18
+  units, unit current about 14 nA: 0.58 / 0.50 / 0.70 mV a step at tt / slow / fast.
+- **outbuf limiter drew 1.02 uA at fast with l = 12 um** (over the 1 uA crowbar budget). Fix:
+  l = 16 um: 0.47 / 0.20 / 0.76 uA at tt / slow / fast.
+- **Hysteresis spread under mismatch** (second review, case 1): estimated sigma 1.5-2 mV from the
+  loads' area (12 and 14 um2 a side). Over 40 seeds a corner the window stays within 8.1-14.5 mV
+  (trim bench); the margin to 16 mV at fast is 1.5 mV. Larger loads would add delay (the load
+  nodes are near 130 fF by a hand estimate, over the 100 fF budget); source degeneration of the
+  finger groups is the next step if the margin shrinks.
+- **Master diode's operating point diverged in 2 of 120 mismatch samples** (ibias at -33 kV, then
+  'Timestep too small' at the initial point) in the trim bench, where the bias starts from a DC
+  operating point. Fix: a `.nodeset` of ibias and vbn near the diode's voltage in the trim bench's
+  decks. The link and calib decks start from a supply ramp and never met it.
+
+## benches
+- **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
+  local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
+  nothing (214, 220 and 210 s for the first 90 us). Fix (bench only): trapezoidal integration at
+  reltol 3e-4. First 90 us at 1.2 V: gear 3e-4 180 s, trap 3e-4 117 s; against gear 3e-4 the
+  trap record keeps the calibration code and done time, dout's edges within 2 ns and mean within
+  0.3 mV (0.5 us averages). Gear at reltol 1e-3 was faster (101 s) but moved mean by 1.1 mV.
+- **Link scorer refused a record whose time repeated** (`wrdata` at 7 digits printed two close
+  points alike). Fix: 10 digits; the scorer keeps the first of equal times and fails on a time
+  that goes back.
+- **calib printed no code**: `let code = (vb0 > half) + ...` - in ngspice's control language a
+  bare `>` redirects output. Fix: the operators gt, ge, le.
+- **Trim bench DC sweeps hung** in 4 of 120 samples: a second `dc` in one ngspice process finds
+  d_cosim's Icarus run finished ('This VVP simulation has already run and can not be reused').
+  Fix: each sweep its own ngspice run (same circuit and seed, so the same mismatch).
+- **Hysteresis read on DC sweeps came out 7.9 mV against 10.9 mV on slow ramps** at tt: in a
+  bistable circuit Newton can leave a branch before its trip. The calibration-mode window (one
+  operating point at each input) is read on DC sweeps; the hysteresis window on ramps.
+- **The planted no-hysteresis fault crashed the trim bench** instead of failing its row: the
+  static search's trip ramps (+-3 mV) could not hold a linear mode with a window of its own.
+  Fix: the DC sweeps and the static ramps span the fine ramps' linear-mode window, whatever its
+  width; the fault now reads hyst_mv = 0.18 mV at tt.
+- **lpf and peakdet benches read at slow while env still settled from start-up** (gain 0.73,
+  ripple 1.9 mV). Fix: windows moved to 26 us, and startup_us printed.
+- **'timestep too small' when a modulation ramp started on the carrier's negative peak**
+  (9.875 us). Fix: ramps moved by 5 ns.
+- **`meas ... find v(a,b)` fails in ngspice 45.** Fix: two measures and a `let`.
+- **Trim bench rate check failed in its first cut.** Cause: the check counted the fast return
+  through the +-2 mV band after the output had switched. Fix: `ramp.max_rate_through` looks only
+  at the one pass through the band that holds the trip.
+- **R5 marginal at 0.1 mV/us**: at tt hyst_mv read 10.47, 10.16, 9.96 and 9.84 mV at 0.2, 0.1,
+  0.05 and 0.025 mV/us; halving from 0.1 moved it by 0.196 mV. Fix: fine ramps at 0.05 mV/us.
+- **'timestep too small' in a forced trim run** (tt, sample 1) at the comparator's flip. Cause
+  (suspected): the FSM's input bridge fired an event on every dout flip while the FSM was held in
+  reset. Fix: in forced runs cmp is held at 0 through bench resistors; a run that still stops
+  this way is retried once with a quarter of the time step.
