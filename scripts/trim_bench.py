@@ -408,8 +408,15 @@ class Bench:
             ".endc",
             ".end",
         ])
+        self._ngspice(name, text + control + "\n")
+        return read_waves(out)
+
+
+    def _ngspice(self, name, deck_text):
+        """Write NAME.sp, run ngspice on it in the run folder (log NAME.log), count its CPU time;
+        a non-zero exit or a failure line in the log is a BenchError."""
         deck = self.dir / f"{name}.sp"
-        deck.write_text(text + control + "\n")
+        deck.write_text(deck_text)
         log = self.dir / f"{name}.log"
         t0 = os.times()
         with open(log, "w") as f:
@@ -420,8 +427,6 @@ class Bench:
         bad = log_failure(log.read_text(errors="replace"))
         if proc.returncode != 0 or bad:
             raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
-        return read_waves(out)
-
 
     def run_dc(self, name, text, v_from, v_to, step, saves):
         """Forward and backward DC sweeps of the differential source vdp (vdn held at 0, so
@@ -447,18 +452,7 @@ class Bench:
                 ".endc",
                 ".end",
             ])
-            deck = self.dir / f"{name}_{sense}.sp"
-            deck.write_text(text + control + "\n")
-            log = self.dir / f"{name}_{sense}.log"
-            t0 = os.times()
-            with open(log, "w") as f:
-                proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=f,
-                                      stderr=subprocess.STDOUT)
-            t1 = os.times()
-            self.cpu += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-            bad = log_failure(log.read_text(errors="replace"))
-            if proc.returncode != 0 or bad:
-                raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
+            self._ngspice(f"{name}_{sense}", text + control + "\n")
             records.append(read_dc(out, ["vd"] + saves))
         return records
 
