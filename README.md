@@ -28,8 +28,8 @@ ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output
 ## Results
 
 Schematic netlists with estimated wire loads (no block is drawn yet), 10% depth. The row figures
-come from one whole `signoff run signoff/auburn_demod.toml` (the check that `make check` makes) on
-2026-12-23, at the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C);
+come from the whole `signoff run signoff/auburn_demod.toml` inside CI (`.ci/run` on a clean
+clone, 2026-12-23), at the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C);
 `S` below is `signoff sim signoff/auburn_demod.toml`, which runs the same benches one at a time.
 The rows and limits are the specification's.
 
@@ -58,16 +58,20 @@ Budgets and review expectations not met yet are listed there too, with their fig
 
 ### Run times (R7)
 
-From the same whole `signoff run` (8 cores, every bench's runs in parallel), 2026-12-23:
+One link run at tt alone (`make typ`: `S link --corner tt --at vpk=0.4,1.2 -j 2` on an otherwise
+idle 8-core machine, 2026-12-23): 5.8 min at 0.4 V peak, 7.4 min at 1.2 V peak, one core each.
+Inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone, 8 cores, every bench's runs in
+parallel, 2026-12-23):
 
 | run | wall time of one run |
 |---|---|
-| link at tt, 0.4 / 1.2 / 0.25 V peak | 6.1 / 7.4 / 5.6 min |
-| link at slow, 0.4 / 1.2 V | 6.2 / 7.7 min |
-| link at fast, 0.4 / 1.2 V | 5.9 / 6.8 min |
-| trim, one seed (123 runs) | 27 to 56 s CPU, mean 32 s |
-| whole `signoff run` | 21.8 min (127.6 CPU minutes) |
-| CI (`.ci/run` on a clean clone) | in the closing note of each landing |
+| link at tt, 0.4 / 1.2 / 0.25 V peak | 6.2 / 7.9 / 5.0 min |
+| link at slow, 0.4 / 1.2 V | 6.4 / 8.1 min |
+| link at fast, 0.4 / 1.2 V | 6.5 / 7.4 min |
+| trim, one seed (123 runs) | 27 to 49 s CPU, mean 34 s |
+| the planted fault (hysteresis row at three corners) | 124 s |
+| whole `signoff run` | 19.4 min of the spec group, 21.6 min in all |
+| CI (`.ci/run`) | 1296 s (21.6 min) |
 
 ## Use
 

@@ -14,7 +14,7 @@ or the pending row that says when it will be. All runs below are on the schemati
 | R4 | trim bench judged a stand-in for the SAR | trim bench = comparator + trimdac + outbuf with its load, decided by cal_fsm through d_cosim at 1 MHz; static search at the nominal seed; calib deck code | nominal seed: trim code 32 at tt, slow and fast; static search 32 at tt, slow and fast; calib code 31 at every corner and both peaks (`S calib --corner tt,slow,fast`): within 1 LSB | shown |
 | R5 | ramp overshoot inflates the hysteresis | fine ramps at 0.05 mV/us within 2 mV of each trip; recorded runs with `--half-rate` (scripts/trim_bench.py run with the headers and netlists of `S trim`, nominal seed) | hyst_mv at 0.05 and 0.025 mV/us: tt 10.868 and 10.714 (0.154 mV), slow 9.685 and 9.542 (0.142), fast 12.109 and 11.933 (0.176): each under 0.2 mV; ramp reading in scripts/ramp.py with known-window pytest cases | shown |
 | R6 | a fixed-delay model misses the minimum depth | the model is not built | - | pending `model` |
-| R7 | CI time of a transistor depth search | link run time measured (README, run times); link deck integrates with trap at reltol 3e-4 after a timed comparison (design notes, link run time); the depth search comes with the model | one link run at tt: 6.1 min at 0.4 V, 7.4 min at 1.2 V in the whole `signoff run` (README, run times) | partly: depth search pending `model` |
+| R7 | CI time of a transistor depth search | link run time measured (README, run times); link deck integrates with trap at reltol 3e-4 after a timed comparison (design notes, link run time); the depth search comes with the model | one link run at tt alone: 5.8 min at 0.4 V, 7.4 min at 1.2 V peak (README, run times); CI 21.6 min | partly: depth search pending `model` |
 | R8 | crowbar while `out` rests at outbuf's threshold | hysteresis on in IDLE and SETTLE, off only in SAR (rtl/cal_fsm.sv); outbuf first stage limited by a long NMOS (0.47/0.20/0.76 uA at tt/slow/fast, operating point); calib prints `idd_cal_ua` and `idd_cal_peak_ua` | idd_cal_ua 9.32/9.23/9.38 uA at tt/slow/fast, 0.4 V (budget 12); peak 65/40/82 uA, short spikes at the hyst_en edges | shown (peak recorded) |
 | R9 | start-up settling not budgeted | calib prints `env_settle_mv` (env at the first SAR trial against env at done) and `tie_diff_mv`; peakdet bench prints `startup_us`; lpf bench `tau_tie_us` | tau_tie 0.55/0.66/0.47 us (budget 1 us); env_settle_mv 0.73/10.6/1.07 mV at tt/slow/fast, 0.4 V; peakdet start-up 8.5/19.7/10.5 us. Calibration still lands within 1 LSB of the trim code at slow | not met at slow and fast: pending `review_r9_start_up` |
 | R10 | envelope gain below 0.85 | detector in an isolated p-well with its body on its source; peakdet bench gain at 0.25, 0.4 and 1.2 V peak | tt 0.80/0.84/0.87, slow 0.82/0.85/0.88, fast 0.76/0.81/0.85 (budget 0.75) | shown |
