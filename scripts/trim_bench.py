@@ -129,7 +129,9 @@ def log_failure(text):
     """The first line of an ngspice log that says the run failed, or None."""
     for line in text.splitlines():
         if (re.match(r"\s*error", line, re.I) or "Timestep too small" in line
-                or "simulation(s) aborted" in line or "Simulation interrupted" in line):
+                or "simulation(s) aborted" in line or "Simulation interrupted" in line
+                or "Unable to open input file" in line
+                or "mismatched XSPICE/co-simulator" in line):
             return line.strip()
     return None
 
@@ -309,7 +311,17 @@ class Bench:
         vvp = ROOT / "build/cosim/cal_fsm.vvp"
         if not vvp.is_file():
             raise BenchError(f"{vvp} missing: run `make cosim` first")
-        io = (ROOT / "spice/cal_fsm_io.spice").read_text().replace("$ROOT", str(ROOT))
+        # d_cosim's file name is read from the netlist, which ngspice lowercases: a project path
+        # with capitals could not be opened (and ngspice then hung). The run folder gets a link
+        # with a lowercase name, named relative to it (ngspice runs in the run folder).
+        link = self.dir / "cal_fsm.vvp"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(vvp)
+        io = (ROOT / "spice/cal_fsm_io.spice").read_text()
+        if "$ROOT/build/cosim/cal_fsm.vvp" not in io:
+            raise BenchError("spice/cal_fsm_io.spice no longer names $ROOT/build/cosim/cal_fsm.vvp")
+        io = io.replace("$ROOT/build/cosim/cal_fsm.vvp", "./cal_fsm.vvp")
         (self.dir / "cal_fsm_io.spice").write_text(io)
 
     def deck(self, title, vd, fsm, controls=None):

@@ -218,6 +218,8 @@ def test_garbled_waveform_file(tmp_path, text, match):
     "Error: no such vector v(dout)",
     "ERROR: (internal)  Simulation interrupted due to error!",
     "tran simulation(s) aborted",
+    "/tmp/ci.einx/main/build/cosim/cal_fsm.vvp: Unable to open input file.",
+    "Instance: a.xfsm.a_fsm   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
 ])
 def test_log_failure_found(line):
     assert tb.log_failure("Circuit: trim bench\n" + line + "\nNo. of Data Rows : 10\n") == line.strip()

@@ -79,3 +79,9 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (suspected): the FSM's input bridge fired an event on every dout flip while the FSM was held in
   reset. Fix: in forced runs cmp is held at 0 through bench resistors; a run that still stops
   this way is retried once with a quarter of the time step.
+- **The trim bench's FSM never ran in a clone whose path held capitals** (CI in /tmp/ci.eINX:
+  every trim run failed or hung, while a clone in /tmp/ci.3psf had passed). Cause: ngspice
+  lowercases the netlist, d_cosim's file name with it, so `$ROOT/build/cosim/cal_fsm.vvp` could
+  not be opened; with no co-simulator the mismatch runs hung. Fix: the run folder gets a link
+  `cal_fsm.vvp` and the deck names it relatively (as signoff does for the link and calib decks);
+  'Unable to open input file' and a co-simulator port-count mismatch in a log now fail the run.
