@@ -227,14 +227,11 @@ def read_dc(path, names):
 
 def dc_trip(x, y, level):
     """The one input value where a DC sweep's output y crosses level (x in sweep order, up or
-    down), linearly interpolated. No crossing, or more than one, is an error."""
+    down), linearly interpolated (ramp's crossing finder, on x in place of time). No crossing,
+    or more than one, is an error."""
     if len(x) != len(y) or len(x) < 2:
         raise BenchError("DC sweep: fewer than two points, or columns of unequal length")
-    hits = []
-    for k in range(1, len(x)):
-        a, b = y[k - 1] - level, y[k] - level
-        if (a < 0) != (b < 0):
-            hits.append(x[k - 1] + (x[k] - x[k - 1]) * (-a) / (b - a))
+    hits = [c[0] for c in ramp._cross(x, y, level)]
     if len(hits) != 1:
         raise BenchError(f"DC sweep: {len(hits)} crossings of {level:.3g} V, expected one")
     return hits[0]
@@ -517,7 +514,7 @@ def main(argv=None):
 
 
 def measure(env, fine=FINE_RATE, static=False):
-    """Runs A, B, C (and S); returns the figures as (name, value) pairs."""
+    """Runs A, B, C, D (and S); returns the figures as (name, value) pairs."""
     vddl = float(env["VDDL"])
     bench = Bench(env["DIR"], env["HEADER"], env["NETLIST"], vddl)
     trims = [f"v(trim{b})" for b in range(6)]
