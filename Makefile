@@ -34,8 +34,9 @@ build/cosim/cal_fsm.vvp: $(RTL)
 
 SIM        := signoff sim $(CONFIG)
 SEEDS      ?= 40
+JOBS       ?= 4
 
-.PHONY: typ calib corners mismatch check test layout model datasheet clean
+.PHONY: typ calib corners mismatch diag-window check test layout model datasheet clean
 
 # ---- what a user types
 typ: netlist cosim            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
@@ -47,8 +48,19 @@ calib: netlist cosim          ## start-up calibration with the FSM, tt
 corners: netlist cosim        ## link, calib and trim (nominal seed) at tt, slow and fast
 	$(SIM) link calib trim --corner tt,slow,fast --samples 0 --out build/signoff/corners
 
-mismatch: netlist cosim       ## trim bench over SEEDS mismatch seeds at each of its corners
-	$(SIM) trim --samples $(SEEDS) --out build/signoff/mismatch
+mismatch: netlist cosim       ## trim over SEEDS seeds a corner; link at 0.4 V, 16 seeds at slow and fast (R14)
+	$(SIM) trim --samples $(SEEDS) -j $(JOBS) --out build/signoff/mismatch
+	signoff sim corners/mismatch.toml link --samples 16 -j $(JOBS) --out build/signoff/mismatch-link
+
+# the comparator's switched cross fingers shifted (patched copy of its netlist, never the product)
+# so that the trim bench reads the widest seed's trips, then the link at ff, 125 C, 2.7 V, wcs
+SHIFT10    ?= 0.01275
+SHIFT20    ?= 0.02405
+diag-window: netlist cosim
+	@mkdir -p build/diag
+	$(PYTHON) scripts/force_window.py build/netlist/comparator.spice build/diag/comparator.spice \
+	    --shift h10:tn:$(SHIFT10) --shift h20:tp:$(SHIFT20)
+	signoff sim corners/diag_window.toml trim link --corner ff_hot_lowv_wcs -j 2 --out build/signoff/diag-window
 
 test:                         ## measurement scripts' known-answer tests
 	$(PYTHON) -m pytest -q tests
