@@ -85,3 +85,13 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   not be opened; with no co-simulator the mismatch runs hung. Fix: the run folder gets a link
   `cal_fsm.vvp` and the deck names it relatively (as signoff does for the link and calib decks);
   'Unable to open input file' and a co-simulator port-count mismatch in a log now fail the run.
+
+## layout
+- **trimdac sheet redrawn as a circuit diagram (R13)**, 2026-12-23: reference on the left, bit
+  columns (switch pair, inverter, unit array MUk[2^k-1:0]) to the right, tp and tn to the ports on
+  the right, vdd top, vss bottom. Before the change, the old netlist was kept at
+  /tmp/lay/trimdac_old.spice and compared with the new one from `make netlist`:
+  `netgen -batch lvs "old.spice trimdac" "build/netlist/trimdac.spice trimdac"
+  $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl out.txt`: "Circuits match uniquely"
+  (113 devices, 30 nets after merging in both). Internal net names (pr, sr1-3, vbd, u0-u5, ud,
+  tb0-tb5) are kept by wire labels; unit devices are now named MUk[i] and MD[i].
