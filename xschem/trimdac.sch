@@ -299,28 +299,19 @@ C {lab_pin.sym} 4100 300 0 1 {name=l82 lab=vss}
 N 4100 330 4100 420 {lab=ud}
 N 3920 420 4100 420 {lab=ud}
 N 4100 270 4100 40 {lab=tn}
-C {capa.sym} 4460 140 0 0 {name=CW_tp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {capa.sym} 4520 140 0 0 {name=CW_tn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-N 4460 80 4460 110 {lab=tp}
-N 4520 40 4520 110 {lab=tn}
-C {lab_pin.sym} 4460 170 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 4520 170 0 1 {name=l84 lab=vss}
-T {CW_tp, CW_tn: 3 fF wire estimate} 4400 200 0 0 0.2 0.2 {}
 N 620 80 1140 80 {lab=tp}
 N 1140 80 1660 80 {lab=tp}
 N 1660 80 2180 80 {lab=tp}
 N 2180 80 2700 80 {lab=tp}
 N 2700 80 3220 80 {lab=tp}
-N 3220 80 4460 80 {lab=tp}
-N 4460 80 4560 80 {lab=tp}
+N 3220 80 4560 80 {lab=tp}
 N 980 40 1500 40 {lab=tn}
 N 1500 40 2020 40 {lab=tn}
 N 2020 40 2540 40 {lab=tn}
 N 2540 40 3060 40 {lab=tn}
 N 3060 40 3580 40 {lab=tn}
 N 3580 40 4100 40 {lab=tn}
-N 4100 40 4520 40 {lab=tn}
-N 4520 40 4560 40 {lab=tn}
+N 4100 40 4560 40 {lab=tn}
 T {trimdac: 6-bit binary current-steering trim DAC on the comparator's load nodes} -360 -260 0 0 0.4 0.4 {}
 T {trimK = 1 sinks 2^K I_u from tp, else from tn; higher code moves the trip toward positive inp - inn} -360 -210 0 0 0.25 0.25 {}
 T {as, ad, ps, pd unset: the models compute junction areas from w and ng} -360 -180 0 0 0.25 0.25 {}
