@@ -102,11 +102,11 @@ for {set i 0} {$i < $nrows} {incr i} {
         }
     }
 }
-# tracks: the body net on top (nearest the row above), tp and tn side by side
+# tracks: the body net on top (nearest the row above); tp and tn a pair, one empty track apart
 for {set i 0} {$i <= $nrows} {incr i} {
     set b [lindex $cbody($i) 0]
     set ts [lsort [lsearch -all -inline -not -exact $cnets($i) $b]]
-    if {[lsearch $ts tp] >= 0} {set ts [concat tp tn [lsearch -all -inline -not -regexp $ts {^t[pn]$}]]}
+    if {[lsearch $ts tp] >= 0} {set ts [concat tp - tn [lsearch -all -inline -not -regexp $ts {^t[pn]$}]]}
     if {$b ne ""} {lappend ts $b}
     set tracks($i) $ts
 }
@@ -211,13 +211,14 @@ for {set i 0} {$i <= $nrows} {incr i} {
         }
     }
     foreach net $tracks($i) {
+        if {$net eq "-"} continue
         set ty $tracky($i,$net)
         set x1 $tx1($net); set x2 $tx2($net)
         if {[info exists spinex($net)]} {
             set x1 [expr {$spinex($net)}]
             via via3 $x1 $ty
         } elseif {$net in {tp tn}} {
-            set x1 $xleft; set x2 $rowx(4)
+            set x1 [expr {min($tx1(tp), $tx1(tn))}]; set x2 [expr {max($tx2(tp), $tx2(tn))}]
         } elseif {$net eq "vbn"} {
             set x1 $xleft
         }
