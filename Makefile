@@ -60,9 +60,19 @@ check: netlist cosim test     ## the README's test command: build, pytest, sign-
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
+# ---- core layout: Magic Tcl scripts draw build/layout/*.mag; signoff extracts and matches each
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN      := trimdac
+
+layout: netlist $(DRAWN:%=build/layout/%.mag)
+	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@grep -q '^$*: ' build/layout/$*.log || { tail -n 5 build/layout/$*.log; exit 1; }
+
 # ---- parts not built yet: each names its pending row
-layout:
-	@echo "make layout: not built yet (pending row 'layout' in signoff/pending)"; exit 1
 model:
 	@echo "make model: not built yet (pending row 'model' in signoff/pending)"; exit 1
 datasheet:
