@@ -66,6 +66,7 @@ DRAWN      := trimdac
 
 layout: netlist $(DRAWN:%=build/layout/%.mag)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+	$(PYTHON) scripts/layout_png.py $(DRAWN)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
