@@ -95,3 +95,31 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl out.txt`: "Circuits match uniquely"
   (113 devices, 30 nets after merging in both). Internal net names (pr, sr1-3, vbd, u0-u5, ud,
   tb0-tb5) are kept by wire labels; unit devices are now named MUk[i] and MD[i].
+- **trimdac drawn** (`layout/trimdac.tcl`, `make layout`): rows of the kit's devices from Magic's
+  sg13g2 generators, each in its own guard ring, rings abutted; metal2 stubs from drain, gate and
+  source up (ring via down) to metal3 tracks in the channels between rows; metal4 spines on the left
+  join a net's tracks. The 63 units, the fixed unit and the 18 reference diodes sit in one 6 x 14
+  array of point-symmetric pairs (bit 0 and the fixed unit at the centre, two spare dummies at the
+  far corners, each bit's pairs spread evenly over the distances from the centre), with a dummy at
+  each row end and a dummy row above and below (46 dummies, D = G = S = vss). tp and tn are one
+  pair of metal3 tracks of equal length, one track apart, only as long as the switch row.
+  `signoff run signoff/trimdac.toml` (2026-12-23): drc no violation, lvs 113 devices and 12 ports
+  match, area 15976 um2 (166 x 97 um), wiring 1467 fF (683 fF of it vbd to vss, a bias node),
+  tp 6.7 fF and tn 8.6 fF of wiring (`signoff extract`, build/extracted/trimdac.spice), DNL row
+  -0.534 LSB worst over 20 seeds at tt on the extracted netlist; the layout fault is caught by lvs.
+- **DRC on the first drawing: pSD space to the NFET gate 0.22 um (pSD.j, 151 places)**. Cause: with
+  the gate contact only on top (topc 1, botc 0) the generator draws the guard ring's bottom tap too
+  close to the gate. Fix: contacts on both ends (topc 1, botc 1); the lower gate bar of the short
+  (l = 0.5 um) gates is widened to the metal2 minimum area (M2.d).
+- **Metal2 bars of the ring taps 0.2 um apart between abutted devices (M2.b) and a 0.1 um metal1
+  notch at each abutment (M1.b)**. Cause: the generator's via bar on the bottom ring (viagb) stops
+  short of the ring's end. Fix: no via bar; one via1 a row on the ring's left corner, with a
+  metal1 patch that reaches the ring's side.
+- **DNL bench: the DAC was dead in seed 20 at tt** (lsb 3.6e-5 nA): the master bias diode's
+  operating point diverged, as met in the trim bench. Fix: `.nodeset v(ibias)=0.85 v(vbn)=0.85`.
+- **DNL at tt, 20 seeds** (`signoff sim signoff/trimdac.toml dnl --corner tt --schematic`):
+  -0.81 LSB worst on the schematic, -0.53 on the extracted netlist; the seeds draw device by device
+  in the netlist's order, so the two sets are different dies. The nominal DNL is at most 0.07 LSB
+  at the three corners (`--samples 0`), so the spread is mismatch: about 3% a unit, and the worst
+  steps are at codes 8k (bit 3 against bits 0-2). A seed below -1 LSB would make the DAC
+  non-monotonic; more unit area is the lever if a larger run meets one.
