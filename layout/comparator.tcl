@@ -1,0 +1,321 @@
+# comparator layout: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator.tcl
+# Rows of the kit's devices (Magic's sg13g2 generators, each in its guard ring), straight metal2
+# stubs to metal3 tracks in the channels between rows, metal4 spines on the left, as in trimdac.tcl.
+units microns
+set out [file normalize [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]]
+file mkdir $out
+
+# ---- devices: name type w l D G S body [gdown]
+# input pair: ABBA with a dummy at each end, gates taken down, away from tp and tn above
+set pair {
+    MXP0 pmos 20 1 vdd vdd vdd vdd gdown
+    M1_0 pmos 20 1 tn inp tail vdd gdown
+    M2_0 pmos 20 1 tp inn tail vdd gdown
+    M2_1 pmos 20 1 tp inn tail vdd gdown
+    M1_1 pmos 20 1 tn inp tail vdd gdown
+    MXP1 pmos 20 1 vdd vdd vdd vdd gdown
+}
+# loads M3/M4 and cross fingers M10/M20 with the hysteresis fingers, interdigitated: the right
+# half mirrors the left with tn and tp exchanged (centroids of M3, M4 at the centre, M10, M20
+# within 0.1 of a pitch), a dummy at each end
+set half {M10h M20h M3 M20 M10 M4 M20 M10 M4 M3 M4 M10 M3}
+set partner {M3 M4 M4 M3 M10 M20 M20 M10 M10h M20h M20h M10h}
+array set pin {
+    M3 {tn tn vss}  M4 {tp tp vss}  M10 {tp tn vss}  M20 {tn tp vss}
+    M10h {h10 tn vss}  M20h {h20 tp vss}
+}
+set seq $half
+foreach g [lreverse $half] {lappend seq [dict get $partner $g]}
+set load [list MXL0 nmos 0.5 4 vss vss vss vss]
+foreach g $seq {
+    if {![info exists cnt($g)]} {set cnt($g) 0}
+    lassign $pin($g) d gt s
+    lappend load ${g}_$cnt($g) nmos 0.5 4 $d $gt $s vss
+    incr cnt($g)
+}
+lappend load MXL1 nmos 0.5 4 vss vss vss vss
+set nmisc {
+    M5_0 nmos 0.5 4 out tn vss vss
+    M6_0 nmos 0.5 4 pm tp vss vss
+    M6_1 nmos 0.5 4 pm tp vss vss
+    M5_1 nmos 0.5 4 out tn vss vss
+    MB0 nmos 1 4 ibias vbn vss vss
+    MNB1 nmos 1 4 pb vbn vss vss
+    R0 rppd 0.5 4 ibias - vbn vss
+    MS10 nmos 1 0.5 tp hyst_hv h10 vss
+    MS20 nmos 1 0.5 tn hyst_hv h20 vss
+    MLI1 nmos 1 0.5 hbl hyst_en vss vss
+    MLN1 nmos 4 0.5 hyst_hvb hyst_en vss vss
+    MLN2 nmos 4 0.5 hyst_hv hbl vss vss
+}
+set pmisc {
+    MPB pmos 4 4 pb pb vdd vdd
+    MPT_0 pmos 4 4 tail pb vdd vdd
+    MPT_1 pmos 4 4 tail pb vdd vdd
+    MPT_2 pmos 4 4 tail pb vdd vdd
+    MPT_3 pmos 4 4 tail pb vdd vdd
+    MPT_4 pmos 4 4 tail pb vdd vdd
+    M7 pmos 1 4 pm pm vdd vdd
+    M8 pmos 1 4 out pm vdd vdd
+    MLP1 pmos 0.5 4 hyst_hvb hyst_hv vdd vdd
+    MLP2 pmos 0.5 4 hyst_hv hyst_hvb vdd vdd
+    MLI2 pmos 2 0.5 hbl hyst_en vddl vddl
+}
+# rows bottom to top, each with its turn: 1 = devices turned 90 degrees (gate length upright,
+# drain up, source strapped to the ring, which must be its body), for a short load row
+set rows [list [list 0 $pair] [list 1 $load] [list 0 $nmisc] [list 0 $pmisc]]
+set ports {inp inn out tp tn hyst_en ibias vbn vdd vddl vss}
+
+# ---- generated cells; rppd is read back from a GDS that holds its EXTBlock (Magic writes none)
+proc devcell {type w l} {
+    global cells out
+    set key "$type $w $l"
+    if {[info exists cells($key)]} {return $cells($key)}
+    if {$type eq "rppd"} {
+        set g [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 1]
+        load $g
+        gds write $out/$g.gds
+        # EXTBlock: the resistor's poly grown by 0.18 um (the kit's Rppd rules), in a renamed copy
+        set c rppd_extb
+        set x [expr {$w / 2.0 + 0.18}]; set y [expr {$l / 2.0 + 0.61}]
+        exec python3 -c "import klayout.db as db, sys
+l = db.Layout(); l.read(sys.argv\[1\]); t = l.top_cell(); t.name = sys.argv\[2\]
+t.shapes(l.layer(111, 0)).insert(db.DBox(-$x, -$y, $x, $y))
+l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
+        gds readonly true
+        gds read $out/$c.gds
+    } else {
+        set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 1 topc 1 botc 1]
+    }
+    set cells($key) $c
+    return $c
+}
+# half sizes between ring centre lines
+proc geom {type w l} {
+    if {$type eq "rppd"} {return [list [expr {$w / 2.0 + 0.56}] [expr {$l / 2.0 + 0.99}]]}
+    return [list [expr {$l / 2.0 + 0.7}] [expr {$w / 2.0 + 0.59}]]
+}
+
+# ---- geometry
+set TP 0.6 ;# track pitch
+set TW 0.3 ;# track width
+set SW 0.2 ;# stub width
+set GAP 3.0 ;# between rings of different devices in a row
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+proc via {layer x y} {rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
+proc parse {row} {
+    set devs {}
+    set i 0
+    while {$i < [llength $row]} {
+        set d [lrange $row $i [expr {$i + 7}]]
+        if {[lindex $row [expr {$i + 8}]] eq "gdown"} {lappend d 1; incr i 9} else {lappend d 0; incr i 8}
+        lappend devs $d
+    }
+    return $devs
+}
+foreach row $rows {foreach dv [parse [lindex $row 1]] {lassign $dv nm t w l; devcell $t $w $l}}
+# place rows in x first: stubs per channel (up from row i into channel i + 1, down into i)
+set nrows [llength $rows]
+for {set i 0} {$i <= $nrows} {incr i} {set up($i) {}; set dn($i) {}; set bd($i) {}}
+for {set i 0} {$i < $nrows} {incr i} {
+    set x 0.0; set prev ""; set hmax 0.0
+    lassign [lindex $rows $i] rot($i) row
+    foreach dv [parse $row] {
+        lassign $dv nm t w l d g s b gd
+        lassign [geom $t $w $l] hx hy
+        if {$rot($i)} {lassign [list $hy $hx] hx hy}
+        set key "$t $w $l"
+        if {$prev ne "" && $prev ne $key} {set x [expr {$x + $GAP}]}
+        set cx [expr {$x + $hx}]
+        lappend devx($i) [list $nm $cells($key) $cx $hy $t $w $l $d $g $s $b $gd [expr {$prev ne $key}]]
+        set hmax [expr {max($hmax, 2 * $hy)}]
+        set x [expr {$cx + $hx}]
+        set prev $key
+    }
+    set rowh($i) $hmax
+    set rowx($i) $x
+}
+# stub lists: {net x y-relative-to-row-base direction}
+for {set i 0} {$i < $nrows} {incr i} {
+    foreach dv $devx($i) {
+        lassign $dv nm cell cx hy t w l d g s b gd first
+        set cy $hy
+        if {$rot($i)} {
+            # turned: drain pad on top, gate bar on the right, source strapped to the ring below
+            if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
+            lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
+            lappend up([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + $l / 2.0 - 0.5}]]
+            lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + $l / 2.0 - 0.5}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 - 0.11}]]
+            lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
+            lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
+            lappend m1($i) [list [expr {$cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 + 0.6}] [expr {$cy - $l / 2.0 - 0.62}]]
+            if {$first} {
+                set bx [expr {$cx - $hx}]; set by [expr {$cy + $hy - 0.21}]
+                lappend up([expr {$i + 1}]) [list $b $bx [expr {$by - 0.15}]]
+                lappend m1($i) [list [expr {$bx - 0.105}] [expr {$cy + $hy - 0.46}] [expr {$bx + 0.105}] [expr {$cy + $hy + 0.08}]]
+                lappend v1($i) [list $bx $by]
+            }
+            continue
+        }
+        if {$t eq "rppd"} {
+            lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.24}]]
+            lappend up([expr {$i + 1}]) [list $s [expr {$cx + 0.6}] [expr {$cy - $l / 2.0 - 0.425}]]
+            lappend jog($i) [list [expr {$cx - 0.18}] [expr {$cy - $l / 2.0 - 0.425}] [expr {$cx + 0.7}] [expr {$cy - $l / 2.0 - 0.055}]]
+        } else {
+            set sx [expr {$l / 2.0 + 0.24}]
+            set yp [expr {$cy - $w / 2.0 + 0.03}]
+            lappend up([expr {$i + 1}]) [list $d [expr {$cx - $sx}] $yp]
+            lappend up([expr {$i + 1}]) [list $s [expr {$cx + $sx}] $yp]
+            if {$gd} {
+                lappend dn($i) [list $g $cx [expr {$cy - $w / 2.0 - 0.1}]]
+            } else {
+                lappend up([expr {$i + 1}]) [list $g $cx [expr {$cy + $w / 2.0 + 0.1}]]
+            }
+            if {$l < 1} {lappend m2fill($i) [list [expr {$cx - 0.14}] [expr {$cy - $w / 2.0 - 0.615}] [expr {$cx + 0.14}] [expr {$cy - $w / 2.0 - 0.075}]]}
+        }
+        if {$first} {lappend bd($i) [list $b [expr {$cx - [lindex [geom $t $w $l] 0] + 0.4}] 0.0]}
+    }
+}
+# tracks: nets of up stubs, then of down stubs, then bodies (nearest the row above)
+for {set i 0} {$i <= $nrows} {incr i} {
+    set u {}; set dw {}; set bb {}
+    foreach s $up($i) {lappend u [lindex $s 0]}
+    foreach s $dn($i) {lappend dw [lindex $s 0]}
+    foreach s $bd($i) {lappend bb [lindex $s 0]}
+    set bb [lsort -unique $bb]
+    set dw [lsort -unique [lmap n $dw {expr {$n in $bb ? [continue] : $n}}]]
+    set u [lsort -unique [lmap n $u {expr {$n in $bb || $n in $dw ? [continue] : $n}}]]
+    if {"tp" in $u && "tn" in $u} {set u [concat tp - tn [lmap n $u {expr {$n in {tp tn} ? [continue] : $n}}]]}
+    set tracks($i) [concat $u $dw $bb]
+}
+load comparator -silent
+set y 0.0
+for {set i 0} {$i <= $nrows} {incr i} {
+    set k 0
+    foreach net $tracks($i) {
+        set tracky($i,$net) [expr {round(($y + $TP * ($k + 1)) / 0.005) * 0.005}]
+        if {$net ne "-"} {lappend netch($net) $i}
+        incr k
+    }
+    set y [expr {$y + $TP * ([llength $tracks($i)] + 1)}]
+    if {$i < $nrows} {set rowy($i) $y; set y [expr {$y + $rowh($i)}]}
+}
+set ytop $y
+
+# ---- place the devices
+for {set i 0} {$i < $nrows} {incr i} {
+    foreach dv $devx($i) {
+        lassign $dv nm cell cx hy
+        set cy [expr {$rowy($i) + $hy}]
+        box values [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
+        if {$rot($i)} {getcell $cell 90 child 0 0} else {getcell $cell child 0 0}
+        identify $nm
+    }
+    if {[info exists m1($i)]} {foreach r $m1($i) {lassign $r a b c d; rect metal1 $a [expr {$b + $rowy($i)}] $c [expr {$d + $rowy($i)}]}}
+    if {[info exists v1($i)]} {foreach r $v1($i) {lassign $r a b; via via1 $a [expr {$b + $rowy($i)}]}}
+    if {[info exists m2fill($i)]} {foreach r $m2fill($i) {lassign $r a b c d; rect metal2 $a [expr {$b + $rowy($i)}] $c [expr {$d + $rowy($i)}]}}
+    if {[info exists jog($i)]} {foreach r $jog($i) {lassign $r a b c d; rect metal2 $a [expr {$b + $rowy($i)}] $c [expr {$d + $rowy($i)}]}}
+}
+
+# ---- spines
+set sx -1.0
+foreach net [lsort [array names netch]] {
+    if {[llength [lsort -unique $netch($net)]] > 1} {set spinex($net) $sx; set sx [expr {$sx - $TP}]}
+}
+set xleft [expr {$sx - 0.5}]
+set xright 0.0
+for {set i 0} {$i < $nrows} {incr i} {set xright [expr {max($xright, $rowx($i))}]}
+
+# ---- stubs, vias, tracks; metal2 stubs of different nets must not meet
+set m2 {}
+for {set i 0} {$i <= $nrows} {incr i} {
+    foreach net $tracks($i) {set tx1($net) 1e9; set tx2($net) -1e9}
+    set below [expr {$i > 0 ? $rowy([expr {$i - 1}]) : 0.0}]
+    foreach st $up($i) {
+        lassign $st net x y0
+        set y0 [expr {$y0 + $below}]
+        set ty $tracky($i,$net)
+        rect metal2 [expr {$x - $SW / 2}] $y0 [expr {$x + $SW / 2}] [expr {$ty + 0.15}]
+        via via2 $x $ty
+        lappend m2 [list $net $x $y0 [expr {$ty + 0.15}]]
+        set tx1($net) [expr {min($tx1($net), $x)}]; set tx2($net) [expr {max($tx2($net), $x)}]
+    }
+    if {$i < $nrows} {
+        foreach st $dn($i) {
+            lassign $st net x y0
+            set y0 [expr {$y0 + $rowy($i)}]
+            set ty $tracky($i,$net)
+            rect metal2 [expr {$x - $SW / 2}] [expr {$ty - 0.15}] [expr {$x + $SW / 2}] $y0
+            via via2 $x $ty
+            lappend m2 [list $net $x [expr {$ty - 0.15}] $y0]
+            set tx1($net) [expr {min($tx1($net), $x)}]; set tx2($net) [expr {max($tx2($net), $x)}]
+        }
+        foreach st $bd($i) {
+            lassign $st net x
+            set y0 $rowy($i)
+            set ty $tracky($i,$net)
+            rect metal2 [expr {$x - $SW / 2}] [expr {$ty - 0.15}] [expr {$x + $SW / 2}] [expr {$y0 + 0.15}]
+            rect metal1 [expr {$x - 0.48}] [expr {$y0 - 0.105}] [expr {$x + 0.16}] [expr {$y0 + 0.105}]
+            via via1 $x $y0
+            via via2 $x $ty
+            lappend m2 [list $net $x [expr {$ty - 0.15}] [expr {$y0 + 0.15}]]
+            set tx1($net) [expr {min($tx1($net), $x)}]; set tx2($net) [expr {max($tx2($net), $x)}]
+        }
+    }
+    foreach net $tracks($i) {
+        if {$net eq "-"} continue
+        set ty $tracky($i,$net)
+        set x1 $tx1($net); set x2 $tx2($net)
+        if {$net in {tp tn}} {
+            set x1 [expr {min($tx1(tp), $tx1(tn))}]; set x2 [expr {max($tx2(tp), $tx2(tn))}]
+        }
+        if {[info exists spinex($net)]} {
+            set x1 $spinex($net)
+            via via3 $x1 $ty
+        } elseif {$net in {inp inn}} {
+            set x2 $xright
+        } elseif {$net in $ports} {
+            set x1 $xleft
+        }
+        rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $TW / 2}] [expr {$x2 + 0.15}] [expr {$ty + $TW / 2}]
+        set trk($net) [list [expr {$net in {inp inn} ? $x2 : $x1}] $ty]
+    }
+}
+foreach net [array names spinex] {
+    set ys {}
+    foreach i $netch($net) {lappend ys $tracky($i,$net)}
+    set x $spinex($net)
+    rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set trk($net) [list $x [tcl::mathfunc::min {*}$ys] metal4]
+}
+foreach a $m2 {
+    foreach b $m2 {
+        lassign $a na xa ya1 ya2; lassign $b nb xb yb1 yb2
+        if {$na ne $nb && abs($xa - $xb) < 0.41 && $ya1 < $yb2 + 0.21 && $yb1 < $ya2 + 0.21} {
+            puts "comparator: metal2 stubs of $na and $nb meet at x $xa, y $ya1"
+        }
+    }
+}
+
+# ---- ports, on metal in the top cell, in the schematic's order
+set idx 1
+foreach net $ports {
+    lassign $trk($net) x ty layer
+    if {$layer eq ""} {set layer metal3}
+    box values [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$ty - 0.1}]] \
+        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$ty + 0.1}]]
+    label $net center $layer
+    port make $idx
+    incr idx
+}
+puts "comparator: [expr {$xright - $xleft}] x $ytop um"
+select top cell
+save $out/comparator
+foreach c [cellname list allcells] {
+    if {[string match sg13_hv_* $c] || [string match rppd_* $c]} {load $c; save $out/$c}
+}
+quit -noprompt
