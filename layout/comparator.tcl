@@ -85,7 +85,10 @@ l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
         gds readonly true
         gds read $out/$c.gds
     } else {
-        set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 1 topc 1 botc 1]
+        # long gates: contacts on a third of the gate only, less metal on tp and tn
+        set pc [expr {$l >= 2 ? 30 : 100}]
+        set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 1 topc 1 botc 1 \
+            polycov $pc viagate $pc]
     }
     set cells($key) $c
     return $c
@@ -147,8 +150,9 @@ for {set i 0} {$i < $nrows} {incr i} {
             # turned: drain pad on top, gate bar on the right, source strapped to the ring below
             if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
             lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
-            lappend up([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + $l / 2.0 - 0.5}]]
-            lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + $l / 2.0 - 0.5}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 - 0.11}]]
+            if {$l != 4} {error "$nm: turned devices are drawn for l = 4 um"}
+            lappend up([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + 0.3}]]
+            lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + 0.1}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + 0.615}]]
             lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
             lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
             lappend m1($i) [list [expr {$cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 + 0.6}] [expr {$cy - $l / 2.0 - 0.62}]]
@@ -188,7 +192,8 @@ for {set i 0} {$i <= $nrows} {incr i} {
     set bb [lsort -unique $bb]
     set dw [lsort -unique [lmap n $dw {expr {$n in $bb ? [continue] : $n}}]]
     set u [lsort -unique [lmap n $u {expr {$n in $bb || $n in $dw ? [continue] : $n}}]]
-    if {"tp" in $u && "tn" in $u} {set u [concat tp - tn [lmap n $u {expr {$n in {tp tn} ? [continue] : $n}}]]}
+    # tp and tn side by side at the bottom, an empty track on each side of each
+    if {"tp" in $u || "tn" in $u} {set u [concat - tp - tn - [lmap n $u {expr {$n in {tp tn} ? [continue] : $n}}]]}
     set tracks($i) [concat $u $dw $bb]
 }
 load comparator -silent
@@ -221,9 +226,12 @@ for {set i 0} {$i < $nrows} {incr i} {
 }
 
 # ---- spines
-set sx -1.0
+# tp and tn nearest the rows, an empty column beside each
+set spinex(tp) -1.0
+set spinex(tn) [expr {-1.0 - 2 * $TP}]
+set sx [expr {-1.0 - 4 * $TP}]
 foreach net [lsort [array names netch]] {
-    if {[llength [lsort -unique $netch($net)]] > 1} {set spinex($net) $sx; set sx [expr {$sx - $TP}]}
+    if {$net ni {tp tn} && [llength [lsort -unique $netch($net)]] > 1} {set spinex($net) $sx; set sx [expr {$sx - $TP}]}
 }
 set xleft [expr {$sx - 0.5}]
 set xright 0.0
