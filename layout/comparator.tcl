@@ -39,12 +39,12 @@ set nmisc {
     M6_0 nmos 0.5 4 pm tp vss vss
     M6_1 nmos 0.5 4 pm tp vss vss
     M5_1 nmos 0.5 4 out tn vss vss
-    MB0 nmos 1 4 ibias vbn vss vss
-    MNB1 nmos 1 4 pb vbn vss vss
-    R0 rppd 0.5 4 ibias - vbn vss
     MS10 nmos 1 0.5 tp hyst_hv h10 vss
     MS20 nmos 1 0.5 tn hyst_hv h20 vss
     MLI1 nmos 1 0.5 hbl hyst_en vss vss
+    MB0 nmos 1 4 ibias vbn vss vss
+    MNB1 nmos 1 4 pb vbn vss vss
+    R0 rppd 0.5 4 ibias - vbn vss
     MLN1 nmos 4 0.5 hyst_hvb hyst_en vss vss
     MLN2 nmos 4 0.5 hyst_hv hbl vss vss
 }
@@ -284,7 +284,7 @@ for {set i 0} {$i <= $nrows} {incr i} {
             set x1 $spinex($net)
             via via3 $x1 $ty
         } elseif {$net in {inp inn}} {
-            set x2 $xright
+            set x2 [expr {max($tx2(inp), $tx2(inn)) + 1.0}]
         } elseif {$net in $ports} {
             set x1 $xleft
         }
