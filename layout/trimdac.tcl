@@ -36,16 +36,15 @@ lappend rows [list inv_p pmos 1 0.5 vddl $ip]
 lappend rows [list inv_n nmos 0.5 0.5 vss $in]
 lappend rows [list switch nmos 1 0.5 vss $sw]
 
-# ---- the unit array: 6 x 14 slots in point-symmetric pairs, dummies around
+# ---- the unit array: 4 x 21 slots in point-symmetric pairs, dummies around
 # pairs sorted by distance from the centre; the nearest holds bit 0 and the fixed unit,
 # the farthest the two spare dummies; each group's pairs spread evenly over the rest.
-set AR 6; set AC 14; set px 9.4; set py 9.0
+set AR 4; set AC 21; set px 2.18; set py 15.0
 set reps {}
-for {set r 0} {$r < $AR / 2} {incr r} {
-    for {set c 0} {$c < $AC} {incr c} {
-        set d [expr {hypot(($r - ($AR - 1) / 2.0) * $py, ($c - ($AC - 1) / 2.0) * $px)}]
-        lappend reps [list $d $r $c]
-    }
+for {set k 0} {$k < $AR * $AC / 2} {incr k} {
+    set r [expr {$k / $AC}]; set c [expr {$k % $AC}]
+    set d [expr {hypot(($r - ($AR - 1) / 2.0) * $py, ($c - ($AC - 1) / 2.0) * $px)}]
+    lappend reps [list $d $r $c]
 }
 set reps [lsort -real -index 0 $reps]
 set seq {}
@@ -93,11 +92,14 @@ proc rect {layer x1 y1 x2 y2} {
 # channels: chan(i) lies under row i; its nets: row i-1's terminals and row i's body
 set nrows [llength $rows]
 for {set i 0} {$i <= $nrows} {incr i} {set cnets($i) {}; set cbody($i) {}}
+# array rows are turned 90 degrees (gate length upright): drain up, gate bar on the right,
+# source strapped to the ring below (every unit's source is vss), ring tied up once a row
 for {set i 0} {$i < $nrows} {incr i} {
     lassign [lindex $rows $i] rname type w l body devs
-    lappend cbody($i) $body
+    set rot($i) [string match array* $rname]
+    if {!$rot($i)} {lappend cbody($i) $body}
     foreach {n d g s} $devs {
-        foreach net [list $d $g $s] {
+        foreach net [expr {$rot($i) ? [list $d $g $body] : [list $d $g $s]}] {
             if {[lsearch $cnets([expr {$i + 1}]) $net] < 0} {lappend cnets([expr {$i + 1}]) $net}
         }
     }
@@ -128,6 +130,7 @@ for {set i 0} {$i < $nrows} {incr i} {
     set y [expr {$y + $TP * ($n + 1)}]
     lassign [lindex $rows $i] rname type w l body devs
     lassign [geom $type $w $l] hx hy
+    if {$rot($i)} {lassign [list $hy $hx] hx hy}
     set cell [devcell $type $w $l]
     set rowy($i) [expr {$y + $hy}]
     set x 0.0
@@ -135,7 +138,24 @@ for {set i 0} {$i < $nrows} {incr i} {
     foreach {name d g s} $devs {
         set cx [expr {$x + $hx}]
         set cy $rowy($i)
-        lappend place [list $name $cell $cx $cy]
+        lappend place [list $name $cell $cx $cy $rot($i)]
+        if {$rot($i)} {
+            if {$s ne $body} {error "$name: a turned device needs its source on its body"}
+            lappend stubs([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
+            lappend stubs([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + 0.1}]]
+            lappend m2fill [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy - 0.1}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + 0.3}]]
+            lappend m1fill [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
+            lappend m1fill [list [expr {$cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 + 0.6}] [expr {$cy - $l / 2.0 - 0.62}]]
+            if {$first} {
+                set bx [expr {$cx - $hx}]; set by [expr {$cy + $hy - 0.21}]
+                lappend stubs([expr {$i + 1}]) [list $body $bx [expr {$by - 0.15}]]
+                lappend m1fill [list [expr {$bx - 0.105}] [expr {$cy + $hy - 0.46}] [expr {$bx + 0.105}] [expr {$cy + $hy + 0.08}]]
+                lappend v1fill [list $bx $by]
+                set first 0
+            }
+            set x [expr {$x + 2 * $hx}]
+            continue
+        }
         # short gates: the lower gate contact's metal2 made up to its minimum area
         if {$l < 1} {lappend m2fill [list [expr {$cx - 0.14}] [expr {$cy - $w / 2.0 - 0.615}] [expr {$cx + 0.14}] [expr {$cy - $w / 2.0 - 0.075}]]}
         # stubs up: drain (left), gate (centre), source (right), into channel i + 1
@@ -167,13 +187,15 @@ set ytop [expr {$y + $TP * ([llength $tracks($i)] + 1)}]
 
 # ---- place the devices
 foreach p $place {
-    lassign $p name cell cx cy
+    lassign $p name cell cx cy r
     box values [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
-    getcell $cell child 0 0
+    if {$r} {getcell $cell 90 child 0 0} else {getcell $cell child 0 0}
     identify $name
 }
-
+proc via {layer x y} {rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
 foreach r $m2fill {rect metal2 {*}$r}
+foreach r $m1fill {rect metal1 {*}$r}
+foreach r $v1fill {via via1 {*}$r}
 
 # ---- spines: one metal4 column for each net with tracks in more than one channel
 set sx -1.0
@@ -187,7 +209,6 @@ foreach net [lsort [array names netch]] {
 set xleft [expr {$sx - 0.5}]
 
 # ---- stubs, vias and tracks
-proc via {layer x y} {rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
 for {set i 0} {$i <= $nrows} {incr i} {
     foreach net $tracks($i) {set tx1($net) 1e9; set tx2($net) -1e9}
     if {[info exists stubs($i)]} {

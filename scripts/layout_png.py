@@ -31,7 +31,7 @@ def tag_png(path, text):
     open(path, "wb").write(data[:ihdr_end] + chunk + data[ihdr_end:])
 
 
-def render(cell, width=900):
+def render(cell, width=600):
     gds = f"build/extracted/{cell}.gds"
     if not os.path.exists(gds):
         raise FileNotFoundError(f"{gds} missing: run make layout")
