@@ -98,15 +98,19 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
 - **trimdac drawn** (`layout/trimdac.tcl`, `make layout`): rows of the kit's devices from Magic's
   sg13g2 generators, each in its own guard ring, rings abutted; metal2 stubs from drain, gate and
   source up (ring via down) to metal3 tracks in the channels between rows; metal4 spines on the left
-  join a net's tracks. The 63 units, the fixed unit and the 18 reference diodes sit in one 6 x 14
+  join a net's tracks. The 63 units, the fixed unit and the 18 reference diodes sit in one 4 x 21
   array of point-symmetric pairs (bit 0 and the fixed unit at the centre, two spare dummies at the
-  far corners, each bit's pairs spread evenly over the distances from the centre), with a dummy at
-  each row end and a dummy row above and below (46 dummies, D = G = S = vss). tp and tn are one
-  pair of metal3 tracks of equal length, one track apart, only as long as the switch row.
+  far corners, each bit's pairs spread evenly over the distances from the centre), turned upright
+  (drain up, source strapped to the ring), with a dummy at each row end and a dummy row above and
+  below (56 dummies, D = G = S = vss). tp and tn are one pair of metal3 tracks of equal length, one
+  track apart, only as long as the switch row.
   `signoff run signoff/trimdac.toml` (2026-12-23): drc no violation, lvs 113 devices and 12 ports
-  match, area 15976 um2 (166 x 97 um), wiring 1467 fF (683 fF of it vbd to vss, a bias node),
-  tp 6.7 fF and tn 8.6 fF of wiring (`signoff extract`, build/extracted/trimdac.spice), DNL row
-  -0.534 LSB worst over 20 seeds at tt on the extracted netlist; the layout fault is caught by lvs.
+  match, area 8613 um2 (66 x 130 um), wiring 1065 fF (597 fF of it on vbd, a bias node), tp 6.7 fF
+  and tn 9.8 fF of wiring (`make layout`, build/extracted/trimdac.spice), DNL row -0.741 LSB worst
+  over 20 seeds at tt on the extracted netlist; the layout fault is caught by lvs.
+- **First drawing 16000 um2 (166 x 97 um)** with the 6 x 14 array lying flat: the channels of nine
+  tracks ran the array's full 150 um width. Fix: the units turned upright (gate length vertical),
+  the array 4 x 21; area 8613 um2.
 - **DRC on the first drawing: pSD space to the NFET gate 0.22 um (pSD.j, 151 places)**. Cause: with
   the gate contact only on top (topc 1, botc 0) the generator draws the guard ring's bottom tap too
   close to the gate. Fix: contacts on both ends (topc 1, botc 1); the lower gate bar of the short
@@ -118,8 +122,9 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
 - **DNL bench: the DAC was dead in seed 20 at tt** (lsb 3.6e-5 nA): the master bias diode's
   operating point diverged, as met in the trim bench. Fix: `.nodeset v(ibias)=0.85 v(vbn)=0.85`.
 - **DNL at tt, 20 seeds** (`signoff sim signoff/trimdac.toml dnl --corner tt --schematic`):
-  -0.81 LSB worst on the schematic, -0.53 on the extracted netlist; the seeds draw device by device
-  in the netlist's order, so the two sets are different dies. The nominal DNL is at most 0.07 LSB
+  -0.81 LSB worst on the schematic, -0.53 and -0.74 on the extracted netlists of the first and the
+  upright drawing; the seeds draw device by device in the netlist's order, so each set is a
+  different set of dies. The nominal DNL is at most 0.07 LSB
   at the three corners (`--samples 0`), so the spread is mismatch: about 3% a unit, and the worst
   steps are at codes 8k (bit 3 against bits 0-2). A seed below -1 LSB would make the DAC
   non-monotonic; more unit area is the lever if a larger run meets one.
