@@ -35,7 +35,7 @@ build/cosim/cal_fsm.vvp: $(RTL)
 SIM        := signoff sim $(CONFIG)
 SEEDS      ?= 40
 
-.PHONY: typ calib corners mismatch check test layout model datasheet clean
+.PHONY: typ calib corners mismatch check test layout layout-png model datasheet clean
 
 # ---- what a user types
 typ: netlist cosim            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
@@ -53,7 +53,7 @@ mismatch: netlist cosim       ## trim bench over SEEDS mismatch seeds at each of
 test:                         ## measurement scripts' known-answer tests
 	$(PYTHON) -m pytest -q tests
 
-check: netlist cosim test     ## the README's test command: build, pytest, sign-off of every configuration
+check: netlist cosim layout test ## the README's test command: build, pytest, sign-off of every configuration
 	@set -eo pipefail; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -66,6 +66,8 @@ DRAWN      := trimdac
 
 layout: netlist $(DRAWN:%=build/layout/%.mag)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+
+layout-png: layout           ## doc/CELL_layout.png of each drawn cell
 	$(PYTHON) scripts/layout_png.py $(DRAWN)
 
 build/layout/%.mag: layout/%.tcl
