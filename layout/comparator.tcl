@@ -150,7 +150,7 @@ for {set i 0} {$i < $nrows} {incr i} {
             # turned: drain pad on top, gate bar on the right, source strapped to the ring below
             if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
             lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
-            if {$l != 4} {error "$nm: turned devices are drawn for l = 4 um"}
+            if {$l < 2} {error "$nm: turned devices are drawn for l >= 2 um"}
             lappend up([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + 0.3}]]
             lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + 0.1}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + 0.615}]]
             lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
