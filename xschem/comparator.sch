@@ -4,354 +4,209 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=inp}
-C {ipin.sym} -600 -360 0 0 {name=p2 lab=inn}
-C {opin.sym} -600 -320 0 0 {name=p3 lab=out}
-C {iopin.sym} -600 -280 0 0 {name=p4 lab=tp}
-C {iopin.sym} -600 -240 0 0 {name=p5 lab=tn}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=hyst_en}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=ibias}
-C {opin.sym} -600 -120 0 0 {name=p8 lab=vbn}
-C {iopin.sym} -600 -80 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -600 -40 0 0 {name=p10 lab=vddl}
-C {iopin.sym} -600 0 0 0 {name=p11 lab=vss}
-T {comparator: PMOS-input hysteresis comparator with switchable cross-coupled fingers} -600 -580 0 0 0.3 0.3 {}
-T {tn = M1 (inp) drain / M3 diode; tp = M2 (inn) drain / M4 diode. Sinking current from tp moves the trip to more positive inp - inn.} -600 -550 0 0 0.3 0.3 {}
-T {hyst_en = 1: A = M10/M3 = (5+2)/6; hyst_en = 0: A_cal = 5/6 (no latch).} -600 -520 0 0 0.3 0.3 {}
-T {as, ad, ps, pd left unset: the kit's models compute the junction areas from w and ng.} -600 -490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=vbn}
-T {MB0: master diode, 1 uA from ibias; every block mirrors 1 uA per w=1u l=4u from vbn} 60 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R0 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=ibias}
-C {lab_pin.sym} 400 30 0 1 {name=l6 lab=vbn}
-T {R0: rppd, about 2 kohm, joins the ibias pin to the vbn line: the port list names both, and one xschem net has one name. Only gates hang on vbn, so no DC current flows and vbn = V(ibias); with the ~0.2 pF of mirror gates it is a 0.4 ns pole, far above any signal} 430 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MNB1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l7 lab=pb}
-C {lab_pin.sym} 820 30 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vbn}
-T {MNB1: 1 uA from vbn into the PMOS diode} 860 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l12 lab=pb}
-C {lab_pin.sym} 1220 0 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=pb}
-T {MPB: PMOS diode, 1 uA; w=4u l=4u keeps vsd,sat near 0.25 V so the tail works at 2.7 V, CM 1.3 V} 1260 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPT1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1620 30 0 1 {name=l16 lab=tail}
-C {lab_pin.sym} 1620 0 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=pb}
-T {MPT1: tail unit 1 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 1660 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MPT2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 2020 30 0 1 {name=l20 lab=tail}
-C {lab_pin.sym} 2020 0 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=pb}
-T {MPT2: tail unit 2 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 2060 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPT3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 20 230 0 1 {name=l24 lab=tail}
-C {lab_pin.sym} 20 200 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=pb}
-T {MPT3: tail unit 3 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 60 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MPT4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 420 230 0 1 {name=l28 lab=tail}
-C {lab_pin.sym} 420 200 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 380 200 0 0 {name=l30 lab=pb}
-T {MPT4: tail unit 4 of 5, w=4u l=4u like MPB: 1 uA each, separate instances; tail 5 uA (4 uA gave 0.54 us at 4 mV, fast)} 460 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M1a l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l31 lab=tail}
-C {lab_pin.sym} 820 230 0 1 {name=l32 lab=tn}
-C {lab_pin.sym} 820 200 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 780 200 0 0 {name=l34 lab=inp}
-T {M1a: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 860 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=M1b l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 1220 230 0 1 {name=l36 lab=tn}
-C {lab_pin.sym} 1220 200 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=inp}
-T {M1b: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 1260 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=M2a l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=l39 lab=tail}
-C {lab_pin.sym} 1620 230 0 1 {name=l40 lab=tp}
-C {lab_pin.sym} 1620 200 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=inn}
-T {M2a: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 1660 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=M2b l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l43 lab=tail}
-C {lab_pin.sym} 2020 230 0 1 {name=l44 lab=tp}
-C {lab_pin.sym} 2020 200 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1980 200 0 0 {name=l46 lab=inn}
-T {M2b: input pair half, w=20u l=1u: moderate inversion at 1.25 uA (gm/Id near 19), gm/Id near 20; body at vdd lifts vsg for the 0.2 V common mode; area for 4.5 mV/sqrt(um2) mismatch} 2060 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l47 lab=tn}
-C {lab_pin.sym} 20 430 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=tn}
-T {M3_0: M3 diode finger 1/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 60 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M4_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l51 lab=tp}
-C {lab_pin.sym} 420 430 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 420 400 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=tp}
-T {M4_0: M4 diode finger 1/6 on tp, same unit as M3} 460 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=M3_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l55 lab=tn}
-C {lab_pin.sym} 820 430 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} 820 400 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 780 400 0 0 {name=l58 lab=tn}
-T {M3_1: M3 diode finger 2/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 860 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M4_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l59 lab=tp}
-C {lab_pin.sym} 1220 430 0 1 {name=l60 lab=vss}
-C {lab_pin.sym} 1220 400 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=tp}
-T {M4_1: M4 diode finger 2/6 on tp, same unit as M3} 1260 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=M3_2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l63 lab=tn}
-C {lab_pin.sym} 1620 430 0 1 {name=l64 lab=vss}
-C {lab_pin.sym} 1620 400 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=tn}
-T {M3_2: M3 diode finger 3/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 1660 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=M4_2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 1 {name=l67 lab=tp}
-C {lab_pin.sym} 2020 430 0 1 {name=l68 lab=vss}
-C {lab_pin.sym} 2020 400 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=tp}
-T {M4_2: M4 diode finger 3/6 on tp, same unit as M3} 2060 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M3_3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l71 lab=tn}
-C {lab_pin.sym} 20 630 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=tn}
-T {M3_3: M3 diode finger 4/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 60 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M4_3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l75 lab=tp}
-C {lab_pin.sym} 420 630 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 420 600 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 380 600 0 0 {name=l78 lab=tp}
-T {M4_3: M4 diode finger 4/6 on tp, same unit as M3} 460 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M3_4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l79 lab=tn}
-C {lab_pin.sym} 820 630 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 820 600 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 780 600 0 0 {name=l82 lab=tn}
-T {M3_4: M3 diode finger 5/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 860 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M4_4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l83 lab=tp}
-C {lab_pin.sym} 1220 630 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=tp}
-T {M4_4: M4 diode finger 5/6 on tp, same unit as M3} 1260 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=M3_5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l87 lab=tn}
-C {lab_pin.sym} 1620 630 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 1620 600 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=tn}
-T {M3_5: M3 diode finger 6/6 on tn, unit w=0.5u l=4u (2 um2): moderate inversion, gm/Id 10 at 0.15 uA; the unit area sets sigma(hyst) near 1.5 mV, and more area costs delay (tn already near 130 fF)} 1660 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=M4_5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l91 lab=tp}
-C {lab_pin.sym} 2020 630 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 2020 600 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 1980 600 0 0 {name=l94 lab=tp}
-T {M4_5: M4 diode finger 6/6 on tp, same unit as M3} 2060 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M10_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l95 lab=tp}
-C {lab_pin.sym} 20 830 0 1 {name=l96 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} -20 800 0 0 {name=l98 lab=tn}
-T {M10_0: M10 cross finger 1, always on: A_cal = 5/6} 60 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=M20_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l99 lab=tn}
-C {lab_pin.sym} 420 830 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 420 800 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 380 800 0 0 {name=l102 lab=tp}
-T {M20_0: M20 cross finger 1, always on} 460 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=M10_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l103 lab=tp}
-C {lab_pin.sym} 820 830 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 820 800 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 780 800 0 0 {name=l106 lab=tn}
-T {M10_1: M10 cross finger 2, always on: A_cal = 5/6} 860 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M20_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l107 lab=tn}
-C {lab_pin.sym} 1220 830 0 1 {name=l108 lab=vss}
-C {lab_pin.sym} 1220 800 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 1180 800 0 0 {name=l110 lab=tp}
-T {M20_1: M20 cross finger 2, always on} 1260 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=M10_2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 1 {name=l111 lab=tp}
-C {lab_pin.sym} 1620 830 0 1 {name=l112 lab=vss}
-C {lab_pin.sym} 1620 800 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 1580 800 0 0 {name=l114 lab=tn}
-T {M10_2: M10 cross finger 3, always on: A_cal = 5/6} 1660 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=M20_2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 1 {name=l115 lab=tn}
-C {lab_pin.sym} 2020 830 0 1 {name=l116 lab=vss}
-C {lab_pin.sym} 2020 800 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1980 800 0 0 {name=l118 lab=tp}
-T {M20_2: M20 cross finger 3, always on} 2060 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M10_3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l119 lab=tp}
-C {lab_pin.sym} 20 1030 0 1 {name=l120 lab=vss}
-C {lab_pin.sym} 20 1000 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=tn}
-T {M10_3: M10 cross finger 4, always on: A_cal = 5/6} 60 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=M20_3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l123 lab=tn}
-C {lab_pin.sym} 420 1030 0 1 {name=l124 lab=vss}
-C {lab_pin.sym} 420 1000 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 380 1000 0 0 {name=l126 lab=tp}
-T {M20_3: M20 cross finger 4, always on} 460 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=M10_4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l127 lab=tp}
-C {lab_pin.sym} 820 1030 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 820 1000 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 780 1000 0 0 {name=l130 lab=tn}
-T {M10_4: M10 cross finger 5, always on: A_cal = 5/6} 860 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M20_4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l131 lab=tn}
-C {lab_pin.sym} 1220 1030 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1220 1000 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=tp}
-T {M20_4: M20 cross finger 5, always on} 1260 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=M10_h0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 1 {name=l135 lab=h10}
-C {lab_pin.sym} 1620 1030 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 1620 1000 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 1580 1000 0 0 {name=l138 lab=tn}
-T {M10_h0: M10 hysteresis finger 1: on with hyst_en, A = 7/6} 1660 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=M20_h0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l139 lab=h20}
-C {lab_pin.sym} 2020 1030 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 2020 1000 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 1980 1000 0 0 {name=l142 lab=tp}
-T {M20_h0: M20 hysteresis finger 1} 2060 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M10_h1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l143 lab=h10}
-C {lab_pin.sym} 20 1230 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=tn}
-T {M10_h1: M10 hysteresis finger 2: on with hyst_en, A = 7/6} 60 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M20_h1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l147 lab=h20}
-C {lab_pin.sym} 420 1230 0 1 {name=l148 lab=vss}
-C {lab_pin.sym} 420 1200 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 380 1200 0 0 {name=l150 lab=tp}
-T {M20_h1: M20 hysteresis finger 2} 460 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MS10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l151 lab=tp}
-C {lab_pin.sym} 820 1230 0 1 {name=l152 lab=h10}
-C {lab_pin.sym} 820 1200 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 780 1200 0 0 {name=l154 lab=hyst_hv}
-T {MS10: hysteresis finger switch into tp, gate at vdd level: vgs near 1.8 V even at slow, so it is a low-drop switch} 860 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MS20 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l155 lab=tn}
-C {lab_pin.sym} 1220 1230 0 1 {name=l156 lab=h20}
-C {lab_pin.sym} 1220 1200 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 1180 1200 0 0 {name=l158 lab=hyst_hv}
-T {MS20: hysteresis finger switch into tn} 1260 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=M5_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l159 lab=out}
-C {lab_pin.sym} 1620 1230 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 1620 1200 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 1580 1200 0 0 {name=l162 lab=tn}
-T {M5_0: output sink finger 1: copies the tn load finger current (current-limited pull-down)} 1660 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=M6_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l163 lab=pm}
-C {lab_pin.sym} 2020 1230 0 1 {name=l164 lab=vss}
-C {lab_pin.sym} 2020 1200 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 1980 1200 0 0 {name=l166 lab=tp}
-T {M6_0: output finger 1 copying tp into the PMOS mirror} 2060 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M5_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l167 lab=out}
-C {lab_pin.sym} 20 1430 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l169 lab=vss}
-C {lab_pin.sym} -20 1400 0 0 {name=l170 lab=tn}
-T {M5_1: output sink finger 2: copies the tn load finger current (current-limited pull-down)} 60 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=M6_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l171 lab=pm}
-C {lab_pin.sym} 420 1430 0 1 {name=l172 lab=vss}
-C {lab_pin.sym} 420 1400 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 380 1400 0 0 {name=l174 lab=tp}
-T {M6_1: output finger 2 copying tp into the PMOS mirror} 460 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 820 1430 0 1 {name=l176 lab=pm}
-C {lab_pin.sym} 820 1400 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 780 1400 0 0 {name=l178 lab=pm}
-T {M7: PMOS diode of the output mirror, long for matching} 860 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 1220 1430 0 1 {name=l180 lab=out}
-C {lab_pin.sym} 1220 1400 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 1180 1400 0 0 {name=l182 lab=pm}
-T {M8: output pull-up, copies M7: out high when tp current > tn current, i.e. inp > inn} 1260 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1400 0 0 {name=MLI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 1 {name=l183 lab=hbl}
-C {lab_pin.sym} 1620 1430 0 1 {name=l184 lab=vss}
-C {lab_pin.sym} 1620 1400 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 1580 1400 0 0 {name=l186 lab=hyst_en}
-T {MLI1: complement of hyst_en on vddl} 1660 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1400 0 0 {name=MLI2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 1 {name=l187 lab=vddl}
-C {lab_pin.sym} 2020 1430 0 1 {name=l188 lab=hbl}
-C {lab_pin.sym} 2020 1400 0 1 {name=l189 lab=vddl}
-C {lab_pin.sym} 1980 1400 0 0 {name=l190 lab=hyst_en}
-T {MLI2: complement of hyst_en on vddl} 2060 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MLN1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l191 lab=hyst_hvb}
-C {lab_pin.sym} 20 1630 0 1 {name=l192 lab=vss}
-C {lab_pin.sym} 20 1600 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} -20 1600 0 0 {name=l194 lab=hyst_en}
-T {MLN1: shifter pull-down: wide, it must beat the weak PMOS at vgs 1.08 V, ss, -40 C} 60 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MLN2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 1 {name=l195 lab=hyst_hv}
-C {lab_pin.sym} 420 1630 0 1 {name=l196 lab=vss}
-C {lab_pin.sym} 420 1600 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 380 1600 0 0 {name=l198 lab=hbl}
-T {MLN2: shifter pull-down, complement side} 460 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1600 0 0 {name=MLP1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1570 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 820 1630 0 1 {name=l200 lab=hyst_hvb}
-C {lab_pin.sym} 820 1600 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 780 1600 0 0 {name=l202 lab=hyst_hv}
-T {MLP1: cross-coupled PMOS, weak (long) so the NMOS wins; no static current once switched} 860 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=MLP2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l203 lab=vdd}
-C {lab_pin.sym} 1220 1630 0 1 {name=l204 lab=hyst_hv}
-C {lab_pin.sym} 1220 1600 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 1180 1600 0 0 {name=l206 lab=hyst_hvb}
-T {MLP2: cross-coupled PMOS, weak} 1260 1540 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1600 0 0 {name=CW_tn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1570 0 1 {name=l207 lab=tn}
-C {lab_pin.sym} 1600 1630 0 1 {name=l208 lab=vss}
-T {CW_tn: estimated wire load on tn, not a device} 1630 1540 0 0 0.15 0.15 {}
-C {capa.sym} 2000 1600 0 0 {name=CW_tp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1570 0 1 {name=l209 lab=tp}
-C {lab_pin.sym} 2000 1630 0 1 {name=l210 lab=vss}
-T {CW_tp: estimated wire load on tp, not a device} 2030 1540 0 0 0.15 0.15 {}
-C {capa.sym} 0 1800 0 0 {name=CW_out m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1770 0 1 {name=l211 lab=out}
-C {lab_pin.sym} 0 1830 0 1 {name=l212 lab=vss}
-T {CW_out: estimated wire load on out, not a device} 30 1740 0 0 0.15 0.15 {}
-C {capa.sym} 400 1800 0 0 {name=CW_tail m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1770 0 1 {name=l213 lab=tail}
-C {lab_pin.sym} 400 1830 0 1 {name=l214 lab=vss}
-T {CW_tail: estimated wire load on tail, not a device} 430 1740 0 0 0.15 0.15 {}
-C {capa.sym} 800 1800 0 0 {name=CW_pm m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1770 0 1 {name=l215 lab=pm}
-C {lab_pin.sym} 800 1830 0 1 {name=l216 lab=vss}
-T {CW_pm: estimated wire load on pm, not a device} 830 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPT5 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 820 1830 0 1 {name=l218 lab=tail}
-C {lab_pin.sym} 820 1800 0 1 {name=l219 lab=vdd}
-C {lab_pin.sym} 780 1800 0 0 {name=l220 lab=pb}
-T {MPT5: tail unit 5 of 5, w=4u l=4u like MPB: 1 uA; the fifth unit buys the gm for 0.5 us at 4 mV at fast} 860 1740 0 0 0.15 0.15 {}
+C {ipin.sym} -720 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -720 -120 0 0 {name=p2 lab=inn}
+C {opin.sym} 940 80 0 0 {name=p3 lab=out}
+C {iopin.sym} 360 0 0 0 {name=p4 lab=tp}
+C {iopin.sym} -820 0 0 1 {name=p5 lab=tn}
+C {ipin.sym} -760 880 0 0 {name=p6 lab=hyst_en}
+C {ipin.sym} -1460 -400 0 0 {name=p7 lab=ibias}
+C {opin.sym} -1460 100 0 0 {name=p8 lab=vbn}
+C {iopin.sym} -1460 -500 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -760 720 0 0 {name=p10 lab=vddl}
+C {iopin.sym} -1460 500 0 0 {name=p11 lab=vss}
+N -1460 -500 940 -500 {}
+N -1460 500 940 500 {}
+C {sg13g2_pr/rppd.sym} -1340 -300 0 0 {name=R0 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1200 100 0 0 {name=MB0 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1460 -400 -1180 -400 {}
+N -1340 -330 -1340 -400 {}
+N -1180 -400 -1180 70 {}
+N -1340 -270 -1340 100 {}
+N -1460 100 -1340 100 {}
+N -1340 100 -1220 100 {}
+N -1180 100 -1180 130 {}
+N -1180 130 -1180 500 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1040 300 0 0 {name=MNB1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1340 100 -1340 300 {}
+N -1340 300 -1060 300 {}
+N -1020 300 -1020 330 {}
+N -1020 330 -1020 500 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1040 -300 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1020 -300 -1020 -330 {}
+N -1020 -330 -1020 -500 {}
+N -1020 270 -1020 -270 {}
+N -1060 -300 -1080 -300 {}
+N -1080 -300 -1080 -220 {}
+N -1080 -220 -1020 -220 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -300 0 0 {name=MPT[4:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1020 -220 -940 -220 {}
+N -940 -220 -940 -300 {}
+N -940 -300 -920 -300 {}
+N -880 -300 -880 -330 {}
+N -880 -330 -880 -500 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -200 0 0 {name=M1[1:0] l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -200 0 0 {name=M2[1:0] l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -880 -270 -880 -250 {}
+N -880 -250 180 -250 {}
+N 180 -250 180 -230 {}
+N -580 -250 -580 -230 {}
+C {lab_pin.sym} -580 -200 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 -200 0 1 {name=l2 lab=vdd}
+N -720 -200 -620 -200 {}
+N -720 -120 120 -120 {}
+N 120 -120 120 -200 {}
+N 120 -200 140 -200 {}
+C {capa.sym} -800 -150 0 0 {name=CW_tail m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N -800 -180 -800 -250 {}
+N -800 -120 -800 500 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 350 0 0 {name=M3[5:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 350 0 1 {name=M4[5:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -580 -170 -580 320 {}
+N 180 -170 180 320 {}
+N -620 350 -640 350 {}
+N -640 350 -640 290 {}
+N -640 290 -580 290 {}
+N 220 350 240 350 {}
+N 240 350 240 290 {}
+N 240 290 180 290 {}
+N -580 350 -580 380 {}
+N -580 380 -580 500 {}
+N 180 350 180 380 {}
+N 180 380 180 500 {}
+N -820 0 -580 0 {}
+N 180 0 360 0 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 350 0 0 {name=M20[4:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 350 0 1 {name=M10[4:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -440 350 0 0 {name=M20h[1:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 350 0 1 {name=M10h[1:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -440 200 0 0 {name=MS20 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 200 0 1 {name=MS10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -580 100 -280 100 {}
+N -420 170 -420 100 {}
+N -280 320 -280 100 {}
+N 180 100 -120 100 {}
+N 20 170 20 100 {}
+N -120 320 -120 100 {}
+N -420 230 -420 320 {}
+N 20 230 20 320 {}
+C {lab_pin.sym} -460 200 0 0 {name=l3 lab=hyst_hv}
+C {lab_pin.sym} 60 200 0 1 {name=l4 lab=hyst_hv}
+C {lab_pin.sym} -420 200 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l6 lab=vss}
+N -280 350 -280 380 {}
+N -280 380 -280 500 {}
+N -120 350 -120 380 {}
+N -120 380 -120 500 {}
+N -420 350 -420 380 {}
+N -420 380 -420 500 {}
+N 20 350 20 380 {}
+N 20 380 20 500 {}
+C {lab_pin.sym} -320 350 0 0 {name=l7 lab=tp}
+C {lab_pin.sym} -460 350 0 0 {name=l8 lab=tp}
+C {lab_pin.sym} -80 350 0 1 {name=l9 lab=tn}
+C {lab_pin.sym} 60 350 0 1 {name=l10 lab=tn}
+C {capa.sym} -700 420 0 0 {name=CW_tn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N -700 390 -700 200 {}
+N -700 200 -580 200 {}
+N -700 450 -700 500 {}
+C {capa.sym} 300 420 0 0 {name=CW_tp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 300 390 300 200 {}
+N 300 200 180 200 {}
+N 300 450 300 500 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 350 0 0 {name=M6[1:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 350 0 0 {name=M5[1:0] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 520 -200 520 -230 {}
+N 520 -230 520 -500 {}
+N 720 -200 720 -230 {}
+N 720 -230 720 -500 {}
+N 720 350 720 380 {}
+N 720 380 720 500 {}
+N 520 350 520 380 {}
+N 520 380 520 500 {}
+N 520 -170 520 320 {}
+N 720 -170 720 320 {}
+N 480 -200 460 -200 {}
+N 460 -200 460 -120 {}
+N 460 -120 520 -120 {}
+N 680 -200 600 -200 {}
+N 600 -200 600 -120 {}
+N 600 -120 520 -120 {}
+C {lab_pin.sym} 480 350 0 0 {name=l11 lab=tp}
+C {lab_pin.sym} 680 350 0 0 {name=l12 lab=tn}
+N 720 80 940 80 {}
+C {capa.sym} 840 200 0 0 {name=CW_out m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 840 170 840 80 {}
+N 840 230 840 500 {}
+C {capa.sym} 400 150 0 0 {name=CW_pm m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 400 120 400 40 {}
+N 400 40 520 40 {}
+N 400 180 400 500 {}
+N -760 720 -440 720 {}
+N -240 720 160 720 {}
+C {lab_pin.sym} 160 720 0 1 {name=l13 lab=vdd}
+N -760 1100 160 1100 {}
+C {lab_pin.sym} 160 1100 0 1 {name=l14 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 800 0 0 {name=MLI2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 960 0 0 {name=MLI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -480 800 -480 770 {}
+N -480 770 -480 720 {}
+N -480 960 -480 990 {}
+N -480 990 -480 1100 {}
+N -520 800 -540 800 {}
+N -540 800 -540 960 {}
+N -540 960 -520 960 {}
+N -760 880 -540 880 {}
+N -480 830 -480 880 {}
+N -480 880 -480 930 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 800 0 0 {name=MLP1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 960 0 0 {name=MLN1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=MLP2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 960 0 0 {name=MLN2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -180 800 -180 770 {}
+N -180 770 -180 720 {}
+N 120 800 120 770 {}
+N 120 770 120 720 {}
+N -180 960 -180 990 {}
+N -180 990 -180 1100 {}
+N 120 960 120 990 {}
+N 120 990 120 1100 {}
+N -180 830 -180 880 {}
+N -180 880 -180 930 {}
+N 120 830 120 880 {}
+N 120 880 120 930 {}
+C {lab_pin.sym} -180 880 0 1 {name=l15 lab=hyst_hvb}
+C {lab_pin.sym} 120 880 0 1 {name=l16 lab=hyst_hv}
+C {lab_pin.sym} -220 800 0 0 {name=l17 lab=hyst_hv}
+C {lab_pin.sym} 80 800 0 0 {name=l18 lab=hyst_hvb}
+N -220 960 -260 960 {}
+N -260 960 -260 1040 {}
+N -260 1040 -540 1040 {}
+N -540 1040 -540 960 {}
+N -480 880 -400 880 {}
+N -400 880 -400 1060 {}
+N -400 1060 40 1060 {}
+N 40 1060 40 960 {}
+N 40 960 80 960 {}
+C {lab_pin.sym} -400 880 0 0 {name=l19 lab=hbl}
+T {comparator: PMOS pair, NMOS diode loads with cross-coupled unit fingers, current-limited output} -1460 -640 0 0 0.2 0.2 {}
+T {hyst_en = 1: A = (5+2)/6 = 7/6, hysteresis; hyst_en = 0: A_cal = 5/6, no latch (SAR)} -1460 -600 0 0 0.2 0.2 {}
+T {as, ad, ps, pd unset: the models compute the junctions from w and ng} -1460 -570 0 0 0.2 0.2 {}
+T {R0: ibias and vbn are one node} -1330 -250 0 0 0.2 0.2 {}
+T {MB0: master diode, 1 uA a 1u/4u unit} -1330 170 0 0 0.2 0.2 {}
+T {MPB, MPT: 1 uA units; 5 uA tail for 0.5 us at 4 mV, fast} -1100 -460 0 0 0.2 0.2 {}
+T {M1, M2: 2 x 20u/1u, weak inversion (gm/Id near 20)} -520 -300 0 0 0.2 0.2 {}
+T {M3, M4 diodes: 6 units 0.5u/4u, area for sigma(hyst)} -640 560 0 0 0.2 0.2 {}
+T {M10, M20: 5 units always on; M10h, M20h: 2 units on with hyst_en} -640 590 0 0 0.2 0.2 {}
+T {MS10, MS20: finger switches, gate at vdd level} -640 620 0 0 0.2 0.2 {}
+T {CW_*: estimated wire loads until the layout lands} -640 650 0 0 0.2 0.2 {}
+T {M5, M6: 2 units, copies of the loads} 440 560 0 0 0.2 0.2 {}
+T {M7, M8: 1u/4u, long for matching} 440 590 0 0 0.2 0.2 {}
+T {hyst_en shifter: MLN 4u/0.5u beat the weak MLP at ss, -40 C} -240 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1020 -220 0 1 {name=l20 lab=pb}
+C {lab_pin.sym} -580 -250 0 1 {name=l21 lab=tail}
+C {lab_pin.sym} 520 -120 0 1 {name=l22 lab=pm}
+C {lab_pin.sym} -420 230 0 1 {name=l23 lab=h20}
+C {lab_pin.sym} 20 230 0 0 {name=l24 lab=h10}

@@ -43,6 +43,20 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   operating point. Fix: a `.nodeset` of ibias and vbn near the diode's voltage in the trim bench's
   decks. The link and calib decks start from a supply ramp and never met it.
 
+- **The comparator sheet was a grid of 60 labelled symbols with no wire** (design review R13).
+  Redrawn as a circuit diagram: inputs left, out right, vdd on top, vss at the bottom, wires for
+  local nets, labels for ports and long nets only, unit groups as instance arrays (M3[5:0] and
+  the like: separate instances, each with its own mismatch draw). Before any circuit change the
+  new netlist was compared with the old one (build/netlist/comparator.spice of commit 94d6060,
+  kept outside the repository):
+  `netgen -batch lvs "comparator_old.spice comparator" "build/netlist/comparator.spice comparator" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl netgen_r13.txt`
+  gave "Circuits match uniquely." (30 devices and 19 nets in both after netgen's parallel
+  merging; "Cell pin lists are equivalent."). The redrawn sheet at tt
+  (`signoff sim signoff/auburn_demod.toml comparator_step --corner tt`): hyst_mv 10.96,
+  delay_4mv_us 0.419, as before. The no-hysteresis-fingers fault patch was remade for the new
+  sheet; on a patched copy `signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`
+  read hyst_mv = 0.178 mV (row 6-16 mV: missed, as it must be).
+
 ## benches
 - **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
   local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
