@@ -164,23 +164,25 @@ set s_dn = "$&x2"
 * ---------------- B: calibration mode (hyst_en = 0), DC sweeps up and down, coarse then fine
 * With A_cal < 1 the circuit has one operating point at each input, so a DC sweep is exact here
 * and carries no ramp lag; a bistable circuit would show a window (or a failed fine sweep).
+* Each trip is the sweep's last crossing: at slow one DC point of the cascoded pair once converged
+* falsely (tn at 0 V with the pair's current still flowing) and read as an early crossing.
 alter vhe dc = 0
 dc vinp $slo $shi 2e-4
-meas dc cb_up when v(dout)=$vh rise=1
+meas dc cb_up when v(dout)=$vh rise=last
 set s_bup = "$&cb_up"
 dc vinp $shi $slo -2e-4
-meas dc cb_dn when v(dout)=$vh fall=1
+meas dc cb_dn when v(dout)=$vh fall=last
 set s_bdn = "$&cb_dn"
 let x2 = $s_bup + 0.5e-3
 let x4 = $s_bdn - 0.5e-3
 set sx2 = "$&x2"
 set sx4 = "$&x4"
 dc vinp $slo $sx2 4e-5
-meas dc b_up when v(dout)=$vh rise=1
+meas dc b_up when v(dout)=$vh rise=last
 wrdata dc_cal_up.txt v(dout) v(out) v(tp) v(tn)
 set s_bup = "$&b_up"
 dc vinp $shi $sx4 -4e-5
-meas dc b_dn when v(dout)=$vh fall=1
+meas dc b_dn when v(dout)=$vh fall=last
 wrdata dc_cal_dn.txt v(dout) v(out) v(tp) v(tn)
 set s_bdn = "$&b_dn"
 alter vhe dc = $vl
