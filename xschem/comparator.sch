@@ -57,9 +57,6 @@ N -720 -200 -620 -200 {}
 N -720 -120 120 -120 {}
 N 120 -120 120 -200 {}
 N 120 -200 140 -200 {}
-C {capa.sym} -800 -150 0 0 {name=CW_tail m=1 value=5f footprint=1206 device="ceramic capacitor"}
-N -800 -180 -800 -250 {}
-N -800 -120 -800 500 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 350 0 0 {name=M3[6:0] l=4.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 350 0 1 {name=M4[6:0] l=4.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 -80 0 0 {name=MC1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -116,14 +113,6 @@ C {lab_pin.sym} -320 350 0 0 {name=l13 lab=tp}
 C {lab_pin.sym} -460 350 0 0 {name=l14 lab=tp}
 C {lab_pin.sym} -80 350 0 1 {name=l15 lab=tn}
 C {lab_pin.sym} 60 350 0 1 {name=l16 lab=tn}
-C {capa.sym} -700 420 0 0 {name=CW_tn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-N -700 390 -700 200 {}
-N -700 200 -580 200 {}
-N -700 450 -700 500 {}
-C {capa.sym} 300 420 0 0 {name=CW_tp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-N 300 390 300 200 {}
-N 300 200 180 200 {}
-N 300 450 300 500 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 350 0 0 {name=M6[1:0] l=2.7u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 350 0 0 {name=M5[1:0] l=2.7u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -147,13 +136,6 @@ N 600 -120 520 -120 {}
 C {lab_pin.sym} 480 350 0 0 {name=l17 lab=tp}
 C {lab_pin.sym} 680 350 0 0 {name=l18 lab=tn}
 N 720 80 940 80 {}
-C {capa.sym} 840 200 0 0 {name=CW_out m=1 value=3f footprint=1206 device="ceramic capacitor"}
-N 840 170 840 80 {}
-N 840 230 840 500 {}
-C {capa.sym} 400 150 0 0 {name=CW_pm m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 400 120 400 40 {}
-N 400 40 520 40 {}
-N 400 180 400 500 {}
 N -760 720 -440 720 {}
 N -240 720 160 720 {}
 C {lab_pin.sym} 160 720 0 1 {name=l19 lab=vdd}
@@ -212,7 +194,6 @@ T {MC1, MC2: cascodes, gate on vss: tn, tp swing off the input gates} -540 -40 0
 T {M3, M4 diodes: 7 units 0.5u/4.5u, area for sigma(hyst) against delay} -640 560 0 0 0.2 0.2 {}
 T {M10, M20: 6 units always on; M10h, M20h: 2 units on with hyst_en} -640 590 0 0 0.2 0.2 {}
 T {MS10, MS20: finger switches, gate at vdd level} -640 620 0 0 0.2 0.2 {}
-T {CW_*: estimated wire loads until the layout lands} -640 650 0 0 0.2 0.2 {}
 T {M5, M6: 2 units 0.3u/2.7u, the loads' W/L on less area} 440 560 0 0 0.2 0.2 {}
 T {M7, M8: 1u/4u, long for matching} 440 590 0 0 0.2 0.2 {}
 T {hyst_en shifter: MLN 4u/0.5u beat the weak MLP at ss, -40 C} -240 1140 0 0 0.2 0.2 {}
