@@ -62,7 +62,7 @@ check: netlist cosim layout test ## the README's test command: build, pytest, si
 
 # ---- core layout: Magic Tcl scripts draw build/layout/*.mag; signoff extracts and matches each
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN      := trimdac
+DRAWN      := trimdac comparator
 
 layout: netlist $(DRAWN:%=build/layout/%.mag)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done

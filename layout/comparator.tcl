@@ -6,19 +6,22 @@ set out [file normalize [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) 
 file mkdir $out
 
 # ---- devices: name type w l D G S body [gdown]
-# input pair: ABBA with a dummy at each end, gates taken down, away from tp and tn above
+# input pair: ABBA with a dummy at each end, gates taken down, away from tp and tn above;
+# its cascodes MC1/MC2 in the same row
 set pair {
     MXP0 pmos 20 1 vdd vdd vdd vdd gdown
-    M1_0 pmos 20 1 tn inp tail vdd gdown
-    M2_0 pmos 20 1 tp inn tail vdd gdown
-    M2_1 pmos 20 1 tp inn tail vdd gdown
-    M1_1 pmos 20 1 tn inp tail vdd gdown
+    M1_0 pmos 20 1 dn inp tail vdd gdown
+    M2_0 pmos 20 1 dp inn tail vdd gdown
+    M2_1 pmos 20 1 dp inn tail vdd gdown
+    M1_1 pmos 20 1 dn inp tail vdd gdown
     MXP1 pmos 20 1 vdd vdd vdd vdd gdown
+    MC1 pmos 4 0.5 tn vss dn vdd
+    MC2 pmos 4 0.5 tp vss dp vdd
 }
 # loads M3/M4 and cross fingers M10/M20 with the hysteresis fingers, interdigitated: the right
-# half mirrors the left with tn and tp exchanged (centroids of M3, M4 at the centre, M10, M20
-# within 0.1 of a pitch), a dummy at each end
-set half {M10h M20h M3 M20 M10 M4 M20 M10 M4 M3 M4 M10 M3}
+# half mirrors the left with tn and tp exchanged (centroids of M10, M20 at the centre, M3, M4
+# within 0.07 of a pitch, the hysteresis fingers within 0.5), a dummy at each end
+set half {M20 M10 M20 M10 M4 M10 M3 M20 M3 M4 M3 M4 M10h M20h M3}
 set partner {M3 M4 M4 M3 M10 M20 M20 M10 M10h M20h M20h M10h}
 array set pin {
     M3 {tn tn vss}  M4 {tp tp vss}  M10 {tp tn vss}  M20 {tn tp vss}
@@ -26,19 +29,19 @@ array set pin {
 }
 set seq $half
 foreach g [lreverse $half] {lappend seq [dict get $partner $g]}
-set load [list MXL0 nmos 0.5 4 vss vss vss vss]
+set load [list MXL0 nmos 0.5 4.5 vss vss vss vss]
 foreach g $seq {
     if {![info exists cnt($g)]} {set cnt($g) 0}
     lassign $pin($g) d gt s
-    lappend load ${g}_$cnt($g) nmos 0.5 4 $d $gt $s vss
+    lappend load ${g}_$cnt($g) nmos 0.5 4.5 $d $gt $s vss
     incr cnt($g)
 }
-lappend load MXL1 nmos 0.5 4 vss vss vss vss
+lappend load MXL1 nmos 0.5 4.5 vss vss vss vss
 set nmisc {
-    M5_0 nmos 0.5 4 out tn vss vss
-    M6_0 nmos 0.5 4 pm tp vss vss
-    M6_1 nmos 0.5 4 pm tp vss vss
-    M5_1 nmos 0.5 4 out tn vss vss
+    M5_0 nmos 0.3 2.7 out tn vss vss
+    M6_0 nmos 0.3 2.7 pm tp vss vss
+    M6_1 nmos 0.3 2.7 pm tp vss vss
+    M5_1 nmos 0.3 2.7 out tn vss vss
     MS10 nmos 1 0.5 tp hyst_hv h10 vss
     MS20 nmos 1 0.5 tn hyst_hv h20 vss
     MLI1 nmos 1 0.5 hbl hyst_en vss vss
@@ -86,7 +89,7 @@ l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
         gds read $out/$c.gds
     } else {
         # long gates: contacts on a third of the gate only, less metal on tp and tn
-        set pc [expr {$l >= 2 ? 30 : 100}]
+        set pc [expr {$l >= 4 ? 30 : 100}]
         set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 1 topc 1 botc 1 \
             polycov $pc viagate $pc]
     }
@@ -179,6 +182,14 @@ for {set i 0} {$i < $nrows} {incr i} {
                 lappend up([expr {$i + 1}]) [list $g $cx [expr {$cy + $w / 2.0 + 0.1}]]
             }
             if {$l < 1} {lappend m2fill($i) [list [expr {$cx - 0.14}] [expr {$cy - $w / 2.0 - 0.615}] [expr {$cx + 0.14}] [expr {$cy - $w / 2.0 - 0.075}]]}
+            # narrow devices: drain pad made up to the metal1 minimum area, source joined to the ring
+            if {$w < 0.5} {
+                if {$s ne $b} {error "$nm: a narrow device needs its source on its body"}
+                set hx [lindex [geom $t $w $l] 0]
+                lappend m1($i) [list [expr {$cx - $hx + 0.26}] [expr {$cy - 0.105}] [expr {$cx - $l / 2.0 - 0.04}] [expr {$cy + 0.105}]]
+                lappend m1($i) [list [expr {$cx - $hx + 0.26}] [expr {$cy - 0.16}] [expr {$cx - $l / 2.0 - 0.12}] [expr {$cy + 0.16}]]
+                lappend m1($i) [list [expr {$cx + $l / 2.0 + 0.04}] [expr {$cy - 0.105}] [expr {$cx + $hx + 0.08}] [expr {$cy + 0.105}]]
+            }
         }
         if {$first} {lappend bd($i) [list $b [expr {$cx - [lindex [geom $t $w $l] 0] + 0.4}] 0.0]}
     }
