@@ -154,8 +154,14 @@ for {set i 0} {$i < $nrows} {incr i} {
             if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
             lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
             if {$l < 2} {error "$nm: turned devices are drawn for l >= 2 um"}
-            lappend up([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + 0.3}]]
             lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + 0.1}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + 0.615}]]
+            if {$d eq $g} {
+                # diode: gate joined to the drain pad beside the device, one stub up
+                lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.19}] [expr {$cy + 0.3}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 + 0.29}]]
+                lappend m2fill($i) [list $cx [expr {$cy + $l / 2.0 + 0.09}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 + 0.29}]]
+            } else {
+                lappend up([expr {$i + 1}]) [list $g [expr {$cx + $w / 2.0 + 0.29}] [expr {$cy + 0.3}]]
+            }
             lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
             lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
             lappend m1($i) [list [expr {$cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 + 0.6}] [expr {$cy - $l / 2.0 - 0.62}]]
@@ -237,10 +243,13 @@ for {set i 0} {$i < $nrows} {incr i} {
 }
 
 # ---- spines
-# tp and tn nearest the rows, an empty column beside each
-set spinex(tp) -1.0
-set spinex(tn) [expr {-1.0 - 2 * $TP}]
-set sx [expr {-1.0 - 4 * $TP}]
+# tp and tn rise on metal4 from the cascodes' drains, not on the left
+foreach dv $devx(0) {
+    lassign $dv nm cell cx hy t w l
+    if {$nm eq "MC1"} {set spinex(tn) [expr {$cx - $l / 2.0 - 0.24}]}
+    if {$nm eq "MC2"} {set spinex(tp) [expr {$cx - $l / 2.0 - 0.24}]}
+}
+set sx -1.0
 foreach net [lsort [array names netch]] {
     if {$net ni {tp tn} && [llength [lsort -unique $netch($net)]] > 1} {set spinex($net) $sx; set sx [expr {$sx - $TP}]}
 }
@@ -291,7 +300,10 @@ for {set i 0} {$i <= $nrows} {incr i} {
         if {$net in {tp tn}} {
             set x1 [expr {min($tx1(tp), $tx1(tn))}]; set x2 [expr {max($tx2(tp), $tx2(tn))}]
         }
-        if {[info exists spinex($net)]} {
+        if {$net in {tp tn}} {
+            set x1 [expr {min($x1, $spinex(tp), $spinex(tn))}]; set x2 [expr {max($x2, $spinex(tp), $spinex(tn))}]
+            via via3 $spinex($net) $ty
+        } elseif {[info exists spinex($net)]} {
             set x1 $spinex($net)
             via via3 $x1 $ty
         } elseif {$net in {inp inn}} {
@@ -301,6 +313,7 @@ for {set i 0} {$i <= $nrows} {incr i} {
         }
         rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $TW / 2}] [expr {$x2 + 0.15}] [expr {$ty + $TW / 2}]
         set trk($net) [list [expr {$net in {inp inn} ? $x2 : $x1}] $ty]
+        if {$net in {tp tn}} {set trk($net) [list $spinex($net) $ty]}
     }
 }
 foreach net [array names spinex] {
