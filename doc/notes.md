@@ -142,3 +142,26 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   at the three corners (`--samples 0`), so the spread is mismatch: about 3% a unit, and the worst
   steps are at codes 8k (bit 3 against bits 0-2). A seed below -1 LSB would make the DAC
   non-monotonic; more unit area is the lever if a larger run meets one.
+- **comparator drawn** (`layout/comparator.tcl`, on the device list frozen in 83f4d0c): the input
+  pair as an ABBA row (M1 M2 M2 M1) with a pmos dummy at each end, its gates taken down to inp and
+  inn tracks under the row (the nets env and mean stay below the pair; tp and tn run above it),
+  the cascodes MC1/MC2 in the same row; the 30 load and cross fingers (M3/M4 x 7, M10/M20 x 6,
+  the hysteresis fingers M10h/M20h x 2) upright in one interdigitated row with a dummy at each end:
+  the right half mirrors the left with tn and tp exchanged, so the centroids of M10 and M20 sit at
+  the row's centre and M3, M4 within 0.07 of a pitch, the hysteresis fingers within 0.5; the
+  output stage, bias, switches and level shifter in an nmos and a pmos row above. tp and tn leave
+  the cascodes' drains on a metal4 pair of equal length. R0 (rppd) is read back from a GDS that
+  holds its EXTBlock (Magic writes none; without it lvs finds no resistor).
+  `signoff run signoff/comparator.toml` (2026-12-23): drc no violation, lvs 59 devices and 11 ports
+  match, area 5284 um2 (74 x 71 um), wiring 483 fF; hysteresis on the extracted netlist 10.37 /
+  9.10 / 11.69 mV at tt / slow / fast (row 6-16 mV; the schematic read 10.79 mV at tt).
+- **tp and tn carry 64-67 fF of wiring each, against the 5 fF the schematic estimated**
+  (`signoff extract signoff/comparator.toml comparator`, build/extracted/comparator.spice: tn 67.1 fF,
+  of it 40.7 to vss and 18.6 to tp; tp 63.7 fF). Cause: every one of the 30 fingers of w = 0.5,
+  l = 4.5 um touches tp or tn, by drain or gate, so each node has about 20 metal2 stubs of 3-5 um
+  and a metal3 track across the 55 um row; metal2 alone gives about 15 fF a node to substrate. The
+  first drawing, with the fingers lying flat in a 151 um row, had 105 and 90 fF. Steps taken:
+  fingers upright, long gates contacted on a third of their length (polycov 30), diode fingers'
+  gates joined to their drains beside the device, tp and tn rising at the cascodes instead of on
+  the left, empty tracks beside them. Still open: the load nodes' budget (130 fF with the DAC) is
+  exceeded; fewer, shorter load fingers are the lever (design, not layout).
