@@ -20,7 +20,7 @@ xld ldx dout vddl 0 sg13g2_buf_1
 cld dout 0 10f
 
 * tp and tn loaded by the trim DAC at mid code (100000), with the drawn DAC's wiring
-* (build/extracted/trimdac.spice, 2026-12-23: tp 6.7 fF, tn 8.6 fF)
+* (build/extracted/trimdac.spice, 2026-12-23: tp 6.7 fF, tn 9.8 fF)
 xdac tp tn t0 t1 t2 t3 t4 t5 vbn vdd vddl 0 trimdac
 vt5 t5 0 {vddl}
 vt4 t4 0 0
@@ -29,7 +29,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 cwtp tp 0 6.7f
-cwtn tn 0 8.6f
+cwtn tn 0 9.8f
 
 * hysteresis on; inputs from ideal sources, inp ramped about inn
 vhe hyst_en 0 {vddl}

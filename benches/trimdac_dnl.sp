@@ -10,21 +10,23 @@ ib vbs ibias 1u
 xmb ibias vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 xrb ibias vbn 0 rppd w=0.5u l=4u m=1 b=0
 
-* load-node voltage: a replica of one load node at the trip, 11 diodes as M3/M4 and M10/M20
-* (w=0.5u l=4u) carrying half the 5 uA tail less the DAC's half-scale 0.45 uA
+* load-node voltage: a replica of one load node at the trip in calibration mode, 13 diodes as
+* M3 (7) and M10 (6) (w=0.5u l=4.5u) carrying half the 5 uA tail less the DAC's half-scale 0.45 uA
 vrep vdd vrs 0
 irep vrs vl 2.05u
-xl0 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl1 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl2 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl3 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl4 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl5 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl6 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl7 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl8 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl9 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
-xl10 vl vl 0 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
+xl0 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl1 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl2 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl3 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl4 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl5 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl6 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl7 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl8 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl9 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl10 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl11 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
+xl12 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
 
 * tp and tn held at that voltage; the sense sources read the DAC's currents
 etp tps 0 vl 0 1
