@@ -122,6 +122,8 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   match, area 8613 um2 (66 x 130 um), wiring 1065 fF (597 fF of it on vbd, a bias node), tp 6.7 fF
   and tn 9.8 fF of wiring (`make layout`, build/extracted/trimdac.spice), DNL row -0.741 LSB worst
   over 20 seeds at tt on the extracted netlist; the layout fault is caught by lvs.
+  Drawing: [trimdac_layout.png](trimdac_layout.png), rendered by `scripts/layout_png.py`
+  (`make layout-png`; the script's name is in the picture and in its Software field).
 - **First drawing 16000 um2 (166 x 97 um)** with the 6 x 14 array lying flat: the channels of nine
   tracks ran the array's full 150 um width. Fix: the units turned upright (gate length vertical),
   the array 4 x 21; area 8613 um2.
@@ -155,6 +157,7 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   `signoff run signoff/comparator.toml` (2026-12-23): drc no violation, lvs 59 devices and 11 ports
   match, area 5284 um2 (74 x 71 um), wiring 483 fF; hysteresis on the extracted netlist 10.37 /
   9.10 / 11.69 mV at tt / slow / fast (row 6-16 mV; the schematic read 10.79 mV at tt).
+  Drawing: [comparator_layout.png](comparator_layout.png), rendered by `scripts/layout_png.py`.
 - **tp and tn carry 64-67 fF of wiring each, against the 5 fF the schematic estimated**
   (`signoff extract signoff/comparator.toml comparator`, build/extracted/comparator.spice: tn 67.1 fF,
   of it 40.7 to vss and 18.6 to tp; tp 63.7 fF). Cause: every one of the 30 fingers of w = 0.5,
@@ -165,3 +168,14 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   gates joined to their drains beside the device, tp and tn rising at the cascodes instead of on
   the left, empty tracks beside them. Still open: the load nodes' budget (130 fF with the DAC) is
   exceeded; fewer, shorter load fingers are the lever (design, not layout).
+- **Comparator delay on the drawn core: 1.03 / 0.88 / 1.27 us at 4 mV beyond the trip**
+  (tt / slow / fast; the schematic gives 0.39 / 0.40 / 0.43 us, budget 0.5 us). Run: the
+  comparator_step bench of signoff/auburn_demod.toml through a scratch copy (build/lay_ext.toml)
+  with layout keys for comparator and trimdac, `signoff sim build/lay_ext.toml comparator_step
+  -j 2 --corner tt,slow,fast` against the same with `--schematic`, 2026-12-23. Cause: the load
+  nodes' wiring above (and out: 28.7 fF against the 3 fF estimate). Not mended here: the link and
+  its delay row are expected to fail on the extracted core until the load nodes shrink.
+- **trimdac DNL is near its row**: the worst of 20 seeds at tt read -0.53, -0.74 and -0.83 LSB on
+  three extracted netlists whose device order differed (each a different set of 20 dies), -0.81 on
+  the schematic. A larger population will hold non-monotonic dies; more unit area (or stronger
+  inversion) is the lever.
