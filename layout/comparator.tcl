@@ -210,7 +210,11 @@ for {set i 0} {$i <= $nrows} {incr i} {
     set dw [lsort -unique [lmap n $dw {expr {$n in $bb ? [continue] : $n}}]]
     set u [lsort -unique [lmap n $u {expr {$n in $bb || $n in $dw ? [continue] : $n}}]]
     # tp and tn side by side at the bottom, an empty track on each side of each
-    if {"tp" in $u || "tn" in $u} {set u [concat - tp - tn - [lmap n $u {expr {$n in {tp tn} ? [continue] : $n}}]]}
+    # out and pm (swinging with the output) likewise kept off their neighbours, pb above all
+    set q {}
+    if {"tp" in $u || "tn" in $u} {lappend q tp - tn -}
+    foreach n {out pm} {if {$n in $u} {lappend q $n -}}
+    if {$q ne ""} {set u [concat - $q [lmap n $u {expr {$n in {tp tn out pm} ? [continue] : $n}}]]}
     set tracks($i) [concat $u $dw $bb]
 }
 load comparator -silent
@@ -251,7 +255,12 @@ foreach dv $devx(0) {
 }
 set sx -1.0
 foreach net [lsort [array names netch]] {
-    if {$net ni {tp tn} && [llength [lsort -unique $netch($net)]] > 1} {set spinex($net) $sx; set sx [expr {$sx - $TP}]}
+    if {$net ni {tp tn} && [llength [lsort -unique $netch($net)]] > 1} {
+        set quiet [expr {$net in {out pm}}]
+        if {$quiet} {set sx [expr {$sx - $TP}]}
+        set spinex($net) $sx
+        set sx [expr {$sx - ($quiet ? 2 : 1) * $TP}]
+    }
 }
 set xleft [expr {$sx - 0.5}]
 set xright 0.0
