@@ -155,26 +155,34 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   the cascodes' drains on a metal4 pair of equal length. R0 (rppd) is read back from a GDS that
   holds its EXTBlock (Magic writes none; without it lvs finds no resistor).
   `signoff run signoff/comparator.toml` (2026-12-23): drc no violation, lvs 59 devices and 11 ports
-  match, area 5284 um2 (74 x 71 um), wiring 483 fF; hysteresis on the extracted netlist 10.37 /
-  9.10 / 11.69 mV at tt / slow / fast (row 6-16 mV; the schematic read 10.79 mV at tt).
+  match, area 5685 um2 (77 x 74 um), wiring 485 fF; hysteresis on the extracted netlist 10.36 /
+  9.09 / 11.64 mV at tt / slow / fast (row 6-16 mV; the schematic read 10.79 mV at tt).
   Drawing: [comparator_layout.png](comparator_layout.png), rendered by `scripts/layout_png.py`.
 - **tp and tn carry 64-67 fF of wiring each, against the 5 fF the schematic estimated**
-  (`signoff extract signoff/comparator.toml comparator`, build/extracted/comparator.spice: tn 67.1 fF,
+  (`signoff extract signoff/comparator.toml comparator`, build/extracted/comparator.spice: tn 66.9 fF,
   of it 40.7 to vss and 18.6 to tp; tp 63.7 fF). Cause: every one of the 30 fingers of w = 0.5,
   l = 4.5 um touches tp or tn, by drain or gate, so each node has about 20 metal2 stubs of 3-5 um
   and a metal3 track across the 55 um row; metal2 alone gives about 15 fF a node to substrate. The
   first drawing, with the fingers lying flat in a 151 um row, had 105 and 90 fF. Steps taken:
   fingers upright, long gates contacted on a third of their length (polycov 30), diode fingers'
   gates joined to their drains beside the device, tp and tn rising at the cascodes instead of on
-  the left, empty tracks beside them. Still open: the load nodes' budget (130 fF with the DAC) is
-  exceeded; fewer, shorter load fingers are the lever (design, not layout).
-- **Comparator delay on the drawn core: 1.03 / 0.88 / 1.27 us at 4 mV beyond the trip**
+  the left, empty tracks beside them. A flat Magic extraction of variants (not committed) showed
+  where the rest sits: without the load row tn has 16 fF and tp-tn 1.6 fF; the 16 cross and
+  hysteresis fingers' gates (poly heads and contact bars on both sides of each 4.5 um gate) hold
+  about 24 fF a node, and a metal3 gate track over the row in place of their stubs saved nothing;
+  one gate contact instead of two would save about 7 fF a node but needs the guard rings
+  redrawn (pSD.j). Still open: the load nodes' budget (130 fF with the DAC) is exceeded; fewer,
+  shorter load fingers are the lever (design, not layout).
+- **out had 28.7 fF, 10.5 of it to pb** (the tail's bias) from neighbouring tracks, and pm 9.8 fF to
+  pb. Fix: out and pm on tracks and spines with empty neighbours: out 11.3 fF, pm-pb gone.
+- **Comparator delay on the drawn core: 0.98 / 0.85 / 1.21 us at 4 mV beyond the trip**
   (tt / slow / fast; the schematic gives 0.39 / 0.40 / 0.43 us, budget 0.5 us). Run: the
   comparator_step bench of signoff/auburn_demod.toml through a scratch copy (build/lay_ext.toml)
   with layout keys for comparator and trimdac, `signoff sim build/lay_ext.toml comparator_step
-  -j 2 --corner tt,slow,fast` against the same with `--schematic`, 2026-12-23. Cause: the load
-  nodes' wiring above (and out: 28.7 fF against the 3 fF estimate). Not mended here: the link and
-  its delay row are expected to fail on the extracted core until the load nodes shrink.
+  -j 2 --corner tt,slow,fast` against the same with `--schematic`, 2026-12-23 (before out and pm
+  got their empty neighbours: 1.03 / 0.88 / 1.27 us). Cause: the load nodes' wiring above. Not
+  mended here: the link and its delay row are expected to fail on the extracted core until the
+  load nodes shrink.
 - **trimdac DNL is near its row**: the worst of 20 seeds at tt read -0.53, -0.74 and -0.83 LSB on
   three extracted netlists whose device order differed (each a different set of 20 dies), -0.81 on
   the schematic. A larger population will hold non-monotonic dies; more unit area (or stronger
