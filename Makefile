@@ -36,7 +36,7 @@ SIM        := signoff sim $(CONFIG)
 SEEDS      ?= 40
 JOBS       ?= 4
 
-.PHONY: typ calib corners mismatch diag-window check test layout model datasheet clean
+.PHONY: typ calib corners mismatch diag-window check test layout layout-png model datasheet clean
 
 # ---- what a user types
 typ: netlist cosim            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
@@ -65,16 +65,29 @@ diag-window: netlist cosim
 test:                         ## measurement scripts' known-answer tests
 	$(PYTHON) -m pytest -q tests
 
-check: netlist cosim test     ## the README's test command: build, pytest, sign-off of every configuration
+check: netlist cosim layout test ## the README's test command: build, pytest, sign-off of every configuration
 	@set -eo pipefail; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
+# ---- core layout: Magic Tcl scripts draw build/layout/*.mag; signoff extracts and matches each
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN      := trimdac comparator
+
+layout: netlist $(DRAWN:%=build/layout/%.mag)
+	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+
+layout-png: layout           ## doc/CELL_layout.png of each drawn cell
+	$(PYTHON) scripts/layout_png.py $(DRAWN)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@grep -q '^$*: ' build/layout/$*.log || { tail -n 5 build/layout/$*.log; exit 1; }
+
 # ---- parts not built yet: each names its pending row
-layout:
-	@echo "make layout: not built yet (pending row 'layout' in signoff/pending)"; exit 1
 model:
 	@echo "make model: not built yet (pending row 'model' in signoff/pending)"; exit 1
 datasheet:

@@ -43,6 +43,20 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   operating point. Fix: a `.nodeset` of ibias and vbn near the diode's voltage in the trim bench's
   decks. The link and calib decks start from a supply ramp and never met it.
 
+- **The comparator sheet was a grid of 60 labelled symbols with no wire** (design review R13).
+  Redrawn as a circuit diagram: inputs left, out right, vdd on top, vss at the bottom, wires for
+  local nets, labels for ports and long nets only, unit groups as instance arrays (M3[5:0] and
+  the like: separate instances, each with its own mismatch draw). Before any circuit change the
+  new netlist was compared with the old one (build/netlist/comparator.spice of commit 94d6060,
+  kept outside the repository):
+  `netgen -batch lvs "comparator_old.spice comparator" "build/netlist/comparator.spice comparator" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl netgen_r13.txt`
+  gave "Circuits match uniquely." (30 devices and 19 nets in both after netgen's parallel
+  merging; "Cell pin lists are equivalent."). The redrawn sheet at tt
+  (`signoff sim signoff/auburn_demod.toml comparator_step --corner tt`): hyst_mv 10.96,
+  delay_4mv_us 0.419, as before. The no-hysteresis-fingers fault patch was remade for the new
+  sheet; on a patched copy `signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`
+  read hyst_mv = 0.178 mV (row 6-16 mV: missed, as it must be).
+
 ## benches
 - **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
   local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
@@ -85,3 +99,91 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   not be opened; with no co-simulator the mismatch runs hung. Fix: the run folder gets a link
   `cal_fsm.vvp` and the deck names it relatively (as signoff does for the link and calib decks);
   'Unable to open input file' and a co-simulator port-count mismatch in a log now fail the run.
+
+## layout
+- **trimdac sheet redrawn as a circuit diagram (R13)**, 2026-12-23: reference on the left, bit
+  columns (switch pair, inverter, unit array MUk[2^k-1:0]) to the right, tp and tn to the ports on
+  the right, vdd top, vss bottom. Before the change, the old netlist was kept at
+  /tmp/lay/trimdac_old.spice and compared with the new one from `make netlist`:
+  `netgen -batch lvs "old.spice trimdac" "build/netlist/trimdac.spice trimdac"
+  $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl out.txt`: "Circuits match uniquely"
+  (113 devices, 30 nets after merging in both). Internal net names (pr, sr1-3, vbd, u0-u5, ud,
+  tb0-tb5) are kept by wire labels; unit devices are now named MUk[i] and MD[i].
+- **trimdac drawn** (`layout/trimdac.tcl`, `make layout`): rows of the kit's devices from Magic's
+  sg13g2 generators, each in its own guard ring, rings abutted; metal2 stubs from drain, gate and
+  source up (ring via down) to metal3 tracks in the channels between rows; metal4 spines on the left
+  join a net's tracks. The 63 units, the fixed unit and the 18 reference diodes sit in one 4 x 21
+  array of point-symmetric pairs (bit 0 and the fixed unit at the centre, two spare dummies at the
+  far corners, each bit's pairs spread evenly over the distances from the centre), turned upright
+  (drain up, source strapped to the ring), with a dummy at each row end and a dummy row above and
+  below (56 dummies, D = G = S = vss). tp and tn are one pair of metal3 tracks of equal length, one
+  track apart, only as long as the switch row.
+  `signoff run signoff/trimdac.toml` (2026-12-23): drc no violation, lvs 113 devices and 12 ports
+  match, area 8613 um2 (66 x 130 um), wiring 1065 fF (597 fF of it on vbd, a bias node), tp 6.7 fF
+  and tn 9.8 fF of wiring (`make layout`, build/extracted/trimdac.spice), DNL row -0.741 LSB worst
+  over 20 seeds at tt on the extracted netlist; the layout fault is caught by lvs.
+  Drawing: [trimdac_layout.png](trimdac_layout.png), rendered by `scripts/layout_png.py`
+  (`make layout-png`; the script's name is in the picture and in its Software field).
+- **First drawing 16000 um2 (166 x 97 um)** with the 6 x 14 array lying flat: the channels of nine
+  tracks ran the array's full 150 um width. Fix: the units turned upright (gate length vertical),
+  the array 4 x 21; area 8613 um2.
+- **DRC on the first drawing: pSD space to the NFET gate 0.22 um (pSD.j, 151 places)**. Cause: with
+  the gate contact only on top (topc 1, botc 0) the generator draws the guard ring's bottom tap too
+  close to the gate. Fix: contacts on both ends (topc 1, botc 1); the lower gate bar of the short
+  (l = 0.5 um) gates is widened to the metal2 minimum area (M2.d).
+- **Metal2 bars of the ring taps 0.2 um apart between abutted devices (M2.b) and a 0.1 um metal1
+  notch at each abutment (M1.b)**. Cause: the generator's via bar on the bottom ring (viagb) stops
+  short of the ring's end. Fix: no via bar; one via1 a row on the ring's left corner, with a
+  metal1 patch that reaches the ring's side.
+- **DNL bench: the DAC was dead in seed 20 at tt** (lsb 3.6e-5 nA): the master bias diode's
+  operating point diverged, as met in the trim bench. Fix: `.nodeset v(ibias)=0.85 v(vbn)=0.85`.
+- **DNL at tt, 20 seeds** (`signoff sim signoff/trimdac.toml dnl --corner tt --schematic`):
+  -0.81 LSB worst on the schematic, -0.53 and -0.74 on the extracted netlists of the first and the
+  upright drawing; the seeds draw device by device in the netlist's order, so each set is a
+  different set of dies. The nominal DNL is at most 0.07 LSB
+  at the three corners (`--samples 0`), so the spread is mismatch: about 3% a unit, and the worst
+  steps are at codes 8k (bit 3 against bits 0-2). A seed below -1 LSB would make the DAC
+  non-monotonic; more unit area is the lever if a larger run meets one.
+- **comparator drawn** (`layout/comparator.tcl`, on the device list frozen in 83f4d0c): the input
+  pair as an ABBA row (M1 M2 M2 M1) with a pmos dummy at each end, its gates taken down to inp and
+  inn tracks under the row (the nets env and mean stay below the pair; tp and tn run above it),
+  the cascodes MC1/MC2 in the same row; the 30 load and cross fingers (M3/M4 x 7, M10/M20 x 6,
+  the hysteresis fingers M10h/M20h x 2) upright in one interdigitated row with a dummy at each end:
+  the right half mirrors the left with tn and tp exchanged, so the centroids of M10 and M20 sit at
+  the row's centre and M3, M4 within 0.07 of a pitch, the hysteresis fingers within 0.5; the
+  output stage, bias, switches and level shifter in an nmos and a pmos row above. tp and tn leave
+  the cascodes' drains on a metal4 pair of equal length. R0 (rppd) is read back from a GDS that
+  holds its EXTBlock (Magic writes none; without it lvs finds no resistor).
+  `signoff run signoff/comparator.toml` (2026-12-23): drc no violation, lvs 59 devices and 11 ports
+  match, area 5685 um2 (77 x 74 um), wiring 485 fF; hysteresis on the extracted netlist 10.36 /
+  9.09 / 11.64 mV at tt / slow / fast (row 6-16 mV; the schematic read 10.79 mV at tt).
+  Drawing: [comparator_layout.png](comparator_layout.png), rendered by `scripts/layout_png.py`.
+- **tp and tn carry 64-67 fF of wiring each, against the 5 fF the schematic estimated**
+  (`signoff extract signoff/comparator.toml comparator`, build/extracted/comparator.spice: tn 66.9 fF,
+  of it 40.7 to vss and 18.6 to tp; tp 63.7 fF). Cause: every one of the 30 fingers of w = 0.5,
+  l = 4.5 um touches tp or tn, by drain or gate, so each node has about 20 metal2 stubs of 3-5 um
+  and a metal3 track across the 55 um row; metal2 alone gives about 15 fF a node to substrate. The
+  first drawing, with the fingers lying flat in a 151 um row, had 105 and 90 fF. Steps taken:
+  fingers upright, long gates contacted on a third of their length (polycov 30), diode fingers'
+  gates joined to their drains beside the device, tp and tn rising at the cascodes instead of on
+  the left, empty tracks beside them. A flat Magic extraction of variants (not committed) showed
+  where the rest sits: without the load row tn has 16 fF and tp-tn 1.6 fF; the 16 cross and
+  hysteresis fingers' gates (poly heads and contact bars on both sides of each 4.5 um gate) hold
+  about 24 fF a node, and a metal3 gate track over the row in place of their stubs saved nothing;
+  one gate contact instead of two would save about 7 fF a node but needs the guard rings
+  redrawn (pSD.j). Still open: the load nodes' budget (130 fF with the DAC) is exceeded; fewer,
+  shorter load fingers are the lever (design, not layout).
+- **out had 28.7 fF, 10.5 of it to pb** (the tail's bias) from neighbouring tracks, and pm 9.8 fF to
+  pb. Fix: out and pm on tracks and spines with empty neighbours: out 11.3 fF, pm-pb gone.
+- **Comparator delay on the drawn core: 0.98 / 0.85 / 1.21 us at 4 mV beyond the trip**
+  (tt / slow / fast; the schematic gives 0.39 / 0.40 / 0.43 us, budget 0.5 us). Run: the
+  comparator_step bench of signoff/auburn_demod.toml through a scratch copy (build/lay_ext.toml)
+  with layout keys for comparator and trimdac, `signoff sim build/lay_ext.toml comparator_step
+  -j 2 --corner tt,slow,fast` against the same with `--schematic`, 2026-12-23 (before out and pm
+  got their empty neighbours: 1.03 / 0.88 / 1.27 us). Cause: the load nodes' wiring above. Not
+  mended here: the link and its delay row are expected to fail on the extracted core until the
+  load nodes shrink.
+- **trimdac DNL is near its row**: the worst of 20 seeds at tt read -0.53, -0.74 and -0.83 LSB on
+  three extracted netlists whose device order differed (each a different set of 20 dies), -0.81 on
+  the schematic. A larger population will hold non-monotonic dies; more unit area (or stronger
+  inversion) is the lever.
