@@ -19,7 +19,8 @@ xob out dout vdd vddl 0 outbuf
 xld ldx dout vddl 0 sg13g2_buf_1
 cld dout 0 10f
 
-* tp and tn loaded by the trim DAC at mid code (100000), with the drawn DAC's wiring
+* the pair drains (ports dp, dn; nets tp, tn here) loaded by the trim DAC at mid code (100000),
+* with the drawn DAC's wiring
 * (build/extracted/trimdac.spice, 2026-12-23: tp 6.7 fF, tn 9.8 fF)
 xdac tp tn t0 t1 t2 t3 t4 t5 vbn vdd vddl 0 trimdac
 vt5 t5 0 {vddl}
@@ -36,8 +37,8 @@ vhe hyst_en 0 {vddl}
 vinn inn 0 {cm}
 vinp inp 0 dc {cm-20m} pwl(0 {cm-20m} 1 {cm-20m} 2 {cm-20m} 3 {cm-20m} 4 {cm-20m} 5 {cm-20m} 6 {cm-20m} 7 {cm-20m} 8 {cm-20m} 9 {cm-20m} 10 {cm-20m} 11 {cm-20m} 12 {cm-20m} 13 {cm-20m})
 
-.nodeset v(tn)=0.8 v(tp)=0.1 v(xcmp.hyst_hv)={vdd} v(xcmp.hyst_hvb)=0 v(out)=0 v(dout)=0 v(ibias)=0.85 v(vbn)=0.85
-.save v(inp) v(inn) v(out) v(dout) v(tp) v(tn)
+.nodeset v(xcmp.tn)=0.8 v(xcmp.tp)=0.1 v(xcmp.hyst_hv)={vdd} v(xcmp.hyst_hvb)=0 v(out)=0 v(dout)=0 v(ibias)=0.85 v(vbn)=0.85
+.save v(inp) v(inn) v(out) v(dout) v(xcmp.tp) v(xcmp.tn)
 .csparam cm_c = {cm}
 .csparam vddl_c = {vddl}
 

@@ -74,7 +74,8 @@ vtr trs 0 dc {vddl} pwl(0 {vddl} 1 {vddl} 2 {vddl} 3 {vddl} 4 {vddl} 5 {vddl} 6 
 rtr trs tr 1k
 
 * first guesses for the latches (hysteresis pairs, shifters): L and F low, R low (code 111111)
-.nodeset v(tnl)=0.8 v(tpl)=0.1 v(tnf)=0.8 v(tpf)=0.1 v(tnr)=0.8 v(tpr)=0.1
+* the latches start on a side: their load nodes tn, tp inside (tpl, tnl and the like are the pair drains)
+.nodeset v(xcmpl.tn)=0.8 v(xcmpl.tp)=0.1 v(xcmpf.tn)=0.8 v(xcmpf.tp)=0.1 v(xcmpr.tn)=0.8 v(xcmpr.tp)=0.1
 .nodeset v(xcmpl.hyst_hv)={vdd} v(xcmpf.hyst_hv)={vdd} v(xcmpr.hyst_hv)={vdd}
 .nodeset v(xcmpl.hyst_hvb)=0 v(xcmpf.hyst_hvb)=0 v(xcmpr.hyst_hvb)=0
 .nodeset v(outl)=0 v(outf)=0 v(outr)=0 v(doutl)=0 v(doutf)=0 v(doutr)=0

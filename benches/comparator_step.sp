@@ -65,9 +65,9 @@ cinn inn 0 100p
 
 * first guesses for the operating points (the two latches: hysteresis pair and hyst_en shifter);
 * a failed operating point would silently become a transient one and leave the latches metastable
-.nodeset v(inn)={cm} v(tn)=0.8 v(tp)=0.1 v(xcmp.hyst_hv)={vdd} v(xcmp.hyst_hvb)=0 v(out)=0 v(dout)=0
+.nodeset v(inn)={cm} v(xcmp.tn)=0.8 v(xcmp.tp)=0.1 v(xcmp.hyst_hv)={vdd} v(xcmp.hyst_hvb)=0 v(out)=0 v(dout)=0
 
-.save v(inps) v(inp) v(inn) v(out) v(dout) v(tp) v(tn) v(vddl) i(vsup)
+.save v(inps) v(inp) v(inn) v(out) v(dout) v(xcmp.tp) v(xcmp.tn) v(vddl) i(vsup)
 
 .csparam cm_c = {cm}
 .csparam vddl_c = {vddl}
@@ -155,7 +155,7 @@ meas tran a_tup when v(dout)=$vh rise=1
 meas tran a_tdn when v(dout)=$vh fall=1
 meas tran a_up find vdif at=a_tup
 meas tran a_dn find vdif at=a_tdn
-wrdata tran_fine.txt vdif v(out) v(dout) v(tp) v(tn)
+wrdata tran_fine.txt vdif v(out) v(dout) v(xcmp.tp) v(xcmp.tn)
 let x1 = $cmv + a_up
 let x2 = $cmv + a_dn
 set s_up = "$&x1"
@@ -179,11 +179,11 @@ set sx2 = "$&x2"
 set sx4 = "$&x4"
 dc vinp $slo $sx2 4e-5
 meas dc b_up when v(dout)=$vh rise=last
-wrdata dc_cal_up.txt v(dout) v(out) v(tp) v(tn)
+wrdata dc_cal_up.txt v(dout) v(out) v(xcmp.tp) v(xcmp.tn)
 set s_bup = "$&b_up"
 dc vinp $shi $sx4 -4e-5
 meas dc b_dn when v(dout)=$vh fall=last
-wrdata dc_cal_dn.txt v(dout) v(out) v(tp) v(tn)
+wrdata dc_cal_dn.txt v(dout) v(out) v(xcmp.tp) v(xcmp.tn)
 set s_bdn = "$&b_dn"
 alter vhe dc = $vl
 
@@ -230,7 +230,7 @@ while j < 100
 end
 alter @vinp[pwl] = pv
 tran 5n 45u 0 20n
-wrdata tran_step.txt v(inp) v(out) v(dout) v(tp) v(tn) i(vsup)
+wrdata tran_step.txt v(inp) v(out) v(dout) v(xcmp.tp) v(xcmp.tn) i(vsup)
 meas tran dr2 trig at=3.005u targ v(dout) val=$vh td=3u rise=1
 meas tran df2 trig at=10.005u targ v(dout) val=$vh td=10u fall=1
 meas tran dr4 trig at=17.005u targ v(dout) val=$vh td=17u rise=1

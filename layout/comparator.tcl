@@ -67,7 +67,7 @@ set pmisc {
 # rows bottom to top, each with its turn: 1 = devices turned 90 degrees (gate length upright,
 # drain up, source strapped to the ring, which must be its body), for a short load row
 set rows [list [list 0 $pair] [list 1 $load] [list 0 $nmisc] [list 0 $pmisc]]
-set ports {inp inn out tp tn hyst_en ibias vbn vdd vddl vss}
+set ports {inp inn out dp dn hyst_en ibias vbn vdd vddl vss}
 
 # ---- generated cells; rppd is read back from a GDS that holds its EXTBlock (Magic writes none)
 proc devcell {type w l} {

@@ -7,8 +7,8 @@ E {}
 C {ipin.sym} -720 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -720 -120 0 0 {name=p2 lab=inn}
 C {opin.sym} 940 80 0 0 {name=p3 lab=out}
-C {iopin.sym} 360 0 0 0 {name=p4 lab=tp}
-C {iopin.sym} -820 0 0 1 {name=p5 lab=tn}
+C {iopin.sym} 360 -170 0 0 {name=p4 lab=dp}
+C {iopin.sym} -820 -170 0 1 {name=p5 lab=dn}
 C {ipin.sym} -760 880 0 0 {name=p6 lab=hyst_en}
 C {ipin.sym} -1460 -400 0 0 {name=p7 lab=ibias}
 C {opin.sym} -1460 100 0 0 {name=p8 lab=vbn}
@@ -83,6 +83,10 @@ N 180 350 180 380 {}
 N 180 380 180 500 {}
 N -820 0 -580 0 {}
 N 180 0 360 0 {}
+N -820 -170 -580 -170 {}
+N 180 -170 360 -170 {}
+C {lab_pin.sym} -820 0 0 0 {name=l31 lab=tn}
+C {lab_pin.sym} 360 0 0 1 {name=l32 lab=tp}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 350 0 0 {name=M20[5:0] l=4.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 350 0 1 {name=M10[5:0] l=4.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -440 350 0 0 {name=M20h[1:0] l=4.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -191,6 +195,7 @@ T {MB0: master diode, 1 uA a 1u/4u unit} -1330 170 0 0 0.2 0.2 {}
 T {MPB, MPT: 1 uA units; 5 uA tail for 0.5 us at 4 mV, fast} -1100 -460 0 0 0.2 0.2 {}
 T {M1, M2: 2 x 20u/1u, weak inversion (gm/Id near 20)} -540 -300 0 0 0.2 0.2 {}
 T {MC1, MC2: cascodes, gate on vss: tn, tp swing off the input gates} -540 -40 0 0 0.2 0.2 {}
+T {dn, dp ports: the trim DAC sinks here, its switched nodes kept off tn, tp} -540 -10 0 0 0.2 0.2 {}
 T {M3, M4 diodes: 7 units 0.5u/4.5u, area for sigma(hyst) against delay} -640 560 0 0 0.2 0.2 {}
 T {M10, M20: 6 units always on; M10h, M20h: 2 units on with hyst_en} -640 590 0 0 0.2 0.2 {}
 T {MS10, MS20: finger switches, gate at vdd level} -640 620 0 0 0.2 0.2 {}
