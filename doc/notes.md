@@ -187,3 +187,14 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   three extracted netlists whose device order differed (each a different set of 20 dies), -0.81 on
   the schematic. A larger population will hold non-monotonic dies; more unit area (or stronger
   inversion) is the lever.
+- **Comparator delay on the drawn core, where it goes** (2026-12-23, `signoff sim
+  signoff/auburn_demod.toml comparator_step --corner tt,slow,fast`, extracted core; `--schematic`
+  for the schematic): 4 mV delay 0.98 / 0.85 / 1.21 us extracted against 0.39 / 0.40 / 0.43 us on
+  the schematic. Cause, from scratch decks with capacitors removed (tt): the low load node starts
+  at 0.07 V and slews to about 0.8 V on about 0.3 uA; on it hang the comparator's wiring (tn 66.9,
+  tp 63.7 fF, h10/h20 18-24 fF) and, through the DAC's switches (in triode while the node is low),
+  the DAC's unit nodes u0-u5, ud (42-128 fF of wiring each). Comparator caps removed: 0.66 us; DAC
+  unit-node caps removed: 0.74 us; both: 0.38 us. Fix (part): the DAC sinks at the pair's drains
+  (ports dp, dn, cascode sources), where its switches stay saturated: 0.70 / 0.72 / 0.71 us
+  (`--out build/signoff/d-step-dac`, `d-step-dacf`). Still open: the comparator's own load-node
+  wiring (compact load row, or smaller load fingers at a cost in matching).
