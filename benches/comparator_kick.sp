@@ -1,27 +1,8 @@
 comparator_kick: comparator steps through the lpf's own R and C against low-impedance steps (R15)
-* Three copies of comparator + trimdac + outbuf (each dout loaded by one sg13g2_buf_1 input and
-* 10 fF), nominal devices, common mode {cm}:
-*   L  inputs from sources through 1 kohm (as comparator_step D); code 100000
-*   F  inp = env and inn = mean of an lpf whose pk node a source drives; code 100000
-*   R  the same as F, but its code is 111111 for the rising steps and 000000 for the falling
-*      ones, so it never flips: env and mean without a kick, the reference for F
-* Runs:
-*   A  L alone: coarse then 0.05 mV/us ramps near each trip -> trip_hi_mv, trip_lo_mv
-*   S  six steps, d = 3, 5, 8 mV beyond the rising then the falling trip. Each: tie on 4 us
-*      (env = mean = cm), tie off, 1 us at 5 mV beyond the opposite trip, then the step
-*      (10 ns edges), held 5 us. L's source and F's and R's pk take the same steps.
-* Figures (X = 3, 5, 8; rise, fall):
-*   delay_lowz_Xmv_us     L: step 50% to dout 50%, the worse of rise and fall
-*   delay_lpf_Xmv_us      F: pk step 50% to dout 50% (the lpf's tau1 included)
-*   delay_cross_Xmv_us    F: from R's env - mean crossing the trip to F's dout 50%
-*   od_flip_Xmv_mv        R's env - mean beyond the trip when F's dout crosses 50% (the
-*                         drive F had at its flip; the mean drifts with tau2 meanwhile)
-*   kick_env_Xmv_mv       largest |env_F - env_R| from 0.2 us before to 1 us after F's flip
-*   kick_mean_Xmv_mv      |mean_F - mean_R| 2 us after F's flip
-*   kick_env_mv, kick_mean_mv   the largest of the six steps
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* env common mode at 0.4 V peak (peakdet bench: 0.41 slow, 0.47 fast)
 .param cm=0.45
 
 vsup vdd 0 {vdd}
@@ -31,7 +12,7 @@ vsupld vddld 0 {vddl}
 vsupc vddc 0 {vddl}
 vzero lo 0 0
 
-* ---- L: low-impedance inputs
+* ---- L: inputs through 1 kohm (as comparator_step D), code 100000
 ibl vbs ibiasl 1u
 xcmpl inpl innl outl tpl tnl hec ibiasl vbnl vdd vddl 0 comparator
 xdacl tpl tnl lo lo lo lo lo hic vbnl vdd vddl 0 trimdac
@@ -44,7 +25,7 @@ rinl inls inpl 1k
 vinnl innls 0 {cm}
 rinnl innls innl 1k
 
-* ---- F: through the lpf
+* ---- F: inp = env, inn = mean of an lpf fed at pk, code 100000
 ibf vbs ibiasf 1u
 xlpff pk envf meanf tie vdd vddl 0 lpf
 xcmpf envf meanf outf tpf tnf hec ibiasf vbnf vdd vddl 0 comparator
@@ -53,7 +34,7 @@ xobf outf doutf vdd vddl 0 outbuf
 xldf ldf doutf vddld 0 sg13g2_buf_1
 cldf doutf 0 10f
 
-* ---- R: the same, its code moved out of reach
+* ---- R: as F, code 111111 (rising steps) or 000000 (falling): never flips, no kick
 ibr vbs ibiasr 1u
 xlpfr pk envr meanr tie vdd vddl 0 lpf
 xcmpr envr meanr outr tpr tnr hec ibiasr vbnr vdd vddl 0 comparator
@@ -99,7 +80,7 @@ let hi = c0 + 0.025
 set slo = "$&lo"
 set shi = "$&hi"
 
-* ---------------- A: L's trips on ramps (F and R rest, tied, code as set)
+* ---------------- A: L's trips on ramps (F and R rest, tied)
 * coarse: -25 -> +25 -> -25 mV at 2 mV/us
 let pv = vector(100)
 let pv[0] = 0
@@ -167,8 +148,8 @@ meas tran a_dn find vdif at=a_tdn
 set s_up = "$&a_up"
 set s_dn = "$&a_dn"
 
-* ---------------- S: steps. Step k starts at tk = 2 us + 11.5 us * k; rising for even k.
-* tie on tk .. tk+4u; pre level from tk+4.5u; step at ts = tk+5.5u; held to tk+11.5u
+* ---------------- S: steps 3, 5, 8 mV beyond each trip, rising for even k, from tk = 2 + 11.5 k us:
+* tie on to tk+4u, 5 mV beyond the opposite trip from tk+4.5u, the step at tk+5.5u (10 ns edges)
 let od = vector(6)
 let od[0] = 0.003
 let od[1] = 0.003
@@ -313,10 +294,13 @@ while k lt 6
   meas tran demin min denv from=$sta to=$stb
   meas tran dm find dmean at=$stm
   meas tran dflip find dref at=tf
+  * delays: L from its step, F from the pk step, F from R's env - mean crossing the trip
   let dl = (tl - ts)*1e6
   let dfl = (tf - ts)*1e6
   let dcr = (tf - tc)*1e6
+  * R's env - mean beyond the trip at F's flip (the mean drifts with tau2 meanwhile)
   let odf = abs(dflip - trip)*1e3
+  * kick: largest |env F - env R| from 0.2 us before to 1 us after F's flip; mean 2 us after
   let ke = (abs(demax) + abs(demin) + abs(abs(demax) - abs(demin)))/2*1e3
   let km = abs(dm)*1e3
   if k eq 0
@@ -371,6 +355,7 @@ while k lt 6
   let kmmax = (kmmax + km + abs(kmmax - km))/2
   let k = k + 1
 end
+* worse of rise and fall; the largest of the six steps
 let trip_hi_mv = $s_up*1000
 let trip_lo_mv = $s_dn*1000
 let delay_lowz_3mv_us = (dl3r + dl3f + abs(dl3r - dl3f))/2

@@ -164,25 +164,91 @@ set s_dn = "$&x2"
 * ---------------- B: calibration mode (hyst_en = 0), DC sweeps up and down, coarse then fine
 * With A_cal < 1 the circuit has one operating point at each input, so a DC sweep is exact here
 * and carries no ramp lag; a bistable circuit would show a window (or a failed fine sweep).
-* Each trip is the sweep's last crossing: at slow one DC point of the cascoded pair once converged
-* falsely (tn at 0 V with the pair's current still flowing) and read as an early crossing.
+* A lone DC point whose dout differs from both neighbours is replaced by its neighbour before the
+* trip is read, and counted in cal_dc_glitches: at slow one DC point of the cascoded pair converged
+* falsely (tn at 0 V, tail 0.18 V low, at one input only) and read as a crossing 9 mV early.
 alter vhe dc = 0
+set sng = 0
 dc vinp $slo $shi 2e-4
-meas dc cb_up when v(dout)=$vh rise=last
+let dd = v(dout)
+let nd = length(dd)
+let ng = $sng
+let i = 1
+while i lt nd - 1
+  let g1 = abs(dd[i] - dd[i-1])
+  let g2 = abs(dd[i] - dd[i+1])
+  if g1 gt $vh
+    if g2 gt $vh
+      let dd[i] = dd[i-1]
+      let ng = ng + 1
+    end
+  end
+  let i = i + 1
+end
+set sng = "$&ng"
+meas dc cb_up when dd=$vh rise=1
 set s_bup = "$&cb_up"
 dc vinp $shi $slo -2e-4
-meas dc cb_dn when v(dout)=$vh fall=last
+let dd = v(dout)
+let nd = length(dd)
+let ng = $sng
+let i = 1
+while i lt nd - 1
+  let g1 = abs(dd[i] - dd[i-1])
+  let g2 = abs(dd[i] - dd[i+1])
+  if g1 gt $vh
+    if g2 gt $vh
+      let dd[i] = dd[i-1]
+      let ng = ng + 1
+    end
+  end
+  let i = i + 1
+end
+set sng = "$&ng"
+meas dc cb_dn when dd=$vh fall=1
 set s_bdn = "$&cb_dn"
 let x2 = $s_bup + 0.5e-3
 let x4 = $s_bdn - 0.5e-3
 set sx2 = "$&x2"
 set sx4 = "$&x4"
 dc vinp $slo $sx2 4e-5
-meas dc b_up when v(dout)=$vh rise=last
+let dd = v(dout)
+let nd = length(dd)
+let ng = $sng
+let i = 1
+while i lt nd - 1
+  let g1 = abs(dd[i] - dd[i-1])
+  let g2 = abs(dd[i] - dd[i+1])
+  if g1 gt $vh
+    if g2 gt $vh
+      let dd[i] = dd[i-1]
+      let ng = ng + 1
+    end
+  end
+  let i = i + 1
+end
+set sng = "$&ng"
+meas dc b_up when dd=$vh rise=1
 wrdata dc_cal_up.txt v(dout) v(out) v(tp) v(tn)
 set s_bup = "$&b_up"
 dc vinp $shi $sx4 -4e-5
-meas dc b_dn when v(dout)=$vh fall=last
+let dd = v(dout)
+let nd = length(dd)
+let ng = $sng
+let i = 1
+while i lt nd - 1
+  let g1 = abs(dd[i] - dd[i-1])
+  let g2 = abs(dd[i] - dd[i+1])
+  if g1 gt $vh
+    if g2 gt $vh
+      let dd[i] = dd[i-1]
+      let ng = ng + 1
+    end
+  end
+  let i = i + 1
+end
+set sng = "$&ng"
+meas dc b_dn when dd=$vh fall=1
 wrdata dc_cal_dn.txt v(dout) v(out) v(tp) v(tn)
 set s_bdn = "$&b_dn"
 alter vhe dc = $vl
@@ -267,6 +333,7 @@ echo "cal_up_mv = $&cal_up_mv"
 echo "cal_dn_mv = $&cal_dn_mv"
 echo "cal_window_mv = $&cal_window_mv"
 echo "trip_cal_mv = $&trip_cal_mv"
+echo "cal_dc_glitches = $sng"
 echo "delay_2mv_rise_us = $&dr2"
 echo "delay_2mv_fall_us = $&df2"
 echo "delay_2mv_us = $&delay_2mv_us"
