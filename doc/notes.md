@@ -57,6 +57,56 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   sheet; on a patched copy `signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`
   read hyst_mv = 0.178 mV (row 6-16 mV: missed, as it must be).
 
+- **The weakest 0.4 V edge had little margin under mismatch** (design review R14): the widest
+  fast seed's falling trip lay at -8.49 mV, and the flip's kick (R15, below) pulled env - mean
+  back towards the trip. Cause: A = 7/6 with load units whose area was bought against delay, and
+  tn/tp driving the input gates through the pair's overlap. Fix (device list frozen in commit
+  83f4d0c): PMOS cascodes MC1/MC2 (4u/0.5u, gate on vss) between the pair and tn/tp; A = 8/7
+  with hysteresis, A_cal = 6/7 (M3/M4 7 units, M10/M20 6, M10h/M20h 2); units 0.5u/4.5u
+  (12.5% more area); output copies M5/M6 0.3u/2.7u (the loads' W/L on 0.8 um2). At CM 0.28 V
+  (0.25 V peak, slow) the pair keeps 0.18 V across it. Tried and dropped: units 0.3u/6.7u (same
+  area, stronger inversion) gave 0.559 us at 4 mV, fast (gm of the loads falls with gm/Id);
+  units 0.5u/4u gave slow minimum hysteresis 6.51 mV over 40 seeds (0.5u/4.5u: 6.97).
+  Runs, 2026-12-23, schematic netlists:
+  `signoff sim signoff/auburn_demod.toml trim --corner tt,slow,fast --samples 40 -j 3 --out build/signoff/a-trim`:
+  hyst_mv 8.17..12.51 / 6.97..11.22 / 9.55..13.64 (tt / slow / fast; before 9.12..13.47 /
+  7.97..12.30 / 10.46..14.53), centre_mv -1.43..0.32 / -1.37..0.62 / -1.54..0.48,
+  offset_mv -2.28..2.05 / -2.23..2.05 / -2.27..2.12 (trim span +-20 mV), codes 27..36; widest
+  fast falling trip -8.36 mV (before -8.49); nominal seed code 31, static_code 32.
+  `signoff sim signoff/auburn_demod.toml comparator_step --corner tt,slow,fast --out build/signoff/a-step`:
+  delay_4mv_us 0.421 / 0.434 / 0.462 (before 0.42 / 0.44 / 0.46), idd_cmp_ua 7.63 / 7.69 /
+  7.60, hyst_mv 10.37 / 9.10 / 11.68 at CM 0.8 V.
+  `signoff sim signoff/auburn_demod.toml calib --corner tt --out build/signoff/a-calib`: code 31
+  at 0.4 and 1.2 V peak (trim's nominal code 31), done_us 35.50, idd_cal_ua 9.42 / 9.45.
+  `signoff sim signoff/auburn_demod.toml link --corner slow --at vpk=0.4 --out build/signoff/a-link-slow`:
+  chip_errors 0, delay_us 0.915 (before 0.981, the same command on commit fb4975b); the weakest
+  falling edge (scored chip 18) 0.981 -> 0.822 us; the worst edge is now the first scored rise
+  (chip 0, 0.936 -> 0.915 us), where env - mean is 7.8 mV at 0.6 us; idd_ua 9.09 (before 8.92).
+  Not run: the link under mismatch (16 seeds at slow and fast) and the patched-copy diagnostic
+  of R14, and anything on an extracted core.
+- **Kickback onto env and mean** (design review R15): the bench that fitted the model drove the
+  inputs through stand-in resistors and never saw it. New bench `comparator_kick` (L: steps
+  through 1 kohm; F: inp = env, inn = mean of an lpf fed at pk; R: the same with its code out of
+  reach, so it never flips, as the no-kick reference), steps 3, 5, 8 mV beyond each trip at CM
+  0.45 V. Before (commit fb4975b) at tt: kick_env_mv 7.60 (6.1-7.6 on rising flips), kick_mean_mv
+  1.20; delay_cross (from R's env - mean crossing the trip to F's dout) 1.07 / 0.73 / 0.53 us
+  at 3 / 5 / 8 mV against 0.49 / 0.37 / 0.29 us through 1 kohm. Cause: tn/tp swing about 0.7 V
+  at the flip and couple through the pair's gate-drain overlap into env (C1B 0.12 pF) and mean.
+  Fix: the cascodes above hold the pair's drains nearly still. After, at tt / slow / fast
+  (`signoff sim signoff/auburn_demod.toml comparator_kick --corner tt`, and `--corner slow,fast`):
+  kick_env_mv 0.089 / 0.083 / 0.079, kick_mean_mv 0.010 / 0.009 / 0.011; delay_cross 0.63 /
+  0.46 / 0.39 us at tt (slow 0.57 / 0.49 / 0.43, fast 0.71 / 0.51 / 0.40); through 1 kohm
+  0.50 / 0.38 / 0.29 us at tt (slow 0.50 / 0.39 / 0.32, fast 0.55 / 0.41 / 0.32).
+- **comparator_step read a calibration-mode window of 9.28 mV at slow** with the cascodes. Cause:
+  one DC point (9.2 mV below the trip) converged falsely: tn at 0 V and the tail 0.18 V low
+  while the pair still had 0.6 V across it; its neighbours were normal. Fix (bench): a lone
+  point whose dout differs from both neighbours is replaced before the trip is read and counted
+  in cal_dc_glitches (3 at slow: the same input in each sweep); cal_window_mv 0. The trim
+  bench's DC sweeps read 0.00 mV on all 120 samples and never met it.
+- **The no-hysteresis-fingers fault** remade for the frozen sheet: on a patched copy
+  `signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0` read hyst_mv 0.135 mV
+  (row 6-16 mV: missed, as it must be).
+
 ## benches
 - **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
   local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
