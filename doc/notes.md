@@ -97,6 +97,12 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   kick_env_mv 0.089 / 0.083 / 0.079, kick_mean_mv 0.010 / 0.009 / 0.011; delay_cross 0.63 /
   0.46 / 0.39 us at tt (slow 0.57 / 0.49 / 0.43, fast 0.71 / 0.51 / 0.40); through 1 kohm
   0.50 / 0.38 / 0.29 us at tt (slow 0.50 / 0.39 / 0.32, fast 0.55 / 0.41 / 0.32).
+  Before at slow / fast (same bench on commit fb4975b): kick_env_mv 8.33 / 6.61, kick_mean_mv
+  1.23 / 1.09, delay_cross at 3 mV 1.07 / 1.04 us.
+- **tn is not lighter overall**: an AC probe at tt (CM 0.6 V, hyst_en = 0, trimdac attached)
+  reads 113 fF on tn, against 114 fF before. The cascodes and smaller M5/M6 took off about 20 fF;
+  the extra units (A = 8/7) and their 12.5% more area put it back. Open: the 30% extraction
+  margin of R14 still has to come from the layout.
 - **comparator_step read a calibration-mode window of 9.28 mV at slow** with the cascodes. Cause:
   one DC point (9.2 mV below the trip) converged falsely: tn at 0 V and the tail 0.18 V low
   while the pair still had 0.6 V across it; its neighbours were normal. Fix (bench): a lone
