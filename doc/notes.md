@@ -3,6 +3,23 @@
 Each entry: what failed, why, what changed. Figures name the run that showed them
 (`signoff sim signoff/auburn_demod.toml BENCH --corner C`, schematic netlists, 2026-12-23).
 
+## sheets (design review R13)
+- **The leaf sheets were grids of devices with a label on every pin** (R13). Redrawn as
+  diagrams (peakdet, lpf, outbuf): signal left to right, vdd on top, vss at the bottom, wires
+  for local nets, labels for ports, bodies and long nets. Before any circuit change each new
+  netlist was compared with the one it replaces (old netlists kept in /tmp/sheet_old, from
+  `make netlist` on commit 94d6060), 2026-12-23:
+  - `netgen -batch lvs "/tmp/sheet_old/peakdet.spice peakdet" "build/netlist/peakdet.spice peakdet" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl out.txt`:
+    `Final result: Circuits match uniquely.`
+  - `netgen -batch lvs "/tmp/sheet_old/lpf.spice lpf" "build/netlist/lpf.spice lpf" ... out.txt`:
+    `Final result: Circuits match uniquely.`
+  - `netgen -batch lvs "/tmp/sheet_old/outbuf.spice outbuf" "build/netlist/outbuf.spice outbuf" ... out.txt`:
+    `Final result: Circuits match uniquely.`
+  The R2 line stays ten wired segments in series (a chain, not a group of parallel units, so
+  no instance array); the three sheets hold no matched unit group. Internal nets keep their
+  names (n1, m1..m9, tie_hv, tie_x, tie_b, p1, rep, g, ks, o1, nl), so the benches' probes
+  (xlpf.tie_hv) still resolve.
+
 ## peakdet
 - **Envelope gain 0.68 against the 0.75 budget** (peakdet bench, tt). Cause: body effect of the
   follower Mdet with its body on vss (n near 1.2) on top of the Cc divider. Fix: Mdet in the
