@@ -18,7 +18,7 @@ lpf: envelope and mean filters, tie switch both ways, tau1, tau2, residual (R3, 
 *   62 us       tie set again: env and mean must meet within 1 mV by 66 us
 * tie_ok = 1 when all hold on both instances: tie_hv > 0.9 vdd with tie = 1 and < 0.1 vdd with
 * tie = 0; env - mean within 1 mV at 19.8 us and 66 us (tied), above 10 mV at 22 us (released).
-* Output resistances (for the trim bench): env R1A + R1B = 475 kohm, mean R1A + R2 = 5.1 Mohm.
+* Output resistances (for the trim bench): env R1A + R1B = 560 kohm, mean R1A + R2 = 5.2 Mohm.
 
 .param fcar=10e6
 

@@ -26,36 +26,36 @@ C {capa.sym} -380 90 0 0 {name=CW_hv m=1 value=2f footprint=1206 device="estimat
 C {lab_pin.sym} -380 140 0 1 {name=l5 lab=vss}
 C {capa.sym} -960 90 0 0 {name=CW_b m=1 value=1f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} -960 140 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -250 3 0 {name=R1A w=0.5u l=223.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -250 3 0 {name=R1A w=0.5u l=178.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 60 -250 0 0 {name=l7 lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 100 -190 0 0 {name=C1A model=cap_cmim w=24.1u l=24.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -140 0 1 {name=l8 lab=vss}
 C {capa.sym} 160 -190 0 0 {name=CW_n1 m=1 value=5f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 160 -140 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/rppd.sym} 270 -250 3 0 {name=R1B w=0.5u l=700.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 270 -250 3 0 {name=R1B w=0.5u l=910u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 450 -190 0 0 {name=C1B model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -140 0 1 {name=l10 lab=vss}
 C {capa.sym} 550 -190 0 0 {name=CW_env m=1 value=5f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 550 -140 0 1 {name=l11 lab=vss}
-C {sg13g2_pr/rppd.sym} 270 50 3 0 {name=R2_0 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 270 50 3 0 {name=R2_0 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 310 50 0 0 {name=l12 lab=m1}
-C {sg13g2_pr/rppd.sym} 350 50 3 0 {name=R2_1 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 50 3 0 {name=R2_1 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 390 50 0 0 {name=l13 lab=m2}
-C {sg13g2_pr/rppd.sym} 430 50 3 0 {name=R2_2 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 430 50 3 0 {name=R2_2 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 470 50 0 0 {name=l14 lab=m3}
-C {sg13g2_pr/rppd.sym} 510 50 3 0 {name=R2_3 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 510 50 3 0 {name=R2_3 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 550 50 0 0 {name=l15 lab=m4}
-C {sg13g2_pr/rppd.sym} 590 50 3 0 {name=R2_4 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 590 50 3 0 {name=R2_4 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 630 50 0 0 {name=l16 lab=m5}
-C {sg13g2_pr/rppd.sym} 670 50 3 0 {name=R2_5 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 670 50 3 0 {name=R2_5 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 710 50 0 0 {name=l17 lab=m6}
-C {sg13g2_pr/rppd.sym} 750 50 3 0 {name=R2_6 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 50 3 0 {name=R2_6 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 790 50 0 0 {name=l18 lab=m7}
-C {sg13g2_pr/rppd.sym} 830 50 3 0 {name=R2_7 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 830 50 3 0 {name=R2_7 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 870 50 0 0 {name=l19 lab=m8}
-C {sg13g2_pr/rppd.sym} 910 50 3 0 {name=R2_8 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 910 50 3 0 {name=R2_8 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 950 50 0 0 {name=l20 lab=m9}
-C {sg13g2_pr/rppd.sym} 990 50 3 0 {name=R2_9 w=0.5u l=972.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 990 50 3 0 {name=R2_9 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1100 110 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 1 {name=l21 lab=vss}
 C {capa.sym} 1180 110 0 0 {name=CW_mean m=1 value=5f footprint=1206 device="estimated wire load"}
@@ -183,13 +183,13 @@ T {resistors rppd (corner spread 0.83-1.2x), bodies on vss; MOS as, ad, ps, pd u
 T {inverter on vddl} -1150 -270 0 0 0.15 0.15 {}
 T {MLP long, MLN wide: NMOS wins at} -860 -280 0 0 0.15 0.15 {}
 T {vgs 1.08 V against vdd 3.6 V (ss, -40 C)} -860 -260 0 0 0.15 0.15 {}
-T {R1A 115 kohm, C1A 0.87 pF: first pole 110 ns;} -120 -340 0 0 0.15 0.15 {}
+T {R1A 92 kohm, C1A 0.87 pF: first pole 85 ns;} -120 -340 0 0 0.15 0.15 {}
 T {R1A alone charges the tied node} -120 -320 0 0 0.15 0.15 {}
-T {R1B 360 kohm, C1B 0.12 pF: second pole 75 ns;} 250 -340 0 0 0.15 0.15 {}
-T {env carries 0.2 pF with the comparator} 250 -320 0 0 0.15 0.15 {}
-T {R2: 10 x 500 kohm in series, its substrate capacitance spread along the line} 300 -20 0 0 0.15 0.15 {}
+T {R1B 468 kohm, C1B 0.12 pF: second pole 95 ns;} 250 -340 0 0 0.15 0.15 {}
+T {more R1B, less R1A: ripple at fast 1.39 mV} 250 -320 0 0 0.15 0.15 {}
+T {R2: 10 x 514 kohm in series, its substrate capacitance spread along the line} 300 -20 0 0 0.15 0.15 {}
 T {C2 3.0 pF: R2 (C2 + half the R2} 1060 180 0 0 0.15 0.15 {}
-T {parasitic) = 17.5 us typical} 1060 200 0 0 0.15 0.15 {}
+T {parasitic) = 17.5 us at tt, 14.5-21 us} 1060 200 0 0 0.15 0.15 {}
 T {MT: about 10 kohm at vdd gate, small against R1A;} 700 280 0 0 0.15 0.15 {}
 T {about 2 fC of channel charge at release} 700 300 0 0 0.15 0.15 {}
 T {CW_*: estimated wire loads, not devices} 600 -140 0 0 0.15 0.15 {}

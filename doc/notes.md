@@ -41,6 +41,25 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (R1A-C1A to the node n1, then R1B-C1B to env); the tie switch joins mean to n1, which only R1A
   (115 kohm) charges. At DC env equals n1, so env = mean while tied.
 - **Ripple over budget with one RC section at 1 uA.** Fix: the two-section R1-C1 above.
+- **10 MHz ripple on env 1.53 mV at fast (budget 1.5) and tau2 14.4 us at fast (budget
+  14.5-21)** (R18; `signoff sim signoff/auburn_demod.toml lpf peakdet --corner tt,slow,fast -j 2
+  --out build/signoff/c-base`, 2026-12-23, before the change). Cause: the rppd and cmim spread
+  at fast (bcs) shortens both R1-C1 poles and R2 C2; tau1 at slow (0.276 us) left no room to
+  lengthen the whole filter. Fix: the same Elmore delay split more towards the second section
+  (ripple goes with the product of the two section time constants): R1A 115 -> 92 kohm
+  (l 223.5 -> 178.8 um), R1B 360 -> 468 kohm (l 700.4 -> 910 um); R2 +2.8% (ten segments of
+  l 1000 um, 5.14 Mohm). After (`... --out build/signoff/c-blk`, tt/slow/fast): ripple at 1.2 V
+  peak 0.91/0.65/1.39 mV; tau1 0.242/0.278/0.209 us (0.2-0.29); tau2 17.57/20.83/14.72 us
+  (14.5-21); tau_tie 0.44/0.52/0.37 us (<= 1 us; was 0.55/0.66/0.47); fall slew
+  0.228/0.213/0.247 V/us; gain at 0.25/0.4/1.2 V tt 0.81/0.85/0.87, slow 0.82/0.86/0.88,
+  fast 0.76/0.82/0.85; tie_ok 1 at every corner. Costs: the env output resistance rises from
+  475 to 560 kohm and the tied mean's falls from about 125 to 102 kohm (scripts/trim_bench.py
+  still holds 475 and 125 kohm); residual 40 us after release at slow 15.5% (was 14.9%): with
+  rppd and cmim the tau2 spread (1.41x) cannot meet tau2 >= 14.5 us at fast and the
+  architecture's <= 15% residual at slow together (15% needs tau2 <= about 20.4 us at slow,
+  which gives 14.4 us at fast). tau2 from the detector-driven instance (tau2_pd_us) reads
+  15.56/18.21/21.33 us at fast/tt/slow: at slow env is still settling from start-up at the
+  release (start-up 19.1 us), which lengthens the fitted tail.
 
 ## comparator, trimdac, outbuf
 - **Comparator delay 0.535 us at 4 mV beyond the trip at fast, over the 0.5 us budget** (comparator
