@@ -47,6 +47,14 @@ calib: netlist cosim          ## start-up calibration with the FSM, tt
 corners: netlist cosim        ## link, calib and trim (nominal seed) at tt, slow and fast
 	$(SIM) link calib trim --corner tt,slow,fast --samples 0 --out build/signoff/corners
 
+CROSS_CONFIG := corners/crossings.toml
+CROSSINGS    := ss_cold_3v6,ff_hot_2v7,ss_cold_fastpass,ff_hot_slowpass,sf_cold,sf_hot,fs_cold,fs_hot
+J            ?= 2
+.PHONY: crossings
+crossings: netlist cosim      ## each block's bench once at the eight crossings (R16), nominal seed, outside CI
+	signoff sim $(CROSS_CONFIG) peakdet lpf comparator_step shifters calib trim --corner $(CROSSINGS) \
+	    --samples 0 -j $(J) --out build/signoff/crossings
+
 mismatch: netlist cosim       ## trim bench over SEEDS mismatch seeds at each of its corners
 	$(SIM) trim --samples $(SEEDS) --out build/signoff/mismatch
 

@@ -5,8 +5,11 @@ calib: start-up calibration of the whole demodulator with its FSM, unmodulated c
 *   done_us         en to done (row calibration_time, <= 40 us)
 *   code            trim code held after done (to agree with the trim bench's code within 1 LSB)
 *   idd_cal_ua      mean vdd current from en to done (budget <= 12 uA), idd_cal_peak_ua its peak
-*   env_settle_mv   env at the first SAR trial against env at done (0.5 us means; <= 1 mV wanted)
-*   tie_diff_mv     env - mean at the first SAR trial (false differential through the tie switch)
+*   env_settle_mv   env at the first SAR trial against env at done (0.5 us means)
+*   tie_diff_mv     env - mean in the 0.5 us before the SAR starts
+*   tie_diff_b5_mv .. tie_diff_b0_mv  env - mean the SAR decides on: 0.2 us mean (two carrier
+*                   periods) ending 10 ns before each decision clock (edge e2 of bit 5 .. bit 0)
+*   tie_diff_max_mv largest magnitude of the six (design review R9 revised: <= 0.25 LSB)
 
 .param vpk_run={vpk}
 
@@ -70,5 +73,52 @@ echo "idd_cal_ua = $&idd_cal_ua"
 echo "idd_cal_peak_ua = $&idd_cal_peak_ua"
 echo "env_settle_mv = $&env_settle_mv"
 echo "tie_diff_mv = $&tie_diff_mv"
+
+* ---- what the SAR sees: env - mean before each decision clock
+* e0 of bit 5 is the clock edge that drops hyst_en (clock edges at 1.5 us + n us)
+set wr_singlescale
+set wr_vecnames
+wrdata calib.dat v(xdut.env) v(xdut.mean) v(hyst_en) v(tie) v(done)
+let dem = v(xdut.env) - v(xdut.mean)
+let e0 = 1.5e-6 + floor((t_sar - 1.5e-6) / 1e-6 + 1e-3) * 1e-6
+let td1 = e0 + 2e-6 - 10e-9
+let td0 = td1 - 0.2e-6
+meas tran d5 avg dem from=$&td0 to=$&td1
+let tie_diff_b5_mv = d5 * 1e3
+echo "tie_diff_b5_mv = $&tie_diff_b5_mv"
+let td1 = e0 + 6e-6 - 10e-9
+let td0 = td1 - 0.2e-6
+meas tran d4 avg dem from=$&td0 to=$&td1
+let tie_diff_b4_mv = d4 * 1e3
+echo "tie_diff_b4_mv = $&tie_diff_b4_mv"
+let td1 = e0 + 10e-6 - 10e-9
+let td0 = td1 - 0.2e-6
+meas tran d3 avg dem from=$&td0 to=$&td1
+let tie_diff_b3_mv = d3 * 1e3
+echo "tie_diff_b3_mv = $&tie_diff_b3_mv"
+let td1 = e0 + 14e-6 - 10e-9
+let td0 = td1 - 0.2e-6
+meas tran d2 avg dem from=$&td0 to=$&td1
+let tie_diff_b2_mv = d2 * 1e3
+echo "tie_diff_b2_mv = $&tie_diff_b2_mv"
+let td1 = e0 + 18e-6 - 10e-9
+let td0 = td1 - 0.2e-6
+meas tran d1 avg dem from=$&td0 to=$&td1
+let tie_diff_b1_mv = d1 * 1e3
+echo "tie_diff_b1_mv = $&tie_diff_b1_mv"
+let td1 = e0 + 22e-6 - 10e-9
+let td0 = td1 - 0.2e-6
+meas tran d0 avg dem from=$&td0 to=$&td1
+let tie_diff_b0_mv = d0 * 1e3
+echo "tie_diff_b0_mv = $&tie_diff_b0_mv"
+* largest magnitude: max(a, b) = (a + b + |a - b|) / 2
+let worst = abs(d5)
+let worst = (worst + abs(d4) + abs(worst - abs(d4))) / 2
+let worst = (worst + abs(d3) + abs(worst - abs(d3))) / 2
+let worst = (worst + abs(d2) + abs(worst - abs(d2))) / 2
+let worst = (worst + abs(d1) + abs(worst - abs(d1))) / 2
+let worst = (worst + abs(d0) + abs(worst - abs(d0))) / 2
+let tie_diff_max_mv = worst * 1e3
+echo "tie_diff_max_mv = $&tie_diff_max_mv"
 .endc
 .end
