@@ -80,6 +80,34 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   decks. The link and calib decks start from a supply ramp and never met it.
 
 ## benches
+- **What the SAR sees at slow exceeds 0.25 LSB** (design review R9 revised). calib now prints
+  env - mean as a 0.2 us mean ending 10 ns before each of the six decision clocks
+  (tie_diff_b5_mv .. tie_diff_b0_mv) and their largest magnitude (tie_diff_max_mv).
+  `signoff sim signoff/auburn_demod.toml calib --corner tt,slow,fast --at vpk=0.4,1.2 -j 2
+  --out build/signoff/c-cal`, 2026-12-23, lpf of commit d0ea353 (the deck then wrote calib.dat
+  without `wr_singlescale`; the figures do not depend on it):
+
+  | corner, vpk | b5 | b4 | b3 | b2 | b1 | b0 | max (mV) | LSB (mV) | max / LSB |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt, 0.4 | +0.011 | -0.048 | +0.007 | +0.004 | +0.004 | +0.003 | 0.048 | 0.58 | 0.08 |
+  | tt, 1.2 | +0.011 | -0.064 | +0.008 | +0.004 | +0.002 | +0.002 | 0.064 | 0.58 | 0.11 |
+  | slow, 0.4 | -0.198 | -0.106 | -0.002 | +0.000 | +0.001 | +0.000 | 0.198 | 0.50 | 0.40 |
+  | slow, 1.2 | -0.190 | -0.131 | +0.002 | +0.003 | +0.003 | +0.004 | 0.190 | 0.50 | 0.38 |
+  | fast, 0.4 | +0.008 | -0.037 | +0.005 | +0.002 | +0.001 | +0.001 | 0.037 | 0.70 | 0.05 |
+  | fast, 1.2 | +0.010 | -0.050 | +0.010 | -0.006 | -0.007 | -0.005 | 0.050 | 0.70 | 0.07 |
+
+  The LSB is the trim bench's step (0.58 / 0.50 / 0.70 mV at tt / slow / fast, comparator
+  notes); the calib run cannot measure it. Code 31 and done_us 35.50 at every run. Seen on
+  the waveforms (env - mean, 0.2 us means): each hyst_en and trial-bit edge kicks env - mean
+  by 0.3-0.6 mV through the comparator (R15), which returns within about 1 us at tt and fast;
+  at slow env still rises from start-up through the first two bits (env_settle_mv 10.0 /
+  10.5 mV), and env, behind R1B and C1B, lags the tied node more than mean does, so bits 5
+  and 4 read -0.2 and -0.1 mV. Tried, same run at slow, 0.4 V, on patched copies in /tmp:
+  the R1 split before R18 (R1A 115 kohm, R1B 360 kohm) gives -0.153 mV at bit 5 (0.31 LSB),
+  so the R18 sizing costs 0.045 mV here; a longer tie switch MT (l = 1 um, 1.5 um), to match
+  mean's lag to env's, gives -0.187 and -0.174 mV; a start-up switch across RB (gate ks)
+  made start-up slower (rectified carrier while it turned off slowly). Open: a faster
+  start-up at slow (pending review_r9_start_up) is what would bring bit 5 under 0.125 mV.
 - **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
   local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
   nothing (214, 220 and 210 s for the first 90 us). Fix (bench only): trapezoidal integration at
