@@ -27,7 +27,7 @@ C {lab_wire.sym} 100 -300 0 0 {name=l5 lab=ks}
 C {lab_pin.sym} 150 -150 0 1 {name=l6 lab=vss}
 C {capa.sym} 220 -200 0 0 {name=CW_ks m=1 value=2f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 220 -150 0 1 {name=l7 lab=vss}
-C {sg13g2_pr/rhigh.sym} 150 0 3 0 {name=RB w=0.5u l=338.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 0 3 0 {name=RB w=0.5u l=169u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 200 1 0 {name=CC model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
 C {lab_wire.sym} 300 100 0 0 {name=l8 lab=g}
 C {capa.sym} 300 300 0 0 {name=CW_g m=1 value=3f footprint=1206 device="estimated wire load"}
@@ -136,11 +136,12 @@ T {MN1 1/116 of the 1/4 master: 0.03 uA} -520 -400 0 0 0.15 0.15 {}
 T {MP1:MP2 1:4, l=4u: p1 settles in 1 us} -520 -380 0 0 0.15 0.15 {}
 T {MR: pk about 0.1 V above} -300 160 0 0 0.15 0.15 {}
 T {the carrier peak} -300 180 0 0 0.15 0.15 {}
-T {CREP 0.8 pF: carrier on rep 23 mV} -130 180 0 0 0.15 0.15 {}
-T {at 1.2 V peak, hardly rectified} -130 200 0 0 0.15 0.15 {}
+T {CREP 0.8 pF: carrier on rep about 45 mV} -130 180 0 0 0.15 0.15 {}
+T {at 1.2 V peak, little rectified} -130 200 0 0 0.15 0.15 {}
 T {kick: about 1 uA into rep for 2 us after the vdd ramp;} 40 -420 0 0 0.15 0.15 {}
 T {RKS 3 Mohm x CKS 1 pF; ks near 0 in operation} 40 -400 0 0 0.15 0.15 {}
-T {RB 1 Mohm rhigh: Rb Cc 1.3 us at slow (<= 2 us)} 90 -50 0 0 0.15 0.15 {}
+T {RB 0.5 Mohm rhigh: g settles with Rb Cc (0.7 us at slow),} 90 -70 0 0 0.15 0.15 {}
+T {so env - mean has settled by the first SAR decision} 90 -50 0 0 0.15 0.15 {}
 T {CC 0.8 pF, bottom plate on in:} 40 240 0 0 0.15 0.15 {}
 T {divider 0.94 against the gate node} 40 260 0 0 0.15 0.15 {}
 T {MDET 10u/0.45u in its own p-well (ISO),} 420 160 0 0 0.15 0.15 {}

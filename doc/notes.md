@@ -31,6 +31,20 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   time. Fix: 0.12 uA feed and a start-up kick (MK, CKS, RKS) that adds current for a few us after
   the supply ramp. Still open at slow: env settles to 1 mV only 19.7 us after power-up (see
   the pending list, item review_r9_start_up).
+- **env - mean before the first SAR decisions 0.40 LSB at slow** (R9 revised; calib, slow,
+  tie_diff_b5_mv -0.198 mV against 0.125 mV, benches below). Cause: at slow env still rose by
+  10 mV during the SAR; the gate g follows the replica through Rb Cc (1 Mohm rhigh, 1.6 us at
+  slow, wcs and -40 C), and env, behind R1B and C1B, lags the tied node more than mean does.
+  Fix: RB 1 -> 0.5 Mohm (l 338.1 -> 169 um); Crep kept at 0.8 pF (1.6 pF, tried, slowed the
+  replica's own settling: start-up 19.0 us at slow). Patched copy at slow, 0.4 V: 0.074 mV
+  (RB 0.7 Mohm: 0.081 mV). Peakdet bench after (`signoff sim signoff/auburn_demod.toml lpf
+  peakdet --corner tt,slow,fast -j 2 --out build/signoff/c-blk2`): start-up 9.99 / 13.74 /
+  9.88 us at tt / slow / fast (was 8.44 / 19.14 / 10.08: at tt the kick's overshoot of rep now
+  reaches g, and env settles from 5 mV above by 10 us, before the SAR at 12.5 us); gain at
+  0.25 / 0.4 / 1.2 V tt 0.814 / 0.851 / 0.875, slow 0.834 / 0.867 / 0.888, fast 0.766 / 0.816 /
+  0.847; ripple 0.91 / 0.62 / 1.40 mV; fall slew 0.228 / 0.213 / 0.247 V/us; current 0.92 /
+  0.91 / 0.94 uA. Twice the carrier reaches rep (about 45 mV at 1.2 V peak); env common mode
+  moved by at most 3 mV.
 - **A 1:8 PMOS feed mirror at l = 10 um settled slowly.** Cause: its own gate capacitance. Fix:
   1:4 at l = 4 um.
 
@@ -106,8 +120,22 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   the R1 split before R18 (R1A 115 kohm, R1B 360 kohm) gives -0.153 mV at bit 5 (0.31 LSB),
   so the R18 sizing costs 0.045 mV here; a longer tie switch MT (l = 1 um, 1.5 um), to match
   mean's lag to env's, gives -0.187 and -0.174 mV; a start-up switch across RB (gate ks)
-  made start-up slower (rectified carrier while it turned off slowly). Open: a faster
-  start-up at slow (pending review_r9_start_up) is what would bring bit 5 under 0.125 mV.
+  made start-up slower (rectified carrier while it turned off slowly). Fix: RB halved (see
+  peakdet). After, same command with `--out build/signoff/c-cal2`:
+
+  | corner, vpk | b5 | b4 | b3 | b2 | b1 | b0 | max (mV) | LSB (mV) | max / LSB |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt, 0.4 | +0.013 | -0.049 | +0.007 | +0.004 | +0.003 | +0.003 | 0.049 | 0.58 | 0.08 |
+  | tt, 1.2 | +0.007 | -0.071 | +0.002 | -0.003 | -0.003 | -0.003 | 0.071 | 0.58 | 0.12 |
+  | slow, 0.4 | -0.029 | -0.074 | +0.004 | -0.000 | -0.001 | -0.001 | 0.074 | 0.50 | 0.15 |
+  | slow, 1.2 | -0.021 | -0.096 | +0.017 | +0.013 | +0.012 | +0.013 | 0.096 | 0.50 | 0.19 |
+  | fast, 0.4 | +0.008 | -0.035 | +0.007 | +0.002 | +0.003 | +0.003 | 0.035 | 0.70 | 0.05 |
+  | fast, 1.2 | -0.008 | -0.038 | +0.011 | +0.005 | +0.000 | +0.003 | 0.038 | 0.70 | 0.05 |
+
+  Every run under 0.25 LSB; code 31, done_us 35.50, idd_cal_ua 9.20-9.38 uA. What remains
+  is the kick of the bit-4 trial edge (R15), not settling. env_settle_mv (env at the first
+  trial against env at done) reads 0.86 / 0.60, 1.51 / 1.74, 0.89 / 0.65 mV at tt, slow, fast
+  (0.4 / 1.2 V): at slow still over the original R9's 1 mV, which the revised measure replaces.
 - **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
   local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
   nothing (214, 220 and 210 s for the first 90 us). Fix (bench only): trapezoidal integration at
