@@ -181,25 +181,28 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
 ## crossings (design review R16)
 `make crossings` (corners/crossings.toml: `signoff sim corners/crossings.toml peakdet lpf
 comparator_step shifters calib trim --corner <the eight> --samples 0 -j 2 --out
-build/signoff/crossings`), once, 2026-12-23, on the lpf of commit d0ea353 and the comparator and
-DAC of commit 94d6060; 22 min wall, 41 min CPU; the make exits 1 because two rows miss. The trim
-bench still drives its inputs through 475 and 125 kohm (the lpf before R18; now 560 and
-102 kohm). Crossings (unstated choices in the configuration): ss -40 C 3.6 V vddl 1.08 wcs;
-ff 125 C 2.7 V vddl 1.08 bcs; ss -40 C 2.7 V vddl 1.08 with bcs passives; ff 125 C 3.6 V
-vddl 1.32 with wcs passives; sf and fs at 2.7 V, vddl 1.08, typical passives, -40 and 125 C.
-Nominal seed; calib at 0.4 / 1.2 V peak.
+build/signoff/crossings`), once, 2026-12-23, on the comparator and DAC of commit 94d6060 and
+the lpf of commit d0ea353; 22 min wall, 41 min CPU; the make exits 1 because two rows miss.
+After RB was halved (commit 0cfb2ac) peakdet, lpf and calib ran again at the eight crossings
+(`signoff sim corners/crossings.toml peakdet lpf calib --corner <the eight> --samples 0 -j 2
+--out build/signoff/crossings2`); the table takes those three benches from that run and the
+rest from the first. The trim bench still drives its inputs through 475 and 125 kohm (the
+lpf before R18; now 560 and 102 kohm). Crossings (unstated choices in the configuration):
+ss -40 C 3.6 V vddl 1.08 wcs; ff 125 C 2.7 V vddl 1.08 bcs; ss -40 C 2.7 V vddl 1.08 with bcs
+passives; ff 125 C 3.6 V vddl 1.32 with wcs passives; sf and fs at 2.7 V, vddl 1.08, typical
+passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
 
 | row (limit) | ss -40 3.6 | ff 125 2.7 | ss -40 bcs | ff 125 wcs | sf -40 | sf 125 | fs -40 | fs 125 |
 |---|---|---|---|---|---|---|---|---|
-| env_gain_0v25 (0.75..) | 0.831 | 0.7608 | 0.8137 | 0.7786 | 0.8232 | 0.7574 | 0.8272 | 0.7659 |
-| env_gain_0v4 (0.75..) | 0.862 | 0.8149 | 0.8484 | 0.8281 | 0.856 | 0.821 | 0.8573 | 0.8218 |
-| env_gain_1v2 (0.75..) | 0.8857 | 0.8524 | 0.8701 | 0.8684 | 0.8783 | 0.8627 | 0.8778 | 0.862 |
-| env_cm_low (0.2..) | 0.2972 | 0.3306 | 0.2744 | 0.3535 | 0.287 | 0.2976 | 0.3097 | 0.3212 |
-| env_cm_high (..1.3) | 1.151 | 1.151 | 1.118 | 1.186 | 1.136 | 1.126 | 1.158 | 1.149 |
-| env_ripple (..1.5) | 0.6074 | 1.395 | 1.435 | 0.6232 | 0.939 | 0.8906 | 0.9428 | 0.9011 |
-| env_fall_slew (0.2..) | 0.2125 | 0.2468 | 0.2484 | 0.2113 | 0.2294 | 0.2277 | 0.2295 | 0.2279 |
-| peakdet_current (..1) | 0.9096 | 0.9408 | 0.9061 | 0.941 | 0.9056 | 0.9399 | 0.9061 | 0.941 |
-| peakdet_start_up (none) | 11.79 | 12.73 | 21.53 | 15.28 | 17.24 | 14.44 | 15.24 | 12.54 |
+| env_gain_0v25 (0.75..) | 0.8381 | 0.7636 | 0.821 | 0.7832 | 0.8315 | 0.7632 | 0.8343 | 0.7709 |
+| env_gain_0v4 (0.75..) | 0.8682 | 0.8157 | 0.854 | 0.8326 | 0.8627 | 0.8255 | 0.8634 | 0.826 |
+| env_gain_1v2 (0.75..) | 0.8894 | 0.8469 | 0.87 | 0.8708 | 0.8813 | 0.8637 | 0.8804 | 0.8626 |
+| env_cm_low (0.2..) | 0.299 | 0.3313 | 0.2761 | 0.3547 | 0.2889 | 0.2989 | 0.3114 | 0.3224 |
+| env_cm_high (..1.3) | 1.158 | 1.148 | 1.121 | 1.191 | 1.142 | 1.13 | 1.164 | 1.153 |
+| env_ripple (..1.5) | 0.6158 | 1.395 | 1.417 | 0.6226 | 0.9249 | 0.8861 | 0.9356 | 0.8992 |
+| env_fall_slew (0.2..) | 0.2123 | 0.2468 | 0.2481 | 0.2114 | 0.229 | 0.2276 | 0.2292 | 0.2278 |
+| peakdet_current (..1) | 0.9087 | 0.9405 | 0.9043 | 0.9414 | 0.9039 | 0.9391 | 0.905 | 0.9405 |
+| peakdet_start_up (none) | 12.89 | 10.63 | 18.53 | 13.38 | 12.84 | 11.73 | 10.44 | 9.437 |
 | tau1 (0.2..0.29) | 0.2809 | 0.2071 | 0.2018 | 0.2888 | 0.2384 | 0.2447 | 0.2389 | 0.2452 |
 | tau2 (14.5..21) | 20.83 | 14.72 | 14.28 | 21.47 | 17.4 | 17.94 | 17.4 | 17.94 |
 | tau_tie (..1) | 0.5193 | 0.3733 | 0.3584 | 0.5384 | 0.4357 | 0.4552 | 0.4352 | 0.4541 |
@@ -214,9 +217,9 @@ Nominal seed; calib at 0.4 / 1.2 V peak.
 | window_centre (-3..3) | -0.04293 | -0.03592 | -0.04537 | -0.02981 | -0.04565 | -0.04252 | -0.04257 | -0.03701 |
 | trim_code (none) | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
 | calibration_time (..40) | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 |
-| calib_code (none) | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 |
-| calib_current (..12) | 9.376/9.423 | 9.24/9.251 | 9.363/9.203 | 9.444/9.464 | 9.219/9.252 | 9.236/9.251 | 9.225/9.257 | 9.238/9.254 |
-| sar_input (..0.125) | 0.0395/0.05238 | 0.03622/0.04686 | 0.08284/0.07882 | 0.08262/0.07771 | 0.07029/0.09334 | 0.05322/0.07339 | 0.06211/0.08554 | 0.04776/0.06277 |
+| calib_code (none) | 31/31 | 31/31 | 32/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 |
+| calib_current (..12) | 9.345/9.388 | 9.233/9.242 | 9.184/9.191 | 9.419/9.438 | 9.202/9.239 | 9.221/9.241 | 9.208/9.239 | 9.228/9.243 |
+| sar_input (..0.125) | 0.04116/0.05103 | 0.03863/0.04626 | 0.01226/0.07815 | 0.05275/0.08143 | 0.06053/0.08242 | 0.05078/0.06491 | 0.05956/0.07898 | 0.0481/0.06924 |
 
 - **tau2 outside 14.5-21 us at two crossings: 14.28 us (ss, -40 C, bcs passives) and 21.47 us
   (ff, 125 C, wcs passives).** Cause: rppd (+-10%) and cmim (+-10%) spread tau2 1.49x, and
@@ -229,11 +232,11 @@ Nominal seed; calib at 0.4 / 1.2 V peak.
   -40 C, 3.6 V, wcs).** Same cause: tau2 at the wcs crossings is 20.8-21.5 us; 15% needs about
   20.4 us. Not mended (tied to the tau2 window above).
 - Met with the least margin: tau1 0.2018 us (ss, -40 C, bcs) and 0.2888 us (ff, 125 C, wcs)
-  against 0.2-0.29; env gain at 0.25 V 0.757 (sf, 125 C) against 0.75; env fall slew 0.211 V/us
+  against 0.2-0.29; env gain at 0.25 V 0.763 (sf, 125 C) against 0.75; env fall slew 0.211 V/us
   (ff, 125 C, wcs) against 0.2; comparator delay at 4 mV 0.492 us (ss, -40 C, 3.6 V) against
-  0.5. Start-up of env to 1 mV is longest at ss, -40 C, bcs (21.5 us), yet the SAR input there
-  reads 0.083 mV at most (faster env filter).
+  0.5. Start-up of env to 1 mV is longest at ss, -40 C, bcs (18.5 us; 21.5 us before RB was
+  halved), yet the SAR input reads at most 0.082 mV at any crossing.
 - Comparator, DAC and calibration meet every row at every crossing at the nominal seed: window
   9.39-12.96 mV (widest at fs, 125 C; the review's hand estimate for that crossing was 15.3 mV
-  before mismatch), centre within 0.05 mV, trim code 32 and calib code 31 everywhere, done at
-  35.5 us, SAR input at most 0.093 mV.
+  before mismatch), centre within 0.05 mV, trim code 32 and calib code 31 (32 once, ss -40 C
+  bcs at 0.4 V) everywhere, done at 35.5 us.
