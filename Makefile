@@ -48,6 +48,13 @@ calib: netlist cosim          ## start-up calibration with the FSM, tt
 corners: netlist cosim        ## link, calib and trim (nominal seed) at tt, slow and fast
 	$(SIM) link calib trim --corner tt,slow,fast --samples 0 --out build/signoff/corners
 
+CROSS_CONFIG := corners/crossings.toml
+CROSSINGS    := ss_cold_3v6,ff_hot_2v7,ss_cold_fastpass,ff_hot_slowpass,sf_cold,sf_hot,fs_cold,fs_hot
+.PHONY: crossings
+crossings: netlist cosim      ## each block's bench once at the eight crossings (R16), nominal seed, outside CI
+	signoff sim $(CROSS_CONFIG) peakdet lpf comparator_step shifters calib trim --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/signoff/crossings
+
 mismatch: netlist cosim       ## trim over SEEDS seeds a corner; link at 0.4 V, 16 seeds at slow and fast (R14)
 	$(SIM) trim --samples $(SEEDS) -j $(JOBS) --out build/signoff/mismatch
 	signoff sim corners/mismatch.toml link --samples 16 -j $(JOBS) --out build/signoff/mismatch-link

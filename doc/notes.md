@@ -3,6 +3,23 @@
 Each entry: what failed, why, what changed. Figures name the run that showed them
 (`signoff sim signoff/auburn_demod.toml BENCH --corner C`, schematic netlists, 2026-12-23).
 
+## sheets (design review R13)
+- **The leaf sheets were grids of devices with a label on every pin** (R13). Redrawn as
+  diagrams (peakdet, lpf, outbuf): signal left to right, vdd on top, vss at the bottom, wires
+  for local nets, labels for ports, bodies and long nets. Before any circuit change each new
+  netlist was compared with the one it replaces (old netlists kept in /tmp/sheet_old, from
+  `make netlist` on commit 94d6060), 2026-12-23:
+  - `netgen -batch lvs "/tmp/sheet_old/peakdet.spice peakdet" "build/netlist/peakdet.spice peakdet" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl out.txt`:
+    `Final result: Circuits match uniquely.`
+  - `netgen -batch lvs "/tmp/sheet_old/lpf.spice lpf" "build/netlist/lpf.spice lpf" ... out.txt`:
+    `Final result: Circuits match uniquely.`
+  - `netgen -batch lvs "/tmp/sheet_old/outbuf.spice outbuf" "build/netlist/outbuf.spice outbuf" ... out.txt`:
+    `Final result: Circuits match uniquely.`
+  The R2 line stays ten wired segments in series (a chain, not a group of parallel units, so
+  no instance array); the three sheets hold no matched unit group. Internal nets keep their
+  names (n1, m1..m9, tie_hv, tie_x, tie_b, p1, rep, g, ks, o1, nl), so the benches' probes
+  (xlpf.tie_hv) still resolve.
+
 ## peakdet
 - **Envelope gain 0.68 against the 0.75 budget** (peakdet bench, tt). Cause: body effect of the
   follower Mdet with its body on vss (n near 1.2) on top of the Cc divider. Fix: Mdet in the
@@ -14,6 +31,20 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   time. Fix: 0.12 uA feed and a start-up kick (MK, CKS, RKS) that adds current for a few us after
   the supply ramp. Still open at slow: env settles to 1 mV only 19.7 us after power-up (see
   the pending list, item review_r9_start_up).
+- **env - mean before the first SAR decisions 0.40 LSB at slow** (R9 revised; calib, slow,
+  tie_diff_b5_mv -0.198 mV against 0.125 mV, benches below). Cause: at slow env still rose by
+  10 mV during the SAR; the gate g follows the replica through Rb Cc (1 Mohm rhigh, 1.6 us at
+  slow, wcs and -40 C), and env, behind R1B and C1B, lags the tied node more than mean does.
+  Fix: RB 1 -> 0.5 Mohm (l 338.1 -> 169 um); Crep kept at 0.8 pF (1.6 pF, tried, slowed the
+  replica's own settling: start-up 19.0 us at slow). Patched copy at slow, 0.4 V: 0.074 mV
+  (RB 0.7 Mohm: 0.081 mV). Peakdet bench after (`signoff sim signoff/auburn_demod.toml lpf
+  peakdet --corner tt,slow,fast -j 2 --out build/signoff/c-blk2`): start-up 9.99 / 13.74 /
+  9.88 us at tt / slow / fast (was 8.44 / 19.14 / 10.08: at tt the kick's overshoot of rep now
+  reaches g, and env settles from 5 mV above by 10 us, before the SAR at 12.5 us); gain at
+  0.25 / 0.4 / 1.2 V tt 0.814 / 0.851 / 0.875, slow 0.834 / 0.867 / 0.888, fast 0.766 / 0.816 /
+  0.847; ripple 0.91 / 0.62 / 1.40 mV; fall slew 0.228 / 0.213 / 0.247 V/us; current 0.92 /
+  0.91 / 0.94 uA. Twice the carrier reaches rep (about 45 mV at 1.2 V peak); env common mode
+  moved by at most 3 mV.
 - **A 1:8 PMOS feed mirror at l = 10 um settled slowly.** Cause: its own gate capacitance. Fix:
   1:4 at l = 4 um.
 
@@ -24,6 +55,25 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (R1A-C1A to the node n1, then R1B-C1B to env); the tie switch joins mean to n1, which only R1A
   (115 kohm) charges. At DC env equals n1, so env = mean while tied.
 - **Ripple over budget with one RC section at 1 uA.** Fix: the two-section R1-C1 above.
+- **10 MHz ripple on env 1.53 mV at fast (budget 1.5) and tau2 14.4 us at fast (budget
+  14.5-21)** (R18; `signoff sim signoff/auburn_demod.toml lpf peakdet --corner tt,slow,fast -j 2
+  --out build/signoff/c-base`, 2026-12-23, before the change). Cause: the rppd and cmim spread
+  at fast (bcs) shortens both R1-C1 poles and R2 C2; tau1 at slow (0.276 us) left no room to
+  lengthen the whole filter. Fix: the same Elmore delay split more towards the second section
+  (ripple goes with the product of the two section time constants): R1A 115 -> 92 kohm
+  (l 223.5 -> 178.8 um), R1B 360 -> 468 kohm (l 700.4 -> 910 um); R2 +2.8% (ten segments of
+  l 1000 um, 5.14 Mohm). After (`... --out build/signoff/c-blk`, tt/slow/fast): ripple at 1.2 V
+  peak 0.91/0.65/1.39 mV; tau1 0.242/0.278/0.209 us (0.2-0.29); tau2 17.57/20.83/14.72 us
+  (14.5-21); tau_tie 0.44/0.52/0.37 us (<= 1 us; was 0.55/0.66/0.47); fall slew
+  0.228/0.213/0.247 V/us; gain at 0.25/0.4/1.2 V tt 0.81/0.85/0.87, slow 0.82/0.86/0.88,
+  fast 0.76/0.82/0.85; tie_ok 1 at every corner. Costs: the env output resistance rises from
+  475 to 560 kohm and the tied mean's falls from about 125 to 102 kohm (scripts/trim_bench.py
+  still holds 475 and 125 kohm); residual 40 us after release at slow 15.5% (was 14.9%): with
+  rppd and cmim the tau2 spread (1.41x) cannot meet tau2 >= 14.5 us at fast and the
+  architecture's <= 15% residual at slow together (15% needs tau2 <= about 20.4 us at slow,
+  which gives 14.4 us at fast). tau2 from the detector-driven instance (tau2_pd_us) reads
+  15.56/18.21/21.33 us at fast/tt/slow: at slow env is still settling from start-up at the
+  release (start-up 19.1 us), which lengthens the fitted tail.
 
 ## comparator, trimdac, outbuf
 - **Comparator delay 0.535 us at 4 mV beyond the trip at fast, over the 0.5 us budget** (comparator
@@ -114,6 +164,48 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (row 6-16 mV: missed, as it must be).
 
 ## benches
+- **What the SAR sees at slow exceeds 0.25 LSB** (design review R9 revised). calib now prints
+  env - mean as a 0.2 us mean ending 10 ns before each of the six decision clocks
+  (tie_diff_b5_mv .. tie_diff_b0_mv) and their largest magnitude (tie_diff_max_mv).
+  `signoff sim signoff/auburn_demod.toml calib --corner tt,slow,fast --at vpk=0.4,1.2 -j 2
+  --out build/signoff/c-cal`, 2026-12-23, lpf of commit d0ea353 (the deck then wrote calib.dat
+  without `wr_singlescale`; the figures do not depend on it):
+
+  | corner, vpk | b5 | b4 | b3 | b2 | b1 | b0 | max (mV) | LSB (mV) | max / LSB |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt, 0.4 | +0.011 | -0.048 | +0.007 | +0.004 | +0.004 | +0.003 | 0.048 | 0.58 | 0.08 |
+  | tt, 1.2 | +0.011 | -0.064 | +0.008 | +0.004 | +0.002 | +0.002 | 0.064 | 0.58 | 0.11 |
+  | slow, 0.4 | -0.198 | -0.106 | -0.002 | +0.000 | +0.001 | +0.000 | 0.198 | 0.50 | 0.40 |
+  | slow, 1.2 | -0.190 | -0.131 | +0.002 | +0.003 | +0.003 | +0.004 | 0.190 | 0.50 | 0.38 |
+  | fast, 0.4 | +0.008 | -0.037 | +0.005 | +0.002 | +0.001 | +0.001 | 0.037 | 0.70 | 0.05 |
+  | fast, 1.2 | +0.010 | -0.050 | +0.010 | -0.006 | -0.007 | -0.005 | 0.050 | 0.70 | 0.07 |
+
+  The LSB is the trim bench's step (0.58 / 0.50 / 0.70 mV at tt / slow / fast, comparator
+  notes); the calib run cannot measure it. Code 31 and done_us 35.50 at every run. Seen on
+  the waveforms (env - mean, 0.2 us means): each hyst_en and trial-bit edge kicks env - mean
+  by 0.3-0.6 mV through the comparator (R15), which returns within about 1 us at tt and fast;
+  at slow env still rises from start-up through the first two bits (env_settle_mv 10.0 /
+  10.5 mV), and env, behind R1B and C1B, lags the tied node more than mean does, so bits 5
+  and 4 read -0.2 and -0.1 mV. Tried, same run at slow, 0.4 V, on patched copies in /tmp:
+  the R1 split before R18 (R1A 115 kohm, R1B 360 kohm) gives -0.153 mV at bit 5 (0.31 LSB),
+  so the R18 sizing costs 0.045 mV here; a longer tie switch MT (l = 1 um, 1.5 um), to match
+  mean's lag to env's, gives -0.187 and -0.174 mV; a start-up switch across RB (gate ks)
+  made start-up slower (rectified carrier while it turned off slowly). Fix: RB halved (see
+  peakdet). After, same command with `--out build/signoff/c-cal2`:
+
+  | corner, vpk | b5 | b4 | b3 | b2 | b1 | b0 | max (mV) | LSB (mV) | max / LSB |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt, 0.4 | +0.013 | -0.049 | +0.007 | +0.004 | +0.003 | +0.003 | 0.049 | 0.58 | 0.08 |
+  | tt, 1.2 | +0.007 | -0.071 | +0.002 | -0.003 | -0.003 | -0.003 | 0.071 | 0.58 | 0.12 |
+  | slow, 0.4 | -0.029 | -0.074 | +0.004 | -0.000 | -0.001 | -0.001 | 0.074 | 0.50 | 0.15 |
+  | slow, 1.2 | -0.021 | -0.096 | +0.017 | +0.013 | +0.012 | +0.013 | 0.096 | 0.50 | 0.19 |
+  | fast, 0.4 | +0.008 | -0.035 | +0.007 | +0.002 | +0.003 | +0.003 | 0.035 | 0.70 | 0.05 |
+  | fast, 1.2 | -0.008 | -0.038 | +0.011 | +0.005 | +0.000 | +0.003 | 0.038 | 0.70 | 0.05 |
+
+  Every run under 0.25 LSB; code 31, done_us 35.50, idd_cal_ua 9.20-9.38 uA. What remains
+  is the kick of the bit-4 trial edge (R15), not settling. env_settle_mv (env at the first
+  trial against env at done) reads 0.86 / 0.60, 1.51 / 1.74, 0.89 / 0.65 mV at tt, slow, fast
+  (0.4 / 1.2 V): at slow still over the original R9's 1 mV, which the revised measure replaces.
 - **Link run time 9.8 min at tt, 0.4 V, over the 8 min target** (gear, reltol 1e-4). Cause: the
   local truncation error control on the carrier; a 5 ns largest step or a looser trtol changed
   nothing (214, 220 and 210 s for the first 90 us). Fix (bench only): trapezoidal integration at
@@ -254,3 +346,65 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (ports dp, dn, cascode sources), where its switches stay saturated: 0.70 / 0.72 / 0.71 us
   (`--out build/signoff/d-step-dac`, `d-step-dacf`). Still open: the comparator's own load-node
   wiring (compact load row, or smaller load fingers at a cost in matching).
+## crossings (design review R16)
+`make crossings` (corners/crossings.toml: `signoff sim corners/crossings.toml peakdet lpf
+comparator_step shifters calib trim --corner <the eight> --samples 0 -j 2 --out
+build/signoff/crossings`), once, 2026-12-23, on the comparator and DAC of commit 94d6060 and
+the lpf of commit d0ea353; 22 min wall, 41 min CPU; the make exits 1 because two rows miss.
+After RB was halved (commit 0cfb2ac) peakdet, lpf and calib ran again at the eight crossings
+(`signoff sim corners/crossings.toml peakdet lpf calib --corner <the eight> --samples 0 -j 2
+--out build/signoff/crossings2`); the table takes those three benches from that run and the
+rest from the first. The trim bench still drives its inputs through 475 and 125 kohm (the
+lpf before R18; now 560 and 102 kohm). Crossings (unstated choices in the configuration):
+ss -40 C 3.6 V vddl 1.08 wcs; ff 125 C 2.7 V vddl 1.08 bcs; ss -40 C 2.7 V vddl 1.08 with bcs
+passives; ff 125 C 3.6 V vddl 1.32 with wcs passives; sf and fs at 2.7 V, vddl 1.08, typical
+passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
+
+| row (limit) | ss -40 3.6 | ff 125 2.7 | ss -40 bcs | ff 125 wcs | sf -40 | sf 125 | fs -40 | fs 125 |
+|---|---|---|---|---|---|---|---|---|
+| env_gain_0v25 (0.75..) | 0.8381 | 0.7636 | 0.821 | 0.7832 | 0.8315 | 0.7632 | 0.8343 | 0.7709 |
+| env_gain_0v4 (0.75..) | 0.8682 | 0.8157 | 0.854 | 0.8326 | 0.8627 | 0.8255 | 0.8634 | 0.826 |
+| env_gain_1v2 (0.75..) | 0.8894 | 0.8469 | 0.87 | 0.8708 | 0.8813 | 0.8637 | 0.8804 | 0.8626 |
+| env_cm_low (0.2..) | 0.299 | 0.3313 | 0.2761 | 0.3547 | 0.2889 | 0.2989 | 0.3114 | 0.3224 |
+| env_cm_high (..1.3) | 1.158 | 1.148 | 1.121 | 1.191 | 1.142 | 1.13 | 1.164 | 1.153 |
+| env_ripple (..1.5) | 0.6158 | 1.395 | 1.417 | 0.6226 | 0.9249 | 0.8861 | 0.9356 | 0.8992 |
+| env_fall_slew (0.2..) | 0.2123 | 0.2468 | 0.2481 | 0.2114 | 0.229 | 0.2276 | 0.2292 | 0.2278 |
+| peakdet_current (..1) | 0.9087 | 0.9405 | 0.9043 | 0.9414 | 0.9039 | 0.9391 | 0.905 | 0.9405 |
+| peakdet_start_up (none) | 12.89 | 10.63 | 18.53 | 13.38 | 12.84 | 11.73 | 10.44 | 9.437 |
+| tau1 (0.2..0.29) | 0.2809 | 0.2071 | 0.2018 | 0.2888 | 0.2384 | 0.2447 | 0.2389 | 0.2452 |
+| tau2 (14.5..21) | 20.83 | 14.72 | 14.28 | 21.47 | 17.4 | 17.94 | 17.4 | 17.94 |
+| tau_tie (..1) | 0.5193 | 0.3733 | 0.3584 | 0.5384 | 0.4357 | 0.4552 | 0.4352 | 0.4541 |
+| mean_residual (..15) | 15.67 | 7.088 | 6.471 | 16.7 | 10.68 | 11.48 | 10.69 | 11.49 |
+| tie_switch (1..) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| comparator_delay_4mv (..0.5) | 0.4917 | 0.4461 | 0.4355 | 0.4602 | 0.4067 | 0.4787 | 0.3835 | 0.464 |
+| comparator_hysteresis_step (6..16) | 9.659 | 12.66 | 9.758 | 12.28 | 9.448 | 13.15 | 9.563 | 13.17 |
+| comparator_cal_window (..0.05) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator_current (..8) | 7.526 | 7.414 | 7.382 | 7.53 | 7.407 | 7.388 | 7.413 | 7.393 |
+| shifters (..0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hysteresis (6..16) | 9.601 | 12.46 | 9.685 | 12.11 | 9.387 | 12.95 | 9.497 | 12.96 |
+| window_centre (-3..3) | -0.04293 | -0.03592 | -0.04537 | -0.02981 | -0.04565 | -0.04252 | -0.04257 | -0.03701 |
+| trim_code (none) | 32 | 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| calibration_time (..40) | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 |
+| calib_code (none) | 31/31 | 31/31 | 32/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 |
+| calib_current (..12) | 9.345/9.388 | 9.233/9.242 | 9.184/9.191 | 9.419/9.438 | 9.202/9.239 | 9.221/9.241 | 9.208/9.239 | 9.228/9.243 |
+| sar_input (..0.125) | 0.04116/0.05103 | 0.03863/0.04626 | 0.01226/0.07815 | 0.05275/0.08143 | 0.06053/0.08242 | 0.05078/0.06491 | 0.05956/0.07898 | 0.0481/0.06924 |
+
+- **tau2 outside 14.5-21 us at two crossings: 14.28 us (ss, -40 C, bcs passives) and 21.47 us
+  (ff, 125 C, wcs passives).** Cause: rppd (+-10%) and cmim (+-10%) spread tau2 1.49x, and
+  rppd's +170 ppm/K adds 2.8% between -40 and 125 C: 1.50x across the crossings against the
+  window's 1.448x. The locked corners pair bcs with 125 C and wcs with -40 C, where the
+  temperature partly cancels the passives (1.41x). tau2 is centred (geometric mean 17.51 us
+  against the window's 17.45 us), so no R2 or C2 size meets both ends. Not mended: a C2 or R2
+  with less spread, or a budget re-derived for the crossings, is the lead's decision.
+- **Residual 40 us after release over the plan's 15%: 16.7% (ff, 125 C, wcs) and 15.7% (ss,
+  -40 C, 3.6 V, wcs).** Same cause: tau2 at the wcs crossings is 20.8-21.5 us; 15% needs about
+  20.4 us. Not mended (tied to the tau2 window above).
+- Met with the least margin: tau1 0.2018 us (ss, -40 C, bcs) and 0.2888 us (ff, 125 C, wcs)
+  against 0.2-0.29; env gain at 0.25 V 0.763 (sf, 125 C) against 0.75; env fall slew 0.211 V/us
+  (ff, 125 C, wcs) against 0.2; comparator delay at 4 mV 0.492 us (ss, -40 C, 3.6 V) against
+  0.5. Start-up of env to 1 mV is longest at ss, -40 C, bcs (18.5 us; 21.5 us before RB was
+  halved), yet the SAR input reads at most 0.082 mV at any crossing.
+- Comparator, DAC and calibration meet every row at every crossing at the nominal seed: window
+  9.39-12.96 mV (widest at fs, 125 C; the review's hand estimate for that crossing was 15.3 mV
+  before mismatch), centre within 0.05 mV, trim code 32 and calib code 31 (32 once, ss -40 C
+  bcs at 0.4 V) everywhere, done at 35.5 us.
