@@ -60,12 +60,13 @@ mismatch: netlist cosim       ## trim over SEEDS seeds a corner; link at 0.4 V, 
 	signoff sim corners/mismatch.toml link --samples 16 -j $(JOBS) --out build/signoff/mismatch-link
 
 # the comparator's switched cross fingers shifted (patched copy of its netlist, never the product)
-# so that the trim bench reads the widest seed's trips, then the link at ff, 125 C, 2.7 V, wcs
+# so that the trim bench reads the widest seed's trips, then the link at ff, 125 C, 2.7 V, wcs;
+# the shifts were found on the first circuit's schematic and are tuned again for each comparator
 SHIFT10    ?= 0.01275
 SHIFT20    ?= 0.02405
-diag-window: netlist cosim
+diag-window: netlist cosim layout
 	@mkdir -p build/diag
-	$(PYTHON) scripts/force_window.py build/netlist/comparator.spice build/diag/comparator.spice \
+	$(PYTHON) scripts/force_window.py build/extracted/comparator.spice build/diag/comparator.spice \
 	    --shift h10:tn:$(SHIFT10) --shift h20:tp:$(SHIFT20)
 	signoff sim corners/diag_window.toml trim link --corner ff_hot_lowv_wcs -j 2 --out build/signoff/diag-window
 

@@ -1,47 +1,157 @@
-Design review: cases of the second review
-=========================================
+Design review
+=============
 
-The second review of the plan read the plan and the specification only; nothing was simulated.
-Each case that held for the plan is kept here, in short, with what the project does about it.
-The project's rows named below are in the sign-off configuration (``signoff/auburn_demod.toml``).
+One table holds every finding: R1-R12 from the review of the plan, the three cases of its second
+reading, and R13-R20 from the review of the first circuit. Runs are ``signoff sim`` (``S`` below:
+``signoff sim signoff/auburn_demod.toml``) or ``make`` targets on 2026-12-23, one ngspice thread a
+run; each row says whether its figure comes from the schematic or from the extracted core
+(comparator and trim DAC drawn in Magic, capacitance only). The design notes (doc/notes.md)
+carry the commands and the full figures; ``signoff/pending`` carries what is still open.
 
-Case 1: hysteresis width under mismatch
----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
 
-*Held for the plan.* In weak inversion the window is about 2 n (kT/q) ln A wide, so a few percent
-of mismatch in the mirror ratio A moves it by several millivolts, most at the fast corner (125 C).
-The plan's hysteresis row had no mismatch samples and the link runs without mismatch, so a seed
-with a 20 mV window would pass every row, while half of it plus the allowed centre error
-approaches the 15 mV half swing of a 0.4 V carrier at 10% depth.
-
-What the project does: the row ``hysteresis_mismatch`` holds ``trim.hyst_mv`` to the
-specification's 6-16 mV on every one of 40 mismatch seeds at each of the three corners (the same
-samples as the centre row). With the first-cut loads (12 and 14 um2 a side) the 120 seeds give
-9.1-13.5 mV at tt, 8.0-12.3 mV at slow and 10.5-14.5 mV at fast (whole sign-off run,
-2026-12-23): the row is met, with 1.5 mV of margin at fast.
-
-Case 2: level shifters at high vdd and low vddl
------------------------------------------------
-
-*Held for the plan.* The three locked corners move vdd and vddl together, so no run put a
-vddl-to-vdd shifter in its hardest case: slow silicon, -40 C, vdd 3.6 V, vddl 1.08 V, where the
-hv NMOS with a few tenths of a volt of overdrive must overcome PMOS devices driven from 3.6 V.
-A stuck tie shifter would keep the mean shorted to the envelope after calibration and no data
-would ever be decoded.
-
-What the project does: the bench ``shifters`` switches ``tie`` (through the lpf's switch, seen on
-env and mean) and ``hyst_en`` (the comparator's shifted gate node) both ways. The row ``shifters``
-requires no failed check at every corner, and ``shifters_hv_low`` at the slow corner with vdd
-raised to 3.6 V (vddl stays 1.08 V). Both gate CI, and both are met: the shifted nodes reach
-within a few nanovolts of each rail in every case.
-
-Case 3: the fast-acquire option
--------------------------------
-
-*Held for the plan.* The option shunted R2 for 20 clocks after RESTORE. It helps only when the
-preamble follows calibration at once, as it did in the planned link record; after an idle carrier
-the shunt ends with env equal to mean and the later preamble settles with the full tau2.
-
-What the project does: the option is not built (no FSM output, no switch in the lpf); the
-preamble is settled by tau2 alone. The link record leaves the carrier unmodulated after
-calibration and starts the preamble at 64 us, 24 us after the latest allowed done.
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, and its result
+   * - R1
+     - calibration with the feedback fully off nulls the output stage, not the mirror ratio:
+       25-45% of seeds outside +-3 mV
+     - high
+     - switched cross fingers: A = 8/7 in data mode, A_cal = 6/7 while the SAR runs
+     - trim bench, 40 seeds a corner (``S trim --samples 40``): centre -1.54 to +0.62 mV over 120
+       seeds, calibration-mode window 0 (schematic); first circuit's diagnostic (+5 mV on M8):
+       centre moved 0.56 mV
+   * - R2
+     - loads sized for untrimmed matching make the comparator 1-4 us slow
+     - high
+     - small trimmed loads, tail 5 uA, cascoded pair; the DAC sinks at the pair's drains
+     - comparator_step at 4 mV beyond the trip: 0.42 / 0.43 / 0.46 us schematic, 0.70 / 0.72 /
+       0.71 us extracted (tt / slow / fast): over the 0.5 us budget on the drawn core, pending
+       ``budget_comparator_delay_drawn``; the link's delay row runs on the extracted core in CI
+   * - R3
+     - tau1, tau2 in rhigh spread 0.54-1.6x: 29% residual at slow, 4 mV ripple at fast
+     - medium
+     - R1 and R2 in rppd, tau2 17.5 us
+     - lpf bench: tau1 0.242 / 0.278 / 0.209 us, tau2 17.6 / 20.8 / 14.7 us; link prints
+       first_high_frac 0.77 at slow (plan 0.85), pending ``review_r3_first_high``
+   * - R4
+     - trim bench judges a stand-in for the SAR
+     - medium
+     - cal_fsm through d_cosim decides on dout of comparator, DAC and outbuf
+     - nominal seed: trim code 31-32, static search 32, calib code 31 at every corner and at the
+       eight crossings (within 1 LSB)
+   * - R5
+     - ramp overshoot inflates the hysteresis
+     - medium
+     - 0.05 mV/us within 2 mV of each trip
+     - half-rate runs on the first circuit moved hyst_mv 0.15 / 0.14 / 0.18 mV (< 0.2); ramp
+       reader's pytest cases
+   * - R6
+     - a fixed-delay model misses the minimum depth
+     - medium
+     - integrating comparator in the model
+     - not built (model): pending ``model``
+   * - R7
+     - a transistor depth search does not fit CI
+     - medium
+     - short records from a calibrated start; link run time measured
+     - README run times; depth search pending ``model``
+   * - R8
+     - crowbar while out rests at outbuf's trip
+     - medium
+     - hysteresis on in IDLE and SETTLE; outbuf's first stage limited to 1 uA
+     - calib idd_cal_ua 9.2-9.4 uA (budget 12) at every corner and crossing (schematic)
+   * - R9
+     - the MSB decided before the tied node settles
+     - medium
+     - RB 0.5 Mohm (the detector's gate settles before the SAR at slow); tie from n1
+     - revised measure, env - mean before each SAR decision: at most 0.096 mV (0.19 LSB) at the
+       three corners, 0.082 mV at the crossings (schematic)
+   * - R10
+     - envelope gain below 0.85
+     - low
+     - detector in an isolated p-well; budget 0.75
+     - peakdet bench: gain >= 0.766 at 0.25 V at every corner, >= 0.763 at the crossings
+   * - R11
+     - scorer window and delay counted from different points
+     - medium
+     - both from the source's 50% points
+     - score_link pytest: dout shifted by 1.4 us right, by 1.6 us wrong
+   * - R12
+     - minimum decodable depth overstated
+     - low
+     - budget about 5%
+     - not built (model bench): pending ``model``
+   * - case 1
+     - hysteresis width under mismatch unbounded by any row
+     - medium
+     - own row ``hysteresis_mismatch``: 6-16 mV on every one of 40 seeds a corner
+     - trim, 40 seeds: 8.17-12.51 / 6.97-11.22 / 9.55-13.64 mV (schematic; slow margin 0.97 mV)
+   * - case 2
+     - level shifters at vdd 3.6 V and vddl 1.08 V never run
+     - medium
+     - own rows ``shifters`` and ``shifters_hv_low``
+     - shifters bench: 0 failed checks at every corner, at ss -40 C 3.6 V, and at the crossings
+   * - case 3
+     - fast-acquire step helps only a preamble that follows calibration at once
+     - low
+     - not built; tau2 alone settles the preamble
+     - link record leaves the carrier idle 24 us after the latest done
+   * - R13
+     - leaf sheets are grids of labelled devices, not diagrams
+     - medium
+     - all five sheets redrawn: signal left to right, supplies top and bottom, wires, instance
+       arrays
+     - netgen: each redrawn netlist "match uniquely" with the one it replaced (commands in the
+       design notes)
+   * - R14
+     - widest mismatch window, extraction and slow passives push the weakest 0.4 V edge past
+       1.5 us
+     - high
+     - A = 8/7 on larger units (window 5% narrower), cascoded pair (no kick dips), DAC off the
+       load nodes
+     - first circuit, schematic: link at 0.4 V, 16 seeds at slow and 16 at fast (``make
+       mismatch``): 0 chip errors, worst edge 1.048 / 1.096 us; forced widest window (``make
+       diag-window``, -8.49 / +7.18 mV at ff, 125 C, 2.7 V, wcs): 0 errors, 1.383 us (nominal
+       window there 1.219 us). New comparator: link at slow 0.4 V 0.915 us (schematic), at fast
+       0.4 V 1.337 us on the extracted core before the DAC moved. Not yet rerun on the extracted
+       core: pending ``review_r14_extracted``
+   * - R15
+     - comparator kicks env 4-8 mV and mean 1 mV on every flip
+     - medium
+     - PMOS cascodes between the pair and the load nodes
+     - comparator_kick (steps of 3, 5, 8 mV through the lpf's own R and C): kick on env 7.6 ->
+       0.09 mV, on mean 1.2 -> 0.01 mV at tt; delay at 3 mV through the lpf 1.07 -> 0.63 us
+       (schematic); extracted run pending ``review_r15_extracted``
+   * - R16
+     - corners not closed until the crossings run
+     - medium
+     - ``make crossings`` (corners/crossings.toml, eight crossings)
+     - schematic, first comparator: every row met but tau2 (14.28 us at ss -40 C bcs, 21.47 us
+       at ff 125 C wcs; budget 14.5-21) and the mean's 40 us residual (16.7%, 15.7%; plan 15%):
+       passive spread, no R2-C2 size meets both ends; rerun on the drawn core pending
+       ``crossings_extracted``
+   * - R17
+     - the review in two files and formats
+     - low
+     - this table; one documentation folder (doc/)
+     - this file
+   * - R18
+     - ripple 1.53 mV and tau2 14.4 us at fast
+     - low
+     - R1A 92 kohm, R1B 468 kohm, R2 5.14 Mohm
+     - peakdet and lpf benches at fast: ripple 1.40 mV, tau2 14.72 us (schematic)
+   * - R19
+     - the second circuit fault has no short bench
+     - medium
+     - a row on the peakdet bench's fall slew
+     - comes with the model: pending ``fault_circuit_model``
+   * - R20
+     - files open with summaries; comments repeat
+     - low
+     - labels and one reason a device group; explanations in the design notes
+     - the new sheets and benches; older bench headers still open with summaries

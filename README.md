@@ -95,5 +95,5 @@ the checks use and runs `make check`.
 - `benches/` ngspice decks; `scripts/` the link scorer, the trim bench and the ramp reader
 - `tests/` pytest cases of the scripts; `tests/faults/` planted faults (patches)
 - `signoff/` the sign-off configuration, the locked limits (an unchanged copy) and the pending list
-- `doc/notes.md` design failures met, with cause and fix; `doc/review_plan.md` the design review
-  table; `doc/design_review.rst` the second review's cases
+- `doc/notes.md` design failures met, with cause and fix; `doc/design_review.rst` the design review
+  table (R1-R20 and the second review's cases)

@@ -408,3 +408,22 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   9.39-12.96 mV (widest at fs, 125 C; the review's hand estimate for that crossing was 15.3 mV
   before mismatch), centre within 0.05 mV, trim code 32 and calib code 31 (32 once, ss -40 C
   bcs at 0.4 V) everywhere, done at 35.5 us.
+
+## weakest 0.4 V edge under mismatch (design review R14)
+- **First circuit, before any change** (the comparator of commit 94d6060 on schematics, in a
+  checkout of that commit): `signoff sim corners/mismatch.toml link --samples 16 -j 3`
+  (`make mismatch`'s link half), 0.4 V peak, 10% depth: 0 chip errors on all 32 records; worst
+  edge 0.923-1.048 us at slow (rise 0.898-1.005, fall 0.918-1.048) and 0.937-1.096 us at fast
+  (rise 0.889-0.992, fall 0.937-1.096; worst at fast sample 2). The falling edge is the weak one.
+- **Forced widest window** (`make diag-window`'s steps: scripts/force_window.py puts sources in
+  series with the gates of the switched cross fingers M10h and M20h of a copy of the netlist;
+  they are off while the FSM calibrates, so the trim loop cannot null them), ff, 125 C, 2.7 V,
+  res/cap/hbt wcs, vddl 1.2. The trim bench gave the shifts' sensitivities (+30 mV on M10h's
+  gates: trips +9.15 / -5.95 mV; on M20h's: +5.88 / -9.21; none: +6.17 / -6.24, hysteresis 12.4
+  mV) and 12.75 / 24.05 mV set the trips to +7.18 / -8.49 mV (hysteresis 15.67, centre -0.66
+  mV), the widest trim seed's at fast. Link at 0.4 V peak there: 0 chip errors, worst edge
+  1.383 us (fall; rise 1.182), against 1.219 us with the window unforced. On the schematic the
+  edge keeps 0.12 us to the 1.5 us window; the review's estimate for the drawn core was
+  1.45-1.6 us, which is why the comparator was changed (cascodes, A = 8/7) and the DAC moved off
+  the load nodes. The rerun on the extracted core is still open (pending
+  `review_r14_extracted`).
