@@ -14,8 +14,8 @@
 .subckt auburn_demod rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl vss
 xpd   rf_in pk vbn vdd vss peakdet
 xlpf  pk env mean tie vdd vddl vss lpf
-xcmp  env mean out tp tn hyst_en ibias vbn vdd vddl vss comparator
-xdac  tp tn trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd vddl vss trimdac
+xcmp  env mean out dp dn hyst_en ibias vbn vdd vddl vss comparator
+xdac  dp dn trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd vddl vss trimdac
 xob   out dout vdd vddl vss outbuf
 * Estimated wire loads of the nets between the blocks (not kit devices: routing estimates,
 * about 0.1 fF/um of metal 2 over an assumed run; removed once the level above is drawn).

@@ -5,8 +5,10 @@ IHP SG13G2. It turns the coil's 10 MHz carrier into clean Manchester chips (100 
 chips) at the 1.2 V logic level, error-free at 10% modulation depth over a 2.7-3.6 V rectified
 supply and -40 to 125 C. The envelope is low-pass filtered a second time (tau2 near 17.5 us) to
 form its own threshold, so no supply-derived reference is needed; the decision is made by a
-comparator whose hysteresis comes from cross-coupled loads with mirror ratio A above 1, and whose
-offset a start-up SAR calibration trims out while the hysteresis is switched off (A_cal = 5/6).
+comparator whose hysteresis comes from cross-coupled loads with mirror ratio A = 8/7, and whose
+offset a start-up SAR calibration trims out while part of the cross fingers is switched off
+(A_cal = 6/7). The comparator's PMOS pair is cascoded, which keeps its flips off env and mean,
+and the trim DAC sinks at the pair's drains (the cascodes' sources), away from the load nodes.
 
 ```
  vdd 2.7-3.6 V                                                                 vddl 1.2 V
@@ -23,7 +25,12 @@ offset a start-up SAR calibration trims out while the hysteresis is switched off
 Blocks (one xschem schematic each, sg13_hv MOS, rppd, rhigh and cap_cmim of the kit): `peakdet`,
 `lpf`, `comparator`, `trimdac`, `outbuf` in `xschem/`; the level above, `auburn_demod`, is
 hand-written SPICE in `spice/`; the calibration FSM `cal_fsm` is SystemVerilog in `rtl/`, run in
-ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output drivers.
+ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output drivers. The
+core, comparator and trim DAC, is drawn by one Magic Tcl script each in `layout/` (the kit's
+devices from Magic's sg13g2 generators, in rows, joined by straight metal stripes); `make layout`
+draws and extracts both, and every transistor row runs on their extracted netlists (capacitance
+only). Drawings: doc/comparator_layout.png and doc/trimdac_layout.png (rendered by
+scripts/layout_png.py, `make layout-png`).
 
 ## Results
 
@@ -78,20 +85,26 @@ parallel, 2026-12-23):
     make typ      # link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
     make check    # the test command: build from source, pytest, signoff run on each configuration
 
-Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40`, `make test`; `make layout`,
-`make model` and `make datasheet` are not built yet and exit non-zero naming their pending row.
+Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40` (trim over the seeds, and
+the link at 0.4 V under 16 seeds at slow and at fast), `make diag-window` (the link with the
+window forced to the widest seed's trips, on a patched copy of the comparator's netlist),
+`make crossings` (each block's bench at the eight process, supply, temperature and passive
+crossings), `make layout`, `make layout-png`, `make test`; these run outside CI. `make model` and
+`make datasheet` are not built yet and exit non-zero naming their pending row.
 
 ## Sign-off
 
-The project needs `signoff` (the project's sign-off tool, on PATH with ngspice 45, xschem, Icarus
-and the IHP SG13G2 kit under `PDK_ROOT`). `make check` runs `signoff run signoff/auburn_demod.toml`;
-its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+The project needs `signoff` (the project's sign-off tool, on PATH with ngspice 45, xschem, Icarus,
+Magic, netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`). `make check` runs `signoff run signoff/auburn_demod.toml`;
+then `signoff/comparator.toml` and `signoff/trimdac.toml` (the drawn blocks alone: DRC, LVS and
+one row each); each last line is a verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, each with its reason. `.ci/run` installs what
 the checks use and runs `make check`.
 
 ## Layout of the repository
 
-- `xschem/` leaf cells; `spice/` the level above and the FSM's d_cosim bridge; `rtl/` the FSM
+- `xschem/` leaf cells; `spice/` the level above and the FSM's d_cosim bridge; `rtl/` the FSM;
+  `layout/` the core's Magic scripts; `corners/` configurations run outside CI (mismatch, crossings)
 - `benches/` ngspice decks; `scripts/` the link scorer, the trim bench and the ramp reader
 - `tests/` pytest cases of the scripts; `tests/faults/` planted faults (patches)
 - `signoff/` the sign-off configuration, the locked limits (an unchanged copy) and the pending list
