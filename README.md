@@ -34,51 +34,46 @@ scripts/layout_png.py, `make layout-png`).
 
 ## Results
 
-Schematic netlists with estimated wire loads (no block is drawn yet), 10% depth. The row figures
-come from the whole `signoff run signoff/auburn_demod.toml` inside CI (`.ci/run` on a clean
-clone, 2026-12-23), at the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C);
-`S` below is `signoff sim signoff/auburn_demod.toml`, which runs the same benches one at a time.
-The rows and limits are the specification's.
+Comparator and trim DAC from their extracted layouts (Magic, capacitance only); peakdet, lpf and
+outbuf as schematics; 10% depth. The row figures come from the whole `signoff run
+signoff/auburn_demod.toml` inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
+2c74ec3 beside a copy of shared/, 8 cores, 2026-12-23), at the corners tt (3.3 V, 27 C), slow
+(ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C). The rows and limits are the specification's.
 
 | row (limit) | bench | tt | slow | fast |
 |---|---|---|---|---|
 | chip_errors at 0.4 / 1.2 V peak (0) | link | 0 / 0 | 0 / 0 | 0 / 0 |
-| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 0.97 / 0.70 | 0.98 / 0.73 | 1.02 / 0.70 |
-| supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.03 / 9.17 | 8.92 / 9.08 | 9.10 / 9.21 |
-| chip_errors_0v25 (stretch, tt) | link | 0 | 0 (`S link --corner slow`) | 2 (`S link --corner fast`) |
+| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 1.020 / 0.741 | 1.094 / 0.820 | 1.063 / 0.737 |
+| supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.12 / 9.28 | | |
+| chip_errors_0v25 (stretch, tt) | link | 0 | | |
 | calibration_time at 0.4 / 1.2 V (< 40 us) | calib | 35.5 / 35.5 | 35.5 / 35.5 | 35.5 / 35.5 |
-| hysteresis, nominal seed (6-16 mV) | trim | 10.87 | 9.68 | 12.11 |
-| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 9.12 to 13.47 | 7.97 to 12.30 | 10.46 to 14.53 |
-| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.15 to +0.32 | -1.17 to +0.66 | -1.29 to +0.27 |
-| offset_before_trim, 40 seeds a corner (reported) | trim | -2.69 to +3.31 | -2.63 to +3.27 | -2.69 to +3.35 |
+| hysteresis, nominal seed (6-16 mV) | trim | 10.38 | 9.12 | 11.73 |
+| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.28 to 12.75 | 7.06 to 11.40 | 9.73 to 14.08 |
+| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.53 to +0.43 | -1.46 to +0.18 | -1.64 to +0.24 |
+| offset_before_trim, 40 seeds a corner (reported) | trim | -3.33 to +2.84 | -3.30 to +2.75 | -3.33 to +2.94 |
 | shifters (0 failed checks) | shifters | 0 | 0, and 0 at vdd 3.6 V | 0 |
 
-Block figures (design review runs; the design review table has them all): comparator delay at 4 mV
-beyond the trip 0.42 / 0.44 / 0.46 us and comparator current 7.5 / 7.4 / 7.5 uA
-(`S comparator_step`); envelope gain at 0.4 V 0.84 / 0.85 / 0.81 (`S peakdet`); tau1 0.24 / 0.28 /
-0.21 us and tau2 17.1 / 20.3 / 14.4 us (`S lpf`), at tt / slow / fast.
+The drawn blocks alone (same CI run): `signoff/comparator.toml` PASS (DRC clean, LVS match, area
+5685 um2, hysteresis row on a slow ramp); `signoff/trimdac.toml` PASS (DRC clean, LVS match, area
+8613 um2, worst DNL over 20 seeds above -1 LSB, the layout fault caught by LVS). The planted
+no-hysteresis-fingers fault is caught by the hysteresis row on the extracted comparator.
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its depth comparison,
-the FSM's self-checking bench, reset test and flow, the core layout (so no row is yet judged on an
-extracted netlist), the second circuit fault, the layout and logic faults, and the datasheet.
-Budgets and review expectations not met yet are listed there too, with their figures.
+Block figures, the crossings and the mismatch runs are in the design review table
+(doc/design_review.rst) with the runs that made them. Open, and listed in `signoff/pending`: the
+comparator's delay at 4 mV beyond the trip on the drawn core (0.70-0.72 us against the plan's
+0.5 us budget, though the link's delay row holds), the link under mismatch, the forced-window
+diagnostic, the kick bench and the crossings not yet rerun on the drawn core, and the parts of
+the specification not built yet (the real-number model, the FSM's bench, reset test and flow,
+the second circuit fault, the logic fault, the datasheet).
 
 ### Run times (R7)
 
-One link run at tt alone (`make typ`: `S link --corner tt --at vpk=0.4,1.2 -j 2` on an otherwise
-idle 8-core machine, 2026-12-23): 5.8 min at 0.4 V peak, 7.4 min at 1.2 V peak, one core each.
-Inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone, 8 cores, every bench's runs in
-parallel, 2026-12-23):
-
-| run | wall time of one run |
-|---|---|
-| link at tt, 0.4 / 1.2 / 0.25 V peak | 6.2 / 7.9 / 5.0 min |
-| link at slow, 0.4 / 1.2 V | 6.4 / 8.1 min |
-| link at fast, 0.4 / 1.2 V | 6.5 / 7.4 min |
-| trim, one seed (123 runs) | 27 to 49 s CPU, mean 34 s |
-| the planted fault (hysteresis row at three corners) | 124 s |
-| whole `signoff run` | 19.4 min of the spec group, 21.6 min in all |
-| CI (`.ci/run`) | 1296 s (21.6 min) |
+Inside the CI run above: the whole `.ci/run` 1394 s (23.2 min); every link run on the extracted
+core, seven in parallel, finished within the first 10 min of the sign-off; the 123 trim runs next.
+On the first circuit's schematics (earlier CI, 2026-12-23) one link run at tt alone took 5.8 min at
+0.4 V and 7.4 min at 1.2 V peak on one core; a trim run on the extracted core took 61 s of CPU at
+the nominal seed, static search included (`signoff sim signoff/auburn_demod.toml trim --corner
+tt --samples 0`).
 
 ## Use
 
