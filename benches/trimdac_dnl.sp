@@ -10,10 +10,12 @@ ib vbs ibias 1u
 xmb ibias vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 xrb ibias vbn 0 rppd w=0.5u l=4u m=1 b=0
 
-* load-node voltage: a replica of one load node at the trip in calibration mode, 13 diodes as
-* M3 (7) and M10 (6) (w=0.5u l=4.5u) carrying half the 5 uA tail less the DAC's half-scale 0.45 uA
+* pair-drain voltage: a replica of one side at the trip in calibration mode; half the 5 uA tail
+* less the DAC's half-scale 0.45 uA through the cascode (as MC1, gate at vss) into 13 diodes as
+* M3 (7) and M10 (6) (w=0.5u l=4.5u); the DAC sinks at the cascode's source
 vrep vdd vrs 0
-irep vrs vl 2.05u
+irep vrs vc 2.05u
+xcr vl 0 vc vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xl0 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
 xl1 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
 xl2 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
@@ -29,9 +31,9 @@ xl11 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
 xl12 vl vl 0 0 sg13_hv_nmos w=0.5u l=4.5u ng=1 m=1
 
 * tp and tn held at that voltage; the sense sources read the DAC's currents
-etp tps 0 vl 0 1
+etp tps 0 vc 0 1
 vtps tps tp 0
-etn tns 0 vl 0 1
+etn tns 0 vc 0 1
 vtns tns tn 0
 
 * code 0..63 on vcode, its bits at vddl level
@@ -46,7 +48,7 @@ bt5 t5 0 V = {vddl} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) /
 xdac tp tn t0 t1 t2 t3 t4 t5 vbn vdd vddl 0 trimdac
 
 * the master diode's operating point diverges in some seeds without it (as in the trim bench)
-.nodeset v(ibias)=0.85 v(vbn)=0.85 v(vl)=0.75
+.nodeset v(ibias)=0.85 v(vbn)=0.85 v(vl)=0.75 v(vc)=1.3
 .option method=gear reltol=1e-5 abstol=1e-15
 .control
 dc vcode 0 63 1
@@ -62,7 +64,8 @@ let dnl_max_lsb = vecmax(dnl)
 let inl_max_lsb = vecmax(abs(inl))
 let lsb_na = lsb * 1e9
 let vload_v = v(vl)[0]
-print dnl_min_lsb dnl_max_lsb inl_max_lsb lsb_na vload_v
+let vdrain_v = v(vc)[0]
+print dnl_min_lsb dnl_max_lsb inl_max_lsb lsb_na vload_v vdrain_v
 wrdata trimdac_dnl.txt iout
 .endc
 .end

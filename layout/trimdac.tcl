@@ -39,7 +39,7 @@ lappend rows [list switch nmos 1 0.5 vss $sw]
 # ---- the unit array: 4 x 21 slots in point-symmetric pairs, dummies around
 # pairs sorted by distance from the centre; the nearest holds bit 0 and the fixed unit,
 # the farthest the two spare dummies; each group's pairs spread evenly over the rest.
-set AR 4; set AC 21; set px 2.18; set py 15.0
+set AR 4; set AC 21; set px 2.18; set py 23.0
 set reps {}
 for {set k 0} {$k < $AR * $AC / 2} {incr k} {
     set r [expr {$k / $AC}]; set c [expr {$k % $AC}]
@@ -64,7 +64,7 @@ set ndummy 0; set nd 0
 foreach k {0 1 2 3 4 5} {set nu($k) 0}
 proc dummy {} {global ndummy; incr ndummy; return [list MX$ndummy vss vss vss]}
 proc drow {n} {set d {}; for {set c 0} {$c < $n} {incr c} {lappend d {*}[dummy]}; return $d}
-lappend rows [list array_dummy nmos 1 8 vss [drow [expr {$AC + 2}]]]
+lappend rows [list array_dummy nmos 1 16 vss [drow [expr {$AC + 2}]]]
 for {set r 0} {$r < $AR} {incr r} {
     set devs [dummy]
     for {set c 0} {$c < $AC} {incr c} {
@@ -77,9 +77,9 @@ for {set r 0} {$r < $AR} {incr r} {
         }
     }
     lappend devs {*}[dummy]
-    lappend rows [list array_$r nmos 1 8 vss $devs]
+    lappend rows [list array_$r nmos 1 16 vss $devs]
 }
-lappend rows [list array_dummy nmos 1 8 vss [drow [expr {$AC + 2}]]]
+lappend rows [list array_dummy nmos 1 16 vss [drow [expr {$AC + 2}]]]
 
 # ---- geometry: rows stacked with a channel of tracks under each row and one above the top
 set TP 0.6 ;# track pitch

@@ -73,11 +73,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---- the bench around the cells
 VCM = 0.6          # V: env/mean common mode during calibration (budget 0.2 V .. vdd - 1.4 V)
 # The lpf's output resistances and capacitors as the comparator sees them in calibration (tie on;
-# xschem/lpf.sch): env through R1B (360 kohm) from the first filter node n1, which R1A (115 kohm)
-# feeds; mean through the tie switch (about 10 kohm) from n1. From one source: env 475 kohm with
-# C1B (0.12 pF) at env, mean 125 kohm with C2 (3 pF) at mean.
-R_ENV = 475e3      # ohm
-R_MEAN = 125e3     # ohm
+# xschem/lpf.sch): env through R1B (468 kohm) from the first filter node n1, which R1A (92 kohm)
+# feeds; mean through the tie switch (about 10 kohm) from n1. From one source: env 560 kohm with
+# C1B (0.12 pF) at env, mean 102 kohm with C2 (3 pF) at mean.
+R_ENV = 560e3      # ohm
+R_MEAN = 102e3     # ohm
 C_ENV = 0.12e-12   # F: C1B
 C_MEAN = 3.0e-12   # F: C2
 C_WIRE = 8e-15     # F: estimated wire load on inp and inn, as at the level above

@@ -64,7 +64,7 @@ N 20 200 180 200 {lab=pr}
 C {lab_wire.sym} 100 200 0 0 {name=l10 lab=pr}
 N 180 200 180 140 {lab=pr}
 T {MPR, MPM: w=2u l=4u, 1:1, long to match} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MD[17:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MD[17:0] l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 300 0 1 {name=l11 lab=vss}
 N 220 170 220 230 {lab=vbd}
 N 220 230 220 270 {lab=vbd}
@@ -73,7 +73,7 @@ N 180 230 180 300 {lab=vbd}
 N 180 300 180 600 {lab=vbd}
 C {lab_wire.sym} 200 230 0 0 {name=l12 lab=vbd}
 N 220 330 220 660 {lab=vss}
-T {MD[17:0]: w=1u l=8u, the unit's size:} 260 340 0 0 0.2 0.2 {}
+T {MD[17:0]: w=1u l=16u, the unit's size:} 260 340 0 0 0.2 0.2 {}
 T {18 share 0.255 uA, I_u = 14 nA} 260 360 0 0 0.2 0.2 {}
 N 180 600 760 600 {lab=vbd}
 N 760 600 1280 600 {lab=vbd}
@@ -82,7 +82,7 @@ N 1800 600 2320 600 {lab=vbd}
 N 2320 600 2840 600 {lab=vbd}
 N 2840 600 3360 600 {lab=vbd}
 N 3360 600 3880 600 {lab=vbd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 520 0 0 {name=MU0 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 520 0 0 {name=MU0 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 520 0 1 {name=l13 lab=vss}
 N 760 520 760 600 {lab=vbd}
 N 800 550 800 660 {lab=vss}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 980 300 0 1 {name=l23 lab=vss}
 N 980 330 980 420 {lab=u0}
 N 800 420 980 420 {lab=u0}
 N 980 270 980 40 {lab=tn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 520 0 0 {name=MU1[1:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 520 0 0 {name=MU1[1:0] l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 520 0 1 {name=l24 lab=vss}
 N 1280 520 1280 600 {lab=vbd}
 N 1320 550 1320 660 {lab=vss}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1500 300 0 1 {name=l34 lab=vss}
 N 1500 330 1500 420 {lab=u1}
 N 1320 420 1500 420 {lab=u1}
 N 1500 270 1500 40 {lab=tn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 520 0 0 {name=MU2[3:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 520 0 0 {name=MU2[3:0] l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 520 0 1 {name=l35 lab=vss}
 N 1800 520 1800 600 {lab=vbd}
 N 1840 550 1840 660 {lab=vss}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 2020 300 0 1 {name=l45 lab=vss}
 N 2020 330 2020 420 {lab=u2}
 N 1840 420 2020 420 {lab=u2}
 N 2020 270 2020 40 {lab=tn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 520 0 0 {name=MU3[7:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 520 0 0 {name=MU3[7:0] l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 520 0 1 {name=l46 lab=vss}
 N 2320 520 2320 600 {lab=vbd}
 N 2360 550 2360 660 {lab=vss}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2540 300 0 1 {name=l56 lab=vss}
 N 2540 330 2540 420 {lab=u3}
 N 2360 420 2540 420 {lab=u3}
 N 2540 270 2540 40 {lab=tn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2860 520 0 0 {name=MU4[15:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 520 0 0 {name=MU4[15:0] l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 520 0 1 {name=l57 lab=vss}
 N 2840 520 2840 600 {lab=vbd}
 N 2880 550 2880 660 {lab=vss}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 3060 300 0 1 {name=l67 lab=vss}
 N 3060 330 3060 420 {lab=u4}
 N 2880 420 3060 420 {lab=u4}
 N 3060 270 3060 40 {lab=tn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3380 520 0 0 {name=MU5[31:0] l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3380 520 0 0 {name=MU5[31:0] l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3400 520 0 1 {name=l68 lab=vss}
 N 3360 520 3360 600 {lab=vbd}
 N 3400 550 3400 660 {lab=vss}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 3580 300 0 1 {name=l78 lab=vss}
 N 3580 330 3580 420 {lab=u5}
 N 3400 420 3580 420 {lab=u5}
 N 3580 270 3580 40 {lab=tn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 520 0 0 {name=MU6 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 520 0 0 {name=MU6 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 520 0 1 {name=l79 lab=vss}
 N 3880 520 3880 600 {lab=vbd}
 N 3920 550 3920 660 {lab=vss}
@@ -312,9 +312,9 @@ N 2540 40 3060 40 {lab=tn}
 N 3060 40 3580 40 {lab=tn}
 N 3580 40 4100 40 {lab=tn}
 N 4100 40 4560 40 {lab=tn}
-T {trimdac: 6-bit binary current-steering trim DAC on the comparator's load nodes} -360 -260 0 0 0.4 0.4 {}
+T {trimdac: 6-bit binary current-steering trim DAC at the comparator pair's drains} -360 -260 0 0 0.4 0.4 {}
 T {trimK = 1 sinks 2^K I_u from tp, else from tn; higher code moves the trip toward positive inp - inn} -360 -210 0 0 0.25 0.25 {}
 T {as, ad, ps, pd unset: the models compute junction areas from w and ng} -360 -180 0 0 0.25 0.25 {}
-T {units MUk: w=1u l=8u as MD; 8 um2 for about 7% spread of I_u} 1400 720 0 0 0.25 0.25 {}
+T {units MUk: w=1u l=16u as MD; 16 um2 keeps DNL above -1 LSB at slow} 1400 720 0 0 0.25 0.25 {}
 T {switches MSP, MSN, MSD: w=1u l=0.5u, gate at vddl; small drains keep tp, tn light} 1400 750 0 0 0.25 0.25 {}
 T {inverters: w=0.5u / 1u l=0.5u, hv PMOS twice as wide at vsg = vddl} 1400 780 0 0 0.25 0.25 {}

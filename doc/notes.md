@@ -292,6 +292,15 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   at the three corners (`--samples 0`), so the spread is mismatch: about 3% a unit, and the worst
   steps are at codes 8k (bit 3 against bits 0-2). A seed below -1 LSB would make the DAC
   non-monotonic; more unit area is the lever if a larger run meets one.
+- **DNL below -1 LSB at slow once the bench read the right output voltage** (2026-12-23). The DNL
+  bench held tp and tn at the load-node voltage (0.75 V at tt), but since the DAC sinks at the
+  pair's drains it sees the cascodes' sources (1.33-1.39 V). With a replica cascode (w=4u l=0.5u,
+  gate at vss) in the bench, on the extracted netlist, 20 seeds: -1.073 LSB at slow (2 seeds below
+  -1 LSB: not monotonic), -0.83 at tt, -0.72 at fast (`signoff sim signoff/trimdac.toml dnl
+  --corner slow`). Cause: 8 um2 units, about 3% a unit. Fix: units and reference diodes
+  w=1u l=16u (16 um2; same W/L, so the same I_u, with more overdrive). Then -0.502 / -0.438 /
+  -0.355 LSB at slow / tt / fast over the same 20 seeds; `signoff run signoff/trimdac.toml`: drc no
+  violation, lvs match, the layout fault caught, area 11810 um2.
 - **comparator drawn** (`layout/comparator.tcl`, on the device list frozen in 83f4d0c): the input
   pair as an ABBA row (M1 M2 M2 M1) with a pmos dummy at each end, its gates taken down to inp and
   inn tracks under the row (the nets env and mean stay below the pair; tp and tn run above it),
