@@ -126,7 +126,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - PMOS cascodes between the pair and the load nodes
      - comparator_kick (steps of 3, 5, 8 mV through the lpf's own R and C): kick on env 7.6 ->
        0.09 mV, on mean 1.2 -> 0.01 mV at tt; delay at 3 mV through the lpf 1.07 -> 0.63 us
-       (schematic); extracted run pending ``review_r15_extracted``
+       (schematic); extracted core: kick on env 0.27 / 0.25 / 0.26 mV, on mean 0.007 / 0.006 /
+       0.007 mV at tt / slow / fast
    * - R16
      - corners not closed until the crossings run
      - medium

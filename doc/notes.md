@@ -149,6 +149,13 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   0.50 / 0.38 / 0.29 us at tt (slow 0.50 / 0.39 / 0.32, fast 0.55 / 0.41 / 0.32).
   Before at slow / fast (same bench on commit fb4975b): kick_env_mv 8.33 / 6.61, kick_mean_mv
   1.23 / 1.09, delay_cross at 3 mV 1.07 / 1.04 us.
+- **Kickback on the extracted core** (R15; comparator and DAC from their layouts, DAC units
+  l=16u; `signoff sim signoff/auburn_demod.toml comparator_kick --corner tt,slow,fast`,
+  2026-12-23, commit 4eb9dd9): kick_env_mv 0.274 / 0.250 / 0.264, kick_mean_mv 0.0073 / 0.0063 /
+  0.0075 at tt / slow / fast, against 7.6 and 1.2 mV before the cascodes. The wiring adds about
+  0.18 mV on env; the F and R records of env - mean lie on each other. delay_cross at 3 / 5 / 8 mV:
+  0.96 / 0.69 / 0.57 us at tt, slow 0.91 / 0.73 / 0.61, fast 0.96 / 0.69 / 0.56 (schematic
+  0.63 / 0.46 / 0.39 at tt): the load nodes' wiring, as in the comparator delay budget.
 - **tn is not lighter overall**: an AC probe at tt (CM 0.6 V, hyst_en = 0, trimdac attached)
   reads 113 fF on tn, against 114 fF before. The cascodes and smaller M5/M6 took off about 20 fF;
   the extra units (A = 8/7) and their 12.5% more area put it back. Open: the 30% extraction
