@@ -1,15 +1,4 @@
 calib: start-up calibration of the whole demodulator with its FSM, unmodulated carrier, from power-up
-* Power-up of vdd and vddl in 1 us, reset released at 1.5 us, en at 2 us, 1 MHz clock; the carrier
-* (10 MHz, peak {vpk}, unmodulated) through Rs = 1 kohm and 0.5 pF from t = 0.
-* Prints (architecture, "Benches and rows"; design review R8, R9):
-*   done_us         en to done (row calibration_time, <= 40 us)
-*   code            trim code held after done (to agree with the trim bench's code within 1 LSB)
-*   idd_cal_ua      mean vdd current from en to done (budget <= 12 uA), idd_cal_peak_ua its peak
-*   env_settle_mv   env at the first SAR trial against env at done (0.5 us means)
-*   tie_diff_mv     env - mean in the 0.5 us before the SAR starts
-*   tie_diff_b5_mv .. tie_diff_b0_mv  env - mean the SAR decides on: 0.2 us mean (two carrier
-*                   periods) ending 10 ns before each decision clock (edge e2 of bit 5 .. bit 0)
-*   tie_diff_max_mv largest magnitude of the six (design review R9 revised: <= 0.25 LSB)
 
 .param vpk_run={vpk}
 

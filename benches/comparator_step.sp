@@ -1,25 +1,4 @@
 comparator_step: comparator + trimdac + outbuf: hysteresis, calibration-mode window, step delay, current
-* Cells: comparator, trimdac at code 100000 (mid scale), outbuf loaded by one sg13g2_buf_1 input
-* plus 10 fF, as in the macro.
-* Source impedances (stand-ins for the lpf outputs, not the lpf itself):
-*   inp (env):  50 kohm with 2 pF to ground (tau 0.1 us, near the lpf's R1-C1 output)
-*   inn (mean): 100 kohm with 100 pF to ground (tau 10 us, a large C2), from a DC source at cm
-*   (2 Mohm here made the operating point fail at slow: gmin and source stepping both gave up)
-* Bias: 1 uA into ibias from a separate {vdd} source, so idd_cmp_ua counts the three cells alone.
-* Control inputs (hyst_en, trim0..5) at vddl level through 1 kohm.
-*
-* Trips:
-*   A  hyst_en = 1, transient ramps, 0.1 mV/us near each trip (design review R5), read on the
-*      source's value: trip_hi, trip_lo -> hyst_mv, centre_mv
-*   B  hyst_en = 0, DC sweeps up then down in 40 uV steps (one operating point per input when
-*      A_cal < 1, so no ramp lag): cal_up, cal_dn -> cal_window_mv (must be 0, R1), trip_cal_mv
-*   D  hyst_en = 1, steps: inp source through 1 kohm (the 50 kohm is altered away, so the step
-*      is the comparator's, not the stand-in RC's), 10 ns edges, from 5 mV beyond the opposite
-*      trip to d = 2, 4, 10 mV beyond the trip; delay from the step's 50% to dout's 50% (vddl/2);
-*      delay_Xmv_us is the worse of rise and fall.
-*   idd_cmp_ua: vdd current of the three cells in D's quiet stretches, the worse of dout low and high.
-* Figures are printed as "name = value". A failed measure leaves its name undefined and the
-* line that uses it errors, which voids the run (no stale value is printed).
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4

@@ -1,13 +1,4 @@
 link: the whole demodulator, transistors with the calibration FSM, 10% ASK, 4 preamble + 16 scored bits
-* Record (architecture, "Benches and rows"): power-up, en at 2 us, calibration while the carrier is
-* unmodulated and then idle: done comes by 40 us and the carrier stays unmodulated for more than
-* 20 us after it, as a reader may leave it (second review, case 3); then Manchester chips from
-* t0 = 64 us: 4 preamble bits (1111) and 16 scored bits (1001 1011 0001 0110; bit 1 = chips H L, bit 0 = chips L H), so runs of two chips occur in both
-* senses. Chip time 5 us (100 kbit/s). H = full carrier, L = (1 - depth) of it.
-* Each modulation edge is a 0.25 us linear ramp (0.2 us 10-90%) centred on its chip boundary, so the
-* source's 50% points are the boundaries that scripts/score_link.py scores from (design review R11).
-* The carrier is a 10 MHz sine, 0 V DC, from the bench through Rs = 1 kohm with 0.5 pF pad capacitance.
-* Figures: scripts/score_link.py (post) prints chip_errors, delay_us, idd_ua from link.dat.
 
 .param vpk_run={vpk} dep={depth}
 .param fcar=10e6

@@ -1,24 +1,4 @@
 lpf: envelope and mean filters, tie switch both ways, tau1, tau2, residual (R3, R9)
-* Cells: lpf (two instances), peakdet. Bias: a copy of the comparator's master diode fed by 1 uA.
-* env and mean carry the comparator's input gates (50 fF each) and the wire to it (8 fF each).
-* Two lpf instances share the supplies and the tie input:
-*   xlpf  driven by the peakdet itself (its attack, output resistance and 10 MHz sag are the real ones);
-*         carrier 10 MHz, 0.4 V peak times the factor on node mod, through Rs = 1 kohm and 0.5 pF of pad
-*   xlpf2 driven by a stiff 10 ns step source at pk, for the filter's own time constants (R1 C1,
-*         R1 (C1 + C2), R2 C2)
-* tie at vddl level through 1 kohm with 5 ns edges.
-*   0 - 10 us   power-up with tie = 1 (the start-up settling is printed by the peakdet bench)
-*   10 us       steps up with tie = 1 (carrier +10%, xlpf2 source +40 mV): settle_tie_us = time until
-*               env and mean both stay within 1 mV of their final values (18 - 19.8 us); tau_tie_us =
-*               mean's 63% time, the R1 (C1 + C2) of design review R9 (xlpf2; *_pd: xlpf)
-*   20 us       tie released and steps up again: tau1_us = env's 63% time (its step read at 21.5 us,
-*               before the mean moves); tau2_us from the tail of env - mean between 30 and 50 us;
-*               residual_pct = (env - mean) at 60 us, 40 us after the release, in % of env's step
-*               (xlpf2; *_pd: xlpf, whose env step includes the detector's attack)
-*   62 us       tie set again: env and mean must meet within 1 mV by 66 us
-* tie_ok = 1 when all hold on both instances: tie_hv > 0.9 vdd with tie = 1 and < 0.1 vdd with
-* tie = 0; env - mean within 1 mV at 19.8 us and 66 us (tied), above 10 mV at 22 us (released).
-* Output resistances (for the trim bench): env R1A + R1B = 560 kohm, mean R1A + R2 = 5.2 Mohm.
 
 .param fcar=10e6
 

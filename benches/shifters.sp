@@ -1,17 +1,4 @@
 shifters: the two vddl-to-vdd level shifters (lpf tie switch, comparator hyst_en) switched both ways
-* Second review, case 2: a shifter whose hv NMOS has a few tenths of a volt of overdrive (vddl 1.08 V,
-* ss, -40 C) must still overcome PMOS devices driven from vdd = 3.6 V. The project's row runs this
-* deck at every corner and at the slow corner with vdd raised to 3.6 V (vddl stays 1.08 V).
-* Cells: lpf (its tie switch and shifter), comparator (its hyst_en shifter and master bias diode).
-* tie and hyst_en come at vddl level through 1 kohm with 5 ns edges and toggle 1 -> 0 -> 1 -> 0,
-* 6 us a phase; pk is a stepped source (the peak detector's place) so that the tie switch is seen
-* working on the lpf's own nodes:
-*   tie = 1: env and mean within 2 mV of each other 3.7 us after a 100 mV step on pk
-*            (R1 (C1 + C2) settling through the switch; design review R9 budgets <= 1 us)
-*   tie = 0: mean lags env by more than 20 mV 2 us after a 100 mV step (tau2 near 17.5 us)
-*   hyst_en: the shifted gate node inside the comparator (xcmp.hyst_hv) above 0.9 vdd when 1,
-*            below 0.1 vdd when 0, read at the end of each phase.
-* Prints each check's figure and shifter_failures (the number of failed checks, 0 wanted).
 
 .option method=gear reltol=1e-4
 .param cm=0.6

@@ -1,37 +1,18 @@
-* cal_fsm_io: the calibration FSM (rtl/cal_fsm.sv) inside ngspice, through d_cosim and Icarus,
-* with the kit's sg13g2_buf_1 cells on vddl as its real output drivers.
-*
-*   clk rst_n en cmp   inputs at vddl logic levels (cmp = outbuf's dout)
-*   tie hyst_en trim0..trim5 done   outputs, each the output pin of an sg13g2_buf_1 on vddl
-*
-* Needs, in the deck that includes it:
-*   .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-*   .param vddl = ... (signoff sets it at each corner)
-*   build/cosim/cal_fsm.vvp (make cosim); the path below is written from $ROOT, which
-*   signoff replaces by the project root in a deck and in the files it includes.
-*
-* Bridges:
-*   adc_bridge  one threshold at vddl/2 (in_low = in_high, so a slow edge never passes an
-*               unknown state to Icarus, where 0->x would count as a clock edge); measured
-*               against vss; 50 ps decision delay.
-*   d_cosim     delay 0.3 ns: clock-to-output of a kit flip-flop, order of magnitude.
-*   dac_bridge  0 / vddl with 0.3 ns edges (a flip-flop's output slew into one buf_1 input;
-*               the XSPICE default is 1 ns), referred to vss. Each drives only the input of an
-*               sg13g2_buf_1 on vddl: the analog blocks see the transistor output of the buffer.
-
 .subckt cal_fsm_io clk rst_n en cmp tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl vss
 
 * ---- inputs: analog -> digital at vddl/2
+* one threshold: a slow edge never hands Icarus an x, which would count as a clock edge
 a_in [%vd(cmp vss) %vd(en vss) %vd(rst_n vss) %vd(clk vss)]
 +    [d_cmp d_en d_rst_n d_clk] cal_fsm_adc
 .model cal_fsm_adc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=50p fall_delay=50p
 
-* ---- the FSM: ins = {cmp, en, rst_n, clk}, outs = {done, trim[5:0], hyst_en, tie} (big-endian)
+* ---- the FSM, 0.3 ns clock-to-output: ins = {cmp, en, rst_n, clk}, outs = {done, trim[5:0], hyst_en, tie} (big-endian)
 a_fsm [d_cmp d_en d_rst_n d_clk]
 +     [d_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_hyst_en d_tie] cal_fsm_cosim
 .model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_fsm.vvp"] delay=0.3n
 
 * ---- outputs: digital -> vddl levels, each into one buf_1 input
+* 0.3 ns edges, a flop's slew into one buf_1 (the XSPICE default is 1 ns)
 a_out [d_tie d_hyst_en d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_done]
 +     [%vd(q_tie vss) %vd(q_hyst_en vss) %vd(q_trim0 vss) %vd(q_trim1 vss) %vd(q_trim2 vss)
 +      %vd(q_trim3 vss) %vd(q_trim4 vss) %vd(q_trim5 vss) %vd(q_done vss)] cal_fsm_dac

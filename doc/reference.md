@@ -1,0 +1,189 @@
+# auburn-demod reference manual
+
+auburn-demod is a self-calibrating ASK demodulator macro on IHP SG13G2. A 10 MHz carrier enters
+at `rf_in`; Manchester chips leave at `dout` on the 1.2 V logic supply. A peak detector gives the
+envelope, two RC sections give `env` and its slow mean `mean`, and a hysteresis comparator
+decides `env > mean`. The mean is the envelope's own threshold, so no supply-derived reference is
+needed. At start-up the calibration FSM ties the mean to the envelope, turns the hysteresis off
+and nulls the comparator's offset with a 6-bit trim DAC.
+
+## Macro ports
+
+The macro `auburn_demod` (spice/auburn_demod.spice) is hand-written SPICE above the five leaf
+cells, which are xschem schematics netlisted by `make netlist`. The FSM sits outside the macro;
+its outputs reach these ports through the kit's sg13g2 buffer cells on vddl.
+
+| port | direction | function |
+|---|---|---|
+| rf_in | in | carrier, AC-coupled inside peakdet; the bench drives it through Rs = 1 kohm and 0.5 pF of pad |
+| dout | out | Manchester chips at vddl level; 1 when env > mean (full carrier) |
+| tie | in | 1: mean tied to env (calibration); vddl level |
+| hyst_en | in | 1: hysteresis on (data mode); 0: A near 6/7, linear mode for the trim search |
+| trim0..trim5 | in | trim DAC code, trim5 the MSB; a higher code moves the trip toward more positive env - mean |
+| ibias | in | 1 uA bias current into the master diode in the comparator; vbn is shared from there |
+| vdd | supply | rectified supply, 2.7-3.6 V |
+| vddl | supply | 1.2 V logic supply |
+| vss | supply | ground |
+
+## The FSM inside ngspice
+
+`cal_fsm_io` (spice/cal_fsm_io.spice) runs rtl/cal_fsm.sv in Icarus through d_cosim. Inputs
+`clk rst_n en cmp` come at vddl levels (`cmp` is `dout`); outputs `tie hyst_en trim0..trim5 done`
+are each the output pin of an sg13g2_buf_1 on vddl, so the analog blocks see a transistor driver.
+A deck that includes it also includes the kit's sg13g2_stdcell netlist and needs
+build/cosim/cal_fsm.vvp (`make cosim`).
+
+| bridge | setting | reason |
+|---|---|---|
+| adc_bridge | one threshold at vddl/2, 50 ps | a slow edge never passes an unknown to Icarus, where 0 -> x would count as a clock edge |
+| d_cosim | 0.3 ns | clock-to-output of a kit flip-flop, order of magnitude |
+| dac_bridge | 0 / vddl, 0.3 ns edges | a flip-flop's output slew into one buf_1 input (the XSPICE default is 1 ns) |
+
+## Benches
+
+Every bench feeds its signals through a source impedance with real edges and loads each block
+with its next stage. Logic inputs come at vddl level through 1 kohm with 5 ns edges; the 1 MHz
+calibration clock likewise. dout is loaded by one sg13g2_buf_1 input and 10 fF. Figures are
+printed as `name = value`. A failed measure leaves its name undefined and the line that uses it
+errors, which voids the run.
+
+### link (row chip_errors, delay, supply_current)
+
+The whole macro with the FSM. The record: vdd and vddl ramp up in 1 us, reset is released at
+1.5 us, en rises at 2 us, and calibration runs while the carrier is unmodulated; done comes by
+40 us and the carrier stays unmodulated for more than 20 us after it, as a reader may leave it.
+Manchester chips start at t0 = 64 us: 4 preamble bits (1111), then 16 scored bits
+1001 1011 0001 0110 (bit 1 = chips H L, bit 0 = chips L H), so that runs of two chips occur in
+both senses. A chip lasts 5 us (100 kbit/s); H is the full carrier, L is (1 - depth) of it. Each
+modulation edge is a 0.25 us linear ramp (0.2 us 10-90%) centred on its chip boundary.
+
+scripts/score_link.py reads link.dat and link_pattern.txt from the run folder:
+
+| figure | definition |
+|---|---|
+| chip_errors | scored chips that do not hold their value (above vddl/2 for H, below for L) from 1.5 us after their boundary to the next |
+| delay_us | from each scored boundary with a level change to dout's 50% crossing in the matching sense; the worse of rise and fall; an edge not followed within its chip counts as one chip time |
+| idd_ua | mean vdd current over the scored chips, bias included |
+| first_high_frac | env - mean at the end of the first scored high chip, as a fraction of the half swing |
+
+Chip boundaries are the source's modulation 50% points: where the level changes, the crossing of
+v(mod) through 1 - depth/2; inside a run of two chips, the nominal boundary t0 + k x 5 us.
+
+### calib (row calibration_time)
+
+The whole macro with the FSM from power-up, carrier unmodulated at peak {vpk}.
+
+| figure | definition |
+|---|---|
+| done_us | en to done |
+| code | trim code held after done (agrees with the trim bench's within 1 LSB) |
+| idd_cal_ua, idd_cal_peak_ua | mean and peak vdd current from en to done |
+| env_settle_mv | env at the first SAR trial against env at done (0.5 us means) |
+| tie_diff_mv | env - mean in the 0.5 us before the SAR starts |
+| tie_diff_b5_mv .. tie_diff_b0_mv | env - mean that the SAR decides on: 0.2 us means ending 10 ns before each decision clock |
+| tie_diff_max_mv | the largest magnitude of the six (within 0.25 LSB) |
+
+### trim (rows window_centre, offset_before_trim, hysteresis, hysteresis_mismatch)
+
+A command bench (scripts/trim_bench.py) on the comparator, the trim DAC and the output buffer. inp
+and inn hang on one source at 0.6 V through the lpf's output resistances in calibration (env
+560 kohm with 0.12 pF, mean 102 kohm with 3 pF); the differential input comes from two PWL
+sources in series, +vd/2 and -vd/2. cal_fsm runs through d_cosim with its cmp on dout. Each
+control pin is joined either to the FSM's buffer (FSM run) or to a forcing source (forced runs).
+Every deck of a sample holds the same circuit, so every run draws the same mismatch.
+
+| run | what it does |
+|---|---|
+| A, FSM | en at 2 us, calibration at vd = 0; the code is read 1 us after done |
+| B, coarse | up and down ramps at 2 mV/us at the FSM's code (hysteresis on) and at code 100000 (hysteresis off) |
+| C, fine | 0.05 mV/us from 5 mV before each coarse trip to 2 mV past it, 2 mV/us elsewhere; a second pass on the first one's trips if the rate check fails |
+| D, DC | forward and backward DC sweeps in linear mode at code 100000: cal_window_mv, 0 when no latch is left |
+| S, static | at the nominal seed, a bisection of the code holding vd = 0; static_code is within 1 LSB of the FSM's |
+
+| figure | definition |
+|---|---|
+| offset_mv | linear-mode trip at code 100000, before trim |
+| code | the FSM's code after done |
+| centre_mv, hyst_mv | centre and width of the window at that code, hysteresis on |
+| trip_hi_mv, trip_lo_mv | its rising and falling trips |
+| cal_window_mv | linear-mode window from the DC sweeps |
+| lin_window_ramp_mv | the same window on the fine ramps (the comparator's lag) |
+| done_us | en to done in run A |
+| fine_rate_mv_us, fine_passes | the largest input rate within 2 mV of a measured fine trip (0.05 mV/us wanted), and the passes |
+| sim_retries, cpu_s | runs repeated with a smaller step, and ngspice CPU time |
+
+### comparator_step (design review R1, R2, R5)
+
+The comparator, the trim DAC at code 100000 and the output buffer. inp sees 50 kohm with 2 pF
+(near the lpf's R1-C1 output), inn 100 kohm with 100 pF from a DC source at the common mode;
+these are stand-ins for the lpf, not the lpf. The bias comes from its own vdd source, so
+idd_cmp_ua counts the three cells alone.
+
+| part | settings | figures |
+|---|---|---|
+| A | hysteresis on, ramps at 0.1 mV/us near each trip | hyst_mv, centre_mv |
+| B | hysteresis off, DC sweeps up then down in 40 uV steps; a lone point whose dout differs from both neighbours is replaced and counted | cal_window_mv (0 wanted), trip_cal_mv, cal_dc_glitches |
+| D | hysteresis on, steps through 1 kohm with 10 ns edges from 5 mV beyond the opposite trip to 2, 4, 10 mV beyond the trip | delay_2mv_us, delay_4mv_us, delay_10mv_us (the worse of rise and fall, step 50% to dout 50%) |
+| - | quiet stretches of D | idd_cmp_ua, the worse of dout low and high |
+
+### comparator_kick (design review R15)
+
+Three copies of the comparator, the DAC and the output buffer, at a common mode of 0.45 V (env at
+0.4 V peak). L: the inputs through 1 kohm, as comparator_step D. F: inp = env and inn = mean of an
+lpf fed at pk, so the steps reach the comparator through the lpf's own R and C. R: the same as F
+with the code out of reach, so it never flips: the no-kick reference. Steps of 3, 5 and 8 mV
+beyond each trip.
+
+| figure | definition |
+|---|---|
+| delay_lowz_Nmv_us | L's delay at N mV |
+| delay_lpf_Nmv_us | F's delay from the step at pk |
+| delay_cross_Nmv_us | from R's env - mean crossing the trip to F's dout |
+| kick_env_mv, kick_mean_mv | the largest difference of F's env (mean) from R's after a flip |
+
+### comparator_hyst (signoff/comparator.toml)
+
+The comparator alone with its real loads: outbuf with one stdcell input and 10 fF on out, the
+trim DAC at mid code on the pair's drains. Hysteresis on; inp ramps about inn: coarse at 2 mV/us,
+then 0.05 mV/us near each trip. Prints hyst_mv and centre_mv.
+
+### trimdac_dnl (signoff/trimdac.toml)
+
+The DAC's output current (tp less tn) over its 64 codes, with tp and tn held at the voltage of
+the comparator pair's drains (a replica: half the tail less the DAC's half scale through a
+cascode into the load diodes). Prints dnl_min_lsb, dnl_max_lsb, inl_max_lsb, lsb_na, and the
+replica's voltages.
+
+### lpf (design review R3, R9, R18)
+
+Two lpf instances share the supplies and the tie input: xlpf is driven by the peak detector
+itself (its attack, output resistance and 10 MHz sag are the real ones) from a 0.4 V peak
+carrier; xlpf2 by a stiff 10 ns step source at pk, for the filter's own time constants. env and
+mean carry the comparator's input gates (50 fF each) and 8 fF of wire each.
+
+| time | event | figures |
+|---|---|---|
+| 0-10 us | power-up, tie = 1 | |
+| 10 us | steps up with tie = 1 (carrier +10%, xlpf2 +40 mV) | settle_tie_us (env and mean within 1 mV of final), tau_tie_us (R1 (C1 + C2)) |
+| 20 us | tie released, steps up again | tau1_us (env's 63% time), tau2_us (tail of env - mean, 30-50 us), residual_pct (env - mean 40 us after release, % of the step) |
+| 62 us | tie set again | env and mean meet within 1 mV by 66 us |
+
+tie_ok is 1 when all hold on both instances, with tie_hv above 0.9 vdd when tied and below
+0.1 vdd when released. Suffix _pd marks xlpf's figures.
+
+### shifters (rows shifters, shifters_hv_low)
+
+The lpf's tie shifter and the comparator's hyst_en shifter switched 1 -> 0 -> 1 -> 0, 6 us a
+phase, with pk a stepped source. Checks: tied, env and mean within 2 mV of each other 3.7 us
+after a 100 mV step; released, mean lags env by more than 20 mV 2 us after a step; the shifted
+hyst_en node above 0.9 vdd when 1 and below 0.1 vdd when 0. Prints each check's figure and
+shifter_failures. The row shifters_hv_low runs it at ss, -40 C with vdd raised to 3.6 V and
+vddl at 1.08 V, where the shifter's NMOS has the least overdrive against the PMOS.
+
+## Diagnostics outside CI
+
+scripts/force_window.py copies a comparator netlist with a voltage source in series with the
+gates of the switched cross fingers (found by drain and gate net, so schematic and extracted
+netlists alike). They are off while the FSM calibrates, so the trim loop cannot null the shift;
+`make diag-window` uses it to put the window at the widest mismatch seed's trips.
+scripts/layout_png.py renders build/extracted/CELL.gds into doc/CELL_layout.png.
