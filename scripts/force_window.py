@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Copy a comparator netlist with a voltage source in series with chosen MOS gates.
+"""Copy of a comparator netlist with sources in series with chosen MOS gates (a diagnostic).
 
-A diagnostic, never the product: design review R14 forces the hysteresis window to the widest
-mismatch seed's trips by shifting the gates of the switched cross fingers (off while the FSM
-calibrates, so the trim loop can't null the shift). Works on the schematic netlist and on the
-extracted one alike: devices are found by their drain and gate nets, not by their names.
-
-    force_window.py IN OUT --shift DRAIN:GATE:VOLTS [--shift ...]
+Usage: force_window.py IN OUT --shift DRAIN:GATE:VOLTS [--shift ...]
 """
 import argparse
 import re

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Small PNG of a drawn cell: python3 scripts/layout_png.py CELL [CELL ...]
+"""doc/CELL_layout.png from build/extracted/CELL.gds.
 
-Reads build/extracted/CELL.gds (written by `signoff extract` from Magic's drawing), writes
-doc/CELL_layout.png with the kit's layer colours, the script's name in a corner label and in
-the PNG's Software field.
+Usage: python3 scripts/layout_png.py CELL [CELL ...]
 """
 import os
 import struct

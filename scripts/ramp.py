@@ -1,19 +1,4 @@
-"""Trip points of a comparator from a ramp, read from an ngspice wrdata file.
-
-The file is what ngspice writes with `set wr_singlescale` and `set wr_vecnames`:
-a first line of vector names (time first), then one row of numbers per time point.
-
-A trip is the input level x at which the output y crosses a threshold (vddl/2 for
-dout), found by linear interpolation between the two samples around the crossing:
-
-    rising trip   y goes up through the threshold;   x must be rising there
-    falling trip  y goes down through the threshold; x must be falling there
-
-The comparator convention is dout = 1 when inp - inn is above the trip, so the
-output rises on the way up and falls on the way down. A rise while the input falls
-(or the reverse) is a swapped sign or edge, and is an error, never a number.
-For a window: trip_hi = the rising trip, trip_lo = the falling trip,
-centre = (trip_hi + trip_lo) / 2, width = trip_hi - trip_lo.
+"""Trip points of a comparator from a ramp in an ngspice wrdata file.
 
 Usage: python3 scripts/ramp.py FILE --x 'v(vd)' --y 'v(dout)' --level 0.6 [--scale 1e3]
 """

@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Scorer of the link bench: chip errors, delay and supply current from one link run.
-
-Reads, from the run folder ($SIGNOFF_DIR, or the folder given as the first argument):
-  link.dat          ngspice wrdata (wr_singlescale, wr_vecnames): time, v(mod), v(dout), i(vdd),
-                    env, mean, done, v(vddl), in that order
-  link_pattern.txt  t0_us, tchip_us, preamble_chips and the chip string (H = full carrier)
-
-Definitions (architecture, "Benches and rows"; design review R11):
-  * chip boundaries are the source's modulation 50% points: where the chip level changes, the
-    crossing of v(mod) through 1 - depth/2; where it does not (a run of two chips), the nominal
-    boundary t0 + k * tchip (the deck centres every edge on its nominal boundary);
-  * a scored chip is right when dout holds its value (above vddl/2 for H, below for L) from 1.5 us
-    after its boundary to the next boundary;
-  * delay: from each scored boundary with a level change (the first scored boundary included) to
-    dout's 50% crossing in the matching sense; the worst of rise and fall. An edge that dout does
-    not follow within its chip counts as one chip time (the largest delay the scorer can see);
-  * idd: the mean current drawn from vdd (bias included: the bench draws ibias from vdd) over the
-    scored chips.
-Prints `name = value` lines; exits non-zero, with a message, on a missing or garbled input.
-"""
+"""Chip errors, delay and supply current of one link run (run folder: $SIGNOFF_DIR or argv[1])."""
 import math
 import os
 import sys

@@ -112,6 +112,12 @@ Every deck of a sample holds the same circuit, so every run draws the same misma
 | fine_rate_mv_us, fine_passes | the largest input rate within 2 mV of a measured fine trip (0.05 mV/us wanted), and the passes |
 | sim_retries, cpu_s | runs repeated with a smaller step, and ngspice CPU time |
 
+scripts/ramp.py reads the trips of the ramp benches: a trip is the input at which dout crosses
+vddl/2, interpolated between the two samples around the crossing. dout rises on the way up and
+falls on the way down (dout = 1 when inp - inn lies above the trip); a rise while the input falls,
+or the reverse, is a swapped sign or edge and an error. trip_hi is the rising trip, trip_lo the
+falling one, the centre their mean and the width their difference.
+
 ### comparator_step (design review R1, R2, R5)
 
 The comparator, the trim DAC at code 100000 and the output buffer. inp sees 50 kohm with 2 pF
