@@ -1,6 +1,3 @@
-# comparator layout: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator.tcl
-# Rows of the kit's devices (Magic's sg13g2 generators, each in its guard ring), straight metal2
-# stubs to metal3 tracks in the channels between rows, metal4 spines on the left, as in trimdac.tcl.
 units microns
 set out [file normalize [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]]
 file mkdir $out

@@ -1,7 +1,3 @@
-# trimdac layout: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/trimdac.tcl
-# Rows of the kit's devices (Magic's sg13g2 generators, each in its guard ring, rings abutted),
-# straight metal2 stubs up from drain, gate and source, down from the ring, to metal3 tracks in
-# the channels between rows; metal4 spines on the left join a net's tracks across channels.
 units microns
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out

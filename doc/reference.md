@@ -186,6 +186,22 @@ hyst_en node above 0.9 vdd when 1 and below 0.1 vdd when 0. Prints each check's 
 shifter_failures. The row shifters_hv_low runs it at ss, -40 C with vdd raised to 3.6 V and
 vddl at 1.08 V, where the shifter's NMOS has the least overdrive against the PMOS.
 
+## Layout
+
+The comparator and the trim DAC are drawn by one Magic Tcl script each (layout/comparator.tcl,
+layout/trimdac.tcl), run by `make layout` as `magic -dnull -noconsole -rcfile
+$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/CELL.tcl`; the drawing lands in
+build/layout (or $LAYOUT_DIR) and `signoff extract` extracts it. Both place the kit's devices from
+Magic's sg13g2 generators in rows, each device in its own guard ring, rings abutted. Straight
+metal2 stubs go up from drain, gate and source, and down from the ring, to metal3 tracks in the
+channels between rows; metal4 spines on the left join a net's tracks across channels. No router
+and no generator library is used.
+
+| cell | matching |
+|---|---|
+| comparator | input pair as an ABBA row with a dummy at each end, gates taken down, away from the pair's drains above; the cascodes in the same row; the 30 load and cross fingers interdigitated in one row, the right half mirroring the left |
+| trimdac | the 63 units, the fixed unit and 18 reference diodes in one 4 x 21 array of point-symmetric pairs, bit 0 at the centre, dummies around; tp and tn as one pair of equal metal3 tracks |
+
 ## Diagnostics outside CI
 
 scripts/force_window.py copies a comparator netlist with a voltage source in series with the
