@@ -61,9 +61,9 @@ mismatch: netlist cosim       ## trim over SEEDS seeds a corner; link at 0.4 V, 
 
 # the comparator's switched cross fingers shifted (patched copy of its netlist, never the product)
 # so that the trim bench reads the widest seed's trips, then the link at ff, 125 C, 2.7 V, wcs;
-# the shifts were found on the first circuit's schematic and are tuned again for each comparator
-SHIFT10    ?= 0.01275
-SHIFT20    ?= 0.02405
+# shifts found on the drawn core (trips +6.44 / -8.14 mV); tuned again for each comparator
+SHIFT10    ?= 0.01613
+SHIFT20    ?= 0.01899
 diag-window: netlist cosim layout
 	@mkdir -p build/diag
 	$(PYTHON) scripts/force_window.py build/extracted/comparator.spice build/diag/comparator.spice \

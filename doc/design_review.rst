@@ -117,9 +117,9 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - first circuit, schematic: link at 0.4 V, 16 seeds at slow and 16 at fast (``make
        mismatch``): 0 chip errors, worst edge 1.048 / 1.096 us; forced widest window (``make
        diag-window``, -8.49 / +7.18 mV at ff, 125 C, 2.7 V, wcs): 0 errors, 1.383 us (nominal
-       window there 1.219 us). New comparator: link at slow 0.4 V 0.915 us (schematic), at fast
-       0.4 V 1.337 us on the extracted core before the DAC moved. Not yet rerun on the extracted
-       core: pending ``review_r14_extracted``
+       window there 1.219 us). Drawn core (extracted comparator and DAC): 32 seeds, 0 chip
+       errors, worst edge 1.040-1.174 us at slow and 1.032-1.144 us at fast; window forced to
+       +6.44 / -8.14 mV at ff, 125 C, 2.7 V, wcs: 0 errors, 1.344 us (1.274 us unforced)
    * - R15
      - comparator kicks env 4-8 mV and mean 1 mV on every flip
      - medium
@@ -134,8 +134,9 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - ``make crossings`` (corners/crossings.toml, eight crossings)
      - schematic, first comparator: every row met but tau2 (14.28 us at ss -40 C bcs, 21.47 us
        at ff 125 C wcs; budget 14.5-21) and the mean's 40 us residual (16.7%, 15.7%; plan 15%):
-       passive spread, no R2-C2 size meets both ends; rerun on the drawn core pending
-       ``crossings_extracted``
+       passive spread, no R2-C2 size meets both ends. Drawn core: the same two misses (pending
+       ``crossings_passive_spread``) and the comparator delay at 4 mV 0.63-0.79 us against its
+       0.5 us budget (pending ``budget_comparator_delay_drawn``); every specification row met
    * - R17
      - the review in two files and formats
      - low

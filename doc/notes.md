@@ -425,6 +425,49 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   before mismatch), centre within 0.05 mV, trim code 32 and calib code 31 (32 once, ss -40 C
   bcs at 0.4 V) everywhere, done at 35.5 us.
 
+- **Crossings on the drawn core** (`make crossings JOBS=2`, 2026-12-23, commit 4eb9dd9 with the
+  DAC units at l=16u: comparator and DAC from their extracted layouts, peakdet, lpf and outbuf
+  schematics; every bench at the eight crossings, nominal seed; the make exits 1 because rows
+  miss). The peakdet and lpf figures are those of the run above (same schematics, same seed).
+
+| row | ss -40 3.6 | ff 125 2.7 | ss -40 bcs | ff 125 wcs | sf -40 | sf 125 | fs -40 | fs 125 |
+|---|---|---|---|---|---|---|---|---|
+| env_gain_0v25 | 0.8381 | 0.7636 | 0.821 | 0.7832 | 0.8315 | 0.7632 | 0.8343 | 0.7709 |
+| env_gain_0v4 | 0.8682 | 0.8157 | 0.854 | 0.8326 | 0.8627 | 0.8255 | 0.8634 | 0.826 |
+| env_gain_1v2 | 0.8894 | 0.8469 | 0.87 | 0.8708 | 0.8813 | 0.8637 | 0.8804 | 0.8626 |
+| env_cm_low | 0.299 | 0.3313 | 0.2761 | 0.3547 | 0.2889 | 0.2989 | 0.3114 | 0.3224 |
+| env_cm_high | 1.158 | 1.148 | 1.121 | 1.191 | 1.142 | 1.13 | 1.164 | 1.153 |
+| env_ripple | 0.6158 | 1.395 | 1.417 | 0.6226 | 0.9249 | 0.8861 | 0.9356 | 0.8992 |
+| env_fall_slew | 0.2123 | 0.2468 | 0.2481 | 0.2114 | 0.229 | 0.2276 | 0.2292 | 0.2278 |
+| peakdet_current | 0.9087 | 0.9405 | 0.9043 | 0.9414 | 0.9039 | 0.9391 | 0.905 | 0.9405 |
+| peakdet_start_up | 12.89 | 10.63 | 18.53 | 13.38 | 12.84 | 11.73 | 10.44 | 9.437 |
+| tau1 | 0.2809 | 0.2071 | 0.2018 | 0.2888 | 0.2384 | 0.2447 | 0.2389 | 0.2452 |
+| tau2 | 20.83 | 14.72 | 14.28 | 21.47 | 17.4 | 17.94 | 17.4 | 17.94 |
+| tau_tie | 0.5193 | 0.3733 | 0.3584 | 0.5384 | 0.4357 | 0.4552 | 0.4352 | 0.4541 |
+| mean_residual | 15.67 | 7.088 | 6.471 | 16.7 | 10.68 | 11.48 | 10.69 | 11.49 |
+| tie_switch | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| comparator_delay_4mv | 0.7797 | 0.7167 | 0.7163 | 0.71 | 0.6752 | 0.7908 | 0.6349 | 0.7508 |
+| comparator_hysteresis_step | 9.415 | 12.12 | 9.337 | 12.02 | 9.074 | 12.63 | 9.132 | 12.57 |
+| comparator_cal_window | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator_current | 7.877 | 7.467 | 7.686 | 7.601 | 7.716 | 7.443 | 7.714 | 7.445 |
+| shifters | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hysteresis | 9.193 | 11.81 | 9.104 | 11.74 | 8.848 | 12.31 | 8.91 | 12.25 |
+| window_centre | -0.4867 | -0.712 | -0.4891 | -0.7065 | -0.4777 | -0.7148 | -0.4893 | -0.7295 |
+| trim_code | 31 | 31 | 31 | 31 | 31 | 31 | 31 | 31 |
+| calibration_time | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 | 35.5/35.5 |
+| calib_code | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 | 31/31 |
+| calib_current | 9.59/9.633 | 9.266/9.275 | 9.699/9.397 | 9.467/9.486 | 9.417/9.448 | 9.266/9.275 | 9.414/9.444 | 9.262/9.275 |
+| sar_input | 0.007015/0.01613 | 0.00759/0.01574 | 0.03015/0.05029 | 0.01273/0.01829 | 0.02707/0.0144 | 0.02648/0.02232 | 0.01669/0.01485 | 0.02029/0.03967 |
+
+- The comparator, DAC and calibration work at every crossing: window after trim 8.85-12.31 mV,
+  centre -0.73..-0.48 mV, trim code 31 and calib code 31 everywhere, done at 35.5 us, SAR input
+  at most 0.050 mV.
+- **Comparator delay at 4 mV over its 0.5 us budget at all eight crossings: 0.63-0.79 us** (worst
+  sf, 125 C), as at the three corners: the load nodes' own wiring (budget_comparator_delay_drawn).
+  The link's delay row holds with it (below, R14).
+- tau2 and the 40 us residual miss at the same two crossings as before (passive spread; pending
+  crossings_passive_spread).
+
 ## weakest 0.4 V edge under mismatch (design review R14)
 - **First circuit, before any change** (the comparator of commit 94d6060 on schematics, in a
   checkout of that commit): `signoff sim corners/mismatch.toml link --samples 16 -j 3`
@@ -441,5 +484,22 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   1.383 us (fall; rise 1.182), against 1.219 us with the window unforced. On the schematic the
   edge keeps 0.12 us to the 1.5 us window; the review's estimate for the drawn core was
   1.45-1.6 us, which is why the comparator was changed (cascodes, A = 8/7) and the DAC moved off
-  the load nodes. The rerun on the extracted core is still open (pending
-  `review_r14_extracted`).
+  the load nodes.
+- **On the drawn core** (comparator and DAC from their extracted layouts, DAC units l=16u,
+  commit 4eb9dd9, 2026-12-23). Link under mismatch: `signoff sim corners/mismatch.toml link
+  --samples 16 -j 3 --out build/signoff/mismatch-link` (`make mismatch`'s link half), 0.4 V
+  peak, 10% depth: 0 chip errors on all 32 records; worst edge 1.040-1.174 us at slow (rise
+  1.040-1.174, fall 0.949-1.029; worst sample 12) and 1.032-1.144 us at fast (rise 1.008-1.144,
+  fall 1.003-1.114). At slow the rising edge is now the weak one. 71 min wall at -j 3.
+- **Forced widest window on the drawn core.** Trim at fast over 40 seeds (`signoff sim
+  signoff/auburn_demod.toml trim --corner fast --samples 40 -j 2`): widest window sample 1,
+  +6.34 / -7.77 mV (14.11 mV); the highest rising trip +6.46 mV (sample 10) and the lowest
+  falling trip -8.16 mV (sample 35). The forcing takes both extremes together (14.62 mV, wider
+  than any seed). Sensitivities at ff, 125 C, 2.7 V, wcs (trim bench on the patched copy):
+  none +5.19 / -6.62 mV; +30 mV on M10h's gates +7.82 / -6.39; on M20h's +4.96 / -9.25. Shifts
+  16.13 / 18.99 mV (`make diag-window SHIFT10=0.01613 SHIFT20=0.01899`) gave +6.44 / -8.14 mV
+  (14.58 mV, centre -0.85 mV). Link at 0.4 V peak there: 0 chip errors, worst edge 1.344 us
+  (rise 1.344, fall 1.342), against 1.274 us with the window unforced (zero shifts, same
+  corner, `signoff sim corners/diag_window.toml link --corner ff_hot_lowv_wcs`). The weakest
+  edge keeps 0.156 us to the 1.5 us window on the drawn core; the waveform of env - mean swings
+  10-20 mV past both forced trips on every chip.
