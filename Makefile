@@ -32,6 +32,30 @@ build/cosim/cal_fsm.vvp: $(RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $(RTL)
 
+# ---- calibration FSM: self-checking bench and reset test in Icarus, stock flow
+FSM_SV     := rtl/cal_fsm.sv
+FSM_OUT    := build/fsm
+
+.PHONY: fsm fsm-bench fsm-reset fsm-flow
+fsm: $(FSM_OUT)/fsm_bench.vvp $(FSM_OUT)/fsm_reset.vvp
+
+$(FSM_OUT)/fsm_bench.vvp: $(FSM_SV) model/trim_loop.sv benches/fsm_bench.sv
+	@mkdir -p $(FSM_OUT)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(FSM_OUT)/fsm_reset.vvp: $(FSM_SV) benches/fsm_reset.sv
+	@mkdir -p $(FSM_OUT)
+	iverilog -g2012 -Wall -o $@ $^
+
+fsm-bench: $(FSM_OUT)/fsm_bench.vvp   ## cal_fsm around the comparator and DAC model: failures
+	vvp -n $<
+
+fsm-reset: $(FSM_OUT)/fsm_reset.vvp   ## every flop unknown, then reset: unknown outputs
+	vvp -n $<
+
+fsm-flow:                             ## stock ORFS flow, slow and fast, 5% derate: violations, slack
+	$(PYTHON) scripts/fsm_flow.py
+
 SIM        := signoff sim $(CONFIG)
 SEEDS      ?= 40
 JOBS       ?= 4

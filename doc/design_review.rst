@@ -153,5 +153,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
    * - R20
      - files open with summaries; comments repeat
      - low
-     - labels and one reason a device group; explanations in the design notes
-     - the new sheets and benches; older bench headers still open with summaries
+     - labels and one reason a device group; explanations in the design notes; the FSM's
+       states and timing in the reference manual (section Calibration FSM), rtl/ opening with
+       its timescale and module
+     - the new sheets and benches, and rtl/ (its behaviour unchanged: fsm_bench passes on the
+       old and the new cal_fsm.sv); older bench headers still open with summaries

@@ -63,8 +63,16 @@ Block figures, the crossings and the mismatch runs are in the design review tabl
 comparator's delay at 4 mV beyond the trip on the drawn core (0.70-0.72 us against the plan's
 0.5 us budget, though the link's delay row holds), the link under mismatch, the forced-window
 diagnostic, the kick bench and the crossings not yet rerun on the drawn core, and the parts of
-the specification not built yet (the real-number model, the FSM's bench, reset test and flow,
-the second circuit fault, the logic fault, the datasheet).
+the specification not built yet (the real-number model, the second circuit fault, the
+datasheet).
+
+The calibration FSM (runs on branch `logic`, 2026-12-23, `signoff sim signoff/auburn_demod.toml
+fsm_bench fsm_reset fsm_flow --corner tt`): its self-checking bench around a model of the
+comparator and trim DAC, 1198 calibrations and 215708 checks, 0 failures; the reset test, 0
+unknown outputs; the stock ORFS flow at 1 MHz, slow and fast corners, 5% derate, 0 routing,
+DRC and antenna violations, worst setup slack 9.71 ns (slow), worst hold slack 0.131 ns (fast),
+2562 um2 of cells. The planted keep/clear swap fails the bench's row (32000 failed checks). The
+FSM's states and timing are in the reference manual (doc/reference.md).
 
 ### Run times (R7)
 
@@ -84,13 +92,15 @@ Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40` (trim over
 the link at 0.4 V under 16 seeds at slow and at fast), `make diag-window` (the link with the
 window forced to the widest seed's trips, on a patched copy of the comparator's netlist),
 `make crossings` (each block's bench at the eight process, supply, temperature and passive
-crossings), `make layout`, `make layout-png`, `make test`; these run outside CI. `make model` and
+crossings), `make layout`, `make layout-png`, `make test`; these run outside CI. `make fsm-bench`,
+`make fsm-reset` and `make fsm-flow` run the FSM's bench, reset test and flow (also CI benches). `make model` and
 `make datasheet` are not built yet and exit non-zero naming their pending row.
 
 ## Sign-off
 
 The project needs `signoff` (the project's sign-off tool, on PATH with ngspice 45, xschem, Icarus,
-Magic, netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`). `make check` runs `signoff run signoff/auburn_demod.toml`;
+Magic, netgen, KLayout, Yosys, OpenROAD with the ORFS flow in `FLOW_HOME`, and the IHP SG13G2 kit
+under `PDK_ROOT`). `make check` runs `signoff run signoff/auburn_demod.toml`;
 then `signoff/comparator.toml` and `signoff/trimdac.toml` (the drawn blocks alone: DRC, LVS and
 one row each); each last line is a verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, each with its reason. `.ci/run` installs what
@@ -100,8 +110,10 @@ the checks use and runs `make check`.
 
 - `xschem/` leaf cells; `spice/` the level above and the FSM's d_cosim bridge; `rtl/` the FSM;
   `layout/` the core's Magic scripts; `corners/` configurations run outside CI (mismatch, crossings)
-- `benches/` ngspice decks; `scripts/` the link scorer, the trim bench and the ramp reader
+- `benches/` ngspice decks and the FSM's SystemVerilog bench and reset test; `model/trim_loop.sv`
+  the comparator and trim DAC as the FSM sees them; `flow/` the FSM's ORFS configuration
+- `scripts/` the link scorer, the trim bench, the ramp reader and the FSM's flow script
 - `tests/` pytest cases of the scripts; `tests/faults/` planted faults (patches)
 - `signoff/` the sign-off configuration, the locked limits (an unchanged copy) and the pending list
-- `doc/notes.md` design failures met, with cause and fix; `doc/design_review.rst` the design review
+- `doc/reference.md` the reference manual (the calibration FSM); `doc/notes.md` design failures met, with cause and fix; `doc/design_review.rst` the design review
   table (R1-R20 and the second review's cases)

@@ -436,3 +436,56 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   1.45-1.6 us, which is why the comparator was changed (cascodes, A = 8/7) and the DAC moved off
   the load nodes. The rerun on the extracted core is still open (pending
   `review_r14_extracted`).
+
+## logic
+Runs on 2026-12-23, Icarus 13.0, Yosys 0.69, ORFS in `FLOW_HOME` with OpenROAD, two threads.
+- **Result.** `signoff sim signoff/auburn_demod.toml fsm_bench fsm_reset --corner tt --out
+  build/signoff/logic`: fsm_bench 1198 calibrations, 215708 checks, `failures = 0`; fsm_reset
+  423 checks, `unknown_outputs = 0`. `signoff sim signoff/auburn_demod.toml fsm_flow --corner tt
+  --out build/signoff/logic-flow`: 0 router markers, 0 kit DRC markers (main and extra rules), 0
+  antenna nets, `violations = 0`; setup slack 9.7052 ns at slow, 9.8815 at fast (the worst path is
+  cmp's 10 ns pin-to-synchroniser bound; the clocked paths keep about 498 ns); hold slack 0.3873
+  ns at slow, 0.1307 at fast; 0 slew, capacitance and fanout violations; 2562 um2 of cells (24
+  flops). The flow script took 3 min 32 s of wall time on the shared machine (`time python3
+  scripts/fsm_flow.py`), 70 s of it the flow and 98 s the kit's DRC.
+- **Logic fault** (SAR keep and clear swapped, tests/faults/cal_fsm_keep_clear_swapped.patch):
+  `signoff run` of a scratch configuration holding only fsm_bench and this fault, `--only faults`:
+  caught by logic_bench_failures, 32000 failed checks (first: os 19.2 mV, edge 14: trim 110000,
+  expected 010000).
+- **The reset test sees a missed reset.** On a scratch copy of cal_fsm.sv whose reset branch
+  leaves out `done` (build/fsm/noreset_done.sv, not committed): `unknown_outputs = 4` (done
+  unknown under reset, before and during three clocks). A copy that gives the outputs initial
+  values stops the test with `done known before reset` (exit 1), since it could not see a
+  missed reset there.
+- **R20 left the RTL's behaviour unchanged.** The old cal_fsm.sv (commit cdf2dd8) and the new
+  one, comments stripped, differ only by the added timescale line; fsm_bench gives `failures = 0`
+  on both. Through d_cosim (a scratch ngspice deck: spice/cal_fsm_io.spice with its buf_1
+  drivers at tt, en at 2 us, cmp at 0) done rose at 37.504 us, 35 clocks after the edge at 2.5 us.
+- **fsm_bench counted 1198 calibrations against 1186 expected** (first run). Cause: the bench's
+  bookkeeping; where en fell or reset came after edge 35, done had already risen once more than
+  counted. Fix: those cases count one calibration more.
+- **Unknown code read as 0 in the model.** With trim still unknown before reset, `real'(trim)`
+  gave 0, so the model decided on code 0 (trip -11.9 mV at os 7.3 mV) and pulsed dout 1.9 us
+  later (seen on the waveform of one calibration, build/fsm/view/view.png). Fix: an unknown code
+  or hyst_en gives an unknown decision.
+- **`$isunknown` on a concatenation is unreliable in Icarus 13.** `$isunknown({a, b})` with both
+  known printed 1 in `$display` but was false in an `if`; inside the model it read true, held the
+  decision at x and gave `failures = 27439`. Fix: `(^{trim, hyst_en}) === 1'bx` in the model and
+  bit-by-bit `=== 1'bx` in the reset test; no `$isunknown` on a concatenation.
+- **The search keeps a half-LSB bias** (observation, no failure). The SAR ends on the highest
+  code whose trip lies below 0, so the trimmed trip lies in [-1 LSB, 0): at os 7.3 mV, LSB 0.6 mV
+  the code is 19 (trip -0.5 mV) where 20 gives +0.1 mV. Within 1 LSB as specified; on average
+  -0.5 LSB (-0.3 mV at tt), which the trim bench's centre spread (-1.53 to +0.43 mV at tt) bears.
+- **cmp's endpoint unconstrained.** check_setup reported cmp and cmp_s1's D unconstrained:
+  `set_max_delay -from` a port without an input delay has no start. Fix: `set_input_delay 0` on
+  cmp beside the 10 ns bound and `set_false_path -hold`; check_setup now clean.
+- **OpenROAD crashes in `sta::max_fanout_violation_count`** (signal 11 in CheckFanouts::check,
+  one corner-pair session on 6_final.odb). Slew, capacitance and fanout counts are read from the
+  flow's own final report (6_report.json) instead.
+- **The stock `make drc` reports 12 markers, all density rules** (sg13g2_minimal deck: AFil,
+  GFil, M1-M5 j/k and the 800 um window rules) on the 143 x 143 um block, which are rules of a
+  finished chip after fill. The script runs the kit's deck (run_drc.py, main and extra rules)
+  with `--no_density`, as the sign-off tool leaves density out of a block's DRC unless asked;
+  density is not run here and is left to the chip.
+- **Not run:** the reset test on the synthesised netlist (it runs on the RTL); the flow's
+  parasitics are one extraction (the flow's RCX rules) for both corners.
