@@ -1,4 +1,4 @@
-# cal_fsm through the stock ORFS flow on ihp-sg13g2 (make fsm-flow; scripts/fsm_flow.sh)
+# cal_fsm through the stock ORFS flow on ihp-sg13g2 (scripts/fsm_flow.py)
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME     = cal_fsm
