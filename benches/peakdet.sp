@@ -11,8 +11,10 @@ peakdet: peak detector with the lpf attached, envelope gain, common mode, fall s
 *                startup_us = last time env is more than 1 mV away from that steady value
 *   27 us        carrier down by 10% (0.19 us 10-90% edge)
 *   29.5 - 30 us envelope after the step: gain = d(env) / d(carrier peak)
-*   32 us        carrier down to 30% of vpk: env falls at the sink's slew; at 1.2 V the slew is read
-*                between 0.1 V and 0.3 V below the level before the fall
+*   32 us        carrier down to 30% of vpk: env falls at the sink's slew; at 1.2 V the slew is env's
+*                drop from 0.5 to 1.5 us after the step's 50% point (each end a 0.1 us average, one
+*                carrier cycle), over that 1 us: a weak sink still gives a figure, never a failed
+*                measure, and a fall that ends early reads low, never high
 * (modulation ramps start off the carrier's negative peaks: one starting there stopped ngspice
 * with a too-small time step)
 * Figures: gain_0v25, gain_0v4, gain_1v2, env_cm_0v25_v, env_cm_0v4_v, env_cm_1v2_v, ripple_*_mv,
@@ -107,11 +109,8 @@ meas tran ea avg v(env) from=25.8u to=26.8u
 meas tran eb avg v(env) from=29.5u to=30u
 meas tran rp pp v(env) from=25.8u to=26.8u
 meas tran ii avg i(vddp) from=25.8u to=26.8u
-meas tran ec avg v(env) from=31.5u to=31.85u
-let l1 = ec - 0.1
-let l2 = ec - 0.3
-meas tran tf1 when v(env)=l1 fall=1 from=31.85u
-meas tran tf2 when v(env)=l2 fall=1 from=31.85u
+meas tran fa avg v(env) from=32.45u to=32.55u
+meas tran fb avg v(env) from=33.45u to=33.55u
 let gain_1v2 = (ea - eb) / (0.1 * 1.2)
 let env_cm_1v2_v = ea
 let dst = abs(v(env) - ea)
@@ -119,7 +118,8 @@ meas tran tst when dst=1m cross=LAST from=0.5u to=26.8u
 let startup_1v2_us = tst * 1e6
 let ripple_1v2_mv = rp * 1e3
 let idd_1v2_ua = -ii * 1e6
-let fall_slew_v_per_us = 0.2 / ((tf2 - tf1) * 1e6)
+* fall slew over the 1 us between the two windows' centres
+let fall_slew_v_per_us = (fa - fb) / 1
 wrdata peakdet_1v2.dat v(pk) v(env) v(mean) v(mod)
 
 let g1 = $g1
