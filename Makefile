@@ -36,7 +36,7 @@ SIM        := signoff sim $(CONFIG)
 SEEDS      ?= 40
 JOBS       ?= 4
 
-.PHONY: typ calib corners mismatch diag-window check test layout layout-png model datasheet clean
+.PHONY: typ calib corners mismatch diag-window check test layout layout-png model datasheet signoff-run clean
 
 # ---- what a user types
 typ: netlist cosim            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
@@ -73,11 +73,21 @@ diag-window: netlist cosim layout
 test:                         ## measurement scripts' known-answer tests
 	$(PYTHON) -m pytest -q tests
 
+# run.txt beside a run's reports names it (command, commit, date, verdict) for the datasheet
+RUN_ID = commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes' || true)"; \
+	date="$$(date -u '+%Y-%m-%d %H:%M UTC')"
+define run_txt
+{ echo "command: signoff run $(1)"; echo "commit: $$commit"; echo "date: $$date"; \
+	  echo "verdict: $$(grep '^SIGNOFF ' $(2) | tail -n 1)"; } > build/signoff/$$(basename $(1) .toml)/run.txt
+endef
+
 check: netlist cosim layout test ## the README's test command: build, pytest, sign-off of every configuration
 	@set -eo pipefail; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  $(RUN_ID); log=build/signoff-$$(basename $$c .toml).log; \
+	  echo "== signoff run $$c"; signoff run $$c | tee $$log || true; \
+	  [ ! -d build/signoff/$$(basename $$c .toml) ] || $(call run_txt,$$c,$$log); \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
 # ---- core layout: Magic Tcl scripts draw build/layout/*.mag; signoff extracts and matches each
@@ -98,8 +108,20 @@ build/layout/%.mag: layout/%.tcl
 # ---- parts not built yet: each names its pending row
 model:
 	@echo "make model: not built yet (pending row 'model' in signoff/pending)"; exit 1
+
+# ---- datasheet: doc/datasheet.md and doc/datasheet_*.png from one whole sign-off run. Without
+# that run's values and run.txt it makes the run first: `signoff run` of the whole configuration
+# takes about 25 min on 8 cores (build/signoff/auburn_demod). The model's curve needs `make model`.
+SHEET_RUN  := build/signoff/auburn_demod
 datasheet:
-	@echo "make datasheet: not built yet (pending row 'datasheet' in signoff/pending)"; exit 1
+	@if [ ! -s $(SHEET_RUN)/spec/values.csv ] || [ ! -s $(SHEET_RUN)/run.txt ]; then \
+	  $(MAKE) signoff-run || echo "datasheet: the sign-off run did not pass; its sheet says so"; fi
+	$(PYTHON) scripts/datasheet.py $(SHEET_RUN)
+
+signoff-run: netlist cosim layout ## the whole sign-off of auburn_demod, named by its run.txt
+	@set -o pipefail; $(RUN_ID); log=build/signoff-auburn_demod.log; \
+	signoff run $(CONFIG) | tee $$log; status=$$?; \
+	if [ -d $(SHEET_RUN) ]; then $(call run_txt,$(CONFIG),$$log); fi; exit $$status
 
 clean:
 	rm -rf build
