@@ -78,7 +78,7 @@ RUN_ID = commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untra
 	date="$$(date -u '+%Y-%m-%d %H:%M UTC')"
 define run_txt
 { echo "command: signoff run $(1)"; echo "commit: $$commit"; echo "date: $$date"; \
-	  echo "verdict: $$(grep '^SIGNOFF ' $(2) | tail -n 1)"; } > build/signoff/$$(basename $(1) .toml)/run.txt
+	  echo "verdict: $$(grep '^SIGNOFF ' $(2) | tail -n 1)"; } > $(3)/run.txt
 endef
 
 check: netlist cosim layout test ## the README's test command: build, pytest, sign-off of every configuration
@@ -86,7 +86,7 @@ check: netlist cosim layout test ## the README's test command: build, pytest, si
 	  case $$c in *.limits.toml) continue;; esac; \
 	  $(RUN_ID); log=build/signoff-$$(basename $$c .toml).log; \
 	  echo "== signoff run $$c"; signoff run $$c | tee $$log || true; \
-	  [ ! -d build/signoff/$$(basename $$c .toml) ] || $(call run_txt,$$c,$$log); \
+	  [ ! -d build/signoff/$$(basename $$c .toml) ] || $(call run_txt,$$c,$$log,build/signoff/$$(basename $$c .toml)); \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
@@ -111,8 +111,11 @@ model:
 
 # ---- datasheet: doc/datasheet.md and doc/datasheet_*.png from one whole sign-off run. Without
 # that run's values and run.txt it makes the run first: `signoff run` of the whole configuration
-# takes about 25 min on 8 cores (build/signoff/auburn_demod). The model's curve needs `make model`.
+# takes about 25 min on 8 cores (build/signoff/auburn_demod; SIGNOFF_JOBS=N limits its cores).
+# The model's curve needs `make model`.
 SHEET_RUN  := build/signoff/auburn_demod
+SIGNOFF_JOBS ?=
+SHEET_CMD  := $(CONFIG)$(if $(SIGNOFF_JOBS), -j $(SIGNOFF_JOBS))
 datasheet:
 	@if [ ! -s $(SHEET_RUN)/spec/values.csv ] || [ ! -s $(SHEET_RUN)/run.txt ]; then \
 	  $(MAKE) signoff-run || echo "datasheet: the sign-off run did not pass; its sheet says so"; fi
@@ -120,8 +123,8 @@ datasheet:
 
 signoff-run: netlist cosim layout ## the whole sign-off of auburn_demod, named by its run.txt
 	@set -o pipefail; $(RUN_ID); log=build/signoff-auburn_demod.log; \
-	signoff run $(CONFIG) | tee $$log; status=$$?; \
-	if [ -d $(SHEET_RUN) ]; then $(call run_txt,$(CONFIG),$$log); fi; exit $$status
+	signoff run $(SHEET_CMD) | tee $$log; status=$$?; \
+	if [ -d $(SHEET_RUN) ]; then $(call run_txt,$(SHEET_CMD),$$log,$(SHEET_RUN)); fi; exit $$status
 
 clean:
 	rm -rf build
