@@ -148,8 +148,12 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
    * - R19
      - the second circuit fault has no short bench
      - medium
-     - a row on the peakdet bench's fall slew
-     - comes with the model: pending ``fault_circuit_model``
+     - row env_fall_slew on the peakdet bench's fall slew (at least 0.2 V/us, every corner),
+       read over a fixed 1 us window so that a weak sink still gives a figure
+     - ``S peakdet --corner tt,slow,fast``: 0.226 / 0.212 / 0.243 V/us (schematic); the planted
+       sink at a tenth (``--only faults``): 0.019 / 0.017 / 0.022 V/us, row failed at every
+       corner; the fault's move of the model's s_fall and minimum depth pending
+       ``fault_circuit_model_move``
    * - R20
      - files open with summaries; comments repeat
      - low

@@ -52,6 +52,11 @@ signoff/auburn_demod.toml` inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clea
 | window_centre, 40 seeds a corner (+-3 mV) | trim | -1.53 to +0.43 | -1.46 to +0.18 | -1.64 to +0.24 |
 | offset_before_trim, 40 seeds a corner (reported) | trim | -3.33 to +2.84 | -3.30 to +2.75 | -3.33 to +2.94 |
 | shifters (0 failed checks) | shifters | 0 | 0, and 0 at vdd 3.6 V | 0 |
+| env_fall_slew, 1.2 V peak (>= 0.2 V/us) * | peakdet | 0.226 | 0.212 | 0.243 |
+
+\* Not from that CI run: `signoff sim signoff/auburn_demod.toml peakdet --corner tt,slow,fast`
+on commit 4321f95 (schematic peakdet and lpf, 2026-12-23). The planted sink at a tenth
+(tests/faults/peakdet_sink_tenth.patch) reads 0.019 / 0.017 / 0.022 V/us there and fails the row.
 
 The drawn blocks alone (same CI run): `signoff/comparator.toml` PASS (DRC clean, LVS match, area
 5685 um2, hysteresis row on a slow ramp); `signoff/trimdac.toml` PASS (DRC clean, LVS match, area
@@ -64,7 +69,7 @@ comparator's delay at 4 mV beyond the trip on the drawn core (0.70-0.72 us again
 0.5 us budget, though the link's delay row holds), the link under mismatch, the forced-window
 diagnostic, the kick bench and the crossings not yet rerun on the drawn core, and the parts of
 the specification not built yet (the real-number model, the FSM's bench, reset test and flow,
-the second circuit fault, the logic fault, the datasheet).
+the logic fault, and the second circuit fault's move of a model parameter).
 
 ### Run times (R7)
 
@@ -84,8 +89,10 @@ Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40` (trim over
 the link at 0.4 V under 16 seeds at slow and at fast), `make diag-window` (the link with the
 window forced to the widest seed's trips, on a patched copy of the comparator's netlist),
 `make crossings` (each block's bench at the eight process, supply, temperature and passive
-crossings), `make layout`, `make layout-png`, `make test`; these run outside CI. `make model` and
-`make datasheet` are not built yet and exit non-zero naming their pending row.
+crossings), `make layout`, `make layout-png`, `make test`; these run outside CI. `make datasheet`
+writes the reference manual doc/datasheet.md and its plots from the whole sign-off run in
+build/signoff/auburn_demod (`make signoff-run`, about 25 min on 8 cores, is made first when that
+run is missing). `make model` is not built yet and exits non-zero naming its pending row.
 
 ## Sign-off
 
@@ -104,4 +111,4 @@ the checks use and runs `make check`.
 - `tests/` pytest cases of the scripts; `tests/faults/` planted faults (patches)
 - `signoff/` the sign-off configuration, the locked limits (an unchanged copy) and the pending list
 - `doc/notes.md` design failures met, with cause and fix; `doc/design_review.rst` the design review
-  table (R1-R20 and the second review's cases)
+  table (R1-R20 and the second review's cases); `doc/datasheet.md` the reference manual

@@ -48,6 +48,33 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
 - **A 1:8 PMOS feed mirror at l = 10 um settled slowly.** Cause: its own gate capacitance. Fix:
   1:4 at l = 4 um.
 
+- **Fall slew row (design review R19) and its fault.** The row env_fall_slew holds the peakdet
+  bench's fall_slew_v_per_us at 0.2 V/us or more at every corner (the model's s_fall). The
+  bench read the slew between 0.1 and 0.3 V below the level before the fall; with the sink at a
+  tenth, env falls about 0.02 V/us and would pass 0.3 V below only some 15 us after the step,
+  past the 36 us record, so the measure would fail and void the run (a crash is no catch; by
+  this arithmetic, not run). Fix: the slew is env's drop between two 0.1 us averages centred
+  0.5 and 1.5 us after the step's 50% point, over that 1 us. Any sink gives a figure, and a
+  fall that ends inside the window reads low, never high. On the healthy sink the window sits on
+  the linear part at every corner (checked on the wrdata waveform; the slope eases from 0.23 to
+  0.21 V/us at tt between 0.3 and 1.5 us after the step as pk and the sink's drain fall). Runs,
+  2026-12-23, schematic peakdet and lpf:
+  `signoff sim signoff/auburn_demod.toml peakdet --corner tt,slow,fast -j 2 --out build/signoff/ds-pk1`:
+  0.226 / 0.212 / 0.243 V/us at tt / slow / fast (old crossing measure, same commit before the
+  change, `--out build/signoff/ds-pk0`: 0.228 / 0.213 / 0.247). The row is met; the margin at
+  slow is 6%.
+- **The sink at a tenth** (tests/faults/peakdet_sink_tenth.patch: MS l 4 -> 36 um; an operating
+  point of the mirror alone, 0.8 V on the drain, 27 C, gave 0.773 -> 0.0773 uA at tt, 0.0770 at
+  ss, 0.0777 at ff). `signoff run signoff/auburn_demod.toml --only faults -j 2 --out
+  build/signoff/ds-fault` planted it and ran the row: env_fall_slew 0.0191 / 0.0171 / 0.0224
+  V/us at tt / slow / fast, failed at every corner (11.8, 12.4 and 10.8 times lower; the sink's current falls
+  further with its drain voltage at l = 36 um). The faulted bench also read gain_1v2 0.42-0.45
+  and peakdet current 0.20-0.24 uA. That run's clean reference (the whole specification on one
+  core, signoff's clean-spec step) was stopped after about 15 min: at that pace it would have
+  taken hours. The catch itself is shown by the faulted run above; the faults check's verdict
+  comes with a whole `signoff run`. Not yet recorded: the fault's move of the model's s_fall
+  and of the minimum decodable depth (pending, with the model).
+
 ## lpf
 - **Tie on env could not meet R1 (C1 + C2) <= 1 us at slow together with the slew and ripple
   budgets.** Cause: rppd's substrate capacitance (about 47.5 aF a square, 0.92 pF for the 5 Mohm
@@ -436,3 +463,22 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   1.45-1.6 us, which is why the comparator was changed (cascodes, A = 8/7) and the DAC moved off
   the load nodes. The rerun on the extracted core is still open (pending
   `review_r14_extracted`).
+
+## datasheet
+- **`make datasheet`** writes doc/datasheet.md and doc/datasheet_link.png,
+  datasheet_mismatch.png and, once `make model` has written build/model/ber.csv,
+  datasheet_ber.png (scripts/datasheet.py), from one whole `signoff run` in
+  build/signoff/auburn_demod. The run is named by run.txt in its folder (command, commit, date,
+  verdict), which `make signoff-run` and `make check` write; without values or run.txt,
+  `make datasheet` makes the run first and fails if the values still can't be read.
+- **The first cut read `where` as name and value in separate words** ("slow depth 0.1 vpk
+  0.4"); signoff writes "slow depth=0.1 vpk=0.4 sample 3". Found on the first trial run
+  (`signoff sim signoff/auburn_demod.toml link trim --corner slow --at vpk=0.4 --samples 3 -j 2
+  --out build/signoff/ds-trial`, 2026-12-23, 5.9 min on two cores); the parser and its test
+  cases now take signoff's form. That trial's --samples 3 also sampled the link, whose sampled
+  runs had no depth and failed in ngspice: trial runs sample trim alone.
+- **values.csv's netlist column says "schematic" for every transistor row**, because peakdet,
+  lpf and outbuf have no layout; it does not show that the comparator and the trim DAC ran
+  extracted. The sheet's source column reads each bench's cells.spice instead, where signoff
+  marks a cell "extracted by Magic".
+
