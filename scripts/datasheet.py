@@ -485,6 +485,18 @@ def write_sheet(args):
              "and rhigh resistors and cap_cmim capacitors. The comparator and the trim DAC are "
              "drawn; the other three blocks are schematics with estimated wire loads.\n")
 
+    w.append("## Operation\n")
+    w.append("After power-up, with rst_n released and the carrier unmodulated, en starts the "
+             "calibration on clk. The FSM holds tie and hyst_en for 10 clocks while env and mean "
+             "settle on the tied node, then turns the hysteresis off and decides the six trim "
+             "bits from the MSB, four clocks a bit (set the trial bit, two clocks for the "
+             "comparator, a two-flop synchroniser on cmp, keep or clear). It then releases the "
+             "mean, restores the hysteresis one clock later and raises done, 35 clocks after en; "
+             "the code is held until en falls. The carrier may stay unmodulated for any time "
+             "after that. Once the chips start, the mean settles to the middle of the envelope "
+             "with tau2 alone, over the four preamble bits (40 us). dout is 1 while the carrier is full and 0 while it "
+             "is reduced by the modulation depth.\n")
+
     w.append("## Ports\n")
     w.append("Macro `auburn_demod` (hand-written SPICE above the five leaf cells):\n")
     w.append("| port | direction | level | function |\n|---|---|---|---|")
