@@ -95,9 +95,16 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@grep -q '^$*: ' build/layout/$*.log || { tail -n 5 build/layout/$*.log; exit 1; }
 
+# ---- the real-number model: each corner's block runs give its parameters (bench model_params),
+# then long bit-error records on the model at 0.4 and 1.2 V peak
+MODEL_RUNS := build/signoff/model
+model: netlist cosim layout   ## BER against depth on the model at tt, slow, fast: build/model/ber.csv, doc/model_ber.png
+	MODEL_BENCH_JOBS=$(JOBS) $(SIM) model_params --corner tt,slow,fast -j 1 --out $(MODEL_RUNS)
+	$(PYTHON) scripts/model_ber.py $(MODEL_RUNS) --out build/model/ber.csv --jobs $(JOBS)
+	$(PYTHON) scripts/plot_model_ber.py build/model/ber.csv --out doc/model_ber.png \
+	    --run "make model (model_params at tt, slow, fast), $$(date -u +%F)"
+
 # ---- parts not built yet: each names its pending row
-model:
-	@echo "make model: not built yet (pending row 'model' in signoff/pending)"; exit 1
 datasheet:
 	@echo "make datasheet: not built yet (pending row 'datasheet' in signoff/pending)"; exit 1
 

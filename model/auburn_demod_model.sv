@@ -1,0 +1,109 @@
+// auburn_demod_model: real-number model of the demodulator, one update a clock of period dt
+`timescale 1ns / 1ps
+
+module auburn_demod_model (
+    input  logic   clk,
+    input  logic   rst_n,
+    input  real    a_pk,        // carrier peak A(t), V
+    input  logic   tie,         // 1: mean held on env
+    // parameters of one corner (model bench)
+    input  real    dt,          // s, the clock period
+    input  real    k_pd,        // envelope gain d(env)/d(A)
+    input  real    v_loss,      // V, env = k_pd A - v_loss at rest
+    input  real    tau1,        // s, envelope filter
+    input  integer n_td,        // clocks of the envelope path's excess delay (detector, two RC sections)
+    input  real    s_fall,      // V/s, sink-limited fall slew of env
+    input  real    tau2,        // s, mean filter
+    input  integer n_tm,        // clocks of the mean path's own lag (R2's distributed capacitance)
+    input  real    v_tie,       // V, mean's step as the tie switch opens
+    input  real    c_off,       // V, window centre after trim
+    input  real    h,           // V, window width
+    input  real    g,           // 1/(V s), overdrive integrator gain
+    input  real    q_flip,      // Q, the integral that flips the comparator
+    input  integer n_t0_rise,   // t0 in clocks, rising dout: output buffer and fixed part
+    input  integer n_t0_fall,   // t0 in clocks, falling dout
+    // added envelope noise
+    input  real    noise_rms,   // V rms
+    input  integer noise_clks,  // clocks a noise sample is held
+    input  integer noise_seed,
+    output logic   dout,
+    output real    env,
+    output real    mean
+);
+
+    localparam int T0_MAX = 1024;
+
+    real    env_c;                  // envelope without noise
+    real    a1, a2;                 // one clock of the tau1 and tau2 filters
+    real    noise;
+    real    target, d_env;
+    real    vd, trip, od, q;
+    logic   state;                  // comparator decision before t0
+    logic   tie_q;                  // tie one clock ago
+    logic   line [0:T0_MAX-1];      // t0 delay line
+    real    env_d [0:T0_MAX-1];     // env as the mean path sees it, n_tm clocks late
+    real    tgt_d [0:T0_MAX-1];     // k_pd A - v_loss, n_td clocks late
+    integer wr, n_noise, seed;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            a1      = 1.0 - $exp(-dt / tau1);
+            a2      = 1.0 - $exp(-dt / tau2);
+            env_c   = k_pd * a_pk - v_loss;
+            env     = env_c;
+            mean    = env_c;
+            noise   = 0.0;
+            q       = 0.0;
+            state   = 1'b0;
+            tie_q   = tie;
+            wr      = 0;
+            n_noise = 0;
+            seed    = noise_seed;
+            for (int i = 0; i < T0_MAX; i++) begin
+                line[i]  = 1'b0;
+                env_d[i] = env_c;
+                tgt_d[i] = env_c;
+            end
+            dout    <= 1'b0;
+        end else begin
+            // env' = (k_pd A(t - t_d) - v_loss - env) / tau1, fall no faster than s_fall
+            tgt_d[wr] = k_pd * a_pk - v_loss;
+            target    = tgt_d[(wr - n_td + T0_MAX) % T0_MAX];
+            d_env  = (target - env_c) * a1;
+            if (d_env < -s_fall * dt) d_env = -s_fall * dt;
+            env_c  = env_c + d_env;
+
+            // seeded Gaussian noise on env, held noise_clks clocks
+            if (n_noise == 0) begin
+                noise   = (noise_rms > 0.0) ? noise_rms * 1.0e-6 * $dist_normal(seed, 0, 1000000) : 0.0;
+                n_noise = noise_clks;
+            end
+            n_noise = n_noise - 1;
+            env     = env_c + noise;
+
+            // mean' = (env(t - t_m) - mean) / tau2, or tied; the switch's charge as it opens
+            env_d[wr] = env;
+            mean  = tie ? env : mean + (env_d[(wr - n_tm + T0_MAX) % T0_MAX] - mean) * a2;
+            if (tie_q && !tie) mean = mean - v_tie;
+            tie_q = tie;
+
+            // beyond the trip toward the other state: q' = g (overdrive), q >= 0
+            vd   = env - mean;
+            trip = state ? c_off - h / 2.0 : c_off + h / 2.0;
+            od   = state ? trip - vd : vd - trip;
+            q    = q + g * od * dt;
+            if (q < 0.0) q = 0.0;
+            if (q >= q_flip) begin
+                state = ~state;
+                q     = 0.0;
+            end
+
+            // dout follows after the t0 of its edge
+            line[wr] = state;
+            if (!dout && line[(wr - n_t0_rise + T0_MAX) % T0_MAX]) dout <= 1'b1;
+            if (dout && !line[(wr - n_t0_fall + T0_MAX) % T0_MAX]) dout <= 1'b0;
+            wr       = (wr + 1) % T0_MAX;
+        end
+    end
+
+endmodule

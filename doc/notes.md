@@ -436,3 +436,29 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   1.45-1.6 us, which is why the comparator was changed (cascodes, A = 8/7) and the DAC moved off
   the load nodes. The rerun on the extracted core is still open (pending
   `review_r14_extracted`).
+
+## model
+Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice runs at once:
+`MODEL_BENCH_JOBS=2 signoff sim signoff/auburn_demod.toml model --corner tt --out build/signoff/mN`.
+- **A first-order env, one t0 and g fitted on the worse edge read the minimum depth 1.0 pp
+  high** (run m1, 2026-12-23, model as in architecture, section Model): model 6.6%, transistors
+  5.6% (5.35% failed); depth_gap_pp 1.0, at the row's limit. The fit itself was close (delays at
+  3 / 5 / 8 mV within 1.3% of the worse edge, transistor rise 1.17 / 0.98 / 0.82 us, fall 1.43 /
+  1.06 / 0.81 us), but on the link record at 5.85% the model's edges came 0.1 us (rise) and
+  0.3 us (fall) after the transistors'. Four causes, each read off the waveforms of that run
+  against a model trace (build/model/*.png, not committed):
+  1. the step deck releases the tie 1.5 us before each step: the switch's channel charge steps
+     the mean down by 0.98 mV (env - mean +0.78 mV), which the model did not have, so the fit
+     read the comparator slow on falls and fast on rises; fix: v_tie, the mean's step at the
+     release, measured by the bench's lpf run (the tie released 4 us before its step);
+  2. one t0 for both edges, while the output stage falls faster (through 1 kohm: fall 0.75 /
+     rise 0.84 us at 3 mV); fix: t0_rise and t0_fall, fitted with g on all six delays;
+  3. the mean lags a first-order filter of env by about 0.5 us (R2's own substrate
+     capacitance); fix: the mean fed by env t_m late, t_m fitted on the lpf run's mean (0.58 us);
+  4. env's 63% time (0.43 us through the detector at 0.4 V) with one pole rises early and ends
+     late: the 90% point, which decides a flip at the minimum depth, came 0.1-0.2 us late; fix:
+     a delay t_d and tau1 from the 50% and 90% points (0.4 V: t_d 0.14, tau1 0.29 us; lpf alone
+     0.05 and 0.18 us).
+  With all four, on the run m1 transistor figures (dev runs by hand, 2026-12-23): the six step
+  delays within 1.8%, model edges at 5.6% 1.40 / 1.52 us against the transistors' 1.40 / 1.49,
+  model minimum depth 5.9%.
