@@ -40,6 +40,7 @@ module auburn_demod_model (
     real    vd, trip, od, q;
     logic   state;                  // comparator decision before t0
     logic   tie_q;                  // tie one clock ago
+    logic   rise_tap, fall_tap;
     logic   line [0:T0_MAX-1];      // t0 delay line
     real    env_d [0:T0_MAX-1];     // env as the mean path sees it, n_tm clocks late
     real    tgt_d [0:T0_MAX-1];     // k_pd A - v_loss, n_td clocks late
@@ -98,10 +99,11 @@ module auburn_demod_model (
                 q     = 0.0;
             end
 
-            // dout follows after the t0 of its edge
+            // dout follows after the t0 of its edge: the later tap decides the later edge
             line[wr] = state;
-            if (!dout && line[(wr - n_t0_rise + T0_MAX) % T0_MAX]) dout <= 1'b1;
-            if (dout && !line[(wr - n_t0_fall + T0_MAX) % T0_MAX]) dout <= 1'b0;
+            rise_tap = line[(wr - n_t0_rise + T0_MAX) % T0_MAX];
+            fall_tap = line[(wr - n_t0_fall + T0_MAX) % T0_MAX];
+            dout    <= (n_t0_fall <= n_t0_rise) ? (rise_tap & fall_tap) : (rise_tap | fall_tap);
             wr       = (wr + 1) % T0_MAX;
         end
     end

@@ -462,3 +462,10 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   With all four, on the run m1 transistor figures (dev runs by hand, 2026-12-23): the six step
   delays within 1.8%, model edges at 5.6% 1.40 / 1.52 us against the transistors' 1.40 / 1.49,
   model minimum depth 5.9%.
+- **dout chattered after a fall while t0_fall < t0_rise** (model, found on a 10 ns record that
+  scored a chip wrong whose printed fall delay was 1.41 us). Cause: each edge's tap set and
+  cleared dout on its own, so the rising tap, still showing the old state, raised dout again
+  every clock until t0_rise had passed; the fit read the first crossing, the scorer the last.
+  Fix: dout is the AND of the two taps when t0_fall <= t0_rise (else the OR), so each edge
+  follows its own t0 once. After the fix the model's minimum depth on the run m1 figures reads
+  5.7% at both 20 ns and 10 ns steps (before: 5.9% at 20 ns and above 6.0% at 10 ns).
