@@ -616,6 +616,13 @@ def measure(env, jobs, ber_bits=BER_BITS, params_only=False):
     m_pct = model_min_depth(run, mp, VPK_GAP)
     p["model_min_depth_pct"] = m_pct
 
+    # the bit-error record (5%, 1.2 V, 2 mV rms) runs on the model beside the transistor waves
+    bp = model_params(p, BER_VPK)
+    ber_pool = ThreadPoolExecutor(max_workers=1)
+    ber_job = ber_pool.submit(lambda: read_figures(
+        run.model(bp, mode="ber", vpk=BER_VPK, depth=BER_DEPTH, bits=ber_bits, noise=BER_NOISE,
+                  seed=1, noise_seed=1), ["bits", "bit_errors"]))
+
     results = {}
     waves_run = 0
 
@@ -641,14 +648,12 @@ def measure(env, jobs, ber_bits=BER_BITS, params_only=False):
     p["tr_waves"] = waves_run
     p["depth_gap_pp"] = abs(m_pct - tr_pct)
 
-    # ---- bit-error rate at 5%, 1.2 V, 2 mV rms
-    bp = model_params(p, BER_VPK)
-    f = read_figures(run.model(bp, mode="ber", vpk=BER_VPK, depth=BER_DEPTH, bits=ber_bits,
-                               noise=BER_NOISE, seed=1, noise_seed=1), ["bits", "bit_errors"])
+    f = ber_job.result()
+    ber_pool.shutdown()
     p["ber_5pct_bits"] = int(f["bits"])
     p["ber_5pct_errors"] = int(f["bit_errors"])
     p["ber_5pct"] = f["bit_errors"] / f["bits"]
-    p["ngspice_wall_s"] = round(sum(run.cpu.values()), 1)
+    p["ngspice_run_s"] = round(sum(run.cpu.values()), 1)
     return p
 
 

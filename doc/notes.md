@@ -469,3 +469,26 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   Fix: dout is the AND of the two taps when t0_fall <= t0_rise (else the OR), so each edge
   follows its own t0 once. After the fix the model's minimum depth on the run m1 figures reads
   5.7% at both 20 ns and 10 ns steps (before: 5.9% at 20 ns and above 6.0% at 10 ns).
+- **Results after the fixes** (run m3, `MODEL_BENCH_JOBS=2 signoff sim signoff/auburn_demod.toml
+  model --corner tt --out build/signoff/m3`, comparator and trimdac extracted, 2026-12-23):
+  parameters at 0.4 V peak k_pd 0.853, v_loss -0.104 V, tau1 0.292 us, t_d 0.141 us; at 1.2 V
+  0.876, -0.110 V, 0.320 us, 0.144 us; s_fall 0.235 V/us; tau2 17.57 us, t_m 0.58 us, v_tie
+  0.974 mV; trim code 31, c_off -0.575 mV, h 10.39 mV; g 562 /(V us), Q 1, t0 0.26 us (rise) and
+  0.16 us (fall). Delays through the lpf, model against transistors, rise and fall: 3 mV 1.155 /
+  1.165 and 1.455 / 1.433 us, 5 mV 0.975 / 0.976 and 1.055 / 1.058 us, 8 mV 0.835 / 0.820 and
+  0.815 / 0.813 us; model_delay_err_pct 1.85. model_min_depth_pct 5.7, tr_min_depth_pct 5.7
+  (5.45% failed: chips 4 and 18 of the scored record, the falling edges after two high chips),
+  depth_gap_pp 0 (row <= 1 pp); two waves (4.95 / 5.45 / 5.95 / 6.45%, then 5.70%). ber_5pct 0
+  in 30000 bits (1.2 V peak, 5%, 2 mV rms held 0.25 us, seeds 1). Wall time 605 s with two
+  ngspice runs at once (each short link record about 3 min of its 167 us); with four at once
+  the first wave is one round, about 3 min less. The model's and the transistors' env - mean
+  and dout on the 5.7% record lie on each other to within the 10 MHz ripple and 0.05 us at each
+  edge (build/model/m3_5p7.png, by hand from that run's link_5p700.txt and a model trace).
+  Earlier runs of the same bench: m1 (first model) gap 1.0 pp; m2 (the four fixes, before the
+  chatter fix) model 6.0%, transistors 5.75% (5.5% failed), gap 0.25 pp, wall 811 s with the
+  bit-error record after the waves (now beside them).
+- **The transistor record's start** holds env, n1, pk and mean by .ic at the model's own values
+  97 us into the link record (chip 6, 3 us after its boundary), so a model whose tau2 or t_m is
+  wrong also starts the transistors off. m1 started them from the first model's values (no
+  t_m): 5.6% passed and 5.35% failed, consistent with m3's 5.45% failing and 5.7% passing
+  within the 0.25 pp step.
