@@ -58,12 +58,23 @@ The drawn blocks alone (same CI run): `signoff/comparator.toml` PASS (DRC clean,
 8613 um2, worst DNL over 20 seeds above -1 LSB, the layout fault caught by LVS). The planted
 no-hysteresis-fingers fault is caught by the hysteresis row on the extracted comparator.
 
+The real-number model (`model/auburn_demod_model.sv`, SystemVerilog with `real` signals, run in
+Icarus by `model/model_tb.sv`) takes its parameters from block runs at the corner inside the
+bench `model` (scripts/model_bench.py): at tt, on the extracted core, its minimum decodable depth
+at 0.4 V peak is 5.7% and the transistors' 5.7% (5.45% fails), so model_depth_gap is 0 pp (row
+<= 1 pp); its delays 3, 5 and 8 mV beyond the trip through the lpf lie within 1.9% of the
+transistors' on both edges; model_ber_5pct (stretch, < 1e-4) reads 0 errors in 30000 bits at
+5% depth, 1.2 V peak, 2 mV rms on env (`MODEL_BENCH_JOBS=2 signoff sim signoff/auburn_demod.toml
+model --corner tt`, 2026-12-23; not yet inside a CI run). `make model` writes the model's
+bit-error rate against depth at 0.4 and 1.2 V peak at tt, slow and fast to build/model/ber.csv
+and doc/model_ber.png.
+
 Block figures, the crossings and the mismatch runs are in the design review table
 (doc/design_review.rst) with the runs that made them. Open, and listed in `signoff/pending`: the
 comparator's delay at 4 mV beyond the trip on the drawn core (0.70-0.72 us against the plan's
 0.5 us budget, though the link's delay row holds), the link under mismatch, the forced-window
 diagnostic, the kick bench and the crossings not yet rerun on the drawn core, and the parts of
-the specification not built yet (the real-number model, the FSM's bench, reset test and flow,
+the specification not built yet (the FSM's bench, reset test and flow,
 the second circuit fault, the logic fault, the datasheet).
 
 ### Run times (R7)
@@ -73,7 +84,10 @@ core, seven in parallel, finished within the first 10 min of the sign-off; the 1
 On the first circuit's schematics (earlier CI, 2026-12-23) one link run at tt alone took 5.8 min at
 0.4 V and 7.4 min at 1.2 V peak on one core; a trim run on the extracted core took 61 s of CPU at
 the nominal seed, static search included (`signoff sim signoff/auburn_demod.toml trim --corner
-tt --samples 0`).
+tt --samples 0`). The model bench at tt on the extracted core took 605 s of wall time with two
+ngspice runs at once (`MODEL_BENCH_JOBS=2`; 2026-12-23): block runs and fits about 2.5 min, then
+two waves of short link records (about 3 min each), the model's 30000-bit record beside them.
+In CI it runs four at once (the default), which makes the first wave one round.
 
 ## Use
 
@@ -84,8 +98,9 @@ Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40` (trim over
 the link at 0.4 V under 16 seeds at slow and at fast), `make diag-window` (the link with the
 window forced to the widest seed's trips, on a patched copy of the comparator's netlist),
 `make crossings` (each block's bench at the eight process, supply, temperature and passive
-crossings), `make layout`, `make layout-png`, `make test`; these run outside CI. `make model` and
-`make datasheet` are not built yet and exit non-zero naming their pending row.
+crossings), `make layout`, `make layout-png`, `make test`, `make model` (the model bench's
+parameters at tt, slow and fast, then bit-error records on the model); these run outside CI.
+`make datasheet` is not built yet and exits non-zero naming its pending row.
 
 ## Sign-off
 
