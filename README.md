@@ -85,9 +85,10 @@ On the first circuit's schematics (earlier CI, 2026-12-23) one link run at tt al
 0.4 V and 7.4 min at 1.2 V peak on one core; a trim run on the extracted core took 61 s of CPU at
 the nominal seed, static search included (`signoff sim signoff/auburn_demod.toml trim --corner
 tt --samples 0`). The model bench at tt on the extracted core took 605 s of wall time with two
-ngspice runs at once (`MODEL_BENCH_JOBS=2`; 2026-12-23): block runs and fits about 2.5 min, then
-two waves of short link records (about 3 min each), the model's 30000-bit record beside them.
-In CI it runs four at once (the default), which makes the first wave one round.
+ngspice runs at once (`MODEL_BENCH_JOBS=2`; 2026-12-23): block runs and fits 1.4 min, then
+the first wave of four short link records in two rounds and the refinement (about 2.9 min a
+round), the model's 30000-bit record beside them. In CI it runs four at once (the default),
+which makes the first wave one round: about 7 min.
 
 ## Use
 

@@ -480,8 +480,8 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   (5.45% failed: chips 4 and 18 of the scored record, the falling edges after two high chips),
   depth_gap_pp 0 (row <= 1 pp); two waves (4.95 / 5.45 / 5.95 / 6.45%, then 5.70%). ber_5pct 0
   in 30000 bits (1.2 V peak, 5%, 2 mV rms held 0.25 us, seeds 1). Wall time 605 s with two
-  ngspice runs at once (each short link record about 3 min of its 167 us); with four at once
-  the first wave is one round, about 3 min less. The model's and the transistors' env - mean
+  ngspice runs at once: blocks and fits 1.4 min, then three rounds of short link records
+  (about 2.9 min each for 167 us); with four at once the first wave is one round, 3 min less. The model's and the transistors' env - mean
   and dout on the 5.7% record lie on each other to within the 10 MHz ripple and 0.05 us at each
   edge (build/model/m3_5p7.png, by hand from that run's link_5p700.txt and a model trace).
   Earlier runs of the same bench: m1 (first model) gap 1.0 pp; m2 (the four fixes, before the
