@@ -88,7 +88,7 @@ tt --samples 0`). The model bench at tt on the extracted core took 605 s of wall
 ngspice runs at once (`MODEL_BENCH_JOBS=2`; 2026-12-23): block runs and fits 1.4 min, then
 the first wave of four short link records in two rounds and the refinement (about 2.9 min a
 round), the model's 30000-bit record beside them. In CI it runs four at once (the default),
-which makes the first wave one round: about 7 min.
+which makes the first wave one round: about 7 min (estimated, not run).
 
 ## Use
 
