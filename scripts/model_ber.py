@@ -86,7 +86,7 @@ def curve(vvp, corner, params, vpk):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="folder of the model bench runs (its spec/model/CORNER/model_params.txt)")
+    parser.add_argument("runs", help="folder of the model_params runs (its spec/model_params/CORNER/model_params.txt)")
     parser.add_argument("--out", default="build/model/ber.csv")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
@@ -99,7 +99,7 @@ def main(argv=None):
         print(f"model_ber: iverilog failed: {proc.stderr.strip()}", file=sys.stderr)
         return 1
     try:
-        params = {c: read_params(Path(args.runs) / "spec/model" / c / "model_params.txt") for c in CORNERS}
+        params = {c: read_params(Path(args.runs) / "spec/model_params" / c / "model_params.txt") for c in CORNERS}
         jobs = [(c, v) for c in CORNERS for v in VPKS]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             curves = list(pool.map(lambda cv: curve(vvp, cv[0], params[cv[0]][cv[1]], cv[1]), jobs))
