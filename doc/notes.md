@@ -602,3 +602,58 @@ Runs on 2026-12-23, Icarus 13.0, Yosys 0.69, ORFS in `FLOW_HOME` with OpenROAD, 
   extracted. The sheet's source column reads each bench's cells.spice instead, where signoff
   marks a cell "extracted by Magic".
 
+## model
+Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice runs at once:
+`MODEL_BENCH_JOBS=2 signoff sim signoff/auburn_demod.toml model --corner tt --out build/signoff/mN`.
+- **A first-order env, one t0 and g fitted on the worse edge read the minimum depth 1.0 pp
+  high** (run m1, 2026-12-23, model as in architecture, section Model): model 6.6%, transistors
+  5.6% (5.35% failed); depth_gap_pp 1.0, at the row's limit. The fit itself was close (delays at
+  3 / 5 / 8 mV within 1.3% of the worse edge, transistor rise 1.17 / 0.98 / 0.82 us, fall 1.43 /
+  1.06 / 0.81 us), but on the link record at 5.85% the model's edges came 0.1 us (rise) and
+  0.3 us (fall) after the transistors'. Four causes, each read off the waveforms of that run
+  against a model trace (build/model/*.png, not committed):
+  1. the step deck releases the tie 1.5 us before each step: the switch's channel charge steps
+     the mean down by 0.98 mV (env - mean +0.78 mV), which the model did not have, so the fit
+     read the comparator slow on falls and fast on rises; fix: v_tie, the mean's step at the
+     release, measured by the bench's lpf run (the tie released 4 us before its step);
+  2. one t0 for both edges, while the output stage falls faster (through 1 kohm: fall 0.75 /
+     rise 0.84 us at 3 mV); fix: t0_rise and t0_fall, fitted with g on all six delays;
+  3. the mean lags a first-order filter of env by about 0.5 us (R2's own substrate
+     capacitance); fix: the mean fed by env t_m late, t_m fitted on the lpf run's mean (0.58 us);
+  4. env's 63% time (0.43 us through the detector at 0.4 V) with one pole rises early and ends
+     late: the 90% point, which decides a flip at the minimum depth, came 0.1-0.2 us late; fix:
+     a delay t_d and tau1 from the 50% and 90% points (0.4 V: t_d 0.14, tau1 0.29 us; lpf alone
+     0.05 and 0.18 us).
+  With all four, on the run m1 transistor figures (dev runs by hand, 2026-12-23): the six step
+  delays within 1.8%, model edges at 5.6% 1.40 / 1.52 us against the transistors' 1.40 / 1.49,
+  model minimum depth 5.9%.
+- **dout chattered after a fall while t0_fall < t0_rise** (model, found on a 10 ns record that
+  scored a chip wrong whose printed fall delay was 1.41 us). Cause: each edge's tap set and
+  cleared dout on its own, so the rising tap, still showing the old state, raised dout again
+  every clock until t0_rise had passed; the fit read the first crossing, the scorer the last.
+  Fix: dout is the AND of the two taps when t0_fall <= t0_rise (else the OR), so each edge
+  follows its own t0 once. After the fix the model's minimum depth on the run m1 figures reads
+  5.7% at both 20 ns and 10 ns steps (before: 5.9% at 20 ns and above 6.0% at 10 ns).
+- **Results after the fixes** (run m3, `MODEL_BENCH_JOBS=2 signoff sim signoff/auburn_demod.toml
+  model --corner tt --out build/signoff/m3`, comparator and trimdac extracted, 2026-12-23):
+  parameters at 0.4 V peak k_pd 0.853, v_loss -0.104 V, tau1 0.292 us, t_d 0.141 us; at 1.2 V
+  0.876, -0.110 V, 0.320 us, 0.144 us; s_fall 0.235 V/us; tau2 17.57 us, t_m 0.58 us, v_tie
+  0.974 mV; trim code 31, c_off -0.575 mV, h 10.39 mV; g 562 /(V us), Q 1, t0 0.26 us (rise) and
+  0.16 us (fall). Delays through the lpf, model against transistors, rise and fall: 3 mV 1.155 /
+  1.165 and 1.455 / 1.433 us, 5 mV 0.975 / 0.976 and 1.055 / 1.058 us, 8 mV 0.835 / 0.820 and
+  0.815 / 0.813 us; model_delay_err_pct 1.85. model_min_depth_pct 5.7, tr_min_depth_pct 5.7
+  (5.45% failed: chips 4 and 18 of the scored record, the falling edges after two high chips),
+  depth_gap_pp 0 (row <= 1 pp); two waves (4.95 / 5.45 / 5.95 / 6.45%, then 5.70%). ber_5pct 0
+  in 30000 bits (1.2 V peak, 5%, 2 mV rms held 0.25 us, seeds 1). Wall time 605 s with two
+  ngspice runs at once: blocks and fits 1.4 min, then three rounds of short link records
+  (about 2.9 min each for 167 us); with four at once the first wave is one round, 3 min less. The model's and the transistors' env - mean
+  and dout on the 5.7% record lie on each other to within the 10 MHz ripple and 0.05 us at each
+  edge (build/model/m3_5p7.png, by hand from that run's link_5p700.txt and a model trace).
+  Earlier runs of the same bench: m1 (first model) gap 1.0 pp; m2 (the four fixes, before the
+  chatter fix) model 6.0%, transistors 5.75% (5.5% failed), gap 0.25 pp, wall 811 s with the
+  bit-error record after the waves (now beside them).
+- **The transistor record's start** holds env, n1, pk and mean by .ic at the model's own values
+  97 us into the link record (chip 6, 3 us after its boundary), so a model whose tau2 or t_m is
+  wrong also starts the transistors off. m1 started them from the first model's values (no
+  t_m): 5.6% passed and 5.35% failed, consistent with m3's 5.45% failing and 5.7% passing
+  within the 0.25 pp step.
