@@ -53,13 +53,16 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
    * - R6
      - a fixed-delay model misses the minimum depth
      - medium
-     - integrating comparator in the model
-     - not built (model): pending ``model``
+     - integrating comparator in the model (g, Q and an edge's own t0, fitted on steps of 3,
+       5, 8 mV through the lpf's own outputs)
+     - model bench at tt (run m3 in the design notes): model delays within 1.85% of the
+       transistors' at the six steps; model_depth_gap 0 pp (5.7% and 5.7%)
    * - R7
      - a transistor depth search does not fit CI
      - medium
      - short records from a calibrated start; link run time measured
-     - README run times; depth search pending ``model``
+     - README run times; the model bench's depth search: two waves of short records from a
+       calibrated start, 605 s at tt with two ngspice runs at once (run m3)
    * - R8
      - crowbar while out rests at outbuf's trip
      - medium
@@ -85,7 +88,7 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - minimum decodable depth overstated
      - low
      - budget about 5%
-     - not built (model bench): pending ``model``
+     - model bench at tt prints both: model 5.7%, transistors 5.7% (5.45% fails), 0.4 V peak
    * - case 1
      - hysteresis width under mismatch unbounded by any row
      - medium
@@ -162,5 +165,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - labels and one reason a device group; explanations in the design notes; the FSM's
        states and timing in the reference manual (section Calibration FSM), rtl/ opening with
        its timescale and module
-     - the new sheets and benches, and rtl/ (its behaviour unchanged: fsm_bench passes on the
-       old and the new cal_fsm.sv); older bench headers still open with summaries
+     - the sheets, benches, spice/, layout/, scripts/ and rtl/ open with their title line,
+       shebang or code; bench, layout and FSM descriptions in the reference manual
+       (doc/reference.md); rtl/'s behaviour unchanged (fsm_bench passes on the old and the new
+       cal_fsm.sv); the peak detector bench and the trim bench script still open with their
+       descriptions
