@@ -657,3 +657,11 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   wrong also starts the transistors off. m1 started them from the first model's values (no
   t_m): 5.6% passed and 5.35% failed, consistent with m3's 5.45% failing and 5.7% passing
   within the 0.25 pp step.
+- **The model bench gives no figure under the second circuit fault** (a patched copy with
+  tests/faults/peakdet_sink_tenth.patch applied and the bench stopped after the model's minimum
+  depth, `MODEL_BENCH_JOBS=1 signoff sim signoff/auburn_demod.toml model --corner tt`,
+  2026-12-23): it exits 1, "peakdet_1v2: env does not fall 0.3 V after the carrier drops".
+  Cause: the bench reads s_fall as the time for env to fall 0.3 V, which the weak sink does not
+  reach within the record (the same cause that made the peakdet bench read its slew over a
+  fixed 1 us window). The run fails rather than passing a figure, but the fault's move of the
+  model is not recorded; fix (not made yet): the same fixed-window reading in the model bench.
