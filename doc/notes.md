@@ -492,3 +492,6 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   wrong also starts the transistors off. m1 started them from the first model's values (no
   t_m): 5.6% passed and 5.35% failed, consistent with m3's 5.45% failing and 5.7% passing
   within the 0.25 pp step.
+- Figure doc/model_vs_transistors.png: `python3 scripts/plot_model_vs_tr.py
+  build/signoff/m3/spec/model/tt --depth 5.7 --out doc/model_vs_transistors.png --label ...`
+  (the 5.7% transistor record of run m3 against a model record with that run's parameters).
