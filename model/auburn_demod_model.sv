@@ -1,30 +1,30 @@
-// auburn_demod_model: real-number model of the demodulator, one update a clock of period dt
+// auburn_demod_model: real-number model, one update a clock
 `timescale 1ns / 1ps
 
 module auburn_demod_model (
     input  logic   clk,
     input  logic   rst_n,
     input  real    a_pk,        // carrier peak A(t), V
-    input  logic   tie,         // 1: mean held on env
-    // parameters of one corner (model bench)
-    input  real    dt,          // s, the clock period
+    input  logic   tie,         // 1: mean tied to env
+    // one corner's parameters (model bench)
+    input  real    dt,          // s, clock period
     input  real    k_pd,        // envelope gain d(env)/d(A)
-    input  real    v_loss,      // V, env = k_pd A - v_loss at rest
-    input  real    tau1,        // s, envelope filter
-    input  integer n_td,        // clocks of the envelope path's excess delay (detector, two RC sections)
-    input  real    s_fall,      // V/s, sink-limited fall slew of env
-    input  real    tau2,        // s, mean filter
-    input  integer n_tm,        // clocks of the mean path's own lag (R2's distributed capacitance)
-    input  real    v_tie,       // V, mean's step as the tie switch opens
-    input  real    c_off,       // V, window centre after trim
+    input  real    v_loss,      // V, detector loss
+    input  real    tau1,        // s, envelope pole
+    input  integer n_td,        // t_d: envelope excess delay, clocks
+    input  real    s_fall,      // V/s, sink-limited fall
+    input  real    tau2,        // s, mean pole
+    input  integer n_tm,        // t_m: mean path lag, clocks
+    input  real    v_tie,       // V, tie release charge
+    input  real    c_off,       // V, window centre
     input  real    h,           // V, window width
-    input  real    g,           // 1/(V s), overdrive integrator gain
-    input  real    q_flip,      // Q, the integral that flips the comparator
-    input  integer n_t0_rise,   // t0 in clocks, rising dout: output buffer and fixed part
-    input  integer n_t0_fall,   // t0 in clocks, falling dout
+    input  real    g,           // 1/(V s), integrator gain
+    input  real    q_flip,      // Q, flip level
+    input  integer n_t0_rise,   // t0 of a rising dout, clocks
+    input  integer n_t0_fall,   // t0 of a falling dout, clocks
     // added envelope noise
     input  real    noise_rms,   // V rms
-    input  integer noise_clks,  // clocks a noise sample is held
+    input  integer noise_clks,  // noise sample hold, clocks
     input  integer noise_seed,
     output logic   dout,
     output real    env,
