@@ -495,3 +495,12 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
 - Figure doc/model_vs_transistors.png: `python3 scripts/plot_model_vs_tr.py
   build/signoff/m3/spec/model/tt --depth 5.7 --out doc/model_vs_transistors.png --label ...`
   (the 5.7% transistor record of run m3 against a model record with that run's parameters).
+- **make model** (`make model JOBS=2`, 2026-12-23: the bench model_params at tt, slow, fast on
+  the extracted core, then scripts/model_ber.py, 2 records at once; 21.4 min wall): parameters at
+  slow g 610 /(V us), t0 0.30 / 0.18 us, tau2 20.83 us, t_m 0.64 us, h 9.12 mV, fit within 1.3%;
+  at tt as run m3. BER with 2 mV rms on env (held 0.25 us), 10000-bit records stopped at 100
+  errors, depth in 0.5 pp steps until two clean records: first depth with no error in 10000
+  bits at 0.4 V peak 9.0% (tt), 8.5% (slow), 9.0% (fast); at 1.2 V peak 3.0% at each corner;
+  at 8.0% and 0.4 V: 2e-4 (tt), 2e-4 (slow), 1.4e-3 (fast). Without noise the tt minimum depth
+  is 5.7%: 2 mV rms costs about 3 pp at 0.4 V peak. build/model/ber.csv, doc/model_ber.png
+  (scripts/plot_model_ber.py).
