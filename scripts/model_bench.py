@@ -524,7 +524,18 @@ def model_min_depth(run, params, vpk):
     return hi * DEPTH_RES
 
 
+def check_pattern(path=ROOT / "benches/link.sp"):
+    """The link's chips as benches/link.sp writes them for its scorer must be LINK_CHIPS (the
+    model's testbench holds the same 16 scored bits)."""
+    m = re.search(r'echo "chips ([HL]+)"', Path(path).read_text()) if Path(path).is_file() else None
+    if not m:
+        raise BenchError(f"{path}: no chip pattern found")
+    if m.group(1) != LINK_CHIPS:
+        raise BenchError(f"{path}: chips {m.group(1)} differ from the model bench's {LINK_CHIPS}")
+
+
 def measure(env, jobs, ber_bits=BER_BITS, params_only=False):
+    check_pattern()
     run = Runner(env["DIR"], env["HEADER"], env["NETLIST"], float(env["VDD"]), float(env["VDDL"]), jobs)
     p = {}
 

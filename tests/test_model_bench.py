@@ -137,3 +137,13 @@ def test_avg_and_crossing():
     assert mb.avg(t, [2.0] * len(t), 0.1e-6, 0.5e-6) == pytest.approx(2.0)
     with pytest.raises(mb.BenchError):
         mb.avg(t, y, 2e-6, 3e-6)
+
+
+def test_link_pattern_matches(tmp_path):
+    mb.check_pattern()
+    bad = tmp_path / "link.sp"
+    bad.write_text('echo "chips HLHLHLHLHLLHLHHLHLLHHLHLLHLHLHHLLHHLHLHL" >> link_pattern.txt\n')
+    with pytest.raises(mb.BenchError):
+        mb.check_pattern(bad)
+    with pytest.raises(mb.BenchError):
+        mb.check_pattern(tmp_path / "none.sp")
