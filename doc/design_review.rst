@@ -53,13 +53,17 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
    * - R6
      - a fixed-delay model misses the minimum depth
      - medium
-     - integrating comparator in the model
-     - not built (model): pending ``model``
+     - integrating comparator in the model (g, Q, a t0 for each edge), with the tie's release
+       charge, the envelope's excess delay and the mean path's lag from the same block runs
+     - model bench (``MODEL_BENCH_JOBS=2 S model --corner tt``, extracted core): delays at 3, 5,
+       8 mV through the lpf within 1.85% of the transistors' on both edges; depth gap 0 pp
+       (model 5.7%, transistors 5.7%, 5.45% fails); first model 1.0 pp (doc/notes.md, model)
    * - R7
      - a transistor depth search does not fit CI
      - medium
      - short records from a calibrated start; link run time measured
-     - README run times; depth search pending ``model``
+     - README run times; model bench at tt 605 s with two ngspice at once (short records of
+       167 us, about 2.9 min each; two waves)
    * - R8
      - crowbar while out rests at outbuf's trip
      - medium
@@ -85,7 +89,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - minimum decodable depth overstated
      - low
      - budget about 5%
-     - not built (model bench): pending ``model``
+     - model bench at tt: 5.7% on the model and on the transistors (0.4 V peak, no noise); 2 mV
+       rms on env moves the model's error-free depth to 9% (``make model``)
    * - case 1
      - hysteresis width under mismatch unbounded by any row
      - medium
