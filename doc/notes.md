@@ -504,3 +504,8 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   at 8.0% and 0.4 V: 2e-4 (tt), 2e-4 (slow), 1.4e-3 (fast). Without noise the tt minimum depth
   is 5.7%: 2 mV rms costs about 3 pp at 0.4 V peak. build/model/ber.csv, doc/model_ber.png
   (scripts/plot_model_ber.py).
+- **The same bench at slow and fast** (run m4, `MODEL_BENCH_JOBS=2 signoff sim
+  signoff/auburn_demod.toml model --corner slow,fast -j 1 --out build/signoff/m4`, 2026-12-23;
+  the row itself is at tt only): slow model 5.4%, transistors 5.15% (4.9% fails), gap 0.25 pp,
+  delays within 1.3%, 583 s; fast model 6.4%, transistors 6.4% (6.15% fails), gap 0 pp, delays
+  within 2.5%, 561 s; ber_5pct 0 in 30000 bits at both.
