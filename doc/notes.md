@@ -509,3 +509,6 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   the row itself is at tt only): slow model 5.4%, transistors 5.15% (4.9% fails), gap 0.25 pp,
   delays within 1.3%, 583 s; fast model 6.4%, transistors 6.4% (6.15% fails), gap 0 pp, delays
   within 2.5%, 561 s; ber_5pct 0 in 30000 bits at both.
+- Rerun on commit 8e73a89 (run m5, the m3 command with `--out build/signoff/m5`): the same
+  figures (gap 0 pp, 5.7% both, 5.45% failing, delays within 1.85%, ber_5pct 0 in 30000 bits),
+  550 s wall.
