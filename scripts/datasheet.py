@@ -234,7 +234,7 @@ def read_ber(path):
         vpk, depth, bits, errors, ber = (fnum(x, f"{path}:{n}") for x in line[1:])
         if bits < 1 or bits != int(bits) or errors != int(errors) or not 0 <= errors <= bits:
             raise SheetError(f"{path}:{n}: bits and errors must be counts, errors <= bits")
-        if abs(ber - errors / bits) > 1e-6 * max(ber, 1 / bits):
+        if abs(ber - errors / bits) > 1e-4 * max(ber, 1 / bits):  # the CSV keeps 6 significant digits
             raise SheetError(f"{path}:{n}: ber {ber} is not errors / bits")
         out.append({"corner": corner, "vpk_v": vpk, "depth_pct": depth, "bits": int(bits),
                     "errors": int(errors), "ber": ber})
