@@ -35,72 +35,61 @@ scripts/layout_png.py, `make layout-png`).
 ## Results
 
 Comparator and trim DAC from their extracted layouts (Magic, capacitance only); peakdet, lpf and
-outbuf as schematics; 10% depth. The row figures come from the whole `signoff run
+outbuf as schematics; 10% depth. Every figure below comes from the whole `signoff run
 signoff/auburn_demod.toml` inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-2c74ec3 beside a copy of shared/, 8 cores, 2026-12-23), at the corners tt (3.3 V, 27 C), slow
-(ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C). The rows and limits are the specification's.
+f596215 beside a copy of shared/, 8 cores, 2026-12-23 18:35 UTC), at the corners tt (3.3 V,
+27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C); its verdict was SIGNOFF PASS, as were
+those of signoff/comparator.toml and signoff/trimdac.toml. The rows and limits are the
+specification's, except env_fall_slew and shifters (the project's own). The datasheet
+(doc/datasheet.md) is written from the same run.
 
-| row (limit) | bench | tt | slow | fast |
+| row (limit) | from | tt | slow | fast |
 |---|---|---|---|---|
-| chip_errors at 0.4 / 1.2 V peak (0) | link | 0 / 0 | 0 / 0 | 0 / 0 |
-| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 1.020 / 0.741 | 1.094 / 0.820 | 1.063 / 0.737 |
+| chip_errors at 0.4 / 1.2 V peak (0) | link, transistors | 0 / 0 | 0 / 0 | 0 / 0 |
+| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 1.019 / 0.741 | 1.093 / 0.820 | 1.063 / 0.738 |
 | supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.12 / 9.28 | | |
 | chip_errors_0v25 (stretch, tt) | link | 0 | | |
-| calibration_time at 0.4 / 1.2 V (< 40 us) | calib | 35.5 / 35.5 | 35.5 / 35.5 | 35.5 / 35.5 |
-| hysteresis, nominal seed (6-16 mV) | trim | 10.38 | 9.12 | 11.73 |
-| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.28 to 12.75 | 7.06 to 11.40 | 9.73 to 14.08 |
-| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.53 to +0.43 | -1.46 to +0.18 | -1.64 to +0.24 |
-| offset_before_trim, 40 seeds a corner (reported) | trim | -3.33 to +2.84 | -3.30 to +2.75 | -3.33 to +2.94 |
+| calibration_time at 0.4 / 1.2 V (< 40 us) | calib, with the FSM | 35.5 / 35.5 | 35.5 / 35.5 | 35.5 / 35.5 |
+| hysteresis, nominal seed (6-16 mV) | trim | 10.38 | 9.10 | 11.74 |
+| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.28 to 12.79 | 7.05 to 11.42 | 9.74 to 14.11 |
+| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.25 to +0.48 | -1.31 to +0.24 | -1.52 to +0.23 |
+| offset_before_trim, 40 seeds a corner (reported) | trim | -3.37 to +2.84 | -3.34 to +2.75 | -3.37 to +2.95 |
+| env_fall_slew, 1.2 V peak (>= 0.2 V/us) | peakdet | 0.226 | 0.212 | 0.243 |
 | shifters (0 failed checks) | shifters | 0 | 0, and 0 at vdd 3.6 V | 0 |
-| env_fall_slew, 1.2 V peak (>= 0.2 V/us) * | peakdet | 0.226 | 0.212 | 0.243 |
+| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0 (5.7% and 5.7%) | | |
+| model_ber_5pct (stretch, < 1e-4) | model | 0 in 30000 bits | | |
+| logic_bench_failures (0) | fsm_bench, Icarus | 0 | | |
+| logic_reset_unknown (0) | fsm_reset, Icarus | 0 | | |
+| flow_violations (0) | fsm_flow, ORFS | 0 | | |
+| flow_setup_slack / flow_hold_slack (>= 0 ns) | fsm_flow, slow and fast, 5% derate | 9.705 / 0.131 | | |
 
-\* Not from that CI run: `signoff sim signoff/auburn_demod.toml peakdet --corner tt,slow,fast`
-on commit 4321f95 (schematic peakdet and lpf, 2026-12-23). The planted sink at a tenth
-(tests/faults/peakdet_sink_tenth.patch) reads 0.019 / 0.017 / 0.022 V/us there and fails the row.
+The model bench (scripts/model_bench.py) fits the real-number model (model/auburn_demod_model.sv)
+at the corner from its own block runs; in that run its delays at 3, 5 and 8 mV beyond the trip
+through the lpf lay within 1.85% of the transistors', s_fall was 0.235 V/us, and the transistors'
+minimum depth came from two waves of short link records from a calibrated start. The drawn
+blocks alone: comparator PASS (DRC clean, LVS match, area 5685 um2, hysteresis row); trimdac PASS
+(DRC clean, LVS match, area 11810 um2, worst DNL over 20 seeds above -1 LSB, the layout fault
+caught by LVS). All four planted faults are caught by the rows they name: no hysteresis fingers
+(hysteresis), the peak detector's sink at a tenth (env_fall_slew), the SAR's keep and clear
+swapped (logic_bench_failures), a DAC unit on the wrong node (trimdac's LVS).
 
-The drawn blocks alone (same CI run): `signoff/comparator.toml` PASS (DRC clean, LVS match, area
-5685 um2, hysteresis row on a slow ramp); `signoff/trimdac.toml` PASS (DRC clean, LVS match, area
-8613 um2, worst DNL over 20 seeds above -1 LSB, the layout fault caught by LVS). The planted
-no-hysteresis-fingers fault is caught by the hysteresis row on the extracted comparator.
-
-The real-number model (`model/auburn_demod_model.sv`, SystemVerilog with `real` signals, run in
-Icarus by `model/model_tb.sv`) takes its parameters from block runs at the corner inside the
-bench `model` (scripts/model_bench.py): at tt, on the extracted core, its minimum decodable depth
-at 0.4 V peak is 5.7% and the transistors' 5.7% (5.45% fails), so model_depth_gap is 0 pp (row
-<= 1 pp); its delays 3, 5 and 8 mV beyond the trip through the lpf lie within 1.9% of the
-transistors' on both edges; model_ber_5pct (stretch, < 1e-4) reads 0 errors in 30000 bits at
-5% depth, 1.2 V peak, 2 mV rms on env (`MODEL_BENCH_JOBS=2 signoff sim signoff/auburn_demod.toml
-model --corner tt`, 2026-12-23; not yet inside a CI run). `make model` writes the model's
-bit-error rate against depth at 0.4 and 1.2 V peak at tt, slow and fast to build/model/ber.csv
-and doc/model_ber.png.
-
-Block figures, the crossings and the mismatch runs are in the design review table
-(doc/design_review.rst) with the runs that made them. Open, and listed in `signoff/pending`: the
-comparator's delay at 4 mV beyond the trip on the drawn core (0.70-0.72 us against the plan's
-0.5 us budget, though the link's delay row holds), the link under mismatch, the forced-window
-diagnostic, the kick bench and the crossings not yet rerun on the drawn core, and the parts of
-the record of the second circuit fault's move of a model parameter.
-
-The calibration FSM (runs on branch `logic`, 2026-12-23, `signoff sim signoff/auburn_demod.toml
-fsm_bench fsm_reset fsm_flow --corner tt`): its self-checking bench around a model of the
-comparator and trim DAC, 1198 calibrations and 215708 checks, 0 failures; the reset test, 0
-unknown outputs; the stock ORFS flow at 1 MHz, slow and fast corners, 5% derate, 0 routing,
-DRC and antenna violations, worst setup slack 9.71 ns (slow), worst hold slack 0.131 ns (fast),
-2562 um2 of cells. The planted keep/clear swap fails the bench's row (32000 failed checks). The
-FSM's states and timing are in the reference manual (doc/reference.md).
+Outside CI (design notes and doc/design_review.rst, each with its command): the link under
+mismatch on the drawn core, 32 seeds at slow and fast, 0 chip errors, worst edge 1.174 us; the
+window forced to the widest seeds' trips at ff, 125 C, 2.7 V with slow passives, 0 errors,
+1.344 us; the kick bench, 0.27 mV on env; the eight crossings; `make model` (bit-error rate
+against depth at tt, slow, fast, doc/model_ber.png). Open, and listed in `signoff/pending` with
+figures: the comparator's delay at 4 mV on the drawn core (0.70-0.79 us against the plan's
+0.5 us budget; the link's delay row holds), tau2 and the mean's residual at two crossings
+(passive spread), R3's first-high fraction, the record of the second circuit fault's move of the
+model, and the CI time.
 
 ### Run times (R7)
 
-Inside the CI run above: the whole `.ci/run` 1394 s (23.2 min); every link run on the extracted
-core, seven in parallel, finished within the first 10 min of the sign-off; the 123 trim runs next.
-On the first circuit's schematics (earlier CI, 2026-12-23) one link run at tt alone took 5.8 min at
-0.4 V and 7.4 min at 1.2 V peak on one core; a trim run on the extracted core took 61 s of CPU at
-the nominal seed, static search included (`signoff sim signoff/auburn_demod.toml trim --corner
-tt --samples 0`). The model bench at tt on the extracted core took 605 s of wall time with two
-ngspice runs at once (`MODEL_BENCH_JOBS=2`; 2026-12-23): block runs and fits 1.4 min, then
-the first wave of four short link records in two rounds and the refinement (about 2.9 min a
-round), the model's 30000-bit record beside them. In CI it runs four at once (the default),
-which makes the first wave one round: about 7 min (estimated, not run).
+The whole `.ci/run` of f596215 took 2393 s (39.9 min), over the 30 min aim, while a `make model`
+with two ngspice runs shared the machine; the sign-off's spec stage took 2049 s and its faults
+307 s. The model bench at tt took 489 s inside that run (four short link records at once). A
+link run on the extracted core takes 7-10 min on one core; a trim run 61 s of CPU at the nominal
+seed. `make mismatch`'s link half took 71 min at -j 3; `make model JOBS=2` 21.4 min.
 
 ## Use
 
