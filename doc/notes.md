@@ -685,3 +685,6 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   reach within the record (the same cause that made the peakdet bench read its slew over a
   fixed 1 us window). The run fails rather than passing a figure, but the fault's move of the
   model is not recorded; fix (not made yet): the same fixed-window reading in the model bench.
+- **The model bench on the code after CI** (`MODEL_BENCH_JOBS=4 signoff sim
+  signoff/auburn_demod.toml model --corner tt --out build/signoff/model-final`, commit ebc299b,
+  2026-12-23): model 5.7%, transistors 5.7%, depth_gap_pp 0, model_delay_err_pct 1.85, 416 s.
