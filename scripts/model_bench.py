@@ -338,13 +338,14 @@ def peakdet_run(run, vpk):
         raise BenchError(f"{name}: {error}") from None
     fig = {"k_pd": k_pd, "v_loss": k_pd * vpk - e_h, "env_cm": e_h, "tau1_fall": tf, "tau1_rise": tr,
            "tau1": (tf + tr) / 2, "t_d": (df + dr) / 2}
-    # fall slew: 0.1 to 0.3 V below the level before the fall to 30% (read at 1.2 V)
-    a = first_cross(t, env, e_h2 - 0.1, -1, t3 - r)
-    b = first_cross(t, env, e_h2 - 0.3, -1, t3 - r)
+    # fall slew at 1.2 V: env's drop from 0.5 to 1.5 us after the fall to 30%, over that 1 us
+    # (as the peakdet bench reads it: a weak sink still gives a figure, reading low)
     if vpk >= 1.0:
-        if a is None or b is None or b <= a:
-            raise BenchError(f"{name}: env does not fall 0.3 V after the carrier drops")
-        fig["s_fall"] = 0.2 / (b - a)
+        fa = avg(t, env, t3 + 0.45e-6, t3 + 0.55e-6)
+        fb = avg(t, env, t3 + 1.45e-6, t3 + 1.55e-6)
+        if fa - fb <= 0:
+            raise BenchError(f"{name}: env does not fall after the carrier drops")
+        fig["s_fall"] = (fa - fb) / 1e-6
     return fig
 
 

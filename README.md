@@ -80,8 +80,9 @@ window forced to the widest seeds' trips at ff, 125 C, 2.7 V with slow passives,
 against depth at tt, slow, fast, doc/model_ber.png). Open, and listed in `signoff/pending` with
 figures: the comparator's delay at 4 mV on the drawn core (0.70-0.79 us against the plan's
 0.5 us budget; the link's delay row holds), tau2 and the mean's residual at two crossings
-(passive spread), R3's first-high fraction, the record of the second circuit fault's move of the
-model, and the CI time.
+(passive spread), R3's first-high fraction, and the CI time. The second circuit fault, on a patched
+copy through the model bench (outside CI, after that run), moves s_fall from 0.233 to 0.024 V/us
+and the model's minimum depth from 5.7% to above 20%.
 
 ### Run times (R7)
 

@@ -688,3 +688,13 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
 - **The model bench on the code after CI** (`MODEL_BENCH_JOBS=4 signoff sim
   signoff/auburn_demod.toml model --corner tt --out build/signoff/model-final`, commit ebc299b,
   2026-12-23): model 5.7%, transistors 5.7%, depth_gap_pp 0, model_delay_err_pct 1.85, 416 s.
+- **Fix: the model bench reads s_fall over a fixed window**, env's drop from 0.5 to 1.5 us
+  after the carrier falls to 30% at 1.2 V peak, as the peakdet bench does. Nominal, on the
+  extracted core (`MODEL_BENCH_JOBS=3 signoff sim signoff/auburn_demod.toml model --corner tt
+  --out build/signoff/model-sfall`, 2026-12-23): s_fall 0.233 V/us (0.235 with the old
+  reading), model 5.7%, transistors 5.7%, depth_gap_pp 0. **The fault's move of the model**
+  (the same bench on a copy with tests/faults/peakdet_sink_tenth.patch applied, stopped after
+  the model's search, `MODEL_BENCH_JOBS=2 ... --out build/signoff/fault-model`): s_fall 0.0239
+  V/us (a tenth), k_pd 0.731 at 0.4 V and 0.612 at 1.2 V (0.853 and 0.876 nominal); the model
+  decodes no depth up to 20%, the top of its search ("the model fails at 20% depth"), against
+  5.7% nominal. This record ran outside CI, on the code after the CI run of f596215.
