@@ -255,17 +255,12 @@ class Runner:
             ".endc",
             ".end",
         ]) + "\n"
-        deck = self.dir / f"{name}.sp"
-        deck.write_text(text)
-        log = self.dir / f"{name}.log"
         t0 = time.time()
-        with open(log, "w") as f:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=f,
-                                  stderr=subprocess.STDOUT)
+        try:
+            trim_bench.run_ngspice(self.dir, name, text)
+        except trim_bench.BenchError as error:
+            raise BenchError(str(error)) from None
         self.cpu[name] = time.time() - t0
-        bad = trim_bench.log_failure(log.read_text(errors="replace"))
-        if proc.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
         return waves(out, saves)
 
     def parallel(self, calls):

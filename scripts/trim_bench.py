@@ -120,6 +120,24 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 CTRL = ["hyst_en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
 
 
+
+def run_ngspice(folder, name, deck_text):
+    """Write NAME.sp in folder, run ngspice on it there (log NAME.log); returns its CPU time.
+    A non-zero exit or a failure line in the log is a BenchError."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    t0 = os.times()
+    with open(log, "w") as f:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=f,
+                              stderr=subprocess.STDOUT)
+    t1 = os.times()
+    bad = log_failure(log.read_text(errors="replace"))
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
+    return (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+
+
 class BenchError(Exception):
     """A simulation that failed or a figure that can't be read: the bench exits non-zero."""
 
@@ -422,20 +440,7 @@ class Bench:
 
 
     def _ngspice(self, name, deck_text):
-        """Write NAME.sp, run ngspice on it in the run folder (log NAME.log), count its CPU time;
-        a non-zero exit or a failure line in the log is a BenchError."""
-        deck = self.dir / f"{name}.sp"
-        deck.write_text(deck_text)
-        log = self.dir / f"{name}.log"
-        t0 = os.times()
-        with open(log, "w") as f:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=f,
-                                  stderr=subprocess.STDOUT)
-        t1 = os.times()
-        self.cpu += (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-        bad = log_failure(log.read_text(errors="replace"))
-        if proc.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {bad or 'see ' + str(log)}")
+        self.cpu += run_ngspice(self.dir, name, deck_text)
 
     def run_dc(self, name, text, v_from, v_to, step, saves):
         """Forward and backward DC sweeps of the differential source vdp (vdn held at 0, so
