@@ -1,25 +1,5 @@
 peakdet: peak detector with the lpf attached, envelope gain, common mode, fall slew, ripple, current (R10)
-* Cells: peakdet, lpf. Bias: a copy of the comparator's master diode (sg13_hv_nmos w=1u l=4u) fed by
-* 1 uA from its own {vdd} source, so idd_pd_ua counts the peak detector alone (its own vdd source).
-* Carrier: 10 MHz sine, 0 V DC, amplitude vpk times the factor on node mod, from the bench through
-* Rs = 1 kohm and 0.5 pF of pad capacitance. env and mean carry the comparator's input gates
-* (50 fF each) and the wire between the blocks (8 fF each).
-* One run for each peak amplitude, 0.25, 0.4 and 1.2 V:
-*   0 - 1 us     supplies ramp up; tie = 1 (vddl level through 1 kohm, 5 ns edges)
-*   8 us         tie released
-*   25.8 - 26.8 us steady: env common mode, 10 MHz ripple on env (peak to peak), supply current;
-*                startup_us = last time env is more than 1 mV away from that steady value
-*   27 us        carrier down by 10% (0.19 us 10-90% edge)
-*   29.5 - 30 us envelope after the step: gain = d(env) / d(carrier peak)
-*   32 us        carrier down to 30% of vpk: env falls at the sink's slew; at 1.2 V the slew is env's
-*                drop from 0.5 to 1.5 us after the step's 50% point (each end a 0.1 us average, one
-*                carrier cycle), over that 1 us: a weak sink still gives a figure, never a failed
-*                measure, and a fall that ends early reads low, never high
-* (modulation ramps start off the carrier's negative peaks: one starting there stopped ngspice
-* with a too-small time step)
-* Figures: gain_0v25, gain_0v4, gain_1v2, env_cm_0v25_v, env_cm_0v4_v, env_cm_1v2_v, ripple_*_mv,
-* ripple_mv (worst of the three), fall_slew_v_per_us (1.2 V), idd_*_ua and idd_pd_ua (worst),
-* startup_*_us and startup_us (worst).
+* runs and figures: reference manual, "peakdet"
 
 .param vpk_run=0.4
 .param fcar=10e6

@@ -80,13 +80,7 @@ module model_tb;
     endfunction
 
     function automatic integer plus_int(input string name, input integer fallback, input bit need);
-        integer v;
-        if ($value$plusargs({name, "=%d"}, v)) return v;
-        if (need) begin
-            $display("model_tb: +%s missing", name);
-            $fatal(1);
-        end
-        return fallback;
+        return $rtoi(plus_real(name, fallback, need));
     endfunction
 
     // ---- link and bit-error records

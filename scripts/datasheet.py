@@ -99,20 +99,27 @@ def parse_where(where):
     return corner, sample, at
 
 
+def csv_lines(path, header):
+    """(line number, fields) of each non-empty line of a CSV file under `header`; a wrong
+    header or a line with another number of columns is a SheetError."""
+    with open(path, newline="") as f:
+        lines = list(csv.reader(f))
+    if not lines or lines[0] != header:
+        raise SheetError(f"{path}: header must be {','.join(header)}")
+    for n, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(header):
+            raise SheetError(f"{path}:{n}: {len(line)} columns, expected {len(header)}")
+        yield n, line
+
+
 def read_values(path):
     """values.csv -> list of dicts (row, where, corner, sample, at, value, unit, netlist)."""
     if not os.path.isfile(path):
         raise SheetError(f"values missing: {path}")
-    with open(path, newline="") as f:
-        lines = list(csv.reader(f))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise SheetError(f"{path}: header must be {','.join(VALUES_HEADER)}")
     out = []
-    for n, line in enumerate(lines[1:], start=2):
-        if not line:
-            continue
-        if len(line) != len(VALUES_HEADER):
-            raise SheetError(f"{path}:{n}: {len(line)} columns, expected {len(VALUES_HEADER)}")
+    for n, line in csv_lines(path, VALUES_HEADER):
         row, where, value, unit, netlist = line
         if not row or not netlist:
             raise SheetError(f"{path}:{n}: empty row name or netlist")
@@ -220,16 +227,8 @@ def read_ber(path):
     """build/model/ber.csv -> list of dicts, or None when the file is absent."""
     if not os.path.exists(path):
         return None
-    with open(path, newline="") as f:
-        lines = list(csv.reader(f))
-    if not lines or lines[0] != BER_HEADER:
-        raise SheetError(f"{path}: header must be {','.join(BER_HEADER)}")
     out = []
-    for n, line in enumerate(lines[1:], start=2):
-        if not line:
-            continue
-        if len(line) != len(BER_HEADER):
-            raise SheetError(f"{path}:{n}: {len(line)} columns, expected {len(BER_HEADER)}")
+    for n, line in csv_lines(path, BER_HEADER):
         corner = line[0]
         vpk, depth, bits, errors, ber = (fnum(x, f"{path}:{n}") for x in line[1:])
         if bits < 1 or bits != int(bits) or errors != int(errors) or not 0 <= errors <= bits:

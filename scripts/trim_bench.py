@@ -1,62 +1,6 @@
 #!/usr/bin/env python3
-"""Trim bench of auburn-demod: the calibration loop the chip runs, then the trimmed window.
-
-A command bench (signoff/auburn_demod.toml, bench "trim"; architecture "Benches and rows";
-design review R1, R4, R5). Cells: comparator, trimdac, outbuf (dout loaded by one sg13g2_buf_1
-input and 10 fF), included from $SIGNOFF_NETLIST with the corner's models from $SIGNOFF_HEADER;
-every deck and waveform goes to $SIGNOFF_DIR. One ngspice at a time, one thread.
-
-Circuit, the same in every deck of a sample (so every run draws the same mismatch; only source
-values and ideal bench resistors differ between decks, and neither draws a random number):
-  * inp and inn hang on ONE source, vcm = VCM, through R_ENV and R_MEAN (the lpf's output
-    resistances, below); the differential input vd = inp - inn comes from two PWL sources in
-    series with them, +vd/2 and -vd/2, so the common mode stays at VCM.
-  * cal_fsm (spice/cal_fsm_io.spice: d_cosim on Icarus, sg13g2_buf_1 drivers on vddl) with its
-    cmp on dout, a 1 MHz clock, rst_n and en through 1 kohm with 5 ns edges. In forced runs it
-    is held in reset with cmp tied to 0 (an input event on each comparator flip once stopped a
-    forced run with 'Timestep too small').
-  * each control pin (hyst_en, trim0..5) is joined either to the FSM's buffer output (1 ohm, the
-    FSM run) or to a forcing PWL source through 1 kohm with 5 ns edges (forced runs); the other
-    path is 1 Gohm.
-
-Runs of one sample (one ngspice each, one after another):
-  A  FSM run: en at 2 us, calibration at vd = 0 (done near 37.5 us); the code is read 1 us
-     after done, with hyst_en checked high.
-  B  forced, coarse up/down ramps at COARSE_RATE: the FSM's code with hyst_en = 1, then code
-     100000 with hyst_en = 0. Coarse trips, late along each ramp by the comparator's lag.
-  C  forced fine ramps in the same two settings: at most FINE_RATE (half of it with
-     --half-rate) from SPAN + LAG_MAX before each coarse trip to SPAN past it, FAST_RATE
-     elsewhere. Afterwards the rate is checked on the record over the pass within SPAN of each
-     measured trip; if it exceeds FINE_RATE, a second pass is placed on the first one's trips.
-  D  forward and backward DC sweeps in linear mode at code 100000: cal_window_mv (a DC point
-     starts from the last one's solution, so only a bistable circuit trips at different inputs
-     in the two senses).
-  S  static search (--static, or the nominal seed): bisection of the code by holding vd = 0
-     for STATIC_HOLD at hyst_en = 0 and reading dout (dout = 1: the trip lies below 0, raise
-     the code), then slow ramps at the last code with dout = 1 and the one above it; the code
-     whose linear-mode trip is closer to 0 is static_code (R4: within 1 LSB of the FSM's code).
-
-Prints `name = value` lines:
-  offset_mv      linear-mode trip (centre of the up and down trips) at code 100000, before trim
-  code           the FSM's code after done (trim5..trim0 as a binary number)
-  centre_mv      centre of the hysteresis window at that code (hyst_en = 1)
-  hyst_mv        width of that window
-  trip_hi_mv, trip_lo_mv   its rising and falling trips
-  cal_window_mv  width of the linear-mode window at code 100000 from forward and backward DC
-                 sweeps (run D, 5 uV steps; R1: must be 0)
-  lin_window_ramp_mv  the same window read on the fine ramps: the comparator's lag along the
-                 ramp (at tt 0.46, 0.28, 0.17, 0.10 mV at 0.2, 0.1, 0.05, 0.025 mV/us)
-  done_us        en to done in run A
-  fine_rate_mv_us  the largest input rate within SPAN of any measured fine trip; fine_passes
-  coarse_lag_hyst_mv, coarse_lag_lin_mv   how far the coarse trips lay outside the fine ones
-  sim_retries    runs repeated with a smaller time step after 'Timestep too small'
-  cpu_s          ngspice CPU time of the sample
-  static_code    only when the static search ran
-Exits non-zero, with a message on stderr, when a simulation fails or a figure can't be read.
-
-Polarity (architecture): dout = 1 when inp - inn lies above the trip; a higher code moves the
-trip toward more positive inp - inn.
-"""
+"""Trim bench of auburn-demod: the calibration loop the chip runs, then the trimmed window
+(runs and figures: reference manual, "trim")."""
 
 import argparse
 import os
@@ -109,8 +53,12 @@ T_HOLD = 2e-6              # s: hold before a ramp
 STATIC_HOLD = 8e-6         # s: settling at vd = 0 in a static decision
 STATIC_W = 3e-3            # V: static trip ramps from -W to +W and back at STATIC_RATE
 STATIC_RATE = 250.0        # V/s: 0.25 mV/us
-MAXSTEP = 250e-9           # s: largest time step (12.5 uV of vd at 0.05 mV/us; against 100 ns it moved
-                           # the tt trips by < 3 uV)
+MAXSTEP = 250e-9           # s: largest time step, but on the fine ramps
+MAXSTEP_RAMP = 1e-6        # s: on the fine ramps (vd is piecewise linear, so its value at dout's
+                           # crossing is exact; against 250 ns the trips moved by < 1.1 uV)
+RELTOL = 1e-4              # the FSM, fine, DC and static runs
+RELTOL_COARSE = 1e-3       # coarse runs only place runs C and D: trips within 0.04 mV of 1e-4's;
+                           # with a 1 us step too, one seed stopped on 'Timestep too small'
 
 DC_SPAN = 1e-3             # V: DC sweeps run from this far below the fine ramps' lower linear-mode
                            # trip to this far above their upper one
@@ -140,6 +88,10 @@ def run_ngspice(folder, name, deck_text):
 
 class BenchError(Exception):
     """A simulation that failed or a figure that can't be read: the bench exits non-zero."""
+
+
+class NoCrossing(BenchError):
+    """A DC sweep whose output never crosses the level: its span missed the trip."""
 
 
 # ------------------------------------------------------------------ waveform reading
@@ -250,6 +202,8 @@ def dc_trip(x, y, level):
     if len(x) != len(y) or len(x) < 2:
         raise BenchError("DC sweep: fewer than two points, or columns of unequal length")
     hits = [c[0] for c in ramp._cross(x, y, level)]
+    if not hits:
+        raise NoCrossing(f"DC sweep: no crossing of {level:.3g} V")
     if len(hits) != 1:
         raise BenchError(f"DC sweep: {len(hits)} crossings of {level:.3g} V, expected one")
     return hits[0]
@@ -339,7 +293,7 @@ class Bench:
         io = io.replace("$ROOT/build/cosim/cal_fsm.vvp", "./cal_fsm.vvp")
         (self.dir / "cal_fsm_io.spice").write_text(io)
 
-    def deck(self, title, vd, fsm, controls=None):
+    def deck(self, title, vd, fsm, controls=None, reltol=RELTOL):
         """The one circuit of every run; `fsm` True joins the control pins to the FSM and
         clocks it, False holds it in reset and joins them to `controls`."""
         vl = self.vddl
@@ -358,7 +312,7 @@ class Bench:
             f".include {self.netlist}",
             f".include {STDCELLS}",
             ".include cal_fsm_io.spice",
-            ".option method=gear reltol=1e-4",
+            f".option method=gear reltol={reltol:g}",
             "* a start for the operating point near the master diode's voltage: without it, 2 of",
             "* 120 mismatch samples once diverged there (ibias at -33 kV, then 'Timestep too small')",
             ".nodeset v(ibias)=0.85 v(vbn)=0.85",
@@ -544,61 +498,63 @@ def measure(env, fine=FINE_RATE, static=False):
     vd.step_to(-W_LIN, 100e-9)
     ctl.set(vd.t, False, TRIM_MID)
     t_b3, _ = ramp_updown(vd, W_LIN, COARSE_RATE)
-    b = bench.run("b_coarse", bench.deck("coarse windows", vd, False, ctl), vd.t, ["v(dout)"])
+    b = bench.run("b_coarse", bench.deck("coarse windows", vd, False, ctl, RELTOL_COARSE), vd.t,
+                  ["v(dout)"])
     coarse_hyst, _ = window_of(b, t_b1, t_b2, vddl)
     coarse_lin, _ = window_of(b, t_b3, None, vddl, linear=True)
 
-    # ---- C: fine ramps over each trip; a second pass if a trip lay outside its slow pass
-    est, lag = [coarse_hyst.hi, coarse_hyst.lo, coarse_lin.hi, coarse_lin.lo], LAG_MAX
+    # ---- C: fine ramps over the two trips of the FSM's code; a second pass if a trip lay
+    # outside its slow pass
+    est, lag = [coarse_hyst.hi, coarse_hyst.lo], LAG_MAX
     for attempt in (1, 2):
         ctl = Controls(vddl, True, code)
         vd = Pwl(est[1] - SPAN - lag - 3e-3).hold(T_HOLD)
         fine_leg(vd, est[0], +1, fine, lag)
         fine_leg(vd, est[1], -1, fine, lag)
-        t_c1 = vd.t
-        vd.ramp_to(est[3] - SPAN - lag - 3e-3, FAST_RATE)
-        ctl.set(vd.t, False, TRIM_MID)
-        vd.hold(T_HOLD)
-        t_c2 = vd.t
-        fine_leg(vd, est[2], +1, fine, lag)
-        fine_leg(vd, est[3], -1, fine, lag)
-        c = bench.run(f"c_fine{attempt}", bench.deck("fine windows", vd, False, ctl), vd.t, ["v(dout)"])
-        w_hyst, (th, xh) = window_of(c, 0.0, t_c1, vddl)
-        w_lin, (tl, xl) = window_of(c, t_c2, None, vddl, linear=True)
+        c = bench.run(f"c_fine{attempt}", bench.deck("fine window", vd, False, ctl), vd.t,
+                      ["v(dout)"], MAXSTEP_RAMP)
+        w_hyst, (th, xh) = window_of(c, 0.0, None, vddl)
         rate = max(ramp.max_rate_through(th, xh, w_hyst.t_hi, SPAN),
-                   ramp.max_rate_through(th, xh, w_hyst.t_lo, SPAN),
-                   ramp.max_rate_through(tl, xl, w_lin.t_hi, SPAN),
-                   ramp.max_rate_through(tl, xl, w_lin.t_lo, SPAN))
+                   ramp.max_rate_through(th, xh, w_hyst.t_lo, SPAN))
         if rate <= fine * 1.02:
             break
         if attempt == 2:
             raise BenchError(f"input rate {rate / 1e3:.3g} mV/us within {SPAN * 1e3:g} mV of a trip "
                              f"(allowed {fine / 1e3:.3g}) after two passes")
-        est, lag = [w_hyst.hi, w_hyst.lo, w_lin.hi, w_lin.lo], LAG_RETRY
+        est, lag = [w_hyst.hi, w_hyst.lo], LAG_RETRY
 
-    # ---- D: forward and backward DC sweeps at mid code in linear mode (R1: the calibration-mode
-    # window is 0 when A_cal < 1; a ramp cannot show it, since the comparator's lag along any
-    # ramp opens a window of its own). Hysteresis mode is not read this way: there Newton can
-    # leave a branch before its true trip (seen at slow), so its window comes from the ramps.
+    # ---- D: forward and backward DC sweeps at mid code in linear mode: the offset before trim
+    # (their centre) and R1's calibration-mode window (0 when A_cal < 1; a ramp cannot show it,
+    # since the comparator's lag along any ramp opens a window of its own). They span DC_SPAN
+    # about the coarse centre, or, if a sweep finds no trip there, the coarse trips and DC_SPAN
+    # beyond. Hysteresis mode is not read this way: there Newton can leave a branch before its
+    # true trip (seen at slow), so its window comes from the ramps.
     ctl_lin = Controls(vddl, False, TRIM_MID)
-    lin_up, lin_dn = bench.run_dc("d_dc_lin", bench.deck("DC sweeps, linear mode", Pwl(0.0).hold(1e-6),
-                                  False, ctl_lin), w_lin.lo - DC_SPAN, w_lin.hi + DC_SPAN,
-                                  DC_STEP, ["v(dout)"])
-    trips = [dc_trip(r["vd"], r["v(dout)"], vddl / 2) for r in (lin_up, lin_dn)]
-    cal_window = abs(trips[0] - trips[1])
+    lin_deck = bench.deck("DC sweeps, linear mode", Pwl(0.0).hold(1e-6), False, ctl_lin)
+    spans = [(coarse_lin.centre - DC_SPAN, coarse_lin.centre + DC_SPAN),
+             (coarse_lin.lo - DC_SPAN, coarse_lin.hi + DC_SPAN)]
+    for dc_pass, (v_from, v_to) in enumerate(spans, start=1):
+        lin_up, lin_dn = bench.run_dc(f"d_dc{dc_pass}", lin_deck, v_from, v_to, DC_STEP, ["v(dout)"])
+        try:
+            trips = [dc_trip(r["vd"], r["v(dout)"], vddl / 2) for r in (lin_up, lin_dn)]
+            break
+        except NoCrossing:
+            if dc_pass == len(spans):
+                raise BenchError(f"no linear-mode trip between {v_from * 1e3:.2f} and "
+                                 f"{v_to * 1e3:.2f} mV in the DC sweeps") from None
+    offset, cal_window = sum(trips) / 2, abs(trips[0] - trips[1])
 
     centre, width, hi, lo = hysteresis(w_hyst.hi, w_hyst.lo)
-    figures = [("offset_mv", w_lin.centre * 1e3), ("code", code), ("centre_mv", centre * 1e3),
+    figures = [("offset_mv", offset * 1e3), ("code", code), ("centre_mv", centre * 1e3),
                ("hyst_mv", width * 1e3), ("cal_window_mv", cal_window * 1e3),
-               ("lin_window_ramp_mv", w_lin.width * 1e3),
                ("trip_hi_mv", hi * 1e3), ("trip_lo_mv", lo * 1e3), ("done_us", (t_done - T_EN) * 1e6),
-               ("fine_rate_mv_us", rate / 1e3), ("fine_passes", attempt),
+               ("fine_rate_mv_us", rate / 1e3), ("fine_passes", attempt), ("dc_passes", dc_pass),
                ("coarse_lag_hyst_mv", (coarse_hyst.width - width) / 2 * 1e3),
-               ("coarse_lag_lin_mv", (coarse_lin.width - w_lin.width) / 2 * 1e3)]
+               ("coarse_lag_lin_mv", (coarse_lin.width - cal_window) / 2 * 1e3)]
 
     # ---- S: static search
     if static:
-        figures.append(("static_code", static_search(bench, vddl, w_lin.width)))
+        figures.append(("static_code", static_search(bench, vddl, cal_window)))
     figures += [("sim_retries", bench.retries), ("cpu_s", round(bench.cpu, 1))]
     return figures
 

@@ -271,11 +271,24 @@ def test_dc_trip_no_window_reads_zero_width():
     assert abs(t_up - t_dn) < 1e-9
 
 
-@pytest.mark.parametrize("y, match", [([0.0] * 5, "0 crossings"),
-                                      ([0.0, 1.2, 0.0, 1.2, 1.2], "3 crossings")])
-def test_dc_trip_needs_exactly_one_crossing(y, match):
-    with pytest.raises(tb.BenchError, match=match):
-        tb.dc_trip([0, 1, 2, 3, 4], y, VDDL / 2)
+def test_dc_trip_no_crossing_is_its_own_error():
+    # a sweep whose span missed the trip: the bench widens it once (NoCrossing), never reads 0
+    with pytest.raises(tb.NoCrossing, match="no crossing"):
+        tb.dc_trip([0, 1, 2, 3, 4], [0.0] * 5, VDDL / 2)
+
+
+def test_dc_trip_more_than_one_crossing_is_not_widened():
+    with pytest.raises(tb.BenchError, match="3 crossings") as info:
+        tb.dc_trip([0, 1, 2, 3, 4], [0.0, 1.2, 0.0, 1.2, 1.2], VDDL / 2)
+    assert not isinstance(info.value, tb.NoCrossing)
+
+
+def test_dc_offset_is_the_centre_of_the_two_sweeps():
+    # linear mode with a trip at -1.3 mV read from both senses: offset -1.3 mV, window 0
+    xs = [i * 1e-5 for i in range(-300, 101)]
+    y = [VDDL if x > -1.3e-3 else 0.0 for x in xs]
+    trips = [tb.dc_trip(xs, y, VDDL / 2), tb.dc_trip(xs[::-1], y[::-1], VDDL / 2)]
+    assert sum(trips) / 2 == pytest.approx(-1.3e-3, abs=1e-5)     # not +1.3 (sign), not -0.65
 
 
 def test_read_dc_missing_and_garbled(tmp_path):

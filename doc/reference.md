@@ -176,19 +176,22 @@ Every deck of a sample holds the same circuit, so every run draws the same misma
 | run | what it does |
 |---|---|
 | A, FSM | en at 2 us, calibration at vd = 0; the code is read 1 us after done |
-| B, coarse | up and down ramps at 2 mV/us at the FSM's code (hysteresis on) and at code 100000 (hysteresis off) |
-| C, fine | 0.05 mV/us from 5 mV before each coarse trip to 2 mV past it, 2 mV/us elsewhere; a second pass on the first one's trips if the rate check fails |
-| D, DC | forward and backward DC sweeps in linear mode at code 100000: cal_window_mv, 0 when no latch is left |
+| B, coarse | up and down ramps at 2 mV/us at the FSM's code (hysteresis on) and at code 100000 (hysteresis off); reltol 1e-3, as it only places runs C and D |
+| C, fine | at the FSM's code, hysteresis on: 0.05 mV/us from 5 mV before each coarse trip to 2.5 mV past it, 2 mV/us elsewhere; a second pass on the first one's trips if the rate check fails |
+| D, DC | forward and backward DC sweeps (5 uV steps) in linear mode at code 100000, over 1 mV either side of the coarse centre (once more over the coarse trips and 1 mV beyond if a sweep finds no trip): offset_mv and cal_window_mv, 0 when no latch is left |
 | S, static | at the nominal seed, a bisection of the code holding vd = 0; static_code is within 1 LSB of the FSM's |
+
+Runs A, C, D and S use gear at reltol 1e-4; the largest step is 1 us on the fine ramps of C
+(vd is piecewise linear, so its value at dout's crossing is exact) and 250 ns elsewhere.
 
 | figure | definition |
 |---|---|
-| offset_mv | linear-mode trip at code 100000, before trim |
+| offset_mv | linear-mode trip at code 100000, before trim: the centre of the two DC sweeps' trips |
 | code | the FSM's code after done |
 | centre_mv, hyst_mv | centre and width of the window at that code, hysteresis on |
 | trip_hi_mv, trip_lo_mv | its rising and falling trips |
-| cal_window_mv | linear-mode window from the DC sweeps |
-| lin_window_ramp_mv | the same window on the fine ramps (the comparator's lag) |
+| cal_window_mv | linear-mode window from the DC sweeps; dc_passes, the sweeps' spans tried |
+| coarse_lag_hyst_mv, coarse_lag_lin_mv | how far each coarse trip lay outside the fine (hysteresis) or DC (linear) one |
 | done_us | en to done in run A |
 | fine_rate_mv_us, fine_passes | the largest input rate within 2 mV of a measured fine trip (0.05 mV/us wanted), and the passes |
 | sim_retries, cpu_s | runs repeated with a smaller step, and ngspice CPU time |
@@ -240,6 +243,27 @@ The DAC's output current (tp less tn) over its 64 codes, with tp and tn held at 
 the comparator pair's drains (a replica: half the tail less the DAC's half scale through a
 cascode into the load diodes). Prints dnl_min_lsb, dnl_max_lsb, inl_max_lsb, lsb_na, and the
 replica's voltages.
+
+### peakdet (row env_fall_slew; design review R10, R19)
+
+The peak detector with the lpf attached. Its bias is a copy of the comparator's master diode
+(sg13_hv_nmos w=1u l=4u) fed by 1 uA from its own copy of vdd, so idd_pd_ua counts the peak
+detector alone. The carrier, a 10 MHz sine at 0 V DC, amplitude vpk times the factor on node
+mod, comes through Rs = 1 kohm and 0.5 pF of pad. env and mean carry the comparator's input
+gates (50 fF each) and 8 fF of wire each. One run for each peak amplitude, 0.25, 0.4 and 1.2 V:
+
+| time | event | figures |
+|---|---|---|
+| 0-1 us | supplies ramp up; tie = 1 (vddl through 1 kohm, 5 ns edges) | |
+| 8 us | tie released | |
+| 25.8-26.8 us | steady | env_cm_*_v, ripple_*_mv (10 MHz on env, peak to peak), idd_*_ua; startup_*_us: the last time env lay more than 1 mV from its steady value |
+| 27 us | carrier down by 10% (0.19 us 10-90% edge) | gain_* = d(env) / d(carrier peak), from env at 29.5-30 us |
+| 32 us | carrier down to 30% of vpk | fall_slew_v_per_us (1.2 V): env's drop from 0.5 to 1.5 us after the step's 50% point (each end a 0.1 us mean, one carrier cycle), over that 1 us |
+
+The fixed window makes a weak sink read a slew, never a failed measure, and a fall that ends
+early reads low, never high. The modulation ramps start off the carrier's negative peaks (a ramp
+starting on one stopped ngspice with a too-small time step). ripple_mv, idd_pd_ua and
+startup_us are the worst of the three amplitudes.
 
 ### lpf (design review R3, R9, R18)
 
