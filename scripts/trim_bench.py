@@ -56,7 +56,9 @@ STATIC_RATE = 250.0        # V/s: 0.25 mV/us
 MAXSTEP = 250e-9           # s: largest time step, but on the fine ramps
 MAXSTEP_RAMP = 1e-6        # s: on the fine ramps (vd is piecewise linear, so its value at dout's
                            # crossing is exact; against 250 ns the trips moved by < 1.1 uV)
-RELTOL = 1e-4              # the FSM, fine, DC and static runs
+RELTOL = 1e-4              # the fine, DC and static runs
+RELTOL_FSM = 3e-4          # the FSM run, as in the link: the same codes as 1e-4 on 6 of 6 seeds
+                           # at tt, with 19% fewer time points
 RELTOL_COARSE = 1e-3       # coarse runs only place runs C and D: trips within 0.04 mV of 1e-4's;
                            # with a 1 us step too, one seed stopped on 'Timestep too small'
 
@@ -480,7 +482,7 @@ def measure(env, fine=FINE_RATE, static=False):
 
     # ---- A: the FSM calibrates at vd = 0
     vd = Pwl(0.0).hold(CAL_STOP)
-    a = bench.run("a_fsm", bench.deck("FSM calibration at vd = 0", vd, fsm=True), vd.t,
+    a = bench.run("a_fsm", bench.deck("FSM calibration at vd = 0", vd, True, reltol=RELTOL_FSM), vd.t,
                   ["v(dout)", "v(done)", "v(hyst_en)"] + trims)
     ta = a[a.names[0]]
     t_done = first_rise(ta, a["v(done)"], vddl / 2, after=T_EN)

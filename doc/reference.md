@@ -181,7 +181,7 @@ Every deck of a sample holds the same circuit, so every run draws the same misma
 | D, DC | forward and backward DC sweeps (5 uV steps) in linear mode at code 100000, over 1 mV either side of the coarse centre (once more over the coarse trips and 1 mV beyond if a sweep finds no trip): offset_mv and cal_window_mv, 0 when no latch is left |
 | S, static | at the nominal seed, a bisection of the code holding vd = 0; static_code is within 1 LSB of the FSM's |
 
-Runs A, C, D and S use gear at reltol 1e-4; the largest step is 1 us on the fine ramps of C
+Runs C, D and S use gear at reltol 1e-4, run A at 3e-4 (the link's); the largest step is 1 us on the fine ramps of C
 (vd is piecewise linear, so its value at dout's crossing is exact) and 250 ns elsewhere.
 
 | figure | definition |
