@@ -48,8 +48,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - ramp overshoot inflates the hysteresis
      - medium
      - 0.05 mV/us within 2 mV of each trip
-     - half-rate runs on the first circuit moved hyst_mv 0.15 / 0.14 / 0.18 mV (< 0.2); ramp
-       reader's pytest cases
+     - half-rate runs moved hyst_mv 0.15 / 0.14 / 0.18 mV on the first circuit and 0.177 /
+       0.163 / 0.187 mV on the drawn core (tt / slow / fast, < 0.2); ramp reader's pytest cases
    * - R6
      - a fixed-delay model misses the minimum depth
      - medium

@@ -281,6 +281,30 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   not be opened; with no co-simulator the mismatch runs hung. Fix: the run folder gets a link
   `cal_fsm.vvp` and the deck names it relatively (as signoff does for the link and calib decks);
   'Unable to open input file' and a co-simulator port-count mismatch in a log now fail the run.
+- **CI over its 30 min aim (39.9 min for f596215), the trim bench its largest share** (ci_time,
+  attempt 1, bench only). 120 trim samples ran about 80 s of CPU each (tt, sample 1: A, the FSM
+  run, 2408 time points; B, coarse, 1328; C, fine, 3297 over four trips; D, DC, 2 x 434), against
+  seven link runs of 7-10 min. Changes (commits 8c39475 and the next): the offset before trim is
+  the centre of the DC sweeps' trips (exact static trips) in place of the linear-mode fine ramps,
+  so run C covers the two hysteresis trips only; the DC sweeps span 1 mV either side of the
+  coarse linear-mode centre (once more over the coarse trips if a sweep finds none); run B at
+  reltol 1e-3 (it only places runs C and D: its trips moved by < 0.04 mV against 1e-4 on sample
+  1); the fine ramps at a 1 us largest step (vd is piecewise linear; trips moved by < 1.1 uV
+  against 250 ns); run A at reltol 3e-4, the link's (codes equal to 1e-4's on 6 of 6 seeds at
+  tt, samples 3, 7, 11, 19, 23, 31; 2114 against 2601 points). Tried and dropped: run B with a
+  1 us step as well stopped on 'Timestep too small' at ibias on sample 1 (retried at 250 ns);
+  KLU in place of SPARSE on the first 50 us of the link at tt (`.option klu`): 143 s against
+  147 s, the same done time and env to 0.1 uV. Same seeds, old against new (tt): sample 1
+  offset 0.0609 -> 0.0501 mV, centre -0.0386 -> -0.0383 mV, hyst 12.786 -> 12.784 mV; sample 2
+  offset -1.3618 -> -1.3693, centre -0.5838 -> -0.5835, hyst 11.744 -> 11.742 mV (the offset
+  moves by the ramps' residual lag, 7-11 uV). Nominal seed (`signoff sim
+  signoff/auburn_demod.toml trim --corner tt,slow,fast --samples 0 -j 2 --out
+  build/signoff/r5-full`, 2026-12-24, commit 8c39475): hyst 10.376 / 9.103 / 11.738 mV, centre
+  -0.575 / -0.489 / -0.706 mV, code 31, static_code 32, as in the CI run of f596215.
+- **R5 on the drawn core and the new trim bench**: the same at half the fine rate (0.025 mV/us;
+  a scratch copy of the configuration, build/trim_half.toml, whose trim command adds
+  `--half-rate`; `--out build/signoff/r5-half`): hyst 10.199 / 8.940 / 11.551 mV, so halving the
+  rate moves it by 0.177 / 0.163 / 0.187 mV at tt / slow / fast (< 0.2 mV).
 
 ## layout
 - **trimdac sheet redrawn as a circuit diagram (R13)**, 2026-12-23: reference on the left, bit
