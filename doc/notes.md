@@ -301,6 +301,15 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   signoff/auburn_demod.toml trim --corner tt,slow,fast --samples 0 -j 2 --out
   build/signoff/r5-full`, 2026-12-24, commit 8c39475): hyst 10.376 / 9.103 / 11.738 mV, centre
   -0.575 / -0.489 / -0.706 mV, code 31, static_code 32, as in the CI run of f596215.
+- **The new trim bench over 40 seeds a corner** (`signoff sim signoff/auburn_demod.toml trim
+  --corner tt,slow,fast -j 4 --out build/signoff/trim40`, 2026-12-24, commit ecdcec3 with the
+  FSM run at 3e-4; two helpers' runs shared the machine): 123 runs, 37.8 min wall, ngspice CPU
+  47.5-85.6 s a sample (mean 62 s); every DC sweep found its trip in the first span, 9 of 120
+  samples took a second fine pass, one a retried run. hyst_mv 8.28-12.78 / 7.05-11.42 /
+  9.74-14.11 mV, centre_mv -1.25..+0.48 / -1.31..+0.24 / -1.51..+0.23 mV, offset_mv
+  -3.38..+2.83 / -3.34..+2.75 / -3.39..+2.93 mV at tt / slow / fast, against 8.28-12.79 /
+  7.05-11.42 / 9.74-14.11, -1.25..+0.48 / -1.31..+0.24 / -1.52..+0.23 and -3.37..+2.84 /
+  -3.34..+2.75 / -3.37..+2.95 mV in the CI run of f596215 (old bench, same core).
 - **R5 on the drawn core and the new trim bench**: the same at half the fine rate (0.025 mV/us;
   a scratch copy of the configuration, build/trim_half.toml, whose trim command adds
   `--half-rate`; `--out build/signoff/r5-half`): hyst 10.199 / 8.940 / 11.551 mV, so halving the
