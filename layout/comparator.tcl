@@ -17,8 +17,11 @@ set pair {
 }
 # loads M3/M4 and cross fingers M10/M20 with the hysteresis fingers, interdigitated: the right
 # half mirrors the left with tn and tp exchanged (centroids of M10, M20 at the centre, M3, M4
-# within 0.07 of a pitch, the hysteresis fingers within 0.5), a dummy at each end
-set half {M20 M10 M20 M10 M4 M10 M3 M20 M3 M4 M3 M4 M10h M20h M3}
+# within 0.07 of a pitch, the hysteresis fingers within 0.5; second moments about the centre
+# equal for M10/M20 and for M3/M4), a dummy at each end. Fingers whose gates are on the same
+# node sit side by side (gates on tp, tn: p p p p n n n n n n n n p p p | n n n p p p p p p p p
+# n n n n), so only 7 of the 31 poly gaps lie between tp and tn (0.33 fF each at this pitch)
+set half {M4 M20 M4 M20h M10h M3 M10 M3 M3 M10 M3 M10 M20 M20 M4}
 set partner {M3 M4 M4 M3 M10 M20 M20 M10 M10h M20h M20h M10h}
 array set pin {
     M3 {tn tn vss}  M4 {tp tp vss}  M10 {tp tn vss}  M20 {tn tp vss}
@@ -62,14 +65,15 @@ set pmisc {
     MLI2 pmos 2 0.5 hbl hyst_en vddl vddl
 }
 # rows bottom to top, each with its turn: 1 = devices turned 90 degrees (gate length upright,
-# drain up, source strapped to the ring, which must be its body), for a short load row
-set rows [list [list 0 $pair] [list 1 $load] [list 0 $nmisc] [list 0 $pmisc]]
+# drain up, source strapped to the ring, which must be its body), for a short load row; 2 = turned
+# and ringless, the whole row in one shared guard ring, each gate contacted once (on the right)
+set rows [list [list 0 $pair] [list 2 $load] [list 0 $nmisc] [list 0 $pmisc]]
 set ports {inp inn out dp dn hyst_en ibias vbn vdd vddl vss}
 
 # ---- generated cells; rppd is read back from a GDS that holds its EXTBlock (Magic writes none)
-proc devcell {type w l} {
+proc devcell {type w l {shared 0}} {
     global cells out
-    set key "$type $w $l"
+    set key "$type $w $l $shared"
     if {[info exists cells($key)]} {return $cells($key)}
     if {$type eq "rppd"} {
         set g [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 1]
@@ -84,6 +88,11 @@ t.shapes(l.layer(111, 0)).insert(db.DBox(-$x, -$y, $x, $y))
 l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
         gds readonly true
         gds read $out/$c.gds
+    } elseif {$shared} {
+        # a finger of the shared-ring row: no ring of its own, one minimum gate contact (its poly
+        # head and metal beside the gate are the load nodes' largest wiring)
+        set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 0 topc 1 botc 0 \
+            polycov 10 viagate 10]
     } else {
         # long gates: contacts on a third of the gate only, less metal on tp and tn
         set pc [expr {$l >= 4 ? 30 : 100}]
@@ -94,7 +103,9 @@ l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
     return $c
 }
 # half sizes between ring centre lines
-proc geom {type w l} {
+proc geom {type w l {shared 0}} {
+    global PITCH
+    if {$shared} {return [list [expr {$l / 2.0 + 0.7}] [expr {$PITCH / 2.0}]]}
     if {$type eq "rppd"} {return [list [expr {$w / 2.0 + 0.56}] [expr {$l / 2.0 + 0.99}]]}
     return [list [expr {$l / 2.0 + 0.7}] [expr {$w / 2.0 + 0.59}]]
 }
@@ -104,6 +115,9 @@ set TP 0.6 ;# track pitch
 set TW 0.3 ;# track width
 set SW 0.2 ;# stub width
 set GAP 3.0 ;# between rings of different devices in a row
+set PITCH 1.26 ;# finger pitch in the shared ring: poly heads 0.21 apart
+set REND 1.15 ;# shared ring's centre line from the end fingers' centres (pSD.j margin)
+set XOFF 0.095 ;# a ringless finger's active centre lies this far left of its cell's origin
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -119,25 +133,31 @@ proc parse {row} {
     }
     return $devs
 }
-foreach row $rows {foreach dv [parse [lindex $row 1]] {lassign $dv nm t w l; devcell $t $w $l}}
+foreach row $rows {
+    set sh [expr {[lindex $row 0] == 2}]
+    foreach dv [parse [lindex $row 1]] {lassign $dv nm t w l; devcell $t $w $l $sh}
+}
 # place rows in x first: stubs per channel (up from row i into channel i + 1, down into i)
 set nrows [llength $rows]
 for {set i 0} {$i <= $nrows} {incr i} {set up($i) {}; set dn($i) {}; set bd($i) {}}
 for {set i 0} {$i < $nrows} {incr i} {
     set x 0.0; set prev ""; set hmax 0.0
     lassign [lindex $rows $i] rot($i) row
+    set sh [expr {$rot($i) == 2}]
     foreach dv [parse $row] {
         lassign $dv nm t w l d g s b gd
-        lassign [geom $t $w $l] hx hy
+        lassign [geom $t $w $l $sh] hx hy
         if {$rot($i)} {lassign [list $hy $hx] hx hy}
-        set key "$t $w $l"
+        set key "$t $w $l $sh"
         if {$prev ne "" && $prev ne $key} {set x [expr {$x + $GAP}]}
+        if {$sh && $prev eq ""} {set ringxl($i) $x; set x [expr {$x + $REND - $hx}]}
         set cx [expr {$x + $hx}]
         lappend devx($i) [list $nm $cells($key) $cx $hy $t $w $l $d $g $s $b $gd [expr {$prev ne $key}]]
         set hmax [expr {max($hmax, 2 * $hy)}]
         set x [expr {$cx + $hx}]
         set prev $key
     }
+    if {$sh} {set x [expr {$x + $REND - $hx}]; set ringxr($i) $x; set x [expr {$x + 0.15}]}
     set rowh($i) $hmax
     set rowx($i) $x
 }
@@ -161,6 +181,17 @@ for {set i 0} {$i < $nrows} {incr i} {
             }
             lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
             lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
+            if {$rot($i) == 2} {
+                # the shared ring's contact strip below is metal1 along the row; one body stub
+                # rises from the ring's top side, where the row above takes its body down
+                if {$first} {
+                    set bx [expr {$ringxl($i) + 0.4}]; set by [expr {$cy + $hy}]
+                    lappend up([expr {$i + 1}]) [list $b $bx [expr {$by - 0.15}]]
+                    lappend m1($i) [list [expr {$ringxl($i) - 0.08}] [expr {$by - 0.105}] [expr {$bx + 0.16}] [expr {$by + 0.105}]]
+                    lappend v1($i) [list $bx $by]
+                }
+                continue
+            }
             lappend m1($i) [list [expr {$cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 + 0.6}] [expr {$cy - $l / 2.0 - 0.62}]]
             if {$first} {
                 set bx [expr {$cx - $hx}]; set by [expr {$cy + $hy - 0.21}]
@@ -213,6 +244,7 @@ for {set i 0} {$i <= $nrows} {incr i} {
     foreach n {out pm} {if {$n in $u} {lappend q $n -}}
     if {$q ne ""} {set u [concat - $q [lmap n $u {expr {$n in {tp tn out pm} ? [continue] : $n}}]]}
     set tracks($i) [concat $u $dw $bb]
+    puts "channel $i: $tracks($i)"
 }
 load comparator -silent
 set y 0.0
@@ -234,8 +266,32 @@ for {set i 0} {$i < $nrows} {incr i} {
         lassign $dv nm cell cx hy
         set cy [expr {$rowy($i) + $hy}]
         box values [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
+        if {$rot($i) == 2} {
+            set ox [expr {$cx + $XOFF}]
+            box values [format %.3fum $ox] [format %.3fum $cy] [format %.3fum $ox] [format %.3fum $cy]
+        }
         if {$rot($i)} {getcell $cell 90 child 0 0} else {getcell $cell child 0 0}
         identify $nm
+    }
+    if {$rot($i) == 2} {
+        # the shared guard ring: tap 0.3 um wide on the centre lines, a contact strip in each side
+        set xl $ringxl($i); set xr $ringxr($i)
+        set yb $rowy($i); set yt [expr {$rowy($i) + $rowh($i)}]
+        rect pwell [expr {$xl - 0.46}] [expr {$yb - 0.46}] [expr {$xr + 0.46}] [expr {$yt + 0.46}]
+        foreach {a b c d} [list $xl $yb $xr $yb  $xl $yt $xr $yt  $xl $yb $xl $yt  $xr $yb $xr $yt] {
+            rect hvpsubdiff [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
+        }
+        foreach yy [list $yb $yt] {
+            rect hvpsubdiffcont [expr {$xl + 0.31}] [expr {$yy - 0.08}] [expr {$xr - 0.31}] [expr {$yy + 0.08}]
+        }
+        foreach xx [list $xl $xr] {
+            rect hvpsubdiffcont [expr {$xx - 0.08}] [expr {$yb + 0.31}] [expr {$xx + 0.08}] [expr {$yt - 0.31}]
+            foreach yy [list $yb $yt] {
+                rect metal1 [expr {$xx - 0.08}] [expr {$yy - 0.08}] [expr {$xx + 0.08}] [expr {$yy + 0.08}]
+                rect metal1 [expr {min($xx, $xx + ($xx == $xl ? 0.39 : -0.39))}] [expr {$yy - 0.08}] [expr {max($xx, $xx + ($xx == $xl ? 0.39 : -0.39))}] [expr {$yy + 0.08}]
+                rect metal1 [expr {$xx - 0.08}] [expr {min($yy, $yy + ($yy == $yb ? 0.39 : -0.39))}] [expr {$xx + 0.08}] [expr {max($yy, $yy + ($yy == $yb ? 0.39 : -0.39))}]
+            }
+        }
     }
     if {[info exists m1($i)]} {foreach r $m1($i) {lassign $r a b c d; rect metal1 $a [expr {$b + $rowy($i)}] $c [expr {$d + $rowy($i)}]}}
     if {[info exists v1($i)]} {foreach r $v1($i) {lassign $r a b; via via1 $a [expr {$b + $rowy($i)}]}}
