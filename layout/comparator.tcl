@@ -42,8 +42,8 @@ set nmisc {
     M6_0 nmos 0.3 2.7 pm tp vss vss
     M6_1 nmos 0.3 2.7 pm tp vss vss
     M5_1 nmos 0.3 2.7 out tn vss vss
-    MS10 nmos 1 0.5 tp hyst_hv h10 vss
-    MS20 nmos 1 0.5 tn hyst_hv h20 vss
+    MS10 nmos 1 0.5 tp hyst_hv h10 vss sdown
+    MS20 nmos 1 0.5 tn hyst_hv h20 vss sdown
     MLI1 nmos 1 0.5 hbl hyst_en vss vss
     MB0 nmos 1 4 ibias vbn vss vss
     MNB1 nmos 1 4 pb vbn vss vss
@@ -118,6 +118,7 @@ set GAP 3.0 ;# between rings of different devices in a row
 set PITCH 1.26 ;# finger pitch in the shared ring: poly heads 0.21 apart
 set REND 1.15 ;# shared ring's centre line from the end fingers' centres (pSD.j margin)
 set XOFF 0.095 ;# a ringless finger's active centre lies this far left of its cell's origin
+array set RT {tp 2.75 tn 1.2} ;# in-row tracks of the shared-ring row, above the fingers' centre
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -128,7 +129,8 @@ proc parse {row} {
     set i 0
     while {$i < [llength $row]} {
         set d [lrange $row $i [expr {$i + 7}]]
-        if {[lindex $row [expr {$i + 8}]] eq "gdown"} {lappend d 1; incr i 9} else {lappend d 0; incr i 8}
+        set f [lindex $row [expr {$i + 8}]]
+        if {$f eq "gdown"} {lappend d 1; incr i 9} elseif {$f eq "sdown"} {lappend d 2; incr i 9} else {lappend d 0; incr i 8}
         lappend devs $d
     }
     return $devs
@@ -166,6 +168,51 @@ for {set i 0} {$i < $nrows} {incr i} {
     foreach dv $devx($i) {
         lassign $dv nm cell cx hy t w l d g s b gd first
         set cy $hy
+        if {$rot($i) == 2} {
+            # shared ring: tp and tn run on metal3 over the fingers (tp above the drain pads, tn at
+            # a quarter of the gate from its top), so each finger meets them through a short metal2
+            # stub and a via2; a tn drain steps down on the pad's left half, away from the gate stub
+            if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
+            if {$l < 2} {error "$nm: turned devices are drawn for l >= 2 um"}
+            lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + 0.1}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + 0.615}]]
+            lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
+            lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
+            set gx [expr {$cx + $w / 2.0 + 0.29}]
+            set ytop [expr {$cy + $l / 2.0 + 0.09}]
+            if {$d in {tp tn}} {
+                set ty [expr {$cy + $RT($d)}]
+                if {$ty > $ytop + 0.2} {
+                    lappend rs($i) [list $d $cx [expr {$ytop - 0.2}] [expr {$ty + 0.15}]]
+                    lappend rv($i) [list $d $cx $ty]
+                } else {
+                    set dx [expr {$cx - 0.12}]
+                    lappend rs($i) [list $d $dx [expr {$ty - 0.15}] [expr {$ytop + 0.2}]]
+                    lappend rv($i) [list $d $dx $ty]
+                }
+            } else {
+                lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
+            }
+            if {$g in {tp tn}} {
+                set ty [expr {$cy + $RT($g)}]
+                lappend rs($i) [list $g $gx [expr {$cy + 0.3}] [expr {$ty + 0.15}]]
+                lappend rv($i) [list $g $gx $ty]
+            } elseif {$d eq $g} {
+                # a dummy: gate joined to the drain pad beside the device
+                lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.19}] [expr {$cy + 0.3}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 + 0.29}]]
+                lappend m2fill($i) [list $cx [expr {$cy + $l / 2.0 + 0.09}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 + 0.29}]]
+            } else {
+                lappend up([expr {$i + 1}]) [list $g $gx [expr {$cy + 0.3}]]
+            }
+            # the shared ring's contact strip below is metal1 along the row; one body stub
+            # rises from the ring's top side, where the row above takes its body down
+            if {$first} {
+                set bx [expr {$ringxl($i) + 0.4}]; set by [expr {$cy + $hy}]
+                lappend up([expr {$i + 1}]) [list $b $bx [expr {$by - 0.15}]]
+                lappend m1($i) [list [expr {$ringxl($i) - 0.08}] [expr {$by - 0.105}] [expr {$bx + 0.16}] [expr {$by + 0.105}]]
+                lappend v1($i) [list $bx $by]
+            }
+            continue
+        }
         if {$rot($i)} {
             # turned: drain pad on top, gate bar on the right, source strapped to the ring below
             if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
@@ -181,17 +228,6 @@ for {set i 0} {$i < $nrows} {incr i} {
             }
             lappend m2fill($i) [list [expr {$cx - $w / 2.0 + 0.03}] [expr {$cy - $l / 2.0 - 0.45}] [expr {$cx + $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 - 0.09}]]
             lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
-            if {$rot($i) == 2} {
-                # the shared ring's contact strip below is metal1 along the row; one body stub
-                # rises from the ring's top side, where the row above takes its body down
-                if {$first} {
-                    set bx [expr {$ringxl($i) + 0.4}]; set by [expr {$cy + $hy}]
-                    lappend up([expr {$i + 1}]) [list $b $bx [expr {$by - 0.15}]]
-                    lappend m1($i) [list [expr {$ringxl($i) - 0.08}] [expr {$by - 0.105}] [expr {$bx + 0.16}] [expr {$by + 0.105}]]
-                    lappend v1($i) [list $bx $by]
-                }
-                continue
-            }
             lappend m1($i) [list [expr {$cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 + 0.6}] [expr {$cy - $l / 2.0 - 0.62}]]
             if {$first} {
                 set bx [expr {$cx - $hx}]; set by [expr {$cy + $hy - 0.21}]
@@ -209,8 +245,12 @@ for {set i 0} {$i < $nrows} {incr i} {
             set sx [expr {$l / 2.0 + 0.24}]
             set yp [expr {$cy - $w / 2.0 + 0.03}]
             lappend up([expr {$i + 1}]) [list $d [expr {$cx - $sx}] $yp]
-            lappend up([expr {$i + 1}]) [list $s [expr {$cx + $sx}] $yp]
-            if {$gd} {
+            if {$gd == 2} {
+                lappend dn($i) [list $s [expr {$cx + $sx}] [expr {$cy + $w / 2.0 - 0.03}]]
+            } else {
+                lappend up([expr {$i + 1}]) [list $s [expr {$cx + $sx}] $yp]
+            }
+            if {$gd == 1} {
                 lappend dn($i) [list $g $cx [expr {$cy - $w / 2.0 - 0.1}]]
             } else {
                 lappend up([expr {$i + 1}]) [list $g $cx [expr {$cy + $w / 2.0 + 0.1}]]
@@ -244,6 +284,10 @@ for {set i 0} {$i <= $nrows} {incr i} {
     foreach n {out pm} {if {$n in $u} {lappend q $n -}}
     if {$q ne ""} {set u [concat - $q [lmap n $u {expr {$n in {tp tn out pm} ? [continue] : $n}}]]}
     set tracks($i) [concat $u $dw $bb]
+    # the hysteresis fingers' drains (on tp and tn through the switches) apart, vss between them
+    if {"h10" in $tracks($i) && "h20" in $tracks($i) && "vss" in $tracks($i)} {
+        set tracks($i) [concat - h10 - vss - h20 - [lmap n $tracks($i) {expr {$n in {h10 h20 vss -} ? [continue] : $n}}]]
+    }
     puts "channel $i: $tracks($i)"
 }
 load comparator -silent
@@ -378,8 +422,32 @@ for {set i 0} {$i <= $nrows} {incr i} {
         if {$net in {tp tn}} {set trk($net) [list $spinex($net) $ty]}
     }
 }
+# in-row stubs, vias and tracks of the shared-ring row; tp and tn meet their spines there
+for {set i 0} {$i < $nrows} {incr i} {
+    if {![info exists rs($i)]} continue
+    foreach st $rs($i) {
+        lassign $st net x y1 y2
+        set y1 [expr {$y1 + $rowy($i)}]; set y2 [expr {$y2 + $rowy($i)}]
+        rect metal2 [expr {$x - $SW / 2}] $y1 [expr {$x + $SW / 2}] $y2
+        lappend m2 [list $net $x $y1 $y2]
+    }
+    foreach net {tp tn} {set rx1($net) $spinex($net); set rx2($net) $spinex($net)}
+    foreach vv $rv($i) {
+        lassign $vv net x ty
+        set ty [expr {$ty + $rowy($i)}]
+        via via2 $x $ty
+        set rty($net) $ty
+        set rx1($net) [expr {min($rx1($net), $x)}]; set rx2($net) [expr {max($rx2($net), $x)}]
+    }
+    foreach net {tp tn} {
+        rect metal3 [expr {$rx1($net) - 0.15}] [expr {$rty($net) - $TW / 2}] [expr {$rx2($net) + 0.15}] [expr {$rty($net) + $TW / 2}]
+        via via3 $spinex($net) $rty($net)
+        lappend rowtrk($net) $rty($net)
+    }
+}
 foreach net [array names spinex] {
     set ys {}
+    if {[info exists rowtrk($net)]} {lappend ys {*}$rowtrk($net)}
     foreach i $netch($net) {lappend ys $tracky($i,$net)}
     set x $spinex($net)
     rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
