@@ -20,7 +20,7 @@ set pair {
 # within 0.07 of a pitch, the hysteresis fingers within 0.5; second moments about the centre
 # equal for M10/M20 and for M3/M4), a dummy at each end. Fingers whose gates are on the same
 # node sit side by side (gates on tp, tn: p p p p n n n n n n n n p p p | n n n p p p p p p p p
-# n n n n), so only 7 of the 31 poly gaps lie between tp and tn (0.33 fF each at this pitch)
+# n n n n), so only 5 of the 31 poly gaps lie between tp and tn (0.33 fF each at this pitch)
 set half {M4 M20 M4 M20h M10h M3 M10 M3 M3 M10 M3 M10 M20 M20 M4}
 set partner {M3 M4 M4 M3 M10 M20 M20 M10 M10h M20h M20h M10h}
 array set pin {
@@ -94,8 +94,9 @@ l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
         set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 0 topc 1 botc 0 \
             polycov 10 viagate 10]
     } else {
-        # long gates: contacts on a third of the gate only, less metal on tp and tn
-        set pc [expr {$l >= 4 ? 30 : 100}]
+        # long gates: contacts on a third of the gate only, less metal on tp and tn; M5/M6 (l 2.7,
+        # gates on tn/tp): a minimum contact at each end (2.0 -> 1.0 fF a gate)
+        set pc [expr {$l >= 4 ? 30 : ($l >= 2 ? 10 : 100)}]
         set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 1 topc 1 botc 1 \
             polycov $pc viagate $pc]
     }
@@ -118,7 +119,8 @@ set GAP 3.0 ;# between rings of different devices in a row
 set PITCH 1.26 ;# finger pitch in the shared ring: poly heads 0.21 apart
 set REND 1.15 ;# shared ring's centre line from the end fingers' centres (pSD.j margin)
 set XOFF 0.095 ;# a ringless finger's active centre lies this far left of its cell's origin
-array set RT {tp 2.75 tn 1.2} ;# in-row tracks of the shared-ring row, above the fingers' centre
+array set RT {tp 2.75} ;# in-row track of the shared-ring row, above the fingers' centre
+array set XSTART {2 1.3} ;# the switches' source stubs down to h10, h20 clear of the load row's stubs
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -143,7 +145,7 @@ foreach row $rows {
 set nrows [llength $rows]
 for {set i 0} {$i <= $nrows} {incr i} {set up($i) {}; set dn($i) {}; set bd($i) {}}
 for {set i 0} {$i < $nrows} {incr i} {
-    set x 0.0; set prev ""; set hmax 0.0
+    set x [expr {[info exists XSTART($i)] ? $XSTART($i) : 0.0}]; set prev ""; set hmax 0.0
     lassign [lindex $rows $i] rot($i) row
     set sh [expr {$rot($i) == 2}]
     foreach dv [parse $row] {
@@ -163,15 +165,46 @@ for {set i 0} {$i < $nrows} {incr i} {
     set rowh($i) $hmax
     set rowx($i) $x
 }
+# gate blocks of the shared-ring row: runs of side-by-side fingers whose gates are on tp or on tn;
+# each block's riser is the finger nearest its middle whose drain is on the block's node
+set SY [expr {4.5 / 2.0 + 0.7 + 0.35}] ;# gate straps' centre line above the row base
+for {set i 0} {$i < $nrows} {incr i} {
+    if {$rot($i) != 2} continue
+    set k -1; set prevg ""
+    foreach dv $devx($i) {
+        lassign $dv nm cell cx hy t w l d g
+        if {$g ni {tp tn}} {set prevg ""; continue}
+        if {$g ne $prevg} {incr k; set blkg($i,$k) $g}
+        set blk($nm) $k
+        lappend blkdev($i,$k) [list $nm $cx $d]
+        set prevg $g
+    }
+    for {set j 0} {$j <= $k} {incr j} {
+        set xs [lmap e $blkdev($i,$j) {lindex $e 1}]
+        set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best ""; set bdist 1e9
+        foreach e $blkdev($i,$j) {
+            lassign $e nm cx d
+            if {$d eq $blkg($i,$j) && abs($cx - $mid) < $bdist} {set best $nm; set bdist [expr {abs($cx - $mid)}]}
+        }
+        if {$best eq ""} {error "gate block $j of row $i has no finger with its drain on $blkg($i,$j)"}
+        set blkriser($best) 1
+    }
+    set nblk($i) [expr {$k + 1}]
+}
 # stub lists: {net x y-relative-to-row-base direction}
 for {set i 0} {$i < $nrows} {incr i} {
     foreach dv $devx($i) {
         lassign $dv nm cell cx hy t w l d g s b gd first
         set cy $hy
         if {$rot($i) == 2} {
-            # shared ring: tp and tn run on metal3 over the fingers (tp above the drain pads, tn at
-            # a quarter of the gate from its top), so each finger meets them through a short metal2
-            # stub and a via2; a tn drain steps down on the pad's left half, away from the gate stub
+            # shared ring: tp runs on metal3 in the row, just above the drain pads; tn on the top
+            # track of the channel above, beyond h10, vss and h20 (tp sets the slower edge, so tp
+            # gets the short wiring and tn the long). Each block of side-by-side fingers with one
+            # gate node has a metal2 gate strap at mid-height (over its own gates) with one riser:
+            # on a tn block an M3's drain column (M3 drains go down over their own tn gates to the
+            # strap), on a tp block an M4's gate column. So only the tn risers and the M20 drains
+            # cross the tp track, and no stub runs over a gate of the other node
             if {$s ne $b} {error "$nm: a turned device needs its source on its body"}
             if {$l < 2} {error "$nm: turned devices are drawn for l >= 2 um"}
             lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.075}] [expr {$cy + 0.1}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + 0.615}]]
@@ -179,23 +212,27 @@ for {set i 0} {$i < $nrows} {incr i} {
             lappend m1($i) [list [expr {$cx - $w / 2.0 + 0.07}] [expr {$cy - $l / 2.0 - 0.78}] [expr {$cx + $w / 2.0 - 0.07}] [expr {$cy - $l / 2.0 - 0.04}]]
             set gx [expr {$cx + $w / 2.0 + 0.29}]
             set ytop [expr {$cy + $l / 2.0 + 0.09}]
-            if {$d in {tp tn}} {
-                set ty [expr {$cy + $RT($d)}]
-                if {$ty > $ytop + 0.2} {
-                    lappend rs($i) [list $d $cx [expr {$ytop - 0.2}] [expr {$ty + 0.15}]]
-                    lappend rv($i) [list $d $cx $ty]
+            set riser [expr {[info exists blkriser($nm)]}]
+            if {$g eq "tn" && $d eq "tn"} {
+                # M3: drain column down to the strap, and up to the tn track if it is the riser
+                set dx [expr {$cx - 0.12}]
+                if {$riser} {
+                    lappend up([expr {$i + 1}]) [list $d $dx [expr {$SY - 0.15}]]
                 } else {
-                    set dx [expr {$cx - 0.12}]
-                    lappend rs($i) [list $d $dx [expr {$ty - 0.15}] [expr {$ytop + 0.2}]]
-                    lappend rv($i) [list $d $dx $ty]
+                    lappend rs($i) [list $d $dx [expr {$SY - 0.15}] [expr {$cy + $l / 2.0 + 0.29}]]
                 }
+            } elseif {$d eq "tp"} {
+                lappend rs($i) [list $d $cx [expr {$ytop - 0.2}] [expr {$cy + $RT($d) + 0.15}]]
+                lappend rv($i) [list $d $cx [expr {$cy + $RT($d)}]]
             } else {
                 lappend up([expr {$i + 1}]) [list $d $cx [expr {$cy + $l / 2.0 + 0.1}]]
             }
             if {$g in {tp tn}} {
-                set ty [expr {$cy + $RT($g)}]
-                lappend rs($i) [list $g $gx [expr {$cy + 0.3}] [expr {$ty + 0.15}]]
-                lappend rv($i) [list $g $gx $ty]
+                lappend strap($i,$blk($nm)) $cx
+                if {$riser && $g eq "tp"} {
+                    lappend rs($i) [list $g $gx [expr {$cy + 0.3}] [expr {$cy + $RT(tp) + 0.15}]]
+                    lappend rv($i) [list $g $gx [expr {$cy + $RT(tp)}]]
+                }
             } elseif {$d eq $g} {
                 # a dummy: gate joined to the drain pad beside the device
                 lappend m2fill($i) [list [expr {$cx + $w / 2.0 + 0.19}] [expr {$cy + 0.3}] [expr {$cx + $w / 2.0 + 0.39}] [expr {$cy + $l / 2.0 + 0.29}]]
@@ -256,6 +293,8 @@ for {set i 0} {$i < $nrows} {incr i} {
                 lappend up([expr {$i + 1}]) [list $g $cx [expr {$cy + $w / 2.0 + 0.1}]]
             }
             if {$l < 1} {lappend m2fill($i) [list [expr {$cx - 0.14}] [expr {$cy - $w / 2.0 - 0.615}] [expr {$cx + 0.14}] [expr {$cy - $w / 2.0 - 0.075}]]}
+            # the minimum gate contacts of M5/M6: the unused lower pad made up to the metal2 area
+            if {$l >= 2 && $l < 4} {lappend m2fill($i) [list [expr {$cx - 0.28}] [expr {$cy - $w / 2.0 - 0.365}] [expr {$cx + 0.28}] [expr {$cy - $w / 2.0 - 0.075}]]}
             # narrow devices: drain pad made up to the metal1 minimum area, source joined to the ring
             if {$w < 0.5} {
                 if {$s ne $b} {error "$nm: a narrow device needs its source on its body"}
@@ -280,13 +319,15 @@ for {set i 0} {$i <= $nrows} {incr i} {
     # tp and tn side by side at the bottom, an empty track on each side of each
     # out and pm (swinging with the output) likewise kept off their neighbours, pb above all
     set q {}
-    if {"tp" in $u || "tn" in $u} {lappend q tp - tn -}
+    if {"tp" in $u && "tn" in $u} {lappend q tp - - tn -} elseif {"tp" in $u || "tn" in $u} {lappend q {*}[lmap n {tp tn} {expr {$n in $u ? $n : [continue]}}] -}
     foreach n {out pm} {if {$n in $u} {lappend q $n -}}
     if {$q ne ""} {set u [concat - $q [lmap n $u {expr {$n in {tp tn out pm} ? [continue] : $n}}]]}
     set tracks($i) [concat $u $dw $bb]
-    # the hysteresis fingers' drains (on tp and tn through the switches) apart, vss between them
-    if {"h10" in $tracks($i) && "h20" in $tracks($i) && "vss" in $tracks($i)} {
-        set tracks($i) [concat - h10 - vss - h20 - [lmap n $tracks($i) {expr {$n in {h10 h20 vss -} ? [continue] : $n}}]]
+    # above the shared-ring row: h10 (on tp through its switch) next to the row's tp track, then
+    # h20 (on tn through its switch) and tn, 2.9 um from tp; vss on top, where the bodies of the
+    # row above come down
+    if {$i > 0 && [lindex $rows [expr {$i - 1}] 0] == 2} {
+        set tracks($i) [concat h10 - - h20 tn - vss [lmap n $tracks($i) {expr {$n in {h10 h20 vss tn -} ? [continue] : $n}}]]
     }
     puts "channel $i: $tracks($i)"
 }
@@ -431,7 +472,13 @@ for {set i 0} {$i < $nrows} {incr i} {
         rect metal2 [expr {$x - $SW / 2}] $y1 [expr {$x + $SW / 2}] $y2
         lappend m2 [list $net $x $y1 $y2]
     }
-    foreach net {tp tn} {set rx1($net) $spinex($net); set rx2($net) $spinex($net)}
+    for {set j 0} {$j < $nblk($i)} {incr j} {
+        set xs $strap($i,$j)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.22}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.64}]
+        rect metal2 $x1 [expr {$rowy($i) + $SY - 0.15}] $x2 [expr {$rowy($i) + $SY + 0.15}]
+    }
+    foreach net {tp} {set rx1($net) $spinex($net); set rx2($net) $spinex($net)}
     foreach vv $rv($i) {
         lassign $vv net x ty
         set ty [expr {$ty + $rowy($i)}]
@@ -439,7 +486,7 @@ for {set i 0} {$i < $nrows} {incr i} {
         set rty($net) $ty
         set rx1($net) [expr {min($rx1($net), $x)}]; set rx2($net) [expr {max($rx2($net), $x)}]
     }
-    foreach net {tp tn} {
+    foreach net {tp} {
         rect metal3 [expr {$rx1($net) - 0.15}] [expr {$rty($net) - $TW / 2}] [expr {$rx2($net) + 0.15}] [expr {$rty($net) + $TW / 2}]
         via via3 $spinex($net) $rty($net)
         lappend rowtrk($net) $rty($net)
