@@ -51,15 +51,16 @@ set nmisc {
     MLN1 nmos 4 0.5 hyst_hvb hyst_en vss vss
     MLN2 nmos 4 0.5 hyst_hv hbl vss vss
 }
+# the output mirror M7/M8 first, next to the out and pm spines on the left (short out, pm tracks)
 set pmisc {
+    M7 pmos 1 4 pm pm vdd vdd
+    M8 pmos 1 4 out pm vdd vdd
     MPB pmos 4 4 pb pb vdd vdd
     MPT_0 pmos 4 4 tail pb vdd vdd
     MPT_1 pmos 4 4 tail pb vdd vdd
     MPT_2 pmos 4 4 tail pb vdd vdd
     MPT_3 pmos 4 4 tail pb vdd vdd
     MPT_4 pmos 4 4 tail pb vdd vdd
-    M7 pmos 1 4 pm pm vdd vdd
-    M8 pmos 1 4 out pm vdd vdd
     MLP1 pmos 0.5 4 hyst_hvb hyst_hv vdd vdd
     MLP2 pmos 0.5 4 hyst_hv hyst_hvb vdd vdd
     MLI2 pmos 2 0.5 hbl hyst_en vddl vddl
@@ -94,9 +95,9 @@ l.write(sys.argv\[3\])" $out/$g.gds $c $out/$c.gds
         set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 0 topc 1 botc 0 \
             polycov 10 viagate 10]
     } else {
-        # long gates: contacts on a third of the gate only, less metal on tp and tn; M5/M6 (l 2.7,
-        # gates on tn/tp): a minimum contact at each end (2.0 -> 1.0 fF a gate)
-        set pc [expr {$l >= 4 ? 30 : ($l >= 2 ? 10 : 100)}]
+        # long gates (l >= 2 um): a minimum contact at each end, less metal on the gate nodes
+        # (M5/M6 on tn/tp 2.0 -> 1.0 fF a gate, M7/M8 on pm)
+        set pc [expr {$l >= 2 ? 10 : 100}]
         set c [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 guard 1 topc 1 botc 1 \
             polycov $pc viagate $pc]
     }
@@ -293,8 +294,8 @@ for {set i 0} {$i < $nrows} {incr i} {
                 lappend up([expr {$i + 1}]) [list $g $cx [expr {$cy + $w / 2.0 + 0.1}]]
             }
             if {$l < 1} {lappend m2fill($i) [list [expr {$cx - 0.14}] [expr {$cy - $w / 2.0 - 0.615}] [expr {$cx + 0.14}] [expr {$cy - $w / 2.0 - 0.075}]]}
-            # the minimum gate contacts of M5/M6: the unused lower pad made up to the metal2 area
-            if {$l >= 2 && $l < 4} {lappend m2fill($i) [list [expr {$cx - 0.28}] [expr {$cy - $w / 2.0 - 0.365}] [expr {$cx + 0.28}] [expr {$cy - $w / 2.0 - 0.075}]]}
+            # the minimum gate contacts of long gates: the unused lower pad made up to the metal2 area
+            if {$l >= 2 && !$gd} {lappend m2fill($i) [list [expr {$cx - 0.28}] [expr {$cy - $w / 2.0 - 0.365}] [expr {$cx + 0.28}] [expr {$cy - $w / 2.0 - 0.075}]]}
             # narrow devices: drain pad made up to the metal1 minimum area, source joined to the ring
             if {$w < 0.5} {
                 if {$s ne $b} {error "$nm: a narrow device needs its source on its body"}
@@ -319,8 +320,8 @@ for {set i 0} {$i <= $nrows} {incr i} {
     # tp and tn side by side at the bottom, an empty track on each side of each
     # out and pm (swinging with the output) likewise kept off their neighbours, pb above all
     set q {}
-    if {"tp" in $u && "tn" in $u} {lappend q tp - - tn -} elseif {"tp" in $u || "tn" in $u} {lappend q {*}[lmap n {tp tn} {expr {$n in $u ? $n : [continue]}}] -}
-    foreach n {out pm} {if {$n in $u} {lappend q $n -}}
+    if {"tp" in $u && "tn" in $u} {lappend q tp - - tn - -} elseif {"tp" in $u || "tn" in $u} {lappend q {*}[lmap n {tp tn} {expr {$n in $u ? $n : [continue]}}] -}
+    foreach n {out pm} {if {$n in $u} {lappend q $n - -}}
     if {$q ne ""} {set u [concat - $q [lmap n $u {expr {$n in {tp tn out pm} ? [continue] : $n}}]]}
     set tracks($i) [concat $u $dw $bb]
     # above the shared-ring row: h10 (on tp through its switch) next to the row's tp track, then
@@ -397,7 +398,7 @@ foreach net [lsort [array names netch]] {
         set quiet [expr {$net in {out pm}}]
         if {$quiet} {set sx [expr {$sx - $TP}]}
         set spinex($net) $sx
-        set sx [expr {$sx - ($quiet ? 2 : 1) * $TP}]
+        set sx [expr {$sx - ($quiet ? 3 : 1) * $TP}]
     }
 }
 set xleft [expr {$sx - 0.5}]
