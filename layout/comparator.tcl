@@ -38,10 +38,10 @@ foreach g $seq {
 }
 lappend load MXL1 nmos 0.5 4.5 vss vss vss vss
 set nmisc {
-    M5_0 nmos 0.3 2.7 out tn vss vss
     M6_0 nmos 0.3 2.7 pm tp vss vss
-    M6_1 nmos 0.3 2.7 pm tp vss vss
+    M5_0 nmos 0.3 2.7 out tn vss vss
     M5_1 nmos 0.3 2.7 out tn vss vss
+    M6_1 nmos 0.3 2.7 pm tp vss vss
     MS10 nmos 1 0.5 tp hyst_hv h10 vss sdown
     MS20 nmos 1 0.5 tn hyst_hv h20 vss sdown
     MLI1 nmos 1 0.5 hbl hyst_en vss vss
@@ -392,9 +392,16 @@ foreach dv $devx(0) {
     if {$nm eq "MC1"} {set spinex(tn) [expr {$cx - $l / 2.0 - 0.24}]}
     if {$nm eq "MC2"} {set spinex(tp) [expr {$cx - $l / 2.0 - 0.24}]}
 }
+# out and pm rise at the drains of M5_0 and M6_0, under M8's and M7's (out sets the rising edge:
+# about 4.4 ns a fF at tt, against 2.3 on tp)
+foreach dv [concat {*}[lmap i [lsort -integer [array names devx]] {set devx($i)}]] {
+    lassign $dv nm cell cx hy t w l
+    if {$nm eq "M5_0"} {set spinex(out) [expr {$cx - $l / 2.0 - 0.24}]}
+    if {$nm eq "M6_0"} {set spinex(pm) [expr {$cx - $l / 2.0 - 0.24}]}
+}
 set sx -1.0
 foreach net [lsort [array names netch]] {
-    if {$net ni {tp tn} && [llength [lsort -unique $netch($net)]] > 1} {
+    if {$net ni {tp tn out pm} && [llength [lsort -unique $netch($net)]] > 1} {
         set quiet [expr {$net in {out pm}}]
         if {$quiet} {set sx [expr {$sx - $TP}]}
         set spinex($net) $sx
@@ -452,13 +459,14 @@ for {set i 0} {$i <= $nrows} {incr i} {
             set x1 [expr {min($x1, $spinex(tp), $spinex(tn))}]; set x2 [expr {max($x2, $spinex(tp), $spinex(tn))}]
             via via3 $spinex($net) $ty
         } elseif {[info exists spinex($net)]} {
-            set x1 $spinex($net)
-            via via3 $x1 $ty
+            set x1 [expr {min($x1, $spinex($net))}]; set x2 [expr {max($x2, $spinex($net))}]
+            via via3 $spinex($net) $ty
         } elseif {$net in {inp inn}} {
             set x2 [expr {max($tx2(inp), $tx2(inn)) + 1.0}]
         } elseif {$net in $ports} {
             set x1 $xleft
         }
+        if {$x2 - $x1 < 0.3} {set x2 [expr {$x1 + 0.3}]} ;# metal3 minimum area
         rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $TW / 2}] [expr {$x2 + 0.15}] [expr {$ty + $TW / 2}]
         set trk($net) [list [expr {$net in {inp inn} ? $x2 : $x1}] $ty]
         if {$net in {tp tn}} {set trk($net) [list $spinex($net) $ty]}
