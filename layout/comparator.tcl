@@ -120,8 +120,12 @@ set GAP 3.0 ;# between rings of different devices in a row
 set PITCH 1.26 ;# finger pitch in the shared ring: poly heads 0.21 apart
 set REND 1.15 ;# shared ring's centre line from the end fingers' centres (pSD.j margin)
 set XOFF 0.095 ;# a ringless finger's active centre lies this far left of its cell's origin
-array set RT {tp 2.75} ;# in-row track of the shared-ring row, above the fingers' centre
-array set XSTART {2 1.3} ;# the switches' source stubs down to h10, h20 clear of the load row's stubs
+array set RT {tp 2.7} ;# in-row track of the shared-ring row, above the fingers' centre
+# extra space at the five places, left to right, where a finger gated by tp meets one gated by tn
+# (poly 0.21 um apart couples 0.28 fF): 0.4 um at the hysteresis fingers and the centre, 0.2 um
+# at the other two; 0.4 = 2 x 0.2 keeps the centroids of M10 and M20 at the row's centre
+set BGAP {0.4 0.2 0.4 0.2 0.4}
+array set XSTART {2 0.75} ;# the switches' source stubs down to h10, h20 clear of the load row's stubs
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -155,14 +159,24 @@ for {set i 0} {$i < $nrows} {incr i} {
         if {$rot($i)} {lassign [list $hy $hx] hx hy}
         set key "$t $w $l $sh"
         if {$prev ne "" && $prev ne $key} {set x [expr {$x + $GAP}]}
-        if {$sh && $prev eq ""} {set ringxl($i) $x; set x [expr {$x + $REND - $hx}]}
+        if {$sh && $prev eq ""} {set ringxl($i) $x; set x [expr {$x + $REND - $hx}]; set nb 0; set pg ""}
+        if {$sh} {
+            if {$pg in {tp tn} && $g in {tp tn} && $g ne $pg} {
+                set x [expr {$x + [lindex $BGAP $nb]}]
+                incr nb
+            }
+            set pg $g
+        }
         set cx [expr {$x + $hx}]
         lappend devx($i) [list $nm $cells($key) $cx $hy $t $w $l $d $g $s $b $gd [expr {$prev ne $key}]]
         set hmax [expr {max($hmax, 2 * $hy)}]
         set x [expr {$cx + $hx}]
         set prev $key
     }
-    if {$sh} {set x [expr {$x + $REND - $hx}]; set ringxr($i) $x; set x [expr {$x + 0.15}]}
+    if {$sh} {
+        if {$nb != [llength $BGAP]} {error "row $i: $nb tp/tn gate boundaries, BGAP lists [llength $BGAP]"}
+        set x [expr {$x + $REND - $hx}]; set ringxr($i) $x; set x [expr {$x + 0.15}]
+    }
     set rowh($i) $hmax
     set rowx($i) $x
 }
