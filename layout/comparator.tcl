@@ -17,10 +17,10 @@ set pair {
 }
 # loads M3/M4 and cross fingers M10/M20 with the hysteresis fingers, interdigitated: the right
 # half mirrors the left with tn and tp exchanged (centroids of M10, M20 at the centre, M3, M4
-# within 0.07 of a pitch, the hysteresis fingers within 0.5; second moments about the centre
-# equal for M10/M20 and for M3/M4), a dummy at each end. Fingers whose gates are on the same
-# node sit side by side (gates on tp, tn: p p p p n n n n n n n n p p p | n n n p p p p p p p p
-# n n n n), so only 5 of the 31 poly gaps lie between tp and tn (0.33 fF each at this pitch)
+# 0.06 um off it, the hysteresis fingers 0.83 um; second moments about the centre equal for
+# M10/M20 and for M3/M4), a dummy at each end. Fingers whose gates are on the same node sit side
+# by side (gates on tp, tn: p p p p n n n n n n n n p p p | n n n p p p p p p p p n n n n), so
+# only 5 of the 31 poly gaps lie between tp and tn, and those are widened (BGAP)
 set half {M4 M20 M4 M20h M10h M3 M10 M3 M3 M10 M3 M10 M20 M20 M4}
 set partner {M3 M4 M4 M3 M10 M20 M20 M10 M10h M20h M20h M10h}
 array set pin {
@@ -125,7 +125,9 @@ array set RT {tp 2.7} ;# in-row track of the shared-ring row, above the fingers'
 # (poly 0.21 um apart couples 0.28 fF): 0.4 um at the hysteresis fingers and the centre, 0.2 um
 # at the other two; 0.4 = 2 x 0.2 keeps the centroids of M10 and M20 at the row's centre
 set BGAP {0.4 0.2 0.4 0.2 0.4}
-array set XSTART {2 0.75} ;# the switches' source stubs down to h10, h20 clear of the load row's stubs
+# the nmos row starts 0.75 um in: the switches' source stubs down to h10, h20 clear the load row's
+# stubs by 0.21 um or more, and its body stub lands on the left dummy's vss stub
+array set XSTART {2 0.75}
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -213,9 +215,9 @@ for {set i 0} {$i < $nrows} {incr i} {
         lassign $dv nm cell cx hy t w l d g s b gd first
         set cy $hy
         if {$rot($i) == 2} {
-            # shared ring: tp runs on metal3 in the row, just above the drain pads; tn on the top
-            # track of the channel above, beyond h10, vss and h20 (tp sets the slower edge, so tp
-            # gets the short wiring and tn the long). Each block of side-by-side fingers with one
+            # shared ring: tp runs on metal3 in the row, just above the drain pads; tn on a track
+            # of the channel above, 2.9 um from tp, past h10 and h20 (tp sets the slower edge, so
+            # tp gets the short wiring and tn the long). Each block of side-by-side fingers with one
             # gate node has a metal2 gate strap at mid-height (over its own gates) with one riser:
             # on a tn block an M3's drain column (M3 drains go down over their own tn gates to the
             # strap), on a tp block an M4's gate column. So only the tn risers and the M20 drains

@@ -389,6 +389,99 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   (ports dp, dn, cascode sources), where its switches stay saturated: 0.70 / 0.72 / 0.71 us
   (`--out build/signoff/d-step-dac`, `d-step-dacf`). Still open: the comparator's own load-node
   wiring (compact load row, or smaller load fingers at a cost in matching).
+- **Load nodes' wiring cut on the drawn comparator, 4 mV delay 0.70 -> 0.47 us at tt**
+  (pending row budget_comparator_delay_drawn; 2026-12-24, branch cmp-compact; device list and
+  sizes of the schematic unchanged). Figures of each step: tp and tn wiring from
+  build/extracted/comparator.spice after `make layout`; `signoff run signoff/comparator.toml`
+  (drc, lvs, hysteresis row); delay from `signoff sim signoff/auburn_demod.toml comparator_step
+  --corner C --out build/signoff/NAME` (delay_4mv_us, the worse of rise and fall). Before (commit
+  4abdf69): tp 63.7 fF (39.9 to vss, 18.6 to tn), tn 66.9 fF, h10 18.0, h20 24.4, out 11.3,
+  pm 17.7 fF, wiring 490 fF, area 5685 um2; delay 0.700 us at tt (rise 0.700, fall 0.604),
+  hyst_mv 10.63 (`--out build/signoff/base`). The rising edge is the slow one throughout: it
+  waits on tp (tp drives M6 -> pm -> M7/M8 -> out) and on out itself.
+  Where it goes, from scratch copies of a run folder (cells.spice with the comparator's wiring
+  capacitors edited, `ngspice -b run.sp` with the kit's OSDI models, tt), a delay change per fF
+  removed: tp to tn 5.5 ns/fF, out 4.4, tp to vss 2.3, h10 2.2, pm 0.9, tn to vss 0.4. A
+  single finger extracted alone: its gate holds 1.95 fF in its own ring with a 30% contact at
+  each end, 0.94 fF ringless with one minimum contact, 0.77 fF with none (the 4.5 um poly heads
+  beyond the 0.5 um channel); two ringless fingers side by side couple 0.33 fF gate to gate at
+  1.26 um pitch (poly 0.21 um apart), 0.16 fF at 1.5 um.
+  - Attempt 1 (commit 8986c3f): the 32 load fingers ringless (one minimum gate contact each, on
+    the right) in one shared guard ring, 1.26 um pitch (was 1.68), row 42 um long (was 54); the
+    interdigitation regrouped so fingers gated by the same node sit side by side (left half
+    M4 M20 M4 M20h M10h M3 M10 M3 M3 M10 M3 M10 M20 M20 M4, was M20 M10 M20 M10 M4 M10 M3 M20
+    M3 M4 M3 M4 M10h M20h M3; right half still the mirror with tp and tn exchanged, a dummy at
+    each end): 5 of 31 poly gaps lie between tp and tn instead of 29. With the old order in the
+    shared ring tp read 50.4 fF with 21.9 to tn (extraction only). tp 40.7 fF (23.1 to vss,
+    11.8 to tn), tn 42.9, h10 19.2, h20 25.5, wiring 451 fF; signoff run PASS (first DRC runs: M1.b,
+    M2.b and V2.b where the ring's body stub met the nmos row's, then V1.c1 and M1.b at its via;
+    fixed by taking the body stub up from the ring's top side at the x of the nmos row's body
+    stub, on a wider metal1 patch), area 5685 um2 (the cell's width is the pmos row's); delay 0.627
+    us at tt (fall 0.532), hyst_mv 10.57 (`--out build/signoff/a1-step`).
+  - Attempt 2 (commit ac2f8a6): tp and tn on metal3 over the fingers (tp above the drain pads,
+    tn at a quarter of the gate from its top) instead of channel tracks, so each finger meets
+    them through a short stub; the switches MS10/MS20 take their sources down to h10 and h20
+    (no metal4 spines for them, vss track between them). tp 37.3 fF (22.3 to vss, 8.9 to tn),
+    tn 35.8, h10 4.5, h20 4.6, wiring 415 fF; signoff run PASS, area 5460 um2; delay 0.521 us at
+    tt (fall 0.415), hyst_mv 10.47 (`--out build/signoff/a2-step`). On its netlist: without tp
+    to tn 0.471 us, without tp to vss 0.470, without tn to vss 0.513, without h10/h20 0.508.
+    A crop of the load row (Magic, flat, outside the row erased) put 7.2 fF of tp to tn in the
+    row: 2.2 from tn drain stubs stepping down over the tp gates of M20, 1.9 from the poly gaps,
+    the rest from the metal3 tracks and their crossings.
+  - Failed step (not committed): both tracks above the drain pads (tn 1 um above tp), per-block
+    metal2 gate straps; tp 35.6 fF (8.1 to tn) but tn 37.6 and h10 to tn 2.0 (h10's channel
+    track beside tn's row track): 0.527 us at tt (`--out build/signoff/a3a-step`). Cause: Magic's
+    metal3 sidewall term is 37.7 aF/um / (spacing - 0.045 um), 57 aF/um at 0.7 um, so the
+    parallel tracks cost more than the stubs they saved.
+  - Attempt 3 (commit fb190fa): tp alone on a row track just above the drain pads; tn the top
+    track of the channel above, 2.9 um from tp, with h10 (on tp through its switch) next to tp
+    and h20 next to tn; one metal2 gate strap at mid-height over each block of same-gated
+    fingers, one riser a block (an M4 gate column on tp blocks, an M3 drain column on tn
+    blocks, M3 drains going down over their own tn gates); M5/M6 with minimum gate contacts
+    (their gates 2.0 -> 1.0 fF each). tp 33.4 fF (20.7 to vss, 5.7 to tn), tn 38.8, h10 5.5, h20
+    7.2; first signoff run failed DRC (M2.b, V2.b: a body stub of the nmos row 0.05 um from a
+    dummy's vss stub; M2.d: the unused lower gate pads of M5/M6), fixed by the nmos row's start
+    (1.3 um) and a metal2 fill on those pads, then PASS, area 5552 um2; delay 0.502 / 0.519 /
+    0.517 us at tt / slow / fast (`--corner tt,slow,fast -j 3 --out build/signoff/a3-step3`),
+    hyst_mv 10.45 / 9.16 / 11.83. On its netlist at tt: without out's wiring 0.453 us, without
+    pm's 0.478, without tp's 0.407.
+  - Attempt 4 (commits f3071e3, 74df10e): the output stage's wiring. out and pm with two empty
+    tracks beside them and their spines three pitches apart; the mirror M7/M8 first in the pmos
+    row; long gates (l >= 2 um) with a minimum contact at each end; then out and pm rise on
+    metal4 at the drains of M5_0 and M6_0 (nmos row M6 M5 M5 M6, still common-centroid) instead
+    of on the left, so neither runs a track across the cell. out 11.1 -> 10.0 -> 7.1 -> 5.3 fF,
+    pm 17.5 -> 15.3 -> 12.4 -> 10.5 fF; delay at tt 0.495 before M7/M8 moved (not committed,
+    `--out build/signoff/a4-step`), 0.483 (`a4b-step`), 0.475 us (`a4c-step`); the last at slow / fast 0.502 / 0.483 us
+    (`--corner slow,fast -j 2 --out build/signoff/a4c-step2`); signoff run PASS, area 5551 um2.
+    Tried and dropped (extraction only): the tp row track over the ring's top, tp 35.1 fF.
+  - Attempt 5 (commit 2fc99e8, kept): extra space where a tp-gated finger meets a tn-gated
+    one, 0.4 / 0.2 / 0.4 / 0.2 / 0.4 um left to right (0.4 = 2 x 0.2 keeps the centroids of
+    M10 and M20 exact); tp row track 0.05 um lower (off the ring's metal1). tp 32.4 fF (21.0 to
+    vss, 4.6 to tn, 2.4 to h10), tn 38.1 (23.7 to vss), h10 5.5, h20 7.4, out 5.4, pm 10.5,
+    wiring 416 fF; `signoff run signoff/comparator.toml`: SIGNOFF PASS (drc no violation, lvs
+    match, hysteresis row 8.96 mV), area 5551 um2 (71.8 x 77.2 um). Delay 0.471 / 0.497 / 0.479
+    us at tt / slow / fast (fall 0.383 / 0.368 / 0.395), hyst_mv 10.44 / 9.16 / 11.82
+    (`signoff sim signoff/auburn_demod.toml comparator_step --corner tt,slow,fast -j 3 --out
+    build/signoff/a5-step`); `comparator_kick --corner tt --out build/signoff/a5-kick`:
+    kick_env_mv 0.053, kick_mean_mv 0.0069. Load row's matching, from the placed fingers
+    (build/layout/comparator.mag): centroids of M10 and M20 at the row's centre, M3 and M4 0.061
+    um off it (was 0.07 of a 1.68 um pitch, 0.12 um), M10h and M20h 0.83 um off (was 0.84 um),
+    second moments about the centre equal for M10/M20 (88.9 um2) and M3/M4 (142.7 um2), a dummy
+    at each end, one guard ring round the row. `signoff sim signoff/auburn_demod.toml trim
+    --corner slow --samples 40 -j 3 --out build/signoff/a5-trim` (21 min wall): hyst_mv 6.73 to
+    11.78 over the 40 seeds (sigma 1.17; row 6-16 mV), nominal 8.99, centre_mv -1.06 to 0.32,
+    codes 27-36, done_us 35.50-35.53 (before, on commit 4abdf69: 7.05-11.42 mV; the extracted
+    netlist's device order changed, so each seed is another die). `signoff sim
+    signoff/auburn_demod.toml link --corner slow --at vpk=0.4 --out build/signoff/a5-link`:
+    chip_errors 0, delay_us 0.961 (rise 0.961, fall 0.862; before 1.093), idd_ua 9.09. At the
+    eight crossings (`signoff sim corners/crossings.toml comparator_step --corner
+    ss_cold_3v6,ff_hot_2v7,ss_cold_fastpass,ff_hot_slowpass,sf_cold,sf_hot,fs_cold,fs_hot
+    --samples 0 -j 3 --out build/signoff/a5-cross`): 0.556 / 0.490 / 0.497 / 0.479 / 0.464 /
+    0.540 / 0.434 / 0.513 us in that order (before 0.63-0.79 us): still over 0.5 us at ss -40 C
+    3.6 V, sf 125 C and fs 125 C, where the rising edge (tp, then out) is the slow one. Margin at
+    the locked slow corner is 3 ns. Next levers, by the scratch figures above: out's last 5.4 fF
+    (4.4 ns/fF), tp to tn 4.6 fF (5.5 ns/fF), the 15 tp-gated poly heads (about 0.8 fF each,
+    fixed by l = 4.5 um unless the contact head is drawn narrower than the gate).
 ## crossings (design review R16)
 `make crossings` (corners/crossings.toml: `signoff sim corners/crossings.toml peakdet lpf
 comparator_step shifters calib trim --corner <the eight> --samples 0 -j 2 --out

@@ -273,14 +273,18 @@ The comparator and the trim DAC are drawn by one Magic Tcl script each (layout/c
 layout/trimdac.tcl), run by `make layout` as `magic -dnull -noconsole -rcfile
 $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/CELL.tcl`; the drawing lands in
 build/layout (or $LAYOUT_DIR) and `signoff extract` extracts it. Both place the kit's devices from
-Magic's sg13g2 generators in rows, each device in its own guard ring, rings abutted. Straight
-metal2 stubs go up from drain, gate and source, and down from the ring, to metal3 tracks in the
-channels between rows; metal4 spines on the left join a net's tracks across channels. No router
-and no generator library is used.
+Magic's sg13g2 generators in rows, each device in its own guard ring, rings abutted, except the
+comparator's load row: its 32 fingers are ringless, with one minimum gate contact each, inside one
+shared guard ring. Straight metal2 stubs go up from drain, gate and source, and down from the ring,
+to metal3 tracks in the channels between rows; metal4 spines join a net's tracks across channels
+(on the left; tp and tn rise at the cascodes' drains, out and pm at the drains of M5_0 and M6_0).
+In the load row tp runs on a metal3 track just above the drain pads and tn on the top track of the
+channel above, 2.9 um away; the gates of each block of side-by-side fingers on one node share a
+metal2 strap with one riser. No router and no generator library is used.
 
 | cell | matching |
 |---|---|
-| comparator | input pair as an ABBA row with a dummy at each end, gates taken down, away from the pair's drains above; the cascodes in the same row; the 30 load and cross fingers interdigitated in one row, the right half mirroring the left |
+| comparator | input pair as an ABBA row with a dummy at each end, gates taken down, away from the pair's drains above; the cascodes in the same row; the 30 load and cross fingers interdigitated in one row in one guard ring, fingers gated by the same node side by side (the 5 gaps between tp- and tn-gated fingers widened), the right half mirroring the left with tp and tn exchanged: M10/M20 centroids at the row's centre, M3/M4 within 0.06 um, equal second moments, a dummy at each end |
 | trimdac | the 63 units, the fixed unit and 18 reference diodes in one 4 x 21 array of point-symmetric pairs, bit 0 at the centre, dummies around; tp and tn as one pair of equal metal3 tracks |
 
 ## Diagnostics outside CI
