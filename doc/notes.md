@@ -515,6 +515,11 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
     the locked slow corner is 3 ns. Next levers, by the scratch figures above: out's last 5.4 fF
     (4.4 ns/fF), tp to tn 4.6 fF (5.5 ns/fF), the 15 tp-gated poly heads (about 0.8 fF each,
     fixed by l = 4.5 um unless the contact head is drawn narrower than the gate).
+  - Kickback on the compact layout (R15; `signoff sim signoff/auburn_demod.toml comparator_kick
+    --corner slow,fast -j 2 --out build/signoff/kick-sf`, 2026-12-24, after the merge):
+    kick_env_mv 0.052 / 0.043, kick_mean_mv 0.0059 / 0.0071 at slow / fast (tt 0.053 / 0.0069,
+    above; before 0.27 / 0.25 / 0.26 mV on env); delay_cross at 3 / 5 / 8 mV 0.64 / 0.55 / 0.47 us
+    at slow and 0.66 / 0.49 / 0.41 us at fast (before 0.91 / 0.73 / 0.61 and 0.96 / 0.69 / 0.56).
 ## crossings (design review R16)
 `make crossings` (corners/crossings.toml: `signoff sim corners/crossings.toml peakdet lpf
 comparator_step shifters calib trim --corner <the eight> --samples 0 -j 2 --out
