@@ -102,6 +102,119 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   15.56/18.21/21.33 us at fast/tt/slow: at slow env is still settling from start-up at the
   release (start-up 19.1 us), which lengthens the fitted tail.
 
+- **tau2 spread across the crossings and the first scored high chip: three attempts**
+  (pending crossings_passive_spread and review_r3_first_high; 2026-12-24). Reference runs on
+  commit 4abdf69 (cmim C2): `signoff sim corners/crossings.toml lpf --corner
+  ss_cold_fastpass,ff_hot_slowpass,ss_cold_3v6 -j 3 --out build/signoff/t2-base-x`: tau2
+  14.28 / 21.47 / 20.83 us, residual 6.47 / 16.70 / 15.67% (as in the crossings table). The
+  link on that commit's lpf netlist (build/base/lpf.spice from `git show 4abdf69:xschem/lpf.sch`
+  through the Makefile's xschem command; a scratch configuration, build/diag-fa/diag2.toml, that
+  names the lpf netlist and the deck in [vars] and otherwise equals signoff/auburn_demod.toml's
+  cells): `signoff sim build/diag-fa/diag2.toml link --corner slow,fast --at vpk=0.4 -j 2
+  -D lpf=build/base/lpf.spice -D deck=benches/link.sp --out build/signoff/t2-base-link`:
+  chip_errors 0 / 0, delay_us 1.093 / 1.063, first_high_frac 0.797 / 0.840 at slow / fast
+  (the pending row's 0.77 / 0.81 came from an earlier comparator).
+  The kit's spreads (cornerRES.lib, cornerCAP.lib, cornerMOShv.lib, resistors_mod.lib,
+  capacitors_mod.lib): rppd 234 / 260 / 286 ohm/sq (+-10%), +170 ppm/K; rhigh 1020 / 1360 /
+  1700 (+-25%), -2300 ppm/K; rsil 6.02 / 7 / 7.98 (+-14%), +3100 ppm/K; cmim +-10%, +3.6 ppm/K;
+  hv MOS oxide (toxo, also the sg13_hv_svaricap's) 1.04 at ss, 0.96 at ff. No resistor spreads
+  less than rppd, so the resistor side gives nothing: a series mix that cancels rppd's
+  temperature coefficient (7% of R2 in rhigh) adds 0.07 x 25% of process spread and removes
+  the 2.8% of temperature, 1.53x across the crossings against 1.54x (hand figures); rsil needs
+  0.7 M squares for 5 Mohm. C-V of the capacitor candidates (scratch deck build/cv/cv.py, not
+  committed: 10 kHz AC at 0.2-1.3 V, tt 27 C, ss -40 C, ff 125 C, each corner with its
+  passives): PMOS 10u/10u with gate on the node and source, drain and well on vdd 433-461 fF,
+  flat within 2% over 0.2-1.3 V, but it hangs mean on vdd: a supply step reaches mean at about
+  C2 / (C2 + R2's substrate capacitance), about 0.75, and env not at all, so a few mV of supply
+  ripple becomes a differential of the order of the hysteresis; rejected. NMOS 10u/10u, gate on
+  the node, the rest on vss: 117-425 fF (depleted below 0.6 V); rejected. sg13_hv_svaricap
+  (n+ gate over n-well, accumulation; gates on the node, well and substrate on vss; w 9.74u,
+  l 0.8u, Nx 10, 78 um2 of gate): 673 / 715 / 769 fF at 0.2 / 0.45 / 1.3 V (tt), 704 (ss, -40 C)
+  and 723 fF (ff, 125 C) at 0.45 V: +-1.5% over process and temperature and -3.5% / +5% over
+  env's common-mode range (0.28-1.19 V); cmim 10u/10u 151.6 fF +-10%. The kit's varactor model
+  carries no gate current (0 A at 1.2 V, ff, 125 C; build/cv/leak.sp).
+- **Attempt 1, adopted: C2 as six MOS varactors** (commit 364e490; lpf bench extended in
+  86e22f7). C2 = 6 x sg13_hv_svaricap w 9.74u l 0.8u Nx 7 (72.1 fF a finger at 0.5 V, tt;
+  3.03 pF against the cmim's 3.00 pF), gates on mean, well and substrate on vss; R2 unchanged.
+  Costs: tau2 moves with the common mode (-3.8% / +3.9% at env 0.28 / 1.18 V, tt); about
+  330 um2 of gate (6 x 7 x 9.74 x 0.8 um) in silicon, where the cmim (2000 um2) lay in the
+  metal stack; no supply coupling (the well is on vss, as the cmim's bottom plate was). Open:
+  the specification lists the circuit's capacitors as cap_cmim; this capacitor is an hv MOS
+  device of the kit, and whether that list admits it is not settled here. The lpf bench gained two stiff-source instances at env 0.28 and 1.18 V
+  (tau2_lo_us, tau2_hi_us, residual_lo_pct, residual_hi_pct; the mid-level figures moved by
+  0.3% with the added instances, the solver's step). Runs:
+  `signoff sim corners/crossings.toml lpf peakdet --corner ss_cold_3v6,ff_hot_2v7,ss_cold_fastpass,ff_hot_slowpass,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/signoff/t2-a1-x8`
+  (commit 86e22f7): every lpf and peakdet row met at the eight crossings; tau2 15.48-20.02 us
+  (14.5-21), residual 7.96-14.63% (15), tau1 0.2019-0.2888 us, tau_tie 0.381-0.510 us, ripple
+  at most 1.419 mV (ss -40 C bcs), fall slew at least 0.2114 V/us (ff 125 C wcs), tie_ok 1.
+
+| crossing | ss -40 3.6 | ff 125 2.7 | ss -40 bcs | ff 125 wcs | sf -40 | sf 125 | fs -40 | fs 125 |
+|---|---|---|---|---|---|---|---|---|
+| tau2 (cmim, 4abdf69) | 20.83 | 14.72 | 14.28 | 21.47 | 17.4 | 17.94 | 17.4 | 17.94 |
+| tau2 | 18.92 | 16.38 | 15.48 | 20.02 | 17.44 | 17.34 | 18.04 | 17.93 |
+| tau2 at env 0.28 / 1.18 V | 18.27 / 19.49 | 15.69 / 17.17 | 14.95 / 15.93 | 19.17 / 21.00 | 16.84 / 17.97 | 16.64 / 18.16 | 17.41 / 18.59 | 17.19 / 18.78 |
+| residual % (cmim) | 15.67 | 7.09 | 6.47 | 16.70 | 10.68 | 11.48 | 10.69 | 11.49 |
+| residual % | 12.95 | 9.23 | 7.96 | 14.63 | 10.70 | 10.62 | 11.53 | 11.43 |
+| residual % at 0.28 / 1.18 V | 12.08 / 13.62 | 8.33 / 10.21 | 7.30 / 8.45 | 13.45 / 15.87 | 9.90 / 11.34 | 9.67 / 11.67 | 10.69 / 12.20 | 10.43 / 12.52 |
+
+  The spread across the crossings is now 1.29x at the bench's level (1.40x with the common
+  mode's ends) against the window's 1.448x; tau2 sits 1.5% above the window's geometric centre
+  with both ends counted. At ff, 125 C, wcs passives and env 1.18 V (1.2 V peak) tau2 is 21.00 us
+  and the residual 15.9%: the row's level (env 0.49-0.53 V) meets 15% there, the top of the
+  common mode does not. At the locked corners (`signoff sim signoff/auburn_demod.toml lpf
+  peakdet --corner tt,slow,fast -j 3 --out build/signoff/t2-a1-l`, commit 364e490, and the
+  extended bench `signoff sim signoff/auburn_demod.toml lpf --corner tt,slow,fast -j 1 --out
+  build/signoff/t2-a1b-l`, commit 86e22f7), tt / slow / fast: tau1 0.242 / 0.278 / 0.210 us;
+  tau2 17.64 / 18.92 / 16.38 us (before 17.57 / 20.83 / 14.72), at env 0.28 V 16.97 / 18.27 /
+  15.69, at 1.18 V 18.33 / 19.48 / 17.17; residual 11.06 / 12.84 / 9.32% (at 1.18 V 11.92 /
+  13.53 / 10.28); tau_tie 0.441 / 0.485 / 0.402 us; tie_ok 1; ripple 0.914 / 0.621 / 1.397 mV;
+  fall slew 0.226 / 0.212 / 0.242 V/us; gain at 0.25 / 0.4 / 1.2 V tt 0.814 / 0.851 / 0.875,
+  slow 0.834 / 0.867 / 0.888, fast 0.766 / 0.816 / 0.847; peakdet current 0.919 / 0.909 /
+  0.942 uA; start-up 9.99 / 13.74 / 9.78 us (peakdet unchanged). Link at 0.4 V (comparator and
+  DAC extracted): `signoff sim signoff/auburn_demod.toml link --corner slow --at vpk=0.4 --out
+  build/signoff/t2-a1-link-slow` and the same with fast (`--out build/signoff/t2-a1-link-fast`):
+  chip_errors 0 / 0, delay_us 1.064 / 1.061 (before 1.093 / 1.063), idd_ua 9.09 / 9.14,
+  first_high_frac 0.814 / 0.829 (before 0.797 / 0.840); at tt (`--corner tt --at vpk=0.4
+  --out build/signoff/t2-a1-link-tt`) 0 errors, 1.020 us, 0.822; at 1.2 V peak (`signoff sim
+  signoff/auburn_demod.toml link --corner slow,fast --at vpk=1.2 -j 2 --out
+  build/signoff/t2-a1-link-1v2`) 0 / 0 errors, 0.811 / 0.738 us, idd 9.29 / 9.26 uA,
+  first_high_frac 0.793 / 0.809. Calibration at slow (`signoff sim
+  signoff/auburn_demod.toml calib --corner slow -j 2 --out build/signoff/t2-a1-calib-slow`):
+  done 35.50 us, code 31 at 0.4 and 1.2 V peak, SAR input 0.060 / 0.057 mV (0.125), idd_cal
+  9.42 / 9.45 uA.
+- **Attempt 2: tau2 moved within its window does not reach first_high_frac 0.85.** Cause: the
+  mean starts at the full carrier's level (calibration ends on an unmodulated carrier) and has
+  40 us of preamble; a shorter tau2 leaves less of that start on the mean but lets it ripple
+  more at the chip rate, a longer one the reverse, so the figure has a flat top. The lpf alone,
+  fed at pk by the link's ideal envelope (0.4119 / 0.3767 V, 0.2 us edges, tie released at
+  37.5 us), R2's ten segments scaled together (scratch script build/fh/mk.py, not committed;
+  at slow its 0.811 at scale 1 stands against the link's 0.814), first_high_frac at slow:
+  R2 x 0.6 0.790, x 0.7 0.810, x 0.8 0.818, x 0.85 0.819, x 0.9 0.818, x 0.95 0.815, x 1
+  0.811, x 1.1 0.801, x 1.2 0.787, x 1.4 0.753; the cmim C2 (commit 4abdf69) x 0.8 0.807,
+  x 0.9 0.800, x 1 0.788. At fast: x 0.85 0.818, x 0.9 0.821, x 1 0.822, x 1.1 0.819 (cmim
+  0.826). The top, R2 x 0.85 (tau2 about 16.1 us at slow), in the link on a patched copy
+  (ten segments l 850u): `signoff sim build/diag-fa/diag2.toml link --corner slow --at vpk=0.4
+  -D lpf=build/diag-fa/lpf_r2x085.spice -D deck=benches/link.sp --out
+  build/signoff/t2-a2-r2x085-slow`: first_high_frac 0.827, chip_errors 0, delay_us 1.031. Not
+  adopted: the window leaves R2 x 0.97 to x 1.0 with C2 of attempt 1 (tau2 at env 0.28 V, ss,
+  -40 C, bcs, reaches 14.5 us at x 0.97), where the figure moves by less than 0.005; x 0.85
+  puts tau2 near 13 us at that crossing.
+- **Attempt 3: a fast-acquire step started by the first modulation edge reaches 0.975**
+  (diagnostic on a patched copy, not the product). Patch: an NMOS 2u/0.5u from n1 to m8 (eight
+  of R2's ten segments shorted, tau about 3-3.5 us), gate on a global node fa driven by the
+  deck at vdd from 70 us (the first dout fall after the preamble's first edge at 69 us) to
+  85 us (three chips); lpf of commit 364e490 (build/diag-fa/lpf.spice, link deck
+  build/diag-fa/link_fa.sp): `signoff sim build/diag-fa/diag.toml link --corner slow --at
+  vpk=0.4 --out build/signoff/t2-a3-fa-slow`: first_high_frac 0.975 (od 16.96 mV),
+  chip_errors 0, delay_us 1.042, idd_ua 9.10. The design review's second reading (case 3) holds
+  for the plan's step, which follows RESTORE at a fixed time: the carrier may stay unmodulated
+  for any time after done (31.5 us in the link record), and while it does the mean equals env
+  whatever tau2 is, so a step that ends before the first edge does nothing and one that lasts
+  into the preamble is only a shorter tau2. It does not hold for a step started by the first
+  falling dout after done, which acts on any preamble. That step is an FSM state (count three
+  chips from the first falling cmp after done) and an lpf input with its own shifter and
+  switch: FSM and macro ports, outside the lpf; not built.
+
 ## comparator, trimdac, outbuf
 - **Comparator delay 0.535 us at 4 mV beyond the trip at fast, over the 0.5 us budget** (comparator
   step bench, 4 uA tail). Fix: a fifth tail unit (5 uA): 0.460 us. The tail now exceeds the
