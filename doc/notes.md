@@ -171,7 +171,8 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   fall slew 0.226 / 0.212 / 0.242 V/us; gain at 0.25 / 0.4 / 1.2 V tt 0.814 / 0.851 / 0.875,
   slow 0.834 / 0.867 / 0.888, fast 0.766 / 0.816 / 0.847; peakdet current 0.919 / 0.909 /
   0.942 uA; start-up 9.99 / 13.74 / 9.78 us (peakdet unchanged). Link at 0.4 V (comparator and
-  DAC extracted): `signoff sim signoff/auburn_demod.toml link --corner slow --at vpk=0.4 --out
+  DAC extracted; link and calib runs on 364e490 and 86e22f7, which hold the same lpf):
+  `signoff sim signoff/auburn_demod.toml link --corner slow --at vpk=0.4 --out
   build/signoff/t2-a1-link-slow` and the same with fast (`--out build/signoff/t2-a1-link-fast`):
   chip_errors 0 / 0, delay_us 1.064 / 1.061 (before 1.093 / 1.063), idd_ua 9.09 / 9.14,
   first_high_frac 0.814 / 0.829 (before 0.797 / 0.840); at tt (`--corner tt --at vpk=0.4
@@ -206,7 +207,10 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   85 us (three chips); lpf of commit 364e490 (build/diag-fa/lpf.spice, link deck
   build/diag-fa/link_fa.sp): `signoff sim build/diag-fa/diag.toml link --corner slow --at
   vpk=0.4 --out build/signoff/t2-a3-fa-slow`: first_high_frac 0.975 (od 16.96 mV),
-  chip_errors 0, delay_us 1.042, idd_ua 9.10. The design review's second reading (case 3) holds
+  chip_errors 0, delay_us 1.042, idd_ua 9.10; at fast (`signoff sim build/diag-fa/diag2.toml
+  link --corner fast --at vpk=0.4 -D lpf=build/diag-fa/lpf.spice -D
+  deck=build/diag-fa/link_fa.sp --out build/signoff/t2-a3-fa-fast`) 0.957, 0 errors, 1.107 us
+  (1.061 without the step: the weakest falling edge comes later). The design review's second reading (case 3) holds
   for the plan's step, which follows RESTORE at a fixed time: the carrier may stay unmodulated
   for any time after done (31.5 us in the link record), and while it does the mean equals env
   whatever tau2 is, so a step that ends before the first edge does nothing and one that lasts
