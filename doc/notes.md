@@ -210,7 +210,8 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   chip_errors 0, delay_us 1.042, idd_ua 9.10; at fast (`signoff sim build/diag-fa/diag2.toml
   link --corner fast --at vpk=0.4 -D lpf=build/diag-fa/lpf.spice -D
   deck=build/diag-fa/link_fa.sp --out build/signoff/t2-a3-fa-fast`) 0.957, 0 errors, 1.107 us
-  (1.061 without the step: the weakest falling edge comes later). The design review's second reading (case 3) holds
+  (1.061 without the step; the worst edge is a fall, 1.107 against 1.061 us, its cause not
+  read off the waveform). The design review's second reading (case 3) holds
   for the plan's step, which follows RESTORE at a fixed time: the carrier may stay unmodulated
   for any time after done (31.5 us in the link record), and while it does the mean equals env
   whatever tau2 is, so a step that ends before the first edge does nothing and one that lasts
