@@ -1,4 +1,4 @@
-lpf: envelope and mean filters, tie switch both ways, tau1, tau2 (also at both ends of the common mode), residual (R3, R9)
+lpf: envelope and mean filters, tie switch both ways, tau1, tau2, residual (R3, R9)
 
 .param fcar=10e6
 
@@ -32,20 +32,8 @@ xlpf2 pk2 env2 mean2 tie vdd vddl 0 lpf
 Cle2 env2  0 58f
 Clm2 mean2 0 58f
 
-* third and fourth instances: the same steps at the ends of the common mode (env 0.28 and 1.18 V:
-* 0.25 V peak at slow, 1.2 V peak at fast), where a voltage-dependent C2 moves tau2
-Vpk3 pk3 0 pwl(0 0 1u 0.22 9.995u 0.22 10.005u 0.26 19.995u 0.26 20.005u 0.30)
-xlpf3 pk3 env3 mean3 tie vdd vddl 0 lpf
-Cle3 env3  0 58f
-Clm3 mean3 0 58f
-Vpk4 pk4 0 pwl(0 0 1u 1.12 9.995u 1.12 10.005u 1.16 19.995u 1.16 20.005u 1.20)
-xlpf4 pk4 env4 mean4 tie vdd vddl 0 lpf
-Cle4 env4  0 58f
-Clm4 mean4 0 58f
-
 .option method=gear reltol=1e-4
-.save v(pk) v(env) v(mean) v(xlpf.tie_hv) v(vdd) v(env2) v(mean2) v(xlpf2.tie_hv) v(env3) v(mean3)
-+ v(env4) v(mean4)
+.save v(pk) v(env) v(mean) v(xlpf.tie_hv) v(vdd) v(env2) v(mean2) v(xlpf2.tie_hv)
 .tran 2n 66u 0 2n
 
 .control
@@ -94,24 +82,6 @@ meas tran dtie2 find dem2 at=66u
 meas tran hv2 find v(xlpf2.tie_hv) at=66u
 let fails = (abs(dtie1) >= 1m) + (abs(dtie2) >= 1m) + (doff <= 10m) + (hv1 <= 0.9 * vs) + (hv2 <= 0.9 * vs) + (hv0 >= 0.1 * vs)
 
-* ---- instances xlpf3 and xlpf4: tau2 and residual at the ends of the common mode
-let dem3 = v(env3) - v(mean3)
-meas tran e1_lo avg v(env3) from=19.7u to=19.9u
-meas tran e2_lo avg v(env3) from=21.4u to=21.6u
-meas tran r30_lo find dem3 at=30u
-meas tran r50_lo find dem3 at=50u
-meas tran r60_lo find dem3 at=60u
-let tau2_lo_us = 20 / ln(r30_lo / r50_lo)
-let residual_lo_pct = 100 * r60_lo / (e2_lo - e1_lo)
-let dem4 = v(env4) - v(mean4)
-meas tran e1_hi avg v(env4) from=19.7u to=19.9u
-meas tran e2_hi avg v(env4) from=21.4u to=21.6u
-meas tran r30_hi find dem4 at=30u
-meas tran r50_hi find dem4 at=50u
-meas tran r60_hi find dem4 at=60u
-let tau2_hi_us = 20 / ln(r30_hi / r50_hi)
-let residual_hi_pct = 100 * r60_hi / (e2_hi - e1_hi)
-
 * ---- instance xlpf, driven by the peakdet
 let dem = v(env) - v(mean)
 * tied: step at 10 us
@@ -157,10 +127,6 @@ echo "tau_tie_us = $&tau_tie_us"
 echo "tau1_us = $&tau1_us"
 echo "tau2_us = $&tau2_us"
 echo "residual_pct = $&residual_pct"
-echo "tau2_lo_us = $&tau2_lo_us"
-echo "residual_lo_pct = $&residual_lo_pct"
-echo "tau2_hi_us = $&tau2_hi_us"
-echo "residual_hi_pct = $&residual_hi_pct"
 echo "settle_tie_pd_us = $&settle_tie_pd_us"
 echo "tau_tie_pd_us = $&tau_tie_pd_us"
 echo "tau1_pd_us = $&tau1_pd_us"

@@ -35,10 +35,9 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
    * - R3
      - tau1, tau2 in rhigh spread 0.54-1.6x: 29% residual at slow, 4 mV ripple at fast
      - medium
-     - R1 and R2 in rppd, tau2 17.5 us; C2 in MOS varactors (oxide +-4% against cmim +-10%)
-     - lpf bench: tau1 0.242 / 0.278 / 0.210 us, tau2 17.6 / 18.9 / 16.4 us, 15.5-20.0 us at
-       the eight crossings; link prints first_high_frac 0.81 at slow (plan 0.85), pending
-       ``review_r3_first_high``
+     - R1 and R2 in rppd, tau2 17.5 us
+     - lpf bench: tau1 0.242 / 0.278 / 0.209 us, tau2 17.6 / 20.8 / 14.7 us; link prints
+       first_high_frac 0.77 at slow (plan 0.85), pending ``review_r3_first_high``
    * - R4
      - trim bench judges a stand-in for the SAR
      - medium
@@ -150,7 +149,7 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - ripple 1.53 mV and tau2 14.4 us at fast
      - low
      - R1A 92 kohm, R1B 468 kohm, R2 5.14 Mohm
-     - peakdet and lpf benches at fast: ripple 1.40 mV, tau2 16.38 us (schematic)
+     - peakdet and lpf benches at fast: ripple 1.40 mV, tau2 14.72 us (schematic)
    * - R19
      - the second circuit fault has no short bench
      - medium

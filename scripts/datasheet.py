@@ -481,8 +481,7 @@ def write_sheet(args):
              "approximation; it then releases the mean and restores the hysteresis. An output "
              "buffer shifts the decision to vddl.\n")
     w.append("The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd "
-             "and rhigh resistors, cap_cmim capacitors and, for the mean's C2, sg13_hv_svaricap "
-             "MOS varactors. The comparator and the trim DAC are "
+             "and rhigh resistors and cap_cmim capacitors. The comparator and the trim DAC are "
              "drawn; the other three blocks are schematics with estimated wire loads.\n")
 
     w.append("## Operation\n")

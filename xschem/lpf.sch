@@ -56,10 +56,7 @@ C {lab_wire.sym} 870 50 0 0 {name=l19 lab=m8}
 C {sg13g2_pr/rppd.sym} 910 50 3 0 {name=R2_8 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 950 50 0 0 {name=l20 lab=m9}
 C {sg13g2_pr/rppd.sym} 990 50 3 0 {name=R2_9 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_svaricap.sym} 1100 110 0 0 {name=C2[5:0] model=sg13_hv_svaricap w=9.74u l=0.8u Nx=7 spiceprefix=X}
-C {lab_pin.sym} 1060 110 0 0 {name=l24 lab=mean}
-C {lab_pin.sym} 1140 110 0 1 {name=l25 lab=mean}
-C {lab_pin.sym} 1100 80 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1100 110 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 1 {name=l21 lab=vss}
 C {capa.sym} 1180 110 0 0 {name=CW_mean m=1 value=5f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1180 160 0 1 {name=l22 lab=vss}
@@ -167,6 +164,7 @@ N 1050 50 1100 50 {}
 N 1100 50 1150 50 {}
 N 1150 50 1180 50 {}
 N 1180 50 1260 50 {}
+N 1100 50 1100 80 {}
 N 1100 140 1100 160 {}
 N 1180 50 1180 80 {}
 N 1180 140 1180 160 {}
@@ -190,9 +188,8 @@ T {R1A alone charges the tied node} -120 -320 0 0 0.15 0.15 {}
 T {R1B 468 kohm, C1B 0.12 pF: second pole 95 ns;} 250 -340 0 0 0.15 0.15 {}
 T {more R1B, less R1A: ripple at fast 1.39 mV} 250 -320 0 0 0.15 0.15 {}
 T {R2: 10 x 514 kohm in series, its substrate capacitance spread along the line} 300 -20 0 0 0.15 0.15 {}
-T {C2 3.0 pF: 6 MOS varactors, gates on mean, well on vss (accumulation;} 1060 180 0 0 0.15 0.15 {}
-T {oxide spread +-4% against cmim +-10%); R2 (C2 + half the R2} 1060 200 0 0 0.15 0.15 {}
-T {parasitic) = 17.5 us at tt, 14.5-21 us over corners and crossings} 1060 220 0 0 0.15 0.15 {}
+T {C2 3.0 pF: R2 (C2 + half the R2} 1060 180 0 0 0.15 0.15 {}
+T {parasitic) = 17.5 us at tt, 14.5-21 us} 1060 200 0 0 0.15 0.15 {}
 T {MT: about 10 kohm at vdd gate, small against R1A;} 700 280 0 0 0.15 0.15 {}
 T {about 2 fC of channel charge at release} 700 300 0 0 0.15 0.15 {}
 T {CW_*: estimated wire loads, not devices} 600 -140 0 0 0.15 0.15 {}

@@ -22,9 +22,8 @@ and the trim DAC sinks at the pair's drains (the cascodes' sources), away from t
                                                               clk 1 MHz, en, rst_n -> done;  cmp = dout
 ```
 
-Blocks (one xschem schematic each, sg13_hv MOS, rppd, rhigh, cap_cmim and, for the mean's C2,
-sg13_hv_svaricap of the kit): `peakdet`, `lpf`, `comparator`, `trimdac`, `outbuf` in `xschem/`;
-the level above, `auburn_demod`, is
+Blocks (one xschem schematic each, sg13_hv MOS, rppd, rhigh and cap_cmim of the kit): `peakdet`,
+`lpf`, `comparator`, `trimdac`, `outbuf` in `xschem/`; the level above, `auburn_demod`, is
 hand-written SPICE in `spice/`; the calibration FSM `cal_fsm` is SystemVerilog in `rtl/`, run in
 ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output drivers. The
 core, comparator and trim DAC, is drawn by one Magic Tcl script each in `layout/` (the kit's

@@ -133,14 +133,16 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   and 723 fF (ff, 125 C) at 0.45 V: +-1.5% over process and temperature and -3.5% / +5% over
   env's common-mode range (0.28-1.19 V); cmim 10u/10u 151.6 fF +-10%. The kit's varactor model
   carries no gate current (0 A at 1.2 V, ff, 125 C; build/cv/leak.sp).
-- **Attempt 1, adopted: C2 as six MOS varactors** (commit 364e490; lpf bench extended in
-  86e22f7). C2 = 6 x sg13_hv_svaricap w 9.74u l 0.8u Nx 7 (72.1 fF a finger at 0.5 V, tt;
+- **Attempt 1, not kept: C2 as six MOS varactors** (commit 364e490; lpf bench extended in
+  86e22f7; both undone after the merge, so the lpf keeps its cmim C2 and its bench: the
+  specification's device list, "The circuit: five blocks", names sg13_hv MOS, rppd or rhigh
+  resistors and cap_cmim capacitors, and sg13_hv_svaricap is none of them). C2 = 6 x sg13_hv_svaricap w 9.74u l 0.8u Nx 7 (72.1 fF a finger at 0.5 V, tt;
   3.03 pF against the cmim's 3.00 pF), gates on mean, well and substrate on vss; R2 unchanged.
   Costs: tau2 moves with the common mode (-3.8% / +3.9% at env 0.28 / 1.18 V, tt); about
   330 um2 of gate (6 x 7 x 9.74 x 0.8 um) in silicon, where the cmim (2000 um2) lay in the
   metal stack; no supply coupling (the well is on vss, as the cmim's bottom plate was). Open:
-  the specification lists the circuit's capacitors as cap_cmim; this capacitor is an hv MOS
-  device of the kit, and whether that list admits it is not settled here. The lpf bench gained two stiff-source instances at env 0.28 and 1.18 V
+  the specification lists the circuit's capacitors as cap_cmim; this capacitor is another
+  device of the kit, so it is not kept (above). The lpf bench gained two stiff-source instances at env 0.28 and 1.18 V
   (tau2_lo_us, tau2_hi_us, residual_lo_pct, residual_hi_pct; the mid-level figures moved by
   0.3% with the added instances, the solver's step). Runs:
   `signoff sim corners/crossings.toml lpf peakdet --corner ss_cold_3v6,ff_hot_2v7,ss_cold_fastpass,ff_hot_slowpass,sf_cold,sf_hot,fs_cold,fs_hot -j 2 --out build/signoff/t2-a1-x8`
@@ -219,6 +221,17 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   falling dout after done, which acts on any preamble. That step is an FSM state (count three
   chips from the first falling cmp after done) and an lpf input with its own shifter and
   switch: FSM and macro ports, outside the lpf; not built.
+- **An sg13_hv_pmos as C2 with its well on vss** (accumulation of the n-well under a p+ gate;
+  a MOS of the specification's list, with no supply coupling): C-V on the scratch deck of
+  attempt 1 with its NMOS case changed to `sg13_hv_pmos w=10u l=10u` with source, drain and well
+  on vss (/tmp/cv/cv.py, not committed; 10 kHz AC), 2026-12-24: 194 / 221 / 285 / 372 fF at
+  0.2 / 0.45 / 0.8 / 1.2 V at tt (189-359 fF at ss, -40 C; 202-384 fF at ff, 125 C): the surface
+  is depleted below the p+ gate's flat-band voltage, so C2 would change 1.7x over env's common
+  mode (0.28-1.19 V). Not usable. With the cmim C2 the pending rows crossings_passive_spread and
+  review_r3_first_high stay open: within the specification's devices, the cmim's +-10% and
+  rppd's +-10% set tau2's spread, and first_high_frac has a flat top near 0.82 at slow for any
+  R2 (attempt 2); the fast-acquire step of attempt 3 is the measure left, and needs FSM and macro
+  ports.
 
 ## comparator, trimdac, outbuf
 - **Comparator delay 0.535 us at 4 mV beyond the trip at fast, over the 0.5 us budget** (comparator

@@ -269,10 +269,8 @@ startup_us are the worst of the three amplitudes.
 
 Two lpf instances share the supplies and the tie input: xlpf is driven by the peak detector
 itself (its attack, output resistance and 10 MHz sag are the real ones) from a 0.4 V peak
-carrier; xlpf2 by a stiff 10 ns step source at pk, for the filter's own time constants. xlpf3
-and xlpf4 take the same steps as xlpf2 at the ends of the common mode (pk 0.22 / 0.26 / 0.30 V
-and 1.12 / 1.16 / 1.20 V), where the MOS varactors of C2 move tau2. env and mean carry the
-comparator's input gates (50 fF each) and 8 fF of wire each.
+carrier; xlpf2 by a stiff 10 ns step source at pk, for the filter's own time constants. env and
+mean carry the comparator's input gates (50 fF each) and 8 fF of wire each.
 
 | time | event | figures |
 |---|---|---|
@@ -281,8 +279,7 @@ comparator's input gates (50 fF each) and 8 fF of wire each.
 | 20 us | tie released, steps up again | tau1_us (env's 63% time), tau2_us (tail of env - mean, 30-50 us), residual_pct (env - mean 40 us after release, % of the step) |
 | 62 us | tie set again | env and mean meet within 1 mV by 66 us |
 
-tau2_lo_us, residual_lo_pct (xlpf3, env near 0.28 V) and tau2_hi_us, residual_hi_pct (xlpf4,
-env near 1.18 V) are read as tau2_us and residual_pct are. tie_ok is 1 when all hold on xlpf and xlpf2, with tie_hv above 0.9 vdd when tied and below
+tie_ok is 1 when all hold on both instances, with tie_hv above 0.9 vdd when tied and below
 0.1 vdd when released. Suffix _pd marks xlpf's figures.
 
 ### shifters (rows shifters, shifters_hv_low)
