@@ -65,6 +65,7 @@ RELTOL_COARSE = 1e-3       # coarse runs only place runs C and D: trips within 0
 DC_SPAN = 1e-3             # V: DC sweeps run from this far below the fine ramps' lower linear-mode
                            # trip to this far above their upper one
 DC_STEP = 5e-6             # V: DC sweep step (the window's resolution)
+CAL_LATCH = 0.05e-3        # V: a calibration-mode window above this is a latch (comparator budget)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CTRL = ["hyst_en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
@@ -556,7 +557,10 @@ def measure(env, fine=FINE_RATE, static=False):
 
     # ---- S: static search
     if static:
-        figures.append(("static_code", static_search(bench, vddl, cal_window)))
+        # a linear mode with a window of its own (a latch left, cal_window over the 0.05 mV
+        # budget) is read across the coarse window, which bounds its trips from outside
+        lin_width = coarse_lin.width if cal_window > CAL_LATCH else 0.0
+        figures.append(("static_code", static_search(bench, vddl, lin_width)))
     figures += [("sim_retries", bench.retries), ("cpu_s", round(bench.cpu, 1))]
     return figures
 

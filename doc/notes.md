@@ -441,6 +441,16 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   -3.38..+2.83 / -3.34..+2.75 / -3.39..+2.93 mV at tt / slow / fast, against 8.28-12.79 /
   7.05-11.42 / 9.74-14.11, -1.25..+0.48 / -1.31..+0.24 / -1.52..+0.23 and -3.37..+2.84 /
   -3.34..+2.75 / -3.37..+2.95 mV in the CI run of f596215 (old bench, same core).
+- **The no-hysteresis fault crashed the new trim bench again** (its static search: "expected one
+  rising and one falling trip, found 1 and 0" at code 23), on a patched copy of commit 6f0c2d9
+  (`signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`, 2026-12-24). Cause: the
+  static trip ramps spanned 3 mV plus the DC sweeps' calibration-mode window, and in a bistable
+  circuit the DC sweeps read the window narrow (7.44 mV here), where the fine ramps it replaced
+  had read it whole. Fix: when the calibration-mode window exceeds 0.05 mV (a latch left), the
+  static ramps span 3 mV plus the coarse linear-mode window, which bounds the trips from
+  outside. The same run after: hyst_mv 0.142 mV (row 6-16 mV: missed, as it must be),
+  cal_window_mv 7.44, static_code 24, 159 s of CPU. The fault's layout hunk was also remade for
+  the compact comparator's device list (it no longer applied).
 - **R5 on the drawn core and the new trim bench**: the same at half the fine rate (0.025 mV/us;
   a scratch copy of the configuration, build/trim_half.toml, whose trim command adds
   `--half-rate`; `--out build/signoff/r5-half`): hyst 10.199 / 8.940 / 11.551 mV, so halving the
