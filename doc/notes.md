@@ -442,7 +442,7 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   7.05-11.42 / 9.74-14.11, -1.25..+0.48 / -1.31..+0.24 / -1.52..+0.23 and -3.37..+2.84 /
   -3.34..+2.75 / -3.37..+2.95 mV in the CI run of f596215 (old bench, same core).
 - **The no-hysteresis fault crashed the new trim bench again** (its static search: "expected one
-  rising and one falling trip, found 1 and 0" at code 23), on a patched copy of commit 6f0c2d9
+  rising and one falling trip, found 1 and 0" at code 23), on a patched copy of commit 1445c5b
   (`signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`, 2026-12-24). Cause: the
   static trip ramps spanned 3 mV plus the DC sweeps' calibration-mode window, and in a bistable
   circuit the DC sweeps read the window narrow (7.44 mV here), where the fine ramps it replaced
