@@ -29,9 +29,11 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - loads sized for untrimmed matching make the comparator 1-4 us slow
      - high
      - small trimmed loads, tail 5 uA, cascoded pair; the DAC sinks at the pair's drains
-     - comparator_step at 4 mV beyond the trip: 0.42 / 0.43 / 0.46 us schematic, 0.70 / 0.72 /
-       0.71 us extracted (tt / slow / fast): over the 0.5 us budget on the drawn core, pending
-       ``budget_comparator_delay_drawn``; the link's delay row runs on the extracted core in CI
+     - comparator_step at 4 mV beyond the trip: 0.42 / 0.43 / 0.46 us schematic; extracted
+       0.70 / 0.72 / 0.71 us on the first drawing, 0.471 / 0.497 / 0.479 us on the compact load
+       row (tt / slow / fast, 2026-12-24); at the eight crossings 0.43-0.56 us, over 0.5 us at
+       three (pending ``budget_comparator_delay_drawn``); the link's delay row runs on the
+       extracted core in CI
    * - R3
      - tau1, tau2 in rhigh spread 0.54-1.6x: 29% residual at slow, 4 mV ripple at fast
      - medium
@@ -130,7 +132,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - comparator_kick (steps of 3, 5, 8 mV through the lpf's own R and C): kick on env 7.6 ->
        0.09 mV, on mean 1.2 -> 0.01 mV at tt; delay at 3 mV through the lpf 1.07 -> 0.63 us
        (schematic); extracted core: kick on env 0.27 / 0.25 / 0.26 mV, on mean 0.007 / 0.006 /
-       0.007 mV at tt / slow / fast
+       0.007 mV at tt / slow / fast on the first drawing, 0.053 / 0.052 / 0.043 mV and 0.007 /
+       0.006 / 0.007 mV on the compact load row
    * - R16
      - corners not closed until the crossings run
      - medium
@@ -139,7 +142,10 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        at ff 125 C wcs; budget 14.5-21) and the mean's 40 us residual (16.7%, 15.7%; plan 15%):
        passive spread, no R2-C2 size meets both ends. Drawn core: the same two misses (pending
        ``crossings_passive_spread``) and the comparator delay at 4 mV 0.63-0.79 us against its
-       0.5 us budget (pending ``budget_comparator_delay_drawn``); every specification row met
+       0.5 us budget, 0.43-0.56 us on the compact load row (over 0.5 us at ss -40 C 3.6 V, sf
+       125 C, fs 125 C; pending ``budget_comparator_delay_drawn``); every specification row met.
+       Three attempts on the passive spread (design notes, lpf): a varactor C2 meets both ends
+       but is not among the specification's devices
    * - R17
      - the review in two files and formats
      - low
@@ -168,5 +174,5 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - the sheets, benches, spice/, layout/, scripts/ and rtl/ open with their title line,
        shebang or code; bench, layout and FSM descriptions in the reference manual
        (doc/reference.md); rtl/'s behaviour unchanged (fsm_bench passes on the old and the new
-       cal_fsm.sv); the peak detector bench and the trim bench script still open with their
-       descriptions
+       cal_fsm.sv); the peak detector bench's and the trim bench's descriptions moved there
+       too (2026-12-24)

@@ -441,6 +441,21 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   -3.38..+2.83 / -3.34..+2.75 / -3.39..+2.93 mV at tt / slow / fast, against 8.28-12.79 /
   7.05-11.42 / 9.74-14.11, -1.25..+0.48 / -1.31..+0.24 / -1.52..+0.23 and -3.37..+2.84 /
   -3.34..+2.75 / -3.37..+2.95 mV in the CI run of f596215 (old bench, same core).
+- **CI time after the trim bench's cut: 2980 s (49.7 min)** (ci_time, attempts 2 and 3;
+  `HOME=$(mktemp -d) bash .ci/run` on a clean clone of 97c7116 beside a copy of shared/,
+  2026-12-24 03:16-04:06 UTC, nothing else running): spec stage 2596 s, faults 329 s, the two
+  drawn blocks' configurations under 1 min. Job times read off the run folders: six link runs
+  832-1170 s from the start, the 0.25 V link 647 s from minute 32, 123 trim samples until
+  minute 28 (nominal seeds 74-89 s of CPU with the static search), six calib runs 352-527 s from
+  minute 27, the model bench 789 s from minute 28 (1970 s of ngspice over four at once), the
+  flow 367 s. About 19,500 core-seconds on 8 cores, so the stage is CPU-bound near 2440 s.
+  Attempt 2: the model bench moved to the head of signoff/auburn_demod.toml's benches, so that
+  the longest job would start first; it did not (the sign-off orders its jobs by row; the model
+  and the 0.25 V link started last). Attempt 3, KLU: above (no gain). What remains is the
+  link's record, which the specification fixes (16 bits after calibration and a 4-bit
+  preamble), and the calib runs at gear, reltol 1e-4. The run of f596215 on the previous
+  machine took 2393 s with more trim CPU; there a link run on the extracted core took 7-10 min,
+  here 11-19.5 min.
 - **The no-hysteresis fault crashed the new trim bench again** (its static search: "expected one
   rising and one falling trip, found 1 and 0" at code 23), on a patched copy of commit 1445c5b
   (`signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`, 2026-12-24). Cause: the
