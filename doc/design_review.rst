@@ -23,8 +23,9 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - high
      - switched cross fingers: A = 8/7 in data mode, A_cal = 6/7 while the SAR runs
      - trim bench, 40 seeds a corner (``S trim --samples 40``): centre -1.54 to +0.62 mV over 120
-       seeds, calibration-mode window 0 (schematic); first circuit's diagnostic (+5 mV on M8):
-       centre moved 0.56 mV
+       seeds on the first circuit (schematic); on the compact drawn core, in the CI run of
+       97c7116: centre -1.38 to +0.52 mV over 120 seeds, calibration-mode window 0 (at most
+       2e-7 mV) on every seed; first circuit's diagnostic (+5 mV on M8): centre moved 0.56 mV
    * - R2
      - loads sized for untrimmed matching make the comparator 1-4 us slow
      - high
@@ -39,13 +40,17 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - medium
      - R1 and R2 in rppd, tau2 17.5 us
      - lpf bench: tau1 0.242 / 0.278 / 0.209 us, tau2 17.6 / 20.8 / 14.7 us; link prints
-       first_high_frac 0.77 at slow (plan 0.85), pending ``review_r3_first_high``
+       first_high_frac 0.797 / 0.824 / 0.841 at slow / tt / fast, 0.4 V (CI run of 97c7116; plan
+       0.85), pending ``review_r3_first_high`` with three attempts (design notes, lpf): any R2
+       tops out near 0.82 at slow; a fast-acquire step from the first falling dout reaches 0.975
+       on a patched copy but needs FSM and macro ports
    * - R4
      - trim bench judges a stand-in for the SAR
      - medium
      - cal_fsm through d_cosim decides on dout of comparator, DAC and outbuf
      - nominal seed: trim code 31-32, static search 32, calib code 31 at every corner and at the
-       eight crossings (within 1 LSB)
+       eight crossings (within 1 LSB); CI run of 97c7116 (compact core): trim code 31, static
+       search 32, calib code 31 at 0.4 and 1.2 V, at tt, slow, fast
    * - R5
      - ramp overshoot inflates the hysteresis
      - medium
@@ -58,13 +63,15 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - integrating comparator in the model (g, Q and an edge's own t0, fitted on steps of 3,
        5, 8 mV through the lpf's own outputs)
      - model bench at tt (run m3 in the design notes): model delays within 1.85% of the
-       transistors' at the six steps; model_depth_gap 0 pp (5.7% and 5.7%)
+       transistors' at the six steps; model_depth_gap 0 pp (5.7% and 5.7%); in the CI run of
+       97c7116 (compact core) within 2.62%, 0 pp (4.8% and 4.8%)
    * - R7
      - a transistor depth search does not fit CI
      - medium
      - short records from a calibrated start; link run time measured
      - README run times; the model bench's depth search: two waves of short records from a
-       calibrated start, 605 s at tt with two ngspice runs at once (run m3)
+       calibrated start, 605 s at tt with two ngspice runs at once (run m3); 789 s with four
+       at once in the CI run of 97c7116, whose whole CI took 49.7 min (pending ``ci_time``)
    * - R8
      - crowbar while out rests at outbuf's trip
      - medium
@@ -90,12 +97,15 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - minimum decodable depth overstated
      - low
      - budget about 5%
-     - model bench at tt prints both: model 5.7%, transistors 5.7% (5.45% fails), 0.4 V peak
+     - model bench at tt prints both: model 5.7%, transistors 5.7% (5.45% fails), 0.4 V peak;
+       compact core (CI run of 97c7116): 4.8% and 4.8% (4.55% fails)
    * - case 1
      - hysteresis width under mismatch unbounded by any row
      - medium
      - own row ``hysteresis_mismatch``: 6-16 mV on every one of 40 seeds a corner
-     - trim, 40 seeds: 8.17-12.51 / 6.97-11.22 / 9.55-13.64 mV (schematic; slow margin 0.97 mV)
+     - trim, 40 seeds: 8.17-12.51 / 6.97-11.22 / 9.55-13.64 mV (schematic; slow margin 0.97 mV);
+       compact drawn core (CI run of 97c7116): 8.01-13.14 / 6.73-11.78 / 9.54-14.43 mV (slow
+       margin 0.73 mV)
    * - case 2
      - level shifters at vdd 3.6 V and vddl 1.08 V never run
      - medium

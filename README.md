@@ -37,7 +37,7 @@ scripts/layout_png.py, `make layout-png`).
 Comparator and trim DAC from their extracted layouts (Magic, capacitance only); peakdet, lpf and
 outbuf as schematics; 10% depth. Every figure below comes from the whole `signoff run
 signoff/auburn_demod.toml` inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-f596215 beside a copy of shared/, 8 cores, 2026-12-23 18:35 UTC), at the corners tt (3.3 V,
+97c7116 beside a copy of shared/, 8 cores, 2026-12-24 03:16 UTC), at the corners tt (3.3 V,
 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C); its verdict was SIGNOFF PASS, as were
 those of signoff/comparator.toml and signoff/trimdac.toml. The rows and limits are the
 specification's, except env_fall_slew and shifters (the project's own). The datasheet
@@ -46,17 +46,17 @@ specification's, except env_fall_slew and shifters (the project's own). The data
 | row (limit) | from | tt | slow | fast |
 |---|---|---|---|---|
 | chip_errors at 0.4 / 1.2 V peak (0) | link, transistors | 0 / 0 | 0 / 0 | 0 / 0 |
-| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 1.019 / 0.741 | 1.093 / 0.820 | 1.063 / 0.738 |
-| supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.12 / 9.28 | | |
-| chip_errors_0v25 (stretch, tt) | link | 0 | | |
+| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 0.880 / 0.677 | 0.961 / 0.749 | 0.926 / 0.674 |
+| supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.11 / 9.28 | | |
+| chip_errors_0v25 (stretch, tt) | link | 0 (delay 1.176 us) | | |
 | calibration_time at 0.4 / 1.2 V (< 40 us) | calib, with the FSM | 35.5 / 35.5 | 35.5 / 35.5 | 35.5 / 35.5 |
-| hysteresis, nominal seed (6-16 mV) | trim | 10.38 | 9.10 | 11.74 |
-| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.28 to 12.79 | 7.05 to 11.42 | 9.74 to 14.11 |
-| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.25 to +0.48 | -1.31 to +0.24 | -1.52 to +0.23 |
-| offset_before_trim, 40 seeds a corner (reported) | trim | -3.37 to +2.84 | -3.34 to +2.75 | -3.37 to +2.95 |
+| hysteresis, nominal seed (6-16 mV) | trim | 10.26 | 8.99 | 11.62 |
+| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.01 to 13.14 | 6.73 to 11.78 | 9.54 to 14.43 |
+| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.38 to +0.52 | -1.06 to +0.32 | -1.24 to +0.41 |
+| offset_before_trim, 40 seeds a corner (reported) | trim | -2.36 to +2.71 | -2.30 to +2.76 | -2.30 to +2.66 |
 | env_fall_slew, 1.2 V peak (>= 0.2 V/us) | peakdet | 0.226 | 0.212 | 0.243 |
 | shifters (0 failed checks) | shifters | 0 | 0, and 0 at vdd 3.6 V | 0 |
-| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0 (5.7% and 5.7%) | | |
+| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0 (4.8% and 4.8%) | | |
 | model_ber_5pct (stretch, < 1e-4) | model | 0 in 30000 bits | | |
 | logic_bench_failures (0) | fsm_bench, Icarus | 0 | | |
 | logic_reset_unknown (0) | fsm_reset, Icarus | 0 | | |
@@ -65,32 +65,33 @@ specification's, except env_fall_slew and shifters (the project's own). The data
 
 The model bench (scripts/model_bench.py) fits the real-number model (model/auburn_demod_model.sv)
 at the corner from its own block runs; in that run its delays at 3, 5 and 8 mV beyond the trip
-through the lpf lay within 1.85% of the transistors', s_fall was 0.235 V/us, and the transistors'
-minimum depth came from two waves of short link records from a calibrated start. The drawn
-blocks alone: comparator PASS (DRC clean, LVS match, area 5685 um2, hysteresis row); trimdac PASS
-(DRC clean, LVS match, area 11810 um2, worst DNL over 20 seeds above -1 LSB, the layout fault
-caught by LVS). All four planted faults are caught by the rows they name: no hysteresis fingers
-(hysteresis), the peak detector's sink at a tenth (env_fall_slew), the SAR's keep and clear
-swapped (logic_bench_failures), a DAC unit on the wrong node (trimdac's LVS).
+through the lpf lay within 2.62% of the transistors', s_fall was 0.233 V/us, and the transistors'
+minimum depth came from two waves of short link records from a calibrated start (4.8% decodes,
+4.55% does not). The drawn blocks alone: comparator PASS (DRC clean, LVS match, area 5551 um2,
+hysteresis row 8.96-11.59 mV); trimdac PASS (DRC clean, LVS match, area 11810 um2, worst DNL over
+20 seeds -0.44 LSB, the layout fault caught by LVS). All four planted faults are caught by the rows
+they name: no hysteresis fingers (hysteresis), the peak detector's sink at a tenth
+(env_fall_slew), the SAR's keep and clear swapped (logic_bench_failures), a DAC unit on the wrong
+node (trimdac's LVS).
 
-Outside CI (design notes and doc/design_review.rst, each with its command): the link under
-mismatch on the drawn core, 32 seeds at slow and fast, 0 chip errors, worst edge 1.174 us; the
-window forced to the widest seeds' trips at ff, 125 C, 2.7 V with slow passives, 0 errors,
-1.344 us; the kick bench, 0.27 mV on env; the eight crossings; `make model` (bit-error rate
+Outside CI (design notes and doc/design_review.rst, each with its command): MISMATCH_LINE the
+kick bench on the compact comparator, 0.043-0.053 mV on env; the comparator's step delay at the
+eight crossings; the lpf's three attempts on the passive spread; `make model` (bit-error rate
 against depth at tt, slow, fast, doc/model_ber.png). Open, and listed in `signoff/pending` with
-figures: the comparator's delay at 4 mV on the drawn core (0.70-0.79 us against the plan's
-0.5 us budget; the link's delay row holds), tau2 and the mean's residual at two crossings
-(passive spread), R3's first-high fraction, and the CI time. The second circuit fault, on a patched
-copy through the model bench (outside CI, after that run), moves s_fall from 0.233 to 0.024 V/us
-and the model's minimum depth from 5.7% to above 20%.
+figures and three recorded attempts each: the comparator's delay at 4 mV at three crossings
+(0.513-0.556 us against the plan's 0.5 us budget; 0.471-0.497 us at the locked corners), tau2
+and the mean's residual at two crossings (the passive spread of the specification's rppd and
+cmim), R3's first-high fraction (0.797 at slow against 0.85), and the CI time (49.7 min against
+the 30 min aim). The second circuit fault, on a patched copy through the model bench (outside CI,
+on the comparator of commit 4abdf69), moved s_fall from 0.233 to 0.024 V/us and the model's
+minimum depth from 5.7% to above 20%.
 
 ### Run times (R7)
 
-The whole `.ci/run` of f596215 took 2393 s (39.9 min), over the 30 min aim, while a `make model`
-with two ngspice runs shared the machine; the sign-off's spec stage took 2049 s and its faults
-307 s. The model bench at tt took 489 s inside that run (four short link records at once). A
-link run on the extracted core takes 7-10 min on one core; a trim run 61 s of CPU at the nominal
-seed. `make mismatch`'s link half took 71 min at -j 3; `make model JOBS=2` 21.4 min.
+The whole `.ci/run` of 97c7116 took 2980 s (49.7 min) with nothing else running, over the 30 min
+aim; the sign-off's spec stage took 2596 s and its faults 329 s. Inside it a link run on the
+extracted core took 647-1170 s, a trim sample about 55 s of CPU, a calib run 352-527 s, the model
+bench at tt 789 s (four ngspice at once) and the flow 367 s. `make model JOBS=4` MAKE_MODEL_TIME.
 
 ## Use
 
