@@ -75,6 +75,12 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   comes with a whole `signoff run`. Not yet recorded: the fault's move of the model's s_fall
   and of the minimum decodable depth (pending, with the model).
 
+- **The fall-slew window on the waveform** (`signoff sim signoff/auburn_demod.toml peakdet
+  --corner tt --out build/signoff/pk-tt`, 2026-12-24, commit 4abdf69; peakdet_1v2.dat plotted
+  outside the repository): after the carrier steps to 30% at 32 us, pk falls at the sink's rate
+  and env follows 0.1-0.2 us behind it in a straight line from 1.06 V to about 0.45 V by 35 us;
+  the 1 us window (0.5-1.5 us after the step's 50% point) lies inside that straight part, 0.94
+  to 0.72 V, fall_slew_v_per_us 0.226. mean stays within 0.05 V of 1.15 V over the window.
 ## lpf
 - **Tie on env could not meet R1 (C1 + C2) <= 1 us at slow together with the slew and ripple
   budgets.** Cause: rppd's substrate capacitance (about 47.5 aF a square, 0.92 pF for the 5 Mohm
@@ -524,6 +530,12 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   w=1u l=16u (16 um2; same W/L, so the same I_u, with more overdrive). Then -0.502 / -0.438 /
   -0.355 LSB at slow / tt / fast over the same 20 seeds; `signoff run signoff/trimdac.toml`: drc no
   violation, lvs match, the layout fault caught, area 11810 um2.
+- **DNL curves of the drawn DAC read off the CI run of 97c7116** (build/signoff/trimdac/spec/dnl,
+  20 seeds at tt, the bench's iout over the 64 codes plotted outside the repository): the sink
+  current falls in a straight line from about +0.9 to -0.9 uA (tp - tn), every seed monotonic;
+  the DNL steps sit at the binary carries, the largest at code 32 (bit 5 against bits 0-4: worst
+  -0.438 LSB, seed 3; -0.428, seed 19), then at 16 and 48 (-0.41, seed 17) and the multiples of 8,
+  as unit mismatch gives; between carries within +-0.1 LSB.
 - **comparator drawn** (`layout/comparator.tcl`, on the device list frozen in 83f4d0c): the input
   pair as an ABBA row (M1 M2 M2 M1) with a pmos dummy at each end, its gates taken down to inp and
   inn tracks under the row (the nets env and mean stay below the pair; tp and tn run above it),
