@@ -91,7 +91,8 @@ minimum depth from 5.7% to above 20%.
 The whole `.ci/run` of 97c7116 took 2980 s (49.7 min) with nothing else running, over the 30 min
 aim; the sign-off's spec stage took 2596 s and its faults 329 s. Inside it a link run on the
 extracted core took 647-1170 s, a trim sample about 55 s of CPU, a calib run 352-527 s, the model
-bench at tt 789 s (four ngspice at once) and the flow 367 s. `make model JOBS=4` MAKE_MODEL_TIME.
+bench at tt 789 s (four ngspice at once) and the flow 367 s. On the CI's clean clone of 97c7116 afterwards, `make model JOBS=4` took 25.8 min (a four-job
+link run under mismatch shared the machine) and `make datasheet` 4.9 min from the CI's run folder.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # auburn-demod datasheet
 
-The rows and curves below come from one sign-off run, `signoff run signoff/auburn_demod.toml`, commit f596215, 2026-12-23 18:35 UTC, except where a curve names another; its verdict was `SIGNOFF PASS auburn_demod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The sheet was written from that run's `build/signoff/auburn_demod/spec/values.csv` (in the clean-clone CI run of that commit) and `table.md` by `make datasheet` (scripts/datasheet.py).
+The rows and curves below come from one sign-off run, `signoff run signoff/auburn_demod.toml`, commit 97c7116, 2026-12-24 03:16 UTC, except where a curve names another; its verdict was `SIGNOFF PASS auburn_demod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The sheet was written from that run's `build/signoff/auburn_demod/spec/values.csv` and `table.md` by `make datasheet` (scripts/datasheet.py).
 
 ## Description
 
@@ -68,13 +68,13 @@ Minimum and maximum are taken over every corner, carrier peak and mismatch seed 
 |---|---|---|---|---|---|---|---|---|
 | chip_errors_typ | 0 | 0 | 0 |  | at most 0 | 2 at tt | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
 | chip_errors | 0 | 0 | 0 |  | at most 0 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| window_centre | -1.515 | -0.5331 | 0.4792 | mV | at least -3, at most 3 | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
-| offset_before_trim | -3.373 | 0.1499 | 2.946 | mV | no limit | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | measured (stretch) |
-| hysteresis | 9.104 | 10.38 | 11.74 | mV | at least 6, at most 16 | 3 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
+| window_centre | -1.379 | -0.3954 | 0.5168 | mV | at least -3, at most 3 | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
+| offset_before_trim | -2.357 | -0.06266 | 2.757 | mV | no limit | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | measured (stretch) |
+| hysteresis | 8.992 | 10.26 | 11.62 | mV | at least 6, at most 16 | 3 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
 | calibration_time | 35.5 | 35.5 | 35.5 | us | at most 40 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| delay | 0.7375 | 0.88 | 1.093 | us | at most 1.5 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| supply_current | 9.116 | 9.197 | 9.277 | uA | at most 16 | 2 at tt | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| model_depth_gap | 0 | 0 | 0 | pp | at most 1 | 1 at tt | model (real-number SV) against transistors | met |
+| delay | 0.6736 | 0.7784 | 0.9607 | us | at most 1.5 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
+| supply_current | 9.114 | 9.195 | 9.275 | uA | at most 16 | 2 at tt | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
+| model_depth_gap | 8.882e-16 | 8.882e-16 | 8.882e-16 | pp | at most 1 | 1 at tt | model (real-number SV) against transistors | met |
 | logic_bench_failures | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | logic_reset_unknown | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | flow_violations | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
@@ -84,7 +84,7 @@ Minimum and maximum are taken over every corner, carrier peak and mismatch seed 
 | model_ber_5pct | 0 | 0 | 0 |  | at most 0.0001 | 1 at tt | model (real-number SV) against transistors | met (stretch) |
 | shifters | 0 | 0 | 0 |  | at most 0 | 3 at tt, slow, fast | extracted comparator; schematic lpf, outbuf | met |
 | shifters_hv_low | 0 |  | 0 |  | at most 0 | 1 at slow | extracted comparator; schematic lpf, outbuf | met |
-| hysteresis_mismatch | 7.053 | 10.63 | 14.11 | mV | at least 6, at most 16 | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
+| hysteresis_mismatch | 6.726 | 10.18 | 14.43 | mV | at least 6, at most 16 | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
 | env_fall_slew | 0.2123 | 0.2261 | 0.2426 | V/us | at least 0.2 | 3 at tt, slow, fast | schematic lpf, peakdet | met |
 
 What each row measures:
@@ -116,25 +116,25 @@ What each row measures:
 
 ![link at slow, 0.4 V peak](datasheet_link.png)
 
-The whole demodulator at the slow corner with a 0.4 V carrier peak and 10% depth: power-up, calibration with the FSM, the unmodulated idle, four preamble bits and the 16 scored bits (shaded). Run `signoff run signoff/auburn_demod.toml`, commit f596215, 2026-12-23 18:35 UTC; file `spec/link/slow_depth_0.1_vpk_0.4/link.dat`.
+The whole demodulator at the slow corner with a 0.4 V carrier peak and 10% depth: power-up, calibration with the FSM, the unmodulated idle, four preamble bits and the 16 scored bits (shaded). Run `signoff run signoff/auburn_demod.toml`, commit 97c7116, 2026-12-24 03:16 UTC; file `spec/link/slow_depth_0.1_vpk_0.4/link.dat`.
 
 ### Bit-error rate against depth (model)
 
 ![bit-error rate against depth](datasheet_ber.png)
 
-The real-number model's bit-error rate against modulation depth, from `make model JOBS=2` (build/model/ber.csv, 77 records, written 2026-12-23 19:21 UTC on commit 8743230; 2 mV rms added noise). Points with no error are drawn at one over the bits run.
+The real-number model's bit-error rate against modulation depth, from `make model` (build/model/ber.csv, 70 records, written 2026-12-24 04:34 UTC). Points with no error are drawn at one over the bits run.
 
 ### Hysteresis and centre over mismatch
 
 ![hysteresis and centre over seeds](datasheet_mismatch.png)
 
-The window's width and centre after trim on each mismatch seed (40 at tt, 40 at slow, 40 at fast). Run `signoff run signoff/auburn_demod.toml`, commit f596215, 2026-12-23 18:35 UTC.
+The window's width and centre after trim on each mismatch seed (40 at tt, 40 at slow, 40 at fast). Run `signoff run signoff/auburn_demod.toml`, commit 97c7116, 2026-12-24 03:16 UTC.
 
 ## Layout
 
 ![comparator layout](comparator_layout.png)
 
-The comparator as drawn by layout/comparator.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in b740c25 on 2026-12-23.
+The comparator as drawn by layout/comparator.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in f891f1e on 2026-12-24.
 
 ![trimdac layout](trimdac_layout.png)
 
