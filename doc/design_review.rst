@@ -134,7 +134,9 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        diag-window``, -8.49 / +7.18 mV at ff, 125 C, 2.7 V, wcs): 0 errors, 1.383 us (nominal
        window there 1.219 us). Drawn core (extracted comparator and DAC): 32 seeds, 0 chip
        errors, worst edge 1.040-1.174 us at slow and 1.032-1.144 us at fast; window forced to
-       +6.44 / -8.14 mV at ff, 125 C, 2.7 V, wcs: 0 errors, 1.344 us (1.274 us unforced)
+       +6.44 / -8.14 mV at ff, 125 C, 2.7 V, wcs: 0 errors, 1.344 us (1.274 us unforced).
+       Compact load row (2026-12-24): 8 seeds at slow and 8 at fast, 0 chip errors, worst edge
+       0.989 / 0.944 us; the forced-window run not repeated on it
    * - R15
      - comparator kicks env 4-8 mV and mean 1 mV on every flip
      - medium

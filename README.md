@@ -74,7 +74,10 @@ they name: no hysteresis fingers (hysteresis), the peak detector's sink at a ten
 (env_fall_slew), the SAR's keep and clear swapped (logic_bench_failures), a DAC unit on the wrong
 node (trimdac's LVS).
 
-Outside CI (design notes and doc/design_review.rst, each with its command): MISMATCH_LINE the
+Outside CI (design notes and doc/design_review.rst, each with its command): the link under
+mismatch on the compact comparator, 8 seeds at slow and 8 at fast, 0 chip errors, worst edge
+0.989 us (the first drawing: 32 seeds, worst 1.174 us, and the window forced to the widest
+seeds' trips at ff, 125 C, 2.7 V with slow passives, 0 errors, 1.344 us); the
 kick bench on the compact comparator, 0.043-0.053 mV on env; the comparator's step delay at the
 eight crossings; the lpf's three attempts on the passive spread; `make model` (bit-error rate
 against depth at tt, slow, fast, doc/model_ber.png). Open, and listed in `signoff/pending` with

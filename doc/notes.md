@@ -830,6 +830,15 @@ passives, -40 and 125 C. Nominal seed; calib at 0.4 / 1.2 V peak.
   edge keeps 0.156 us to the 1.5 us window on the drawn core; the waveform of env - mean swings
   10-20 mV past both forced trips on every chip.
 
+- **Compact comparator layout under mismatch** (R14; `signoff sim corners/mismatch.toml link
+  --samples 8 -j 4 --out build/signoff/mismatch-link8`, 2026-12-24 04:09-05:02 UTC, commit
+  97c7116; half of `make mismatch`'s 16 seeds, for time;
+  `make model` shared the machine): 0.4 V peak, 10% depth, 8 seeds at slow and 8 at fast, 0 chip
+  errors on all 16 records; worst edge 0.916-0.989 us at slow (sample 7) and 0.893-0.944 us at
+  fast (sample 3), against 1.040-1.174 / 1.032-1.144 us over 16 seeds each on the first drawing;
+  first_high_frac 0.796-0.797 at slow, 0.841 at fast. Not rerun on the compact layout: the
+  forced-window diagnostic (`make diag-window`; its SHIFT10 and SHIFT20 were tuned to the first
+  drawing's widest seed and must be found again for the new dies) and the other eight seeds.
 ## logic
 Runs on 2026-12-23, Icarus 13.0, Yosys 0.69, ORFS in `FLOW_HOME` with OpenROAD, two threads.
 - **Result.** `signoff sim signoff/auburn_demod.toml fsm_bench fsm_reset --corner tt --out
