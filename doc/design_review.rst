@@ -175,7 +175,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        read over a fixed 1 us window so that a weak sink still gives a figure
      - ``S peakdet --corner tt,slow,fast``: 0.226 / 0.212 / 0.243 V/us (schematic); the planted
        sink at a tenth (``--only faults``): 0.019 / 0.017 / 0.022 V/us, row failed at every
-       corner; the model bench on a patched copy: s_fall 0.235 -> 0.024 V/us, the model's
+       corner (and again in the faults stage of the CI run of 97c7116); the model bench on a
+       patched copy (comparator of commit 4abdf69): s_fall 0.235 -> 0.024 V/us, the model's
        minimum depth 5.7% -> above 20% (no depth decodes up to 20%), tt
    * - R20
      - files open with summaries; comments repeat
