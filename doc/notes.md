@@ -462,6 +462,14 @@ Each entry: what failed, why, what changed. Figures name the run that showed the
   preamble), and the calib runs at gear, reltol 1e-4. The run of f596215 on the previous
   machine took 2393 s with more trim CPU; there a link run on the extracted core took 7-10 min,
   here 11-19.5 min.
+- **CI of f182e5c failed on a time-out** (clean clone, 2026-12-24 05:08-06:04 UTC, nothing else
+  running; documents only changed since 97c7116): the link at tt, 1.2 V peak had not finished
+  after the bench's 20 minutes, so chip_errors, delay and supply_current had no value there
+  (SIGNOFF FAIL, spec 13 of 17; faults 3 of 3). In the green run of 97c7116 the same run took
+  1029 s and the slow 1.2 V one 1170 s, under 20 min by 30 s. Cause: on 8 cores loaded by the
+  sign-off's own jobs (the model bench adds four ngspice) a link run's time varies by 20% and
+  more. Fix (configuration only): the link bench's time-out 30 min (commit f718be2). Not yet
+  confirmed by a whole CI run.
 - **The no-hysteresis fault crashed the new trim bench again** (its static search: "expected one
   rising and one falling trip, found 1 and 0" at code 23), on a patched copy of commit 1445c5b
   (`signoff sim signoff/auburn_demod.toml trim --corner tt --samples 0`, 2026-12-24). Cause: the
