@@ -96,6 +96,9 @@ aim; the sign-off's spec stage took 2596 s and its faults 329 s. Inside it a lin
 extracted core took 647-1170 s, a trim sample about 55 s of CPU, a calib run 352-527 s, the model
 bench at tt 789 s (four ngspice at once) and the flow 367 s. On the CI's clean clone of 97c7116 afterwards, `make model JOBS=4` took 25.8 min (a four-job
 link run under mismatch shared the machine) and `make datasheet` 4.9 min from the CI's run folder.
+A second clean-clone CI, of f182e5c (documents only changed), failed: its tt 1.2 V link ran past
+the link bench's 20 min time-out on the busy cores. The time-out is now 30 min; no whole CI run
+has confirmed that yet.
 
 ## Use
 
