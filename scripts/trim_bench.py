@@ -53,7 +53,7 @@ T_HOLD = 2e-6              # s: hold before a ramp
 STATIC_HOLD = 8e-6         # s: settling at vd = 0 in a static decision
 STATIC_W = 3e-3            # V: static trip ramps from -W to +W and back at STATIC_RATE
 STATIC_RATE = 250.0        # V/s: 0.25 mV/us
-MAXSTEP = 250e-9           # s: largest time step, but on the fine ramps
+MAXSTEP = 250e-9           # s: largest time step of every run but the fine ramps
 MAXSTEP_RAMP = 1e-6        # s: on the fine ramps (vd is piecewise linear, so its value at dout's
                            # crossing is exact; against 250 ns the trips moved by < 1.1 uV)
 RELTOL = 1e-4              # the fine, DC and static runs
@@ -62,8 +62,8 @@ RELTOL_FSM = 3e-4          # the FSM run, as in the link: the same codes as 1e-4
 RELTOL_COARSE = 1e-3       # coarse runs only place runs C and D: trips within 0.04 mV of 1e-4's;
                            # with a 1 us step too, one seed stopped on 'Timestep too small'
 
-DC_SPAN = 1e-3             # V: DC sweeps run from this far below the fine ramps' lower linear-mode
-                           # trip to this far above their upper one
+DC_SPAN = 1e-3             # V: DC sweeps span this far either side of the coarse linear-mode
+                           # centre (or beyond the coarse trips, if that span misses the trip)
 DC_STEP = 5e-6             # V: DC sweep step (the window's resolution)
 CAL_LATCH = 0.05e-3        # V: a calibration-mode window above this is a latch (comparator budget)
 
