@@ -63,23 +63,23 @@ JOBS       ?= 4
 .PHONY: typ calib corners mismatch diag-window check test layout layout-png model datasheet signoff-run clean
 
 # ---- what a user types
-typ: netlist cosim            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
+typ: netlist cosim layout            ## link at tt, 0.4 and 1.2 V peak, 10% depth: chip errors, delay, current
 	$(SIM) link --corner tt --at vpk=0.4,1.2 --out build/signoff/typ
 
-calib: netlist cosim          ## start-up calibration with the FSM, tt
+calib: netlist cosim layout          ## start-up calibration with the FSM, tt
 	$(SIM) calib --corner tt --out build/signoff/calib
 
-corners: netlist cosim        ## link, calib and trim (nominal seed) at tt, slow and fast
+corners: netlist cosim layout        ## link, calib and trim (nominal seed) at tt, slow and fast
 	$(SIM) link calib trim --corner tt,slow,fast --samples 0 --out build/signoff/corners
 
 CROSS_CONFIG := corners/crossings.toml
 CROSSINGS    := ss_cold_3v6,ff_hot_2v7,ss_cold_fastpass,ff_hot_slowpass,sf_cold,sf_hot,fs_cold,fs_hot
 .PHONY: crossings
-crossings: netlist cosim      ## each block's bench once at the eight crossings (R16), nominal seed, outside CI
+crossings: netlist cosim layout      ## each block's bench once at the eight crossings (R16), nominal seed, outside CI
 	signoff sim $(CROSS_CONFIG) peakdet lpf comparator_step shifters calib trim --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/signoff/crossings
 
-mismatch: netlist cosim       ## trim over SEEDS seeds a corner; link at 0.4 V, 16 seeds at slow and fast (R14)
+mismatch: netlist cosim layout       ## trim over SEEDS seeds a corner; link at 0.4 V, 16 seeds at slow and fast (R14)
 	$(SIM) trim --samples $(SEEDS) -j $(JOBS) --out build/signoff/mismatch
 	signoff sim corners/mismatch.toml link --samples 16 -j $(JOBS) --out build/signoff/mismatch-link
 
@@ -116,7 +116,8 @@ check: netlist cosim layout test ## the README's test command: build, pytest, si
 
 # ---- core layout: Magic Tcl scripts draw build/layout/*.mag; signoff extracts and matches each
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN      := trimdac comparator
+# every block with a drawing script; make layout draws and extracts each
+DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: netlist $(DRAWN:%=build/layout/%.mag)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
@@ -149,6 +150,7 @@ SHEET_CMD  := $(CONFIG)$(if $(SIGNOFF_JOBS), -j $(SIGNOFF_JOBS))
 datasheet:
 	@if [ ! -s $(SHEET_RUN)/spec/values.csv ] || [ ! -s $(SHEET_RUN)/run.txt ]; then \
 	  $(MAKE) signoff-run || echo "datasheet: the sign-off run did not pass; its sheet says so"; fi
+	@[ -s build/model/ber.csv ] || $(MAKE) model
 	$(PYTHON) scripts/datasheet.py $(SHEET_RUN)
 
 signoff-run: netlist cosim layout ## the whole sign-off of auburn_demod, named by its run.txt

@@ -517,7 +517,7 @@ def model_min_depth(run, params, vpk):
             hi = mid
         else:
             lo = mid
-    return hi * DEPTH_RES
+    return round(hi * DEPTH_RES, 1)
 
 
 def check_pattern(path=ROOT / "benches/link.sp"):
@@ -653,7 +653,8 @@ def measure(env, jobs, ber_bits=BER_BITS, params_only=False):
     p["tr_min_depth_pct"] = tr_pct
     p["tr_fail_depth_pct"] = below
     p["tr_waves"] = waves_run
-    p["depth_gap_pp"] = abs(m_pct - tr_pct)
+    # printed at the searches' resolution (the transistors' refinements land on 0.001 pp)
+    p["depth_gap_pp"] = round(abs(m_pct - tr_pct), 3)
 
     f = ber_job.result()
     ber_pool.shutdown()
