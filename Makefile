@@ -111,6 +111,8 @@ check: netlist cosim layout test ## the README's test command: build, pytest, si
 	  $(RUN_ID); log=build/signoff-$$(basename $$c .toml).log; \
 	  echo "== signoff run $$c"; signoff run $$c | tee $$log || true; \
 	  [ ! -d build/signoff/$$(basename $$c .toml) ] || $(call run_txt,$$c,$$log,build/signoff/$$(basename $$c .toml)); \
+	  [ ! -d build/signoff/$$(basename $$c .toml) ] || $(PYTHON) scripts/bench_times.py \
+	    build/signoff/$$(basename $$c .toml) $$c || echo "bench times of $$c: no table (above)"; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
