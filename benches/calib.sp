@@ -109,5 +109,6 @@ let worst = (worst + abs(d1) + abs(worst - abs(d1))) / 2
 let worst = (worst + abs(d0) + abs(worst - abs(d0))) / 2
 let tie_diff_max_mv = worst * 1e3
 echo "tie_diff_max_mv = $&tie_diff_max_mv"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

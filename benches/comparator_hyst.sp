@@ -122,5 +122,6 @@ let centre_mv = (vup + vdn) / 2 * 1000
 let coarse_hyst_mv = abs($s_cup - $s_cdn) * 1000
 print hyst_mv centre_mv coarse_hyst_mv
 wrdata comparator_hyst.txt vdif v(out) v(dout)
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

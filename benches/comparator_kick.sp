@@ -425,5 +425,6 @@ echo "delay_cross_5mv_us = $&delay_cross_5mv_us"
 echo "delay_cross_8mv_us = $&delay_cross_8mv_us"
 echo "kick_env_mv = $&kick_env_mv"
 echo "kick_mean_mv = $&kick_mean_mv"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

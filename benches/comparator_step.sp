@@ -325,5 +325,6 @@ echo "delay_10mv_us = $&delay_10mv_us"
 echo "idd_cmp_lo_ua = $&ilo_ua"
 echo "idd_cmp_hi_ua = $&ihi_ua"
 echo "idd_cmp_ua = $&idd_cmp_ua"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

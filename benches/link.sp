@@ -81,5 +81,6 @@ echo "t0_us 64" > link_pattern.txt
 echo "tchip_us 5" >> link_pattern.txt
 echo "preamble_chips 8" >> link_pattern.txt
 echo "chips HLHLHLHLHLLHLHHLHLLHHLHLLHLHLHHLLHHLHLLH" >> link_pattern.txt
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -58,5 +58,6 @@ echo "hyst_off1_v = $&hyst_off1_v"
 echo "hyst_on2_v = $&hyst_on2_v"
 echo "hyst_off2_v = $&hyst_off2_v"
 echo "shifter_failures = $&shifter_failures"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -67,5 +67,6 @@ let vload_v = v(vl)[0]
 let vdrain_v = v(vc)[0]
 print dnl_min_lsb dnl_max_lsb inl_max_lsb lsb_na vload_v vdrain_v
 wrdata trimdac_dnl.txt iout
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end
