@@ -2,24 +2,24 @@ units microns
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 
-# ---- devices: name type w l D G S body down, in rows bottom to top, left to right; down lists
-# the terminals (d g s) taken into the channel below instead of the one above. The limiter MPL
-# alone below, its drain under MP1's; above it the first stage, then the vddl inverter at the
-# right edge, beside dout. o1 and dout keep the channel above the row to themselves; in, pl and
-# the supplies run below it
+# ---- devices: name type w l D G S body flags, in rows bottom to top, left to right; flags name
+# the terminals (d g s) taken into the channel below instead of the one above, and r puts the
+# body stub on the ring's right. The limiter MPL alone below, its drain under MP1's; above it the
+# first stage, then the vddl inverter at the right edge, beside dout, which has the channel
+# above the row to itself
 set rows {
-    {MPL pmos 0.3 13 pl vddl vdd vdd -}
-    {MP1 pmos 0.5 0.5 pl in o1 vdd dg  MN1 nmos 0.5 0.5 o1 in vss vss gs
-     MN2 nmos 0.5 0.5 vss o1 dout vss d  MP2 pmos 1 0.5 dout o1 vddl vddl s}
+    {MPL pmos 0.3 13 pl vddl o1 vdd -}
+    {MP1 pmos 0.5 0.5 vdd in pl vdd ds  MN1 nmos 0.5 0.5 o1 in vss vss dsr
+     MN2 nmos 0.5 0.5 vss o1 dout vss dg  MP2 pmos 1 0.5 dout o1 vddl vddl gsr}
 }
 set ports {in dout vdd vddl vss}
 # space between the rings of two devices: NWell 0.62 um from a p tap (NW.f1); equal nmos abut
 set NPGAP 2.1
 set NNGAP 0.0
-# the limiter's drain stub on MP1's: pl is one metal2 column
-set ALIGN {0 MPL d 1 MP1 d}
-set ORDER(2) {o1 - dout}
-set ORDER(1) {pl in vddl vdd vss}
+# the limiter's drain stub on MP1's source stub: pl is one metal2 column
+set ALIGN {0 MPL d 1 MP1 s}
+set ORDER(2) {in dout}
+set ORDER(1) {pl o1 vddl vdd vss}
 
 proc devcell {type w l} {
     global cells
@@ -50,7 +50,7 @@ set nrows [llength $rows]
 for {set i 0} {$i <= $nrows} {incr i} {set cnets($i) {}; set cbody($i) {}}
 for {set i 0} {$i < $nrows} {incr i} {
     foreach {n t w l d g s b f} [lindex $rows $i] {
-        if {$b ni $cbody($i) && $w >= 0.5} {lappend cbody($i) $b}
+        if {$b ni $cbody($i) && ($w >= 0.5 || ($d ne $b && $s ne $b))} {lappend cbody($i) $b}
         foreach k {d g s} net [list $d $g $s] {
             set ch [expr {[string first $k $f] >= 0 ? $i : $i + 1}]
             if {$net ni $cnets($ch)} {lappend cnets($ch) $net}
@@ -134,16 +134,20 @@ for {set i 0} {$i < $nrows} {incr i} {
                 lappend stubs([expr {$i + 1}]) [list $net [expr {$cx + $dx}] $y0]
             }
         }
-        # ring down to its body track, on the side whose terminal stays up; a narrow device's ring
-        # is joined to its source instead
-        set side [expr {[string first d $f] >= 0 ? 1 : -1}]
-        if {$w >= 0.5} {lappend bstubs($i) [list $b [expr {$cx + $side * ($hx - 0.4)}] [expr {$cy - $hy}] $side]}
-        # narrow devices: drain pad made up to the metal1 minimum area, source joined to the ring
+        # ring down to its body track; a narrow device's ring is joined to the source on its body
+        set side [expr {[string first r $f] >= 0 ? 1 : -1}]
+        if {$w >= 0.5 || ($d ne $b && $s ne $b)} {lappend bstubs($i) [list $b [expr {$cx + $side * ($hx - 0.4)}] [expr {$cy - $hy}] $side]}
+        # narrow devices: drain and source pads made up to the metal1 minimum area; a source on the
+        # body is joined to the ring
         if {$w < 0.5} {
-            if {$s ne $b} {error "$name: a narrow device needs its source on its body"}
-            lappend m1fill [list [expr {$cx - $hx + 0.26}] [expr {$cy - 0.105}] [expr {$cx - $l / 2.0 - 0.04}] [expr {$cy + 0.105}]]
-            lappend m1fill [list [expr {$cx - $hx + 0.26}] [expr {$cy - 0.16}] [expr {$cx - $l / 2.0 - 0.12}] [expr {$cy + 0.16}]]
-            lappend m1fill [list [expr {$cx + $l / 2.0 + 0.04}] [expr {$cy - 0.105}] [expr {$cx + $hx + 0.08}] [expr {$cy + 0.105}]]
+            foreach sg {-1 1} net [list $d $s] {
+                if {$net eq $b} {
+                    lappend m1fill [list [expr {$cx + $sg * ($l / 2.0 + 0.04)}] [expr {$cy - 0.105}] [expr {$cx + $sg * ($hx + 0.08)}] [expr {$cy + 0.105}]]
+                } else {
+                    lappend m1fill [list [expr {$cx + $sg * ($hx - 0.26)}] [expr {$cy - 0.105}] [expr {$cx + $sg * ($l / 2.0 + 0.04)}] [expr {$cy + 0.105}]]
+                    lappend m1fill [list [expr {$cx + $sg * ($hx - 0.26)}] [expr {$cy - 0.16}] [expr {$cx + $sg * ($l / 2.0 + 0.12)}] [expr {$cy + 0.16}]]
+                }
+            }
         }
         set xmax [expr {max($xmax, $cx + $hx)}]
     }

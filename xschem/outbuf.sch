@@ -9,10 +9,11 @@ C {opin.sym} 540 -20 0 0 {name=p2 lab=dout}
 C {iopin.sym} -220 -300 0 1 {name=p3 lab=vdd}
 C {iopin.sym} 540 -300 0 0 {name=p4 lab=vddl}
 C {iopin.sym} -220 300 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MPL l=13u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MPL l=13u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -60 -240 0 0 {name=l5 lab=vddl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -60 -240 0 0 {name=l5 lab=in}
+C {lab_pin.sym} -60 -150 0 0 {name=l9 lab=vddl}
 C {lab_pin.sym} 40 -240 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 40 -150 0 1 {name=l7 lab=vdd}
 C {lab_wire.sym} 20 -195 0 0 {name=l8 lab=pl}
@@ -31,8 +32,7 @@ N 320 300 420 300 {}
 N 420 300 540 300 {}
 N 20 100 40 100 {}
 N -220 0 -100 0 {}
-N -100 -150 -20 -150 {}
-N -100 -150 -100 0 {}
+N -60 -150 -20 -150 {}
 N -100 0 -100 100 {}
 N -100 100 -20 100 {}
 N 20 -120 20 -20 {}
@@ -63,7 +63,8 @@ T {outbuf: vdd-level comparator output to a vddl-level dout (dout = 1 when in is
 T {as, ad, ps, pd unset: the models compute junction areas from w and ng} -220 -430 0 0 0.18 0.18 {}
 T {MP2 2x MN2: vsg only vddl} 360 -200 0 0 0.15 0.15 {}
 T {MP2, MN2: flip when o1 has risen about 0.5 V} 360 -180 0 0 0.15 0.15 {}
-T {MPL w=0.3u l=13u: crowbar <= 1 uA (0.79 at fast)} 60 -290 0 0 0.15 0.15 {}
-T {(vsg = vdd - vddl: spread 2.2x over corners)} 60 -270 0 0 0.15 0.15 {}
-T {MP1: switch only} 60 -200 0 0 0.15 0.15 {}
+T {MPL w=0.3u l=13u: crowbar <= 1 uA (0.78 at fast)} 60 -130 0 0 0.15 0.15 {}
+T {(vsg = vdd - vddl: spread 2.2x over corners)} 60 -110 0 0 0.15 0.15 {}
+T {MPL next to o1: in kicks o1 only through MN1} 60 -90 0 0 0.15 0.15 {}
+T {MP1: switch only, holds pl at vdd} 60 -270 0 0 0.15 0.15 {}
 T {MN1: unlimited pull-down, trips near its vt} -200 40 0 0 0.15 0.15 {}
