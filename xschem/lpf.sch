@@ -20,23 +20,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -800 150 0 0 {name=MLN1 l=0.5u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 150 0 0 {name=MLN2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -780 40 0 0 {name=l2 lab=tie_x}
 C {lab_wire.sym} -480 40 0 0 {name=l3 lab=tie_hv}
-C {capa.sym} -680 90 0 0 {name=CW_x m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -680 140 0 1 {name=l4 lab=vss}
-C {capa.sym} -380 90 0 0 {name=CW_hv m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -380 140 0 1 {name=l5 lab=vss}
-C {capa.sym} -960 90 0 0 {name=CW_b m=1 value=1f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} -960 140 0 1 {name=l6 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -250 3 0 {name=R1A w=0.5u l=178.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 60 -250 0 0 {name=l7 lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 100 -190 0 0 {name=C1A model=cap_cmim w=24.1u l=24.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -140 0 1 {name=l8 lab=vss}
-C {capa.sym} 160 -190 0 0 {name=CW_n1 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 160 -140 0 1 {name=l9 lab=vss}
 C {sg13g2_pr/rppd.sym} 270 -250 3 0 {name=R1B w=0.5u l=910u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 450 -190 0 0 {name=C1B model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -140 0 1 {name=l10 lab=vss}
-C {capa.sym} 550 -190 0 0 {name=CW_env m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 550 -140 0 1 {name=l11 lab=vss}
 C {sg13g2_pr/rppd.sym} 270 50 3 0 {name=R2_0 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 310 50 0 0 {name=l12 lab=m1}
 C {sg13g2_pr/rppd.sym} 350 50 3 0 {name=R2_1 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -58,8 +48,6 @@ C {lab_wire.sym} 950 50 0 0 {name=l20 lab=m9}
 C {sg13g2_pr/rppd.sym} 990 50 3 0 {name=R2_9 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1100 110 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 1 {name=l21 lab=vss}
-C {capa.sym} 1180 110 0 0 {name=CW_mean m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1180 160 0 1 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 250 3 0 {name=MT l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 650 200 0 1 {name=l23 lab=vss}
 N -1260 -400 -780 -400 {}
@@ -113,14 +101,6 @@ N -1260 280 -1120 280 {}
 N -1120 280 -860 280 {}
 N -860 150 -860 280 {}
 N -860 150 -820 150 {}
-N -680 -40 -680 60 {}
-N -680 120 -680 140 {}
-N -380 -60 -380 60 {}
-N -380 120 -380 140 {}
-N -960 0 -960 60 {}
-N -960 120 -960 140 {}
-N -440 -60 -380 -60 {}
-N -1000 0 -960 0 {}
 N -300 -250 -30 -250 {}
 N 30 -250 60 -250 {}
 N 60 -250 100 -250 {}
@@ -129,16 +109,12 @@ N 160 -250 200 -250 {}
 N 200 -250 240 -250 {}
 N 100 -250 100 -220 {}
 N 100 -160 100 -140 {}
-N 160 -250 160 -220 {}
-N 160 -160 160 -140 {}
 N 240 -250 240 -250 {}
 N 300 -250 450 -250 {}
 N 450 -250 550 -250 {}
 N 550 -250 1260 -250 {}
 N 450 -250 450 -220 {}
 N 450 -160 450 -140 {}
-N 550 -250 550 -220 {}
-N 550 -160 550 -140 {}
 N 200 -250 200 50 {}
 N 200 50 240 50 {}
 N 300 50 310 50 {}
@@ -166,8 +142,6 @@ N 1150 50 1180 50 {}
 N 1180 50 1260 50 {}
 N 1100 50 1100 80 {}
 N 1100 140 1100 160 {}
-N 1180 50 1180 80 {}
-N 1180 140 1180 160 {}
 N 1150 50 1180 50 {}
 N 200 230 620 230 {}
 N 200 50 200 230 {}
@@ -192,4 +166,3 @@ T {C2 3.0 pF: R2 (C2 + half the R2} 1060 180 0 0 0.15 0.15 {}
 T {parasitic) = 17.5 us at tt, 14.5-21 us} 1060 200 0 0 0.15 0.15 {}
 T {MT: about 10 kohm at vdd gate, small against R1A;} 700 280 0 0 0.15 0.15 {}
 T {about 2 fC of channel charge at release} 700 300 0 0 0.15 0.15 {}
-T {CW_*: estimated wire loads, not devices} 600 -140 0 0 0.15 0.15 {}
