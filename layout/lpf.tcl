@@ -22,7 +22,7 @@ set res {
 # capacitors over the bars (bottom plates on vss shield the bars from the top plates):
 # name, side, top-plate net, left edge of its metal5
 set caps {
-    C2 44.7 mean -0.5
+    C2 44.15 mean -0.5
     C1A 24.1 n1 45.9
     C1B 8.9 env 71.7
 }

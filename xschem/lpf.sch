@@ -46,7 +46,7 @@ C {lab_wire.sym} 870 50 0 0 {name=l19 lab=m8}
 C {sg13g2_pr/rppd.sym} 910 50 3 0 {name=R2_8 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 950 50 0 0 {name=l20 lab=m9}
 C {sg13g2_pr/rppd.sym} 990 50 3 0 {name=R2_9 w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1100 110 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 110 0 0 {name=C2 model=cap_cmim w=44.15u l=44.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 1 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 250 3 0 {name=MT l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 650 200 0 1 {name=l23 lab=vss}
@@ -162,7 +162,7 @@ T {R1A alone charges the tied node} -120 -320 0 0 0.15 0.15 {}
 T {R1B 468 kohm, C1B 0.12 pF: second pole 95 ns;} 250 -340 0 0 0.15 0.15 {}
 T {more R1B, less R1A: ripple at fast 1.39 mV} 250 -320 0 0 0.15 0.15 {}
 T {R2: 10 x 514 kohm in series, its substrate capacitance spread along the line} 300 -20 0 0 0.15 0.15 {}
-T {C2 3.0 pF: R2 (C2 + half the R2} 1060 180 0 0 0.15 0.15 {}
-T {parasitic) = 17.5 us at tt, 14.5-21 us} 1060 200 0 0 0.15 0.15 {}
+T {C2 2.92 pF: R2 (C2 + half the R2 parasitic} 1060 180 0 0 0.15 0.15 {}
+T {+ drawn wiring) = 17.5 us at tt, 14.5-21 us} 1060 200 0 0 0.15 0.15 {}
 T {MT: about 10 kohm at vdd gate, small against R1A;} 700 280 0 0 0.15 0.15 {}
 T {about 2 fC of channel charge at release} 700 300 0 0 0.15 0.15 {}
