@@ -94,6 +94,15 @@ diag-window: netlist cosim layout
 	    --shift h10:tn:$(SHIFT10) --shift h20:tp:$(SHIFT20)
 	signoff sim corners/diag_window.toml trim link --corner ff_hot_lowv_wcs -j 2 --out build/signoff/diag-window
 
+# the carrier's peak rises at 0.1 V/us from 1.2 V on the soa_peakdet bench: the largest peak at
+# which every terminal pair of the peak detector stays within 3.6 V, at each corner (outside CI)
+.PHONY: soa-sweep
+soa-sweep: netlist layout
+	@set -o pipefail; signoff sim $(CONFIG) soa_peakdet --corner tt,slow,fast --at ramp=0.1 -j 2 \
+	    --out build/signoff/soa-sweep | tee build/soa-sweep.log
+	@grep -o '^soa_peakdet [a-z]*\|vpk_max_soa_v=[0-9.]*' build/soa-sweep.log | paste - - | \
+	    sort -t= -k2 -g | head -n 1 | sed 's/^/largest input peak within 3.6 V (worst corner): /'
+
 test:                         ## measurement scripts' known-answer tests
 	$(PYTHON) -m pytest -q tests
 

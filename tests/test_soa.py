@@ -1,0 +1,129 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import soa  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "soa")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "soa.py")
+
+
+@pytest.fixture
+def run(tmp_path):
+    for f in ("run.sp", "cells.spice", "soa_peakdet.dat"):
+        shutil.copy(os.path.join(CASE, f), tmp_path / f)
+    return tmp_path
+
+
+def figures(run_dir):
+    out = subprocess.run([sys.executable, SCRIPT, str(run_dir)], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    vals = {}
+    for line in out.stdout.splitlines():
+        if " = " in line and not line.startswith("worst"):
+            k, v = line.split(" = ")
+            vals[k] = float(v)
+    return vals, out.stdout
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_known_overstress(run):
+    vals, text = figures(run)
+    # gate at -0.5 V against a drain on 3.3 V
+    assert vals["soa_max_v"] == pytest.approx(3.8)
+    assert vals["mdet_vgd_v"] == pytest.approx(3.8)
+    assert vals["mdet_vgs_v"] == pytest.approx(1.6)
+    assert vals["mdet_vds_v"] == pytest.approx(2.2)
+    assert "worst: MDET V_gd = -3.8000 V at 1.0500 us" in text
+
+
+def test_worst_in_both_orders(run):
+    # CC's plates 3.1 V apart at 1.05 us: MDET (3.8 V) stays the worst
+    edit(run / "soa_peakdet.dat", "-1.2            1.05e-06", "-3.6            1.05e-06")
+    vals, text = figures(run)
+    assert vals["soa_max_v"] == pytest.approx(3.8)
+    assert "worst: MDET V_gd" in text
+    # 4.4 V apart: now CC is the worst
+    edit(run / "soa_peakdet.dat", "-3.6            1.05e-06", "-4.9            1.05e-06")
+    vals, text = figures(run)
+    assert vals["soa_max_v"] == pytest.approx(4.4)
+    assert "worst: CC V(top,bot) = 4.4000 V" in text
+    assert vals["mdet_vgd_v"] == pytest.approx(3.8)
+
+
+def test_device_order_does_not_matter(run):
+    cells = (run / "cells.spice").read_text().splitlines()
+    i = [k for k, l in enumerate(cells) if l.startswith("XMDET")][0]
+    moved = cells[:i] + cells[i + 2:-1] + cells[i:i + 2] + cells[-1:]
+    (run / "cells.spice").write_text("\n".join(moved) + "\n")
+    vals, text = figures(run)
+    assert vals["soa_max_v"] == pytest.approx(3.8)
+    assert "worst: MDET V_gd" in text
+
+
+def test_within_window_only(run):
+    # before --from (1 us) a larger value does not count
+    edit(run / "soa_peakdet.dat", "0.0e+00        1.2            1.0  ", "0.0e+00        1.2            5.0  ")
+    vals, _ = figures(run)
+    assert vals["soa_max_v"] == pytest.approx(3.8)
+
+
+def test_rising_carrier_gives_largest_peak(run):
+    lines = (run / "soa_peakdet.dat").read_text().splitlines()
+    rows = [lines[0],
+            " 1.0e-06 1.2 1.1 0 1.0e-06 0.9 3.3 -0.2",
+            " 1.1e-06 1.3 1.1 0 1.1e-06 0.9 3.3 -0.3",
+            " 1.2e-06 1.4 1.1 0 1.2e-06 0.9 3.3 -0.4",
+            " 1.3e-06 1.5 1.1 0 1.3e-06 0.9 3.3 -0.2"]
+    (run / "soa_peakdet.dat").write_text("\n".join(rows) + "\n")
+    vals, _ = figures(run)
+    # V_gd first passes 3.6 V at 1.2 us (-3.7 V), where the peak is 1.4 V
+    assert vals["vpk_max_soa_v"] == pytest.approx(1.4)
+
+
+def test_unsaved_node_fails(run):
+    edit(run / "cells.spice", "XMS pk vbn vss vss", "XMS pk vbn tail vss")
+    with pytest.raises(soa.SoaError, match="tail"):
+        soa.measure(str(run))
+
+
+def test_missing_data_fails(run):
+    os.remove(run / "soa_peakdet.dat")
+    with pytest.raises(soa.SoaError, match="there is no"):
+        soa.measure(str(run))
+    out = subprocess.run([sys.executable, SCRIPT, str(run)], capture_output=True, text=True)
+    assert out.returncode != 0
+
+
+def test_garbled_data_fails(run):
+    edit(run / "soa_peakdet.dat", "1.05e-06       1.2", "1.05e-06       1.x")
+    with pytest.raises(soa.SoaError, match="not a number"):
+        soa.measure(str(run))
+
+
+def test_short_row_fails(run):
+    text = (run / "soa_peakdet.dat").read_text().rstrip("\n")
+    (run / "soa_peakdet.dat").write_text(text.rsplit(" ", 1)[0] + "\n")
+    with pytest.raises(soa.SoaError, match="values for"):
+        soa.measure(str(run))
+
+
+def test_no_subckt_fails(run):
+    edit(run / "cells.spice", ".subckt peakdet", ".subckt lpf")
+    with pytest.raises(soa.SoaError, match="no .subckt peakdet"):
+        soa.measure(str(run))
+
+
+def test_no_mdet_fails(run):
+    edit(run / "cells.spice", "XMDET", "XMF")
+    out = subprocess.run([sys.executable, SCRIPT, str(run)], capture_output=True, text=True)
+    assert out.returncode != 0 and "MDET" in out.stderr
