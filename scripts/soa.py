@@ -23,6 +23,7 @@ TERMINALS = {
     "isolbox": ("isosub", "nwell", "bn"),
 }
 GROUNDS = {"0", "gnd"}
+SLACK_V = 1e-3
 
 
 class SoaError(Exception):
@@ -224,7 +225,8 @@ def report(results, data, keep, per_time, limit):
         print(f"mdet_v{pair}_v = {got[0][0]:.4f}")
     amp = data.get("amp")
     if amp is not None and max(amp[k] for k in keep) - min(amp[k] for k in keep) > 1e-3:
-        over = [k for k in keep if per_time[k] > limit]
+        # pairs across the supply (ISO, CKS) sit at the limit plus microvolts of leakage at fast
+        over = [k for k in keep if per_time[k] > limit + SLACK_V]
         if not over:
             raise SoaError(f"the carrier's peak reached {max(amp):.3f} V within {limit} V: sweep further")
         k = over[0]
