@@ -128,8 +128,20 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # every block with a drawing script; make layout draws and extracts each
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: netlist $(DRAWN:%=build/layout/%.mag)
+# cells with an isolbox: Magic extracts none, so their 'extracted' netlist is Magic's extraction
+# with the isolbox sized from the drawn nBuLay (design review R24); ISO_NETS: isosub,nwell,bn
+ISOCELLS   := peakdet
+ISO_NETS_peakdet := pk,vdd,vss
+
+layout: netlist $(DRAWN:%=build/layout/%.mag) $(ISOCELLS:%=build/extracted/%_iso.spice)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+
+build/extracted/%_iso.spice: build/layout/%.mag build/netlist/%.spice scripts/iso_netlist.py scripts/magic_extract.tcl
+	@mkdir -p build/extracted
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_extract.tcl $* > build/extracted/$*.magic.log 2>&1 < /dev/null
+	@grep -q '^extracted $*' build/extracted/$*.magic.log || { tail -n 5 build/extracted/$*.magic.log; exit 1; }
+	$(PYTHON) scripts/iso_netlist.py build/extracted/$*.magic.spice build/layout/$*.mag build/netlist/$*.spice $@ \
+	    --iso $(ISO_NETS_$*) --cell $*
 
 layout-png: layout           ## doc/CELL_layout.png of each drawn cell
 	$(PYTHON) scripts/layout_png.py $(DRAWN)

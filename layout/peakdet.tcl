@@ -46,7 +46,7 @@ lappend rows {{MS nmos 0.8 4 pk vbn vss vss} {MN1 nmos 0.5 58 p1 vbn vss vss} {M
 lappend rows {{MP1 pmos 1 4 p1 p1 vdd vdd} {MP2 pmos 4 4 rep p1 vdd vdd} {MP3 pmos 1 4 vc p1 vdd vdd}}
 # MDET, its cascode and the diodes in one isolated p-well on pk; MR beside it, outside, turned alike
 lappend rows {{MDET nmos 10 0.45 dd g pk pk} {MC nmos 10 0.45 vdd vc dd pk} {MD1 nmos 0.5 4 vc vc m pk}
-    {MD2 nmos 0.5 4 m m pk pk} {- gap 3.5} {MR nmos 1.2 6 rep rep vss vss}}
+    {MD2 nmos 0.5 4 m m pk pk} {- gap 5.0} {MR nmos 1.2 6 rep rep vss vss}}
 # RKS as six equal bars in series (lvs merges them), RB one bar
 set n ks
 for {set k 0} {$k < 6} {incr k} {
@@ -65,11 +65,18 @@ set ports {in pk vbn vdd vss}
 set TP 0.6 ;# track pitch
 set TW 0.3 ;# track width
 set SW 0.2 ;# stub width
+set GAP 1.0 ;# between the rings of two MOS devices
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 proc via {layer x y {h 0.1}} {rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]}
+# Metal4 and Metal5 pads round a Via4 (V4.c1 endcaps)
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via4 $x $y
+}
 
 # every generated cell first: making one loads it for editing
 foreach row $rows {
@@ -95,7 +102,7 @@ for {set i 0} {$i < $nrows} {incr i} {
         if {$type eq "gap"} {set x [expr {$x + $w}]; continue}
         lassign [geom $type $w $l] hx hy
         set cx($name) [expr {$x + $hx}]
-        set x [expr {$x + 2 * $hx}]
+        set x [expr {$x + 2 * $hx + ($type in {nmos pmos} ? $GAP : 0)}]
         set hmax [expr {max($hmax, $hy)}]
         set nets [lrange $dev 4 end]
         switch $type {
@@ -124,10 +131,10 @@ for {set i 0} {$i <= $nrows} {incr i} {
     }
     set y [expr {$y + $TP * ([llength $cnets($i)] + 1)}]
     if {$i == $nrows} break
-    if {$i == $isorow} {set y [expr {$y + $ISO + 0.5}]}
+    if {$i == $isorow} {set y [expr {$y + $ISO + 1.5}]}
     set rowy($i) [expr {$y + $rowh($i)}]
     set y [expr {$y + 2 * $rowh($i)}]
-    if {$i == $isorow} {set y [expr {$y + $ISO + 0.5}]}
+    if {$i == $isorow} {set y [expr {$y + $ISO + 1.5}]}
 }
 set ytop $y
 
@@ -154,7 +161,7 @@ foreach i [lsort -integer [array names rowy]] {
                 set yb [expr {$y0 - $l / 2.0}]
                 # bottom plate: via4 just inside the plate's lower edge
                 if {$bot ne "in"} {
-                    via via4 [expr {$x0 + 3}] [expr {$yb + 0.4}]
+                    via4 [expr {$x0 + 3}] [expr {$yb + 0.4}]
                     lappend dn($i) [list $bot [expr {$x0 + 3}] [expr {$yb + 0.4}] metal4]
                 } else {
                     set inpin [list [expr {$x0 - $w / 2.0 + 0.5}] $y0]
@@ -164,15 +171,17 @@ foreach i [lsort -integer [array names rowy]] {
                 rect metal6 [expr {$tx - 1.0}] [expr {$yb - 3.2}] [expr {$tx + 1.0}] [expr {$yb + 2.5}]
                 rect metal5 [expr {$tx - 0.6}] [expr {$yb - 3.0}] [expr {$tx + 0.6}] [expr {$yb - 1.4}]
                 via via5 $tx [expr {$yb - 2.2}] 0.31
-                via via4 $tx [expr {$yb - 2.2}]
+                via4 $tx [expr {$yb - 2.2}]
                 lappend dn($i) [list $top $tx [expr {$yb - 2.2}] metal4]
             }
             default {
                 lassign $nets d g s b
                 lassign [geom $type $w $l] hx hy
-                if {$l < 1} {rect metal2 [expr {$x0 - 0.14}] [expr {$y0 - $w / 2.0 - 0.615}] [expr {$x0 + 0.14}] [expr {$y0 - $w / 2.0 - 0.075}]}
+                # short gates: the lower gate contact's metal2 made up to its minimum area
+                if {$l < 1} {rect metal2 [expr {$x0 - 0.14}] [expr {$y0 - $w / 2.0 - 0.7}] [expr {$x0 + 0.14}] [expr {$y0 - $w / 2.0 - 0.16}]}
+                # drain and source stubs start above that contact's metal2
                 set sx [expr {$l / 2.0 + 0.24}]
-                set yp [expr {$y0 - $w / 2.0 + 0.03}]
+                set yp [expr {$y0 - $w / 2.0 + ($w >= 2 ? 0.35 : 0.03)}]
                 lappend up([expr {$i + 1}]) [list $d [expr {$x0 - $sx}] $yp metal2]
                 lappend up([expr {$i + 1}]) [list $g $x0 [expr {$y0 + $w / 2.0 + 0.1}] metal2]
                 lappend up([expr {$i + 1}]) [list $s [expr {$x0 + $sx}] $yp metal2]

@@ -26,7 +26,7 @@ C {sg13g2_pr/rhigh.sym} 150 0 3 0 {name=RB w=0.5u l=169u model=rhigh body=vss sp
 C {sg13g2_pr/cap_cmim.sym} 200 200 1 0 {name=CC model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
 C {lab_wire.sym} 300 100 0 0 {name=l8 lab=g}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 200 0 0 {name=MDET l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} 700 60 0 0 {name=ISO model=isolbox l=20.1u w=16.78u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 700 60 0 0 {name=ISO model=isolbox l=23.1u w=16.78u spiceprefix=X}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=pk}
 C {lab_pin.sym} 700 60 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 120 0 1 {name=l12 lab=vss}
@@ -174,7 +174,7 @@ T {MP3 = MP1: 0.03 uA} 600 -320 0 0 0.15 0.15 {}
 T {MD1, MD2 0.5u/4u diodes in MDET's well:} 610 -200 0 0 0.15 0.15 {}
 T {vc = pk + 2 V_gs, so dd tracks the envelope} 610 -180 0 0 0.15 0.15 {}
 T {and V_gd of MDET stays near -2.4 V at 1.2 V peak} 610 -160 0 0 0.15 0.15 {}
-T {ISO 20.1u x 16.78u: the nwell ring round MDET, MC, MD1, MD2 (nBuLay 0.4 inside)} 720 20 0 0 0.15 0.15 {}
+T {ISO 23.1u x 16.78u: the nwell ring round MDET, MC, MD1, MD2 (nBuLay 0.4 inside)} 720 20 0 0 0.15 0.15 {}
 T {MS 0.8 uA from vbn: fall slew > 0.2 V/us with CH + C1,} 420 420 0 0 0.15 0.15 {}
 T {0.03 uA of it offsets the cascode bias} 420 440 0 0 0.15 0.15 {}
 T {CH0 + CH1 1.6 pF: the sag of pk against the slew;} 420 460 0 0 0.15 0.15 {}

@@ -1,0 +1,81 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import iso_netlist as iso  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "iso")
+
+
+def read(name):
+    return open(os.path.join(CASE, name)).read()
+
+
+def built(magic=None, mag=None, nets=("pk", "vdd", "vss")):
+    text, _ = iso.build(magic or read("magic.spice"), mag or read("cell.mag"), read("schematic.spice"),
+                        list(nets), "cell")
+    return text
+
+
+def device(text, name):
+    return [l for l in text.splitlines() if l.split()[0] == name][0].split()
+
+
+def test_isolbox_from_the_drawn_nbulay():
+    # dnwell 3860 x 3196 units of 0.005 um: 19.3 x 15.98 um, ring 0.4 um beyond on each side
+    d = device(built(), "XISO")
+    assert d[1:5] == ["pk", "vdd", "vss", "isolbox"]
+    assert "l=20.100u" in d and "w=16.780u" in d
+
+
+def test_devices_named_as_the_schematic():
+    text = built()
+    assert device(text, "XMDET")[1:5] == ["pk", "g", "vdd", "pk"]
+    assert device(text, "XMK")[2] == "ks"
+    assert device(text, "XCC")[1:3] == ["g", "in"]
+    assert device(text, "XCH0") and device(text, "XCH1")
+
+
+def test_series_bars_joined_with_their_capacitance():
+    text = built()
+    r = device(text, "XRKS")
+    assert sorted(r[1:3]) == ["ks", "vss"] and "l=400.0000u" in r
+    assert "R0.R1" not in text
+    caps = [l.split() for l in text.splitlines() if l.startswith("Cw")]
+    # 2 fF from the inner node: 1 fF to ks (vss end needs none), and g's 3.5 fF kept
+    assert sum(iso.value(c[3]) for c in caps) == pytest.approx(1e-15 + 3.5e-15)
+
+
+def test_unmatched_device_keeps_a_marked_name():
+    magic = read("magic.spice").replace("X6 vss ks g vss sg13_hv_nmos w=0.5u l=20u",
+                                        "X6 vss ks g vss sg13_hv_nmos w=0.5u l=10u")
+    text = built(magic=magic)
+    assert "X6_x" in text and "XMK " not in text
+
+
+def test_no_nbulay_fails():
+    with pytest.raises(iso.NetlistError, match="no nBuLay"):
+        built(mag=read("cell.mag").replace("<< dnwell >>", "<< nwell >>"))
+
+
+def test_two_nbulay_pieces_fail():
+    mag = read("cell.mag").replace("rect 100 200 3960 3396", "rect 100 200 1000 3396\nrect 2000 200 3960 3396")
+    with pytest.raises(iso.NetlistError, match="not one rectangle"):
+        built(mag=mag)
+
+
+def test_wrong_well_net_fails():
+    with pytest.raises(iso.NetlistError, match="body on vdd"):
+        built(nets=("vdd", "pk", "vss"))
+
+
+def test_garbled_size_fails():
+    with pytest.raises(iso.NetlistError, match="not a size"):
+        built(magic=read("magic.spice").replace("l=0.1m w=0.5u", "l=0.1x w=0.5u"))
+
+
+def test_port_mismatch_fails():
+    with pytest.raises(iso.NetlistError, match="ports"):
+        built(magic=read("magic.spice").replace(".subckt cell_flat in pk vdd vss", ".subckt cell_flat pk in vdd vss"))
