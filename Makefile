@@ -94,6 +94,15 @@ diag-window: netlist cosim layout
 	    --shift h10:tn:$(SHIFT10) --shift h20:tp:$(SHIFT20)
 	signoff sim corners/diag_window.toml trim link --corner ff_hot_lowv_wcs -j 2 --out build/signoff/diag-window
 
+# the carrier's peak rises at 0.1 V/us from 1.2 V on the soa_peakdet bench: the largest peak at
+# which every terminal pair of the peak detector stays within 3.6 V, at each corner (outside CI)
+.PHONY: soa-sweep
+soa-sweep: netlist layout
+	@set -o pipefail; signoff sim $(CONFIG) soa_peakdet --corner tt,slow,fast --at ramp=0.1 -j 2 \
+	    --out build/signoff/soa-sweep | tee build/soa-sweep.log
+	@grep -o '^soa_peakdet [a-z]*\|vpk_max_soa_v=[0-9.]*' build/soa-sweep.log | paste - - | \
+	    sort -t= -k2 -g | head -n 1 | sed 's/^/largest input peak within 3.6 V (worst corner): /'
+
 test:                         ## measurement scripts' known-answer tests
 	$(PYTHON) -m pytest -q tests
 
@@ -121,8 +130,20 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # every block with a drawing script; make layout draws and extracts each
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: netlist $(DRAWN:%=build/layout/%.mag)
+# cells with an isolbox: Magic extracts none, so their 'extracted' netlist is Magic's extraction
+# with the isolbox sized from the drawn nBuLay (design review R24); ISO_NETS: isosub,nwell,bn
+ISOCELLS   := peakdet
+ISO_NETS_peakdet := pk,vdd,vss
+
+layout: netlist $(DRAWN:%=build/layout/%.mag) $(ISOCELLS:%=build/extracted/%_iso.spice)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+
+build/extracted/%_iso.spice: build/layout/%.mag build/netlist/%.spice scripts/iso_netlist.py scripts/magic_extract.tcl
+	@mkdir -p build/extracted
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_extract.tcl $* > build/extracted/$*.magic.log 2>&1 < /dev/null
+	@grep -q '^extracted $*' build/extracted/$*.magic.log || { tail -n 5 build/extracted/$*.magic.log; exit 1; }
+	$(PYTHON) scripts/iso_netlist.py build/extracted/$*.magic.spice build/layout/$*.mag build/netlist/$*.spice $@ \
+	    --iso $(ISO_NETS_$*) --cell $*
 
 layout-png: layout           ## doc/CELL_layout.png of each drawn cell
 	$(PYTHON) scripts/layout_png.py $(DRAWN)
