@@ -1014,3 +1014,33 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   V/us (a tenth), k_pd 0.731 at 0.4 V and 0.612 at 1.2 V (0.853 and 0.876 nominal); the model
   decodes no depth up to 20%, the top of its search ("the model fails at 20% depth"), against
   5.7% nominal. This record ran outside CI, on the code after the CI run of f596215.
+
+## outbuf (drawn, 2026-12-24)
+- **The drawn limiter-on-the-pull-down buffer missed its 0.1 us delay at slow.** With the wire
+  loads out and the sizes as they were, the schematic gave 108.6 ns at slow (rise; 72 ns tt, 61 ns
+  fast) on `signoff sim signoff/outbuf.toml delay --schematic`. Cause: o1 falls 2.4 V on the
+  limiter's 0.2 uA (vddl-gated nmos, spread 3.7x over corners against the 1 uA crowbar at fast),
+  about 12 ns a fF. Attempts: a smaller second stage and MN1 (69 ns schematic, 135 ns drawn: the
+  layout's 4 fF on o1); shorter o1 wiring (113 ns drawn); MNL 0.3/10 (98 ns drawn); a vdd-gated
+  limiter of 0.3 x 4 x 25 um (transit of the long channel: 81 ns at fast); a dout-fed helper
+  (slower). Fix: the limit moved to the pull-up, MPL (w 0.3, l 13, vsg = vdd - vddl, spread
+  2.2x), with an unlimited MN1: the slow edge now needs o1 to rise only about 0.5 V to flip the
+  vddl inverter; the first stage trips near MN1's threshold (0.55 / 0.68 / 0.75 V, fast / tt /
+  slow).
+- **o1 kicked above vdd** (3.62 V at fast) when MPL sat between vdd and MP1: the rising input
+  coupled into o1 through MP1's gate while o1 was held by MPL (about 1.6 Mohm at 125 C). Fix: MP1
+  at vdd, MPL next to o1, in's gate stubs taken up and o1's down: 3.6047 V on the extracted
+  netlist (the earlier buffer's schematic 3.6005 V); still 4.7 mV over the 3.6 V rule for a few
+  ns, open.
+- Drawn (`layout/outbuf.tcl`): MPL alone in the lower row, its drain stub on MP1's; MP1, MN1,
+  MN2, MP2 above, the vddl inverter at the right edge beside dout. `signoff run
+  signoff/outbuf.toml` (2026-12-24, commit fa7f938 + notes): drc, lvs, delay row pass; area
+  172.6 um2 (17.9 x 10.3 um). Extracted, input slews 57 / 46 V/us (comparator_step at tt, 2 mV
+  step, drawn outbuf): delay fall 30.1 / 31.4 / 35.9 ns, rise -10.3 / -3.5 / -14.4 ns at tt /
+  slow / fast; crowbar at the threshold 0.745 / 0.355 / 0.783 uA; rest current below 0.4 nA.
+- Checks of the measurement (tt): fall slew 23 / 46 / 92 V/us gives 49.7 / 28.4 / 17.7 ns against
+  (vdd/2 - vth)/slew + 7.2-7.6 ns; halving the rise slew moves only the rise figure (-10.4 ->
+  -24.6 ns); 10 / 20 / 40 fF on dout give 28.4 / 28.9 / 29.6 ns (the load is not the bottleneck).
+- comparator_step at tt, comparator and DAC extracted: outbuf schematic 0.375 / 0.411 us, drawn
+  0.379 / 0.420 us (4 mV rise / fall), against 0.471 / 0.383 with the earlier outbuf; hysteresis
+  10.43 mV, calibration trip -0.46 mV (was +0.06 mV: the buffer's threshold moved down).
