@@ -271,8 +271,8 @@ foreach net $ports {
     port make $idx
     incr idx
 }
-set ytop [expr {100 + 0.425}]
-puts "lpf: [expr {$xright + 0.75}] x [expr {$ytop - $ybot}] um"
+set ytop [expr {100 + 0.61}]
+puts [format "lpf: %.2f x %.2f um" [expr {$xright + 0.65}] [expr {$ytop - $ybot}]]
 select top cell
 save $out/lpf
 foreach c [cellname list allcells] {

@@ -13,8 +13,9 @@ import klayout.lay as lay
 
 SCRIPT = "scripts/layout_png.py"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-# drawn layers only: markers, implants and wells would hide the devices
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (31, 0)}
+# drawn layers only: markers, implants and wells would hide the devices; poly resistor bodies
+# (128/0) and MIM plates (36/0) are drawn layers too
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (31, 0), (128, 0), (36, 0)}
 
 
 def tag_png(path, text):
