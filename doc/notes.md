@@ -1014,3 +1014,49 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   V/us (a tenth), k_pd 0.731 at 0.4 V and 0.612 at 1.2 V (0.853 and 0.876 nominal); the model
   decodes no depth up to 20%, the top of its search ("the model fails at 20% depth"), against
   5.7% nominal. This record ran outside CI, on the code after the CI run of f596215.
+
+## lpf drawn (2026-12-24)
+- **lpf drawn** (`layout/lpf.tcl`, `make layout`): one row of 112 upright rppd bars (w 0.5 um,
+  pitch 0.86 um), bottoms aligned: R2 as its ten segments of ten 100 um bars, R1A two of 89.4 um,
+  R1B ten of 91 um. The bars of a resistor join in a serpentine by metal1 at their heads; both
+  ends of every resistor are at the bottom, where metal2 stubs drop to metal3 tracks in the
+  channel below (mean, env and n1 each between vss tracks, pk below n1, the shifter's nets
+  under a further vss track). C2, C1A and C1B lie over the bars, bottom plates (metal5, vss)
+  between the bars and the top plates; each top plate reaches its track through TopMetal1 and
+  a stepped via stack. MT and the level shifter sit in one row under the channel at the right,
+  the far side from C2. The EXTBlock that Magic does not write is added to each bar's GDS, as in
+  the comparator. `signoff run signoff/lpf.toml` (2026-12-24): SIGNOFF PASS: drc no violation,
+  lvs match, area 11604 um2 (99.0 x 117.2 um), wiring 1394 fF, tau2 row 17.49 / 20.69 / 14.68 us
+  at tt / slow / fast (14.5-21), the layout fault (R2_0 joined to pk) caught by lvs.
+  Drawing: [lpf_layout.png](lpf_layout.png) (`python3 scripts/layout_png.py lpf`).
+- **DRC on the first drawing: M2.d on 219 bar heads, Sal.d at two places.** Causes: the
+  generator's via1 and metal2 on each head are under the metal2 minimum area (0.133 um2); where
+  the bar length changes (100 to 89.4 um, 89.4 to 91 um) the longer bar's SalBlock lies 0.16 um
+  from the shorter bar's head. Fix: heads without vias (`vias 0`; via1 and metal2 only where a
+  stub leaves), and one empty slot where the bar length changes.
+- **tau2 over its window at slow on the extracted lpf: 21.15 us** (`signoff sim
+  signoff/lpf.toml tau2 --corner tt,slow,fast -j 2`, first drawing: 17.87 / 21.15 / 14.99 us;
+  the schematic without wire loads 17.55 / 20.80 / 14.70). Cause: mean carries 39 fF of wiring
+  to vss (its track runs the width of the cell between vss shields) and R2's nodes their straps,
+  +1.8%. Fix (a device size forced by the drawing): C2 44.7 -> 44.15 um (-2.4% of its area),
+  which puts the extracted tau2 at 17.49 / 20.69 / 14.68 us, 1.5% / 1.2% inside the window's
+  ends. Check of the bench: R2's bars at l 200 um in a copy of the extracted netlist give 38.1
+  us at tt (17.49 before).
+- **Wiring of the drawn lpf** (build/extracted/lpf.spice): mean 43.7 fF (39.3 to vss, 1.95 to
+  n1, 1.22 to tie_hv), n1 17.6 fF (1.21 to tie_hv, 0.58 to pk), env 10.0 fF (0.66 to n1), pk
+  3.1 fF. The couplings to tie_hv sit at MT's own drain and source strips beside its gate; they
+  add about 1.3 mV to mean's release step (3.3 V x 1.2 fF / 3 pF), which the lpf bench reads in
+  tie_off_mv with the rest of the release.
+- **tau1 grows 6% on the extracted lpf** (`signoff sim signoff/auburn_demod.toml lpf --corner
+  tt`, extracted, against `--schematic`): 0.2537 against 0.2387 us at tt; env carries 10 fF of
+  wiring on C1B's 0.12 pF and the comparator's 58 fF. At slow the schematic read 0.278 us, so the
+  extracted lpf is expected near 0.295 us, over the plan's 0.29 us; not run at slow here. tau2
+  17.49 / 17.17 us, tau_tie 0.440 / 0.432 us, residual 11.16 / 10.45%, tie_ok 1 / 1 (extracted /
+  schematic, tt). 10 MHz ripple on env at 1.2 / 0.4 V peak (`signoff sim
+  signoff/auburn_demod.toml peakdet --corner tt`, and `--schematic`): 0.904 / 0.696 mV extracted,
+  0.939 / 0.719 mV on the schematic (budget 1.5 mV).
+- **Link at tt, 0.4 V, with the drawn lpf** (`signoff sim signoff/auburn_demod.toml link --corner
+  tt --at vpk=0.4`): chip_errors 0, delay_us 0.887, idd_ua 9.11, first_high_frac 0.826; with the
+  schematic lpf (a scratch copy of the configuration without the lpf's layout key, build/
+  link_sch_lpf.toml): 0, 0.874 us, 9.11 uA, 0.828. Wall times 1122 s and 370 s, the first beside
+  two other link runs and the lpf bench; CPU time not recorded, so R27's comparison stays open.

@@ -244,6 +244,14 @@ the comparator pair's drains (a replica: half the tail less the DAC's half scale
 cascode into the load diodes). Prints dnl_min_lsb, dnl_max_lsb, inl_max_lsb, lsb_na, and the
 replica's voltages.
 
+### lpf_tau2 (signoff/lpf.toml)
+
+The lpf alone with the tie open from the start (tie at 0 V, supplies steady, every node at 0.45 V
+from the operating point), env and mean loaded by the comparator's input gates (58 fF each). pk
+steps from 0.45 to 0.55 V at 1 us in 10 ns. tau2_us is fitted to the tail of env - mean, 11 and
+31 us after the step (R2's distributed substrate capacitance bends the first microseconds);
+env_step_mv is env's step 5 us after it. The record is 36 us.
+
 ### peakdet (row env_fall_slew; design review R10, R19)
 
 The peak detector with the lpf attached. Its bias is a copy of the comparator's master diode
@@ -293,8 +301,8 @@ vddl at 1.08 V, where the shifter's NMOS has the least overdrive against the PMO
 
 ## Layout
 
-The comparator and the trim DAC are drawn by one Magic Tcl script each (layout/comparator.tcl,
-layout/trimdac.tcl), run by `make layout` as `magic -dnull -noconsole -rcfile
+The comparator, the trim DAC and the lpf are drawn by one Magic Tcl script each
+(layout/comparator.tcl, layout/trimdac.tcl, layout/lpf.tcl), run by `make layout` as `magic -dnull -noconsole -rcfile
 $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/CELL.tcl`; the drawing lands in
 build/layout (or $LAYOUT_DIR) and `signoff extract` extracts it. Both place the kit's devices from
 Magic's sg13g2 generators in rows, each device in its own guard ring, rings abutted, except the
@@ -310,6 +318,12 @@ metal2 strap with one riser. No router and no generator library is used.
 |---|---|
 | comparator | input pair as an ABBA row with a dummy at each end, gates taken down, away from the pair's drains above; the cascodes in the same row; the 30 load and cross fingers interdigitated in one row in one guard ring, fingers gated by the same node side by side (the 5 gaps between tp- and tn-gated fingers widened), the right half mirroring the left with tp and tn exchanged: M10/M20 centroids at the row's centre, M3/M4 within 0.06 um, equal second moments, a dummy at each end |
 | trimdac | the 63 units, the fixed unit and 18 reference diodes in one 4 x 21 array of point-symmetric pairs, bit 0 at the centre, dummies around; tp and tn as one pair of equal metal3 tracks |
+| lpf | one row of 112 rppd bars (R2's ten segments of ten 100 um bars, R1A two, R1B ten), joined in a serpentine at their heads; C2, C1A and C1B over the bars with their vss bottom plates between; mean and env each between vss tracks, away from pk and from the shifter's nets; MT and its shifter at the far side from C2 |
+
+The lpf is 99.0 x 117.2 um (11604 um2). All its ports are metal3 tracks ending at the cell's
+right edge, top to bottom mean, env, pk, tie, vdd, vddl, with vss on the track above mean and on
+the shields; pk, env and mean leave on the side of the shifter. Its wiring adds 44 fF to mean
+(C2 is sized for it) and 10 fF to env, which lengthens tau1 by about 6%.
 
 ## Diagnostics outside CI
 
