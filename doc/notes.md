@@ -1014,3 +1014,25 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   V/us (a tenth), k_pd 0.731 at 0.4 V and 0.612 at 1.2 V (0.853 and 0.876 nominal); the model
   decodes no depth up to 20%, the top of its search ("the model fails at 20% depth"), against
   5.7% nominal. This record ran outside CI, on the code after the CI run of f596215.
+
+## peakdet: safe operating area and drawing (2026-12-24)
+
+- MDET's gate-drain voltage at 1.2 V peak passed 3.6 V (review R21): V_gd -3.79 V at tt,
+  -3.11 V at slow, -4.21 V at fast (soa_peakdet bench on the unchanged sheet). Cause: CC swings
+  the gate to -0.5 V while the drain sat on vdd. Fix: MDET's drain on dd, the source of a cascode
+  MC whose gate vc is two diodes (MD1, MD2) above pk, fed by MP3 (0.03 uA, a copy of MP1); MC, MD1
+  and MD2 share MDET's isolated p-well on pk. After: V_gd -2.37 / -2.30 / -2.38 V, V_ds at
+  conduction 0.47 / 0.49 / 0.33 V (tt / slow / fast).
+- First attempt: a bootstrap cap (216 fF, vc to pk). The 0.03 uA charged it for about 18 us after
+  power-up (startup_us 24.7 at tt). Removed; the attack was unchanged without it (env 50% rise
+  0.27-0.33 us, as before the change).
+- Second attempt: MK's gate resistor RKS to rep (to take MK's V_gd off -vdd). The kick's decay
+  then flowed into rep for 10-20 us: env drifted and ripple_mv read 1.30 at slow (0.62 before).
+  Fix: RKS back on vss, MK's drain on p1 instead of vdd (V_gd = -p1, -3.07 V at fast); pulling p1
+  down also makes MP2 feed rep during the kick.
+- The stack's 0.03 uA into pk cut the fall slew to 0.204 V/us at slow: MS 0.77 -> 0.8 uA
+  (0.212 V/us at slow).
+- Largest input peak within 3.6 V (make soa-sweep, 0.1 V/us ramp): 1.90 V at tt, 2.47 at slow,
+  1.91 at fast, MDET's V_gd first each time.
+- Layout: 17,412 um2 (signoff run signoff/peakdet.toml, drc clean); CH drawn as two 23.12 um
+  plates (the kit's cmim stops at 30 um). The sign-off's lvs refuses the isolbox (pending, tool).
