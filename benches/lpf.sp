@@ -138,5 +138,6 @@ echo "tie_again_mv = $&tie_again_mv"
 echo "tie_hv_on_v = $&tie_hv_on_v"
 echo "tie_hv_off_v = $&tie_hv_off_v"
 echo "tie_ok = $&tie_ok"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

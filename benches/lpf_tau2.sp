@@ -31,5 +31,6 @@ let tau2_us = 20 / ln(d12 / d32)
 let env_step_mv = (e6 - m0) * 1e3
 echo "tau2_us = $&tau2_us"
 echo "env_step_mv = $&env_step_mv"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

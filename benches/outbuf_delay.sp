@@ -89,5 +89,6 @@ echo "vth_v = $&vth_v"
 echo "crowbar_ua = $&crowbar_ua"
 echo "crowbar_vddl_ua = $&crowbar_vddl_ua"
 echo "crowbar_max_ua = $&crowbar_max_ua"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -141,5 +141,6 @@ echo "startup_0v25_us = $&s1"
 echo "startup_0v4_us = $&s2"
 echo "startup_1v2_us = $&s3"
 echo "startup_us = $&smax"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

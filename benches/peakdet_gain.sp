@@ -52,5 +52,6 @@ let gain_0v4 = (ref - eb) / (0.1 * 0.4)
 let env_cm_0v4_v = e0
 echo "gain_0v4 = $&gain_0v4"
 echo "env_cm_0v4_v = $&env_cm_0v4_v"
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -38,5 +38,6 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata soa_peakdet.dat all
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -1110,3 +1110,27 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   1.91 at fast, MDET's V_gd first each time.
 - Layout: 17,412 um2 (signoff run signoff/peakdet.toml, drc clean); CH drawn as two 23.12 um
   plates (the kit's cmim stops at 30 um). The sign-off's lvs refuses the isolbox (pending, tool).
+
+## integration of the drawn leaves (issue 12), 2026-12-24
+
+- **R22, a fresh clone's `make typ`** (`git clone` of commit 7b6a1ad into an empty folder,
+  `HOME=$(mktemp -d) make typ`, 10:18-10:28 UTC, machine otherwise idle): exit 0 in 573 s wall,
+  `make layout` drawn and extracted first; link at tt: 0 chip errors at 0.4 and 1.2 V peak, worst
+  edge 0.880 / 0.677 us, supply 9.11 / 9.28 uA. That tree still had the schematic peakdet, lpf and
+  outbuf; the command was not repeated on the merged tree.
+- **Run times (R27).** Each deck now prints ngspice's CPU time at its end (scripts/cpu_time.py,
+  figure ngspice_cpu_s); the trim and model benches print theirs (cpu_s, ngspice_run_s). After
+  each sign-off run, `make check` prints a table of every bench's CPU and longest wall time
+  against its time-out (scripts/bench_times.py). Its first run on comparator.toml gave hyst 3
+  runs, 8 s wall at most. No whole sign-off of the merged tree has run yet, so the README's table
+  is not written.
+- **Merged** draw-outbuf, draw-lpf and draw-peakdet (their notes sections above). `make netlist
+  cosim layout` on the merged tree: exit 0, five cells extracted and peakdet_iso.spice built;
+  `pytest tests`: 174 passed.
+- **soa_peakdet on the drawn peakdet gives no value** (`signoff sim signoff/auburn_demod.toml
+  soa_peakdet --corner tt,fast`, 14:40 UTC): the post exits 1 on an unnamed extracted net
+  (a_200_8538#) that the deck does not save. Cause: the device list comes from the extracted
+  netlist, the saved nodes from the schematic's names. Fix, not made yet: label the net in the
+  drawing or save every node of the instance. The row is a fail, not a pass, until then.
+- Not run on the merged tree: `.ci/run` on a clean clone, `signoff run` of any configuration,
+  the faults, the link at slow and fast, the calib and trim benches.
