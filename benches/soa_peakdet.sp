@@ -28,7 +28,8 @@ Clm  mean 0 58f
 .ic v(pk)={0.9 * vpk} v(xlpf.n1)={0.9 * vpk} v(env)={0.9 * vpk} v(mean)={0.9 * vpk}
 
 * every node of the peak detector (scripts/soa.py stops on a terminal left out)
-.save v(amp) v(rf_in) v(pk) v(vbn) v(vdd) v(xpd.p1) v(xpd.rep) v(xpd.ks) v(xpd.g) v(xpd.vc) v(xpd.m) v(xpd.dd)
+* every node: the post reads each device of the netlist, extracted nets unnamed by the drawing included
+.save all
 .option method=gear reltol=1e-4
 .tran 1n {ramp > 0 ? 18u : 4u} 0 1n
 
