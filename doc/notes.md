@@ -1127,10 +1127,13 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
 - **Merged** draw-outbuf, draw-lpf and draw-peakdet (their notes sections above). `make netlist
   cosim layout` on the merged tree: exit 0, five cells extracted and peakdet_iso.spice built;
   `pytest tests`: 174 passed.
-- **soa_peakdet on the drawn peakdet gives no value** (`signoff sim signoff/auburn_demod.toml
-  soa_peakdet --corner tt,fast`, 14:40 UTC): the post exits 1 on an unnamed extracted net
-  (a_200_8538#) that the deck does not save. Cause: the device list comes from the extracted
-  netlist, the saved nodes from the schematic's names. Fix, not made yet: label the net in the
-  drawing or save every node of the instance. The row is a fail, not a pass, until then.
+- **soa_peakdet on the drawn peakdet** (`signoff sim signoff/auburn_demod.toml soa_peakdet
+  --corner tt,fast`, 14:40 UTC): the post first exited 1 on an unnamed extracted net
+  (a_200_8538#) that the deck did not save (the device list comes from the extracted netlist,
+  the saved nodes were the schematic's). Fix: the deck saves every node. Rerun at tt, slow, fast
+  (14:45 UTC): soa_max_v 4.497 / 3.898 / 4.796 V, each on CW6, a wiring capacitor of Magic's
+  extraction on rf_in's wire, not a device; among devices ISO 3.3 V and MP2 V_ds 2.68 V lead at tt,
+  MDET |V_gd| at most 1.62 V. Open (pending review_r21_soa_extracted): the post must skip wiring
+  capacitors, and its window must be checked against power-up on the waveform.
 - Not run on the merged tree: `.ci/run` on a clean clone, `signoff run` of any configuration,
   the faults, the link at slow and fast, the calib and trim benches.
