@@ -189,3 +189,52 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        (doc/reference.md); rtl/'s behaviour unchanged (fsm_bench passes on the old and the new
        cal_fsm.sv); the peak detector bench's and the trim bench's descriptions moved there
        too (2026-12-24)
+   * - R21
+     - MDET's gate-drain voltage past 3.6 V at 1.2 V peak (-3.79 V tt, -4.21 V fast)
+     - high
+     - MDET's drain on dd, the source of a cascode MC whose gate sits two diodes (MD1, MD2) above
+       pk, all in MDET's isolated p-well; MK's drain moved from vdd to p1
+     - project row soa_peakdet (benches/soa_peakdet.sp, scripts/soa.py with tests/test_soa.py),
+       on the sheet: 3.3 / 2.7 / 3.6 V at tt / slow / fast, MDET V_gd -2.37 / -2.30 / -2.38 V
+       (before: -3.79 / -3.11 / -4.21 V); largest input peak within 3.6 V 1.90 V (tt, worst of
+       three). On the drawn peakdet the row is missed on a wiring capacitor (pending
+       review_r21_soa_extracted)
+   * - R22
+     - ``make typ`` fails on a fresh clone (no comparator.mag)
+     - high
+     - typ, calib, corners, mismatch and crossings depend on ``layout``; ``make datasheet`` makes
+       ``make model`` first when its records are missing
+     - fresh clone of 7b6a1ad, ``HOME=$(mktemp -d) make typ``: exit 0 in 573 s, 0 chip errors
+       (design notes, integration of the drawn leaves)
+   * - R23
+     - every transistor row printed as met on the schematic
+     - medium
+     - peakdet, lpf and outbuf drawn (layout/*.tcl), each with its configuration and layout key;
+       the macro is the next issue
+     - lpf.toml and outbuf.toml pass drc, lvs and their rows; peakdet.toml's lvs is refused by the
+       sign-off (pending peakdet:lvs, tool:); the whole auburn_demod sign-off on five extracted
+       leaves has not run yet (pending issue12_ci)
+   * - R24
+     - Magic extracts no isolbox
+     - medium
+     - build/extracted/peakdet_iso.spice: Magic's extraction plus the isolbox sized from the drawn
+       nBuLay (scripts/iso_netlist.py, tests/test_iso_netlist.py), peakdet's ``extracted``
+     - MDET's body on pk in that netlist; its gain 0.792 at fast against 0.832 on the sheet, not
+       within 1% (pending review_r24_gain_extracted)
+   * - R25, R26
+     - frame-start acquisition and carrier loss
+     - high (for the mode)
+     - not built (pending mode_fast_acquire)
+     - none yet
+   * - R27
+     - every new row a link-length run
+     - medium
+     - new benches are short (soa_peakdet, peakdet_gain, lpf_tau2, outbuf_delay); decks print
+       their CPU time and ``make check`` prints each bench's CPU and wall time against its
+       time-out (scripts/bench_times.py)
+     - not yet read from a CI run (pending issue12_ci)
+   * - R28
+     - model_depth_gap printed as 8.88e-16; stale figures
+     - low
+     - the model bench rounds the depths and the gap to its searches' resolution
+     - the docs are refreshed from the CI run that closes issue 12, which has not run yet
