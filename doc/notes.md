@@ -1133,7 +1133,7 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   the saved nodes were the schematic's). Fix: the deck saves every node. Rerun at tt, slow, fast
   (14:45 UTC): soa_max_v 4.497 / 3.898 / 4.796 V, each on CW6, a wiring capacitor of Magic's
   extraction on rf_in's wire, not a device; among devices ISO 3.3 V and MP2 V_ds 2.68 V lead at tt,
-  MDET |V_gd| at most 1.62 V. Open (pending review_r21_soa_extracted): the post must skip wiring
+  MDET |V_gd| at most 1.62 V. Open (pending auburn_demod:spec:soa_peakdet): the post must skip wiring
   capacitors, and its window must be checked against power-up on the waveform.
 - Not run on the merged tree: `.ci/run` on a clean clone, `signoff run` of any configuration,
   the faults, the link at slow and fast, the calib and trim benches.
