@@ -198,7 +198,7 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        on the sheet: 3.3 / 2.7 / 3.6 V at tt / slow / fast, MDET V_gd -2.37 / -2.30 / -2.38 V
        (before: -3.79 / -3.11 / -4.21 V); largest input peak within 3.6 V 1.90 V (tt, worst of
        three). On the drawn peakdet the row is missed on a wiring capacitor (pending
-       review_r21_soa_extracted)
+       auburn_demod:spec:soa_peakdet)
    * - R22
      - ``make typ`` fails on a fresh clone (no comparator.mag)
      - high
