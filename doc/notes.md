@@ -1137,3 +1137,9 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   capacitors, and its window must be checked against power-up on the waveform.
 - Not run on the merged tree: `.ci/run` on a clean clone, `signoff run` of any configuration,
   the faults, the link at slow and fast, the calib and trim benches.
+- **Left for the next session (read at the stop, not mended):** `duplicates --change` names the
+  port-labelling and save blocks of layout/outbuf.tcl and layout/peakdet.tcl as copies of those in
+  layout/comparator.tcl and layout/trimdac.tcl (a shared Tcl file sourced by each script would
+  serve all five, if it stays short of a generator library); scripts/soa.py's figure-line reading
+  repeats scripts/score_link.py's; tests/test_soa.py has two cases of one shape. None was changed
+  for want of a run of the checks after it.
