@@ -23,7 +23,7 @@ XC1A n1 0 cap_cmim w=24.1u l=24.1u m=1
 XR1B n1 env 0 rppd w=0.5u l=910u m=1 b=0
 XC1B env 0 cap_cmim w=8.9u l=8.9u m=1
 XR2  n1 mean 0 rppd w=0.5u l=10000u m=1 b=0
-XC2  mean 0 cap_cmim w=44.7u l=44.7u m=1
+XC2  mean 0 cap_cmim w=44.15u l=44.15u m=1
 * the comparator's input gates and the wire to it
 Cle  env  0 58f
 Clm  mean 0 58f

@@ -54,7 +54,8 @@ for {set k 0} {$k < 6} {incr k} {
     lappend rows [list [list RKS$k rhigh 0.5 169.1 $n $m]]
     set n $m
 }
-lappend rows {{RB rhigh 0.5 169 rep g}}
+# RB turned with its g end on the left, so that g's track is short (rep, held by CREP, runs the bar's length)
+lappend rows {{RB rhigh 0.5 169 g rep}}
 # CC at the rf_in edge, its bottom plate on in; CH as two plates (the kit's cmim stops at 30 um)
 lappend rows {{CC cmim 23.1 23.1 g in} {CREP cmim 23.1 23.1 rep vss} {CKS cmim 25.8 25.8 ks vdd}
     {CH0 cmim 23.12 23.12 pk vss} {CH1 cmim 23.12 23.12 pk vss}}
@@ -121,15 +122,24 @@ for {set i 0} {$i < $nrows} {incr i} {
 addnet $isorow vdd
 set ISO 2.5 ;# actives to the nwell ring's outer edge
 
+# g carries the carrier (about 2.2 V peak to peak): its track and spine go to the outside, one empty
+# track from vss, so that it couples into no high-impedance net (ks, rep, vc, dd; design review R21)
+proc ordered {nets} {
+    set rest [lsort [lsearch -all -inline -not -regexp $nets {^(g|vss)$}]]
+    foreach n {vss g} {if {$n in $nets} {lappend rest $n}}
+    return $rest
+}
 set y 0.0
 for {set i 0} {$i <= $nrows} {incr i} {
     set k 0
-    foreach net [lsort $cnets($i)] {
+    foreach net [ordered $cnets($i)] {
+        # one empty track beside g
+        if {$net eq "g"} {incr k}
         set tracky($i,$net) [expr {round(($y + $TP * ($k + 1)) / 0.005) * 0.005}]
         lappend netch($net) $i
         incr k
     }
-    set y [expr {$y + $TP * ([llength $cnets($i)] + 1)}]
+    set y [expr {$y + $TP * ($k + 1)}]
     if {$i == $nrows} break
     if {$i == $isorow} {set y [expr {$y + $ISO + 1.5}]}
     set rowy($i) [expr {$y + $rowh($i)}]
@@ -230,10 +240,12 @@ set isobox [list [expr {$ox2 - $ox1 - 0.8}] [expr {$oy2 - $oy1 - 0.8}]]
 
 # ---- spines: one metal4 column left of the block for each net with tracks in more than one channel
 set sx -1.0
-foreach net [lsort [array names netch]] {
+foreach net [ordered [array names netch]] {
     if {[llength [lsort -unique $netch($net)]] > 1} {
+        # an empty column either side of g's spine
+        if {$net eq "g"} {set sx [expr {$sx - $TP}]}
         set spinex($net) $sx
-        set sx [expr {$sx - $TP}]
+        set sx [expr {$sx - ($net eq "g" ? 2 : 1) * $TP}]
     }
 }
 set xleft [expr {$sx - 0.5}]

@@ -4,7 +4,9 @@
 Post script of the soa_peakdet bench. The devices come from the run's netlist (cells.spice, the
 subcircuit of the instance named in run.sp), the voltages from the nodes that the deck wrote to
 soa_peakdet.dat. A device terminal on a node the deck did not save is an error, so a new device
-or node is never left out.
+or node is never left out. Devices are the subcircuit's instances (X lines: the kit's transistors,
+resistors, MIM capacitors, the isolbox); plain R, C and L lines are an extraction's wiring
+parasitics, not devices, and are counted and named as left out.
 
 Usage: python3 scripts/soa.py [RUN_DIR] [--cell peakdet] [--from 1e-6] [--limit 3.6]
 RUN_DIR defaults to $SIGNOFF_DIR. Prints soa_max_v, the worst device and pair, MDET's |V_gs|,
@@ -65,10 +67,15 @@ def element(tokens):
         if len(tokens) < 6:
             raise SoaError(f"garbled device line: {' '.join(tokens)}")
         return name, tokens[5], list(zip(MOS, tokens[1:5]))
-    if first in "rcdl":
+    if first == "d":
         if len(tokens) < 3:
             raise SoaError(f"garbled device line: {' '.join(tokens)}")
         return name, first, [("p", tokens[1]), ("n", tokens[2])]
+    if first in "rcl":
+        # an extraction's wiring parasitic (Magic's Cw*, R*): no device of the rule
+        if len(tokens) < 3:
+            raise SoaError(f"garbled device line: {' '.join(tokens)}")
+        return name, "parasitic", None
     if first in "vi":
         return None
     raise SoaError(f"element {name} of unknown kind")
@@ -83,13 +90,16 @@ def subckt(text, cell):
     i = start[0]
     ports = [t for t in lines[i].split()[2:] if "=" not in t]
     devices = []
+    parasitics = []
     for line in lines[i + 1:]:
         if line.startswith(".ends"):
-            return ports, devices
+            return ports, devices, parasitics
         if line.startswith("."):
             continue
         dev = element(line.split())
-        if dev:
+        if dev and dev[1] == "parasitic":
+            parasitics.append(dev[0])
+        elif dev:
             devices.append(dev)
     raise SoaError(f".subckt {cell} has no .ends")
 
@@ -154,7 +164,10 @@ def measure(run_dir, cell="peakdet", t_from=1e-6, limit=3.6):
     cells = os.path.join(run_dir, "cells.spice")
     if deck is None or not os.path.isfile(cells):
         raise SoaError(f"{run_dir}: run.sp or cells.spice missing")
-    ports, devices = subckt(open(cells).read(), cell)
+    ports, devices, parasitics = subckt(open(cells).read(), cell)
+    if parasitics:
+        print(f"left out: {len(parasitics)} wiring parasitics of the extraction (plain R/C/L lines, "
+              f"{', '.join(parasitics[:3])}{', ...' if len(parasitics) > 3 else ''}), not devices")
     if not devices:
         raise SoaError(f".subckt {cell} holds no device")
     inst, nodes = instance(deck, cell)
@@ -180,7 +193,13 @@ def measure(run_dir, cell="peakdet", t_from=1e-6, limit=3.6):
     per_time = [0.0] * len(time)
     for name, kind, terms in devices:
         if [t for t, _ in terms] == list(MOS):
-            terms = [terms[1], terms[0], terms[2], terms[3]]   # pairs gd, gs, gb, ds, db, sb
+            (_, d), (_, g), (_, s), (_, b) = terms
+            # an extraction names the two channel ends in either order: the drain is the end at the
+            # higher mean voltage over the window for an nmos, the lower for a pmos
+            dm, sm = (sum(wave(n)[k] for k in keep) / len(keep) for n in (d, s))
+            if (dm < sm) if "nmos" in kind else (dm > sm):
+                d, s = s, d
+            terms = [("g", g), ("d", d), ("s", s), ("b", b)]   # pairs gd, gs, gb, ds, db, sb
         waves = [(t, wave(n)) for t, n in terms]
         for i in range(len(waves)):
             for j in range(i + 1, len(waves)):

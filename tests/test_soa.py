@@ -127,3 +127,27 @@ def test_no_mdet_fails(run):
     edit(run / "cells.spice", "XMDET", "XMF")
     out = subprocess.run([sys.executable, SCRIPT, str(run)], capture_output=True, text=True)
     assert out.returncode != 0 and "MDET" in out.stderr
+
+
+def test_wiring_parasitics_are_not_devices(run):
+    # a wiring capacitor from rf_in's wire to vdd sees 3.3 + 1.2 = 4.5 V: a parasitic, not a device
+    edit(run / "cells.spice", "XMS pk vbn vss vss", "Cw0 vdd in 0.04f\nR0 pk g 10\nXMS pk vbn vss vss")
+    out = subprocess.run([sys.executable, SCRIPT, str(run)], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    assert "left out: 2 wiring parasitics" in out.stdout
+    vals, text = figures(run)
+    assert vals["soa_max_v"] == pytest.approx(3.8)
+    # the same capacitor as a kit MIM device counts
+    edit(run / "cells.spice", "Cw0 vdd in 0.04f", "XCW vdd in cap_cmim w=1u l=1u")
+    vals, text = figures(run)
+    assert vals["soa_max_v"] == pytest.approx(4.5)
+    assert "worst: CW V(top,bot) = 4.5000 V" in text
+
+
+def test_channel_ends_in_either_order(run):
+    # an extraction may write MDET's source first: the drain is still the end at the higher voltage
+    edit(run / "cells.spice", "XMDET vdd g pk pk", "XMDET pk g vdd pk")
+    vals, text = figures(run)
+    assert vals["mdet_vgd_v"] == pytest.approx(3.8)
+    assert vals["mdet_vgs_v"] == pytest.approx(1.6)
+    assert "worst: MDET V_gd = -3.8000 V" in text
