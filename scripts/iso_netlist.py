@@ -5,8 +5,12 @@ Magic's sg13g2 rules take nBuLay out of the substrate but extract no device for 
 takes Magic's flat extraction of a cell (capacitance only), adds the isolbox sized from the drawn
 nBuLay (read from the cell's .mag: the kit's isolbox w and l are the nwell ring's outer sizes,
 0.4 um beyond nBuLay on every side), joins series bars of one resistor into one device (their
-inner nodes' capacitance split between the ends), and names each device as the schematic does
-where one device of the schematic has the same model, sizes and nets.
+inner nodes' capacitance split between the ends), drops the capacitance of nodes that no device
+terminal or port touches (Magic gives each resistor bar's body a node of its own, left off the
+device's terminals; the kit's resistor models carry that capacitance to their body terminal
+already, and as a node with capacitors alone it leaves the operating point singular), and names
+each device as the schematic does where one device of the schematic has the same model, sizes
+and nets.
 
 Usage: python3 scripts/iso_netlist.py MAGIC_SPICE CELL_MAG SCHEMATIC_SPICE OUT --iso ISOSUB,NWELL,BN
 """
@@ -130,6 +134,22 @@ def join_series(elems, keep):
             return elems
 
 
+def drop_floating(elems, keep):
+    """Capacitors off nodes that touch no device terminal and no port."""
+    wired = set(keep)
+    for e in elems:
+        if e[2] != "c":
+            wired.update(e[1])
+    dropped = set()
+    out = []
+    for e in elems:
+        if e[2] == "c" and not all(n in wired for n in e[1]):
+            dropped.update(n for n in e[1] if n not in wired)
+            continue
+        out.append(e)
+    return out, dropped
+
+
 def key(e):
     nodes = e[1]
     if e[2] in MOS:
@@ -149,6 +169,7 @@ def build(magic_text, mag_text, sch_text, iso_nets, cell):
     if not any(e[2] == "sg13_hv_nmos" and e[1][3] == isosub for e in elems):
         raise NetlistError(f"no NMOS of the extraction has its body on {isosub}")
     elems = join_series(elems, set(mports))
+    elems, dropped = drop_floating(elems, set(mports))
     names = {}
     for e in sch:
         names.setdefault(key(e), []).append(e[0])
@@ -166,7 +187,10 @@ def build(magic_text, mag_text, sch_text, iso_nets, cell):
     iso = ["XISO", [isosub, nwell, bn], "isolbox",
            {"l": f"{w + 2 * RING_OVER_NBL_UM:.3f}u", "w": f"{h + 2 * RING_OVER_NBL_UM:.3f}u"}]
     lines = [f"* {cell}, Magic's extraction with the isolbox sized from the drawn nBuLay "
-             f"({w:.3f} x {h:.3f} um)", f".subckt {cell} " + " ".join(sports)]
+             f"({w:.3f} x {h:.3f} um), by scripts/iso_netlist.py",
+             f"* capacitors dropped on {len(dropped)} nodes that no device or port touches: "
+             + (" ".join(sorted(dropped)) or "none"),
+             f".subckt {cell} " + " ".join(sports)]
     for e in out + [iso]:
         lines.append(" ".join([e[0]] + e[1] + [e[2]] + [f"{k}={v}" for k, v in e[3].items()]))
     caps = [e for e in elems if e[2] == "c"]

@@ -79,3 +79,13 @@ def test_garbled_size_fails():
 def test_port_mismatch_fails():
     with pytest.raises(iso.NetlistError, match="ports"):
         built(magic=read("magic.spice").replace(".subckt cell_flat in pk vdd vss", ".subckt cell_flat pk in vdd vss"))
+
+
+def test_resistor_body_node_capacitance_dropped():
+    # a bar's body node with capacitors alone (to vss and to ks) leaves; g's 3.5 fF to vss stays
+    magic = read("magic.spice").replace("C1 g vss 3.5f", "C1 g vss 3.5f\nC2 a_200_8658# vss 22f\nC3 ks a_200_8658# 0.1f")
+    text = built(magic=magic)
+    assert "a_200_8658#" in text.splitlines()[1] and "a_200_8658#" not in "\n".join(text.splitlines()[2:])
+    caps = [l.split() for l in text.splitlines() if l.startswith("Cw")]
+    assert sum(iso.value(c[3]) for c in caps) == pytest.approx(1e-15 + 3.5e-15)
+    assert "nodes that no device or port touches: none" in built()

@@ -235,7 +235,9 @@ beyond each trip.
 
 The comparator alone with its real loads: outbuf with one stdcell input and 10 fF on out, the
 trim DAC at mid code on the pair's drains. Hysteresis on; inp ramps about inn: coarse at 2 mV/us,
-then 0.05 mV/us near each trip. Prints hyst_mv and centre_mv.
+then 0.05 mV/us near each trip. Prints hyst_mv and centre_mv. The comparator is the configured
+(extracted) one; outbuf and the DAC are their schematics, included by the deck from build/netlist.
+The hysteresis row of signoff/auburn_demod.toml (trim bench) runs on all five extracted leaves.
 
 ### trimdac_dnl (signoff/trimdac.toml)
 
@@ -273,6 +275,27 @@ early reads low, never high. The modulation ramps start off the carrier's negati
 starting on one stopped ngspice with a too-small time step). ripple_mv, idd_pd_ua and
 startup_us are the worst of the three amplitudes.
 
+### soa_peakdet (row soa_peakdet; design review R21)
+
+The peak detector with the lpf attached at a steady 1.2 V peak carrier (10 MHz through Rs = 1 kohm
+and 0.5 pF of pad), env and mean loaded by 58 fF each, every node saved. pk, the lpf and the mean
+start at 0.9 of the peak by .ic; the record is 4 us, read from 1 us. scripts/soa.py takes every
+device of the peak detector's subcircuit from the run's netlist (the kit's transistors,
+resistors, MIM capacitors and the isolbox; an extraction's plain R and C lines are wiring, not
+devices, and are counted as left out) and prints the largest voltage across any two of its
+terminals, soa_max_v, with the device and the pair; MDET's largest |V_gs|, |V_gd| and |V_ds|
+(the drain of an nmos is its channel end at the higher mean voltage, since an extraction names
+the two ends in either order). A terminal on a node the run did not save is an error.
+`make soa-sweep` runs the same deck with the peak rising 0.1 V/us from 1.2 V at 2 us over 16 us
+and prints the largest peak at which every device stays within 3.6 V (vpk_max_soa_v).
+
+### peakdet_gain (signoff/peakdet.toml)
+
+The peak detector alone at 0.4 V peak, into copies of the lpf's passives (R1A C1A, R1B C1B to env,
+R2 C2 to mean, tie open) and 58 fF on env and mean. Two runs from the same .ic start: the carrier
+steady, and the carrier down by 10% at 8 us (a 0.24 us ramp off the carrier's peaks). gain_0v4 is
+the difference of env between them at 11-12 us over the 40 mV step; env_cm_0v4_v is env at 7-8 us.
+
 ### lpf (design review R3, R9, R18)
 
 Two lpf instances share the supplies and the tie input: xlpf is driven by the peak detector
@@ -301,10 +324,10 @@ vddl at 1.08 V, where the shifter's NMOS has the least overdrive against the PMO
 
 ## Layout
 
-The comparator, the trim DAC and the lpf are drawn by one Magic Tcl script each
-(layout/comparator.tcl, layout/trimdac.tcl, layout/lpf.tcl), run by `make layout` as `magic -dnull -noconsole -rcfile
+All five blocks are drawn by one Magic Tcl script each (layout/peakdet.tcl, layout/lpf.tcl,
+layout/comparator.tcl, layout/trimdac.tcl, layout/outbuf.tcl), run by `make layout` as `magic -dnull -noconsole -rcfile
 $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/CELL.tcl`; the drawing lands in
-build/layout (or $LAYOUT_DIR) and `signoff extract` extracts it. Both place the kit's devices from
+build/layout (or $LAYOUT_DIR) and `signoff extract` extracts it. Each places the kit's devices from
 Magic's sg13g2 generators in rows, each device in its own guard ring, rings abutted, except the
 comparator's load row: its 32 fingers are ringless, with one minimum gate contact each, inside one
 shared guard ring. Straight metal2 stubs go up from drain, gate and source, and down from the ring,
@@ -318,12 +341,22 @@ metal2 strap with one riser. No router and no generator library is used.
 |---|---|
 | comparator | input pair as an ABBA row with a dummy at each end, gates taken down, away from the pair's drains above; the cascodes in the same row; the 30 load and cross fingers interdigitated in one row in one guard ring, fingers gated by the same node side by side (the 5 gaps between tp- and tn-gated fingers widened), the right half mirroring the left with tp and tn exchanged: M10/M20 centroids at the row's centre, M3/M4 within 0.06 um, equal second moments, a dummy at each end |
 | trimdac | the 63 units, the fixed unit and 18 reference diodes in one 4 x 21 array of point-symmetric pairs, bit 0 at the centre, dummies around; tp and tn as one pair of equal metal3 tracks |
+| peakdet | MDET, its cascode MC and the diodes MD1, MD2 in one isolated p-well on pk (an nBuLay under an nwell ring on vdd, the p-well painted inside), MR beside it outside the well, turned alike; CC at the rf_in edge, its bottom plate the port in on metal5 at the cell's edge; g's tracks and spine on the outside, one empty track from vss, so that no high-impedance net (ks, rep, vc, dd) takes the carrier; RKS as six 169 um rhigh bars in series, RB one bar with its g end at the spine |
 | lpf | one row of 112 rppd bars (R2's ten segments of ten 100 um bars, R1A two, R1B ten), joined in a serpentine at their heads; C2, C1A and C1B over the bars with their vss bottom plates between; mean and env each between vss tracks, away from pk and from the shifter's nets; MT and its shifter at the far side from C2 |
 
 The lpf is 99.0 x 117.2 um (11604 um2). All its ports are metal3 tracks ending at the cell's
 right edge, top to bottom mean, env, pk, tie, vdd, vddl, with vss on the track above mean and on
 the shields; pk, env and mean leave on the side of the shifter. Its wiring adds 44 fF to mean
 (C2 is sized for it) and 10 fF to env, which lengthens tau1 by about 6%.
+
+The peak detector's drawing is 181.6 x 98.7 um (layout script's print; `signoff run
+signoff/peakdet.toml` gives peakdet.area_um2 = 17687, 2026-12-24, commit 3e794ae), most of its
+width the 169 um rhigh bars. Magic extracts no isolbox, so `make layout` writes
+build/extracted/peakdet_iso.spice from Magic's own flat extraction (scripts/magic_extract.tcl)
+and scripts/iso_netlist.py, which adds the isolbox sized from the drawn well (l = 23.1 um, w = 16.78 um, the nwell ring's
+outer sizes; terminals pk, vdd, vss as on the sheet) and stops if no NMOS of the extraction has
+its body on pk. In that netlist MDET, MC, MD1 and MD2 have their bodies on pk; signoff/peakdet.toml and signoff/auburn_demod.toml take that netlist as peakdet's
+extracted one.
 
 ## Diagnostics outside CI
 
