@@ -10,6 +10,7 @@ date, verdict; written by `make signoff-run`). Exits non-zero, with a message, o
 garbled input; only the model's bit-error CSV may be absent, and the sheet then says so.
 """
 import argparse
+import json
 import csv
 import glob
 import math
@@ -34,7 +35,8 @@ BER_HEADER = ["corner", "vpk_v", "depth_pct", "bits", "errors", "ber"]
 STAMP_KEYS = ["command", "commit", "date", "verdict"]
 CORNER_ORDER = ["tt", "slow", "fast"]
 LINK_CORNER, LINK_VPK = "slow", 0.4
-DRAWN = ["comparator", "trimdac"]
+DRAWN = ["peakdet", "lpf", "comparator", "trimdac", "outbuf"]
+SOA_LINE = re.compile(r"^soa_peakdet (\w+?)(?:_ramp_[0-9.]+)?: .*\bvpk_max_soa_v=([^,\s]+)")
 PNG_META = {"Software": "scripts/datasheet.py"}
 
 # macro ports, in the order of the .subckt line of spice/auburn_demod.spice
@@ -418,6 +420,35 @@ def check_macro_ports(path):
         raise SheetError(f"the sheet's ports {listed} differ from {path}: {ports}")
 
 
+def read_soa_sweep(path):
+    """{corner: largest input peak within 3.6 V} from `make soa-sweep`'s log, or None if absent."""
+    if not os.path.isfile(path):
+        return None
+    peaks = {}
+    for line in open(path):
+        m = SOA_LINE.match(line.strip())
+        if m:
+            peaks[m.group(1)] = fnum(m.group(2), f"{path}: vpk_max_soa_v")
+    if not peaks:
+        raise SheetError(f"{path}: no vpk_max_soa_v of the soa_peakdet sweep")
+    return peaks
+
+
+def read_areas(folder, cells):
+    """{cell: area in um2} from each drawn block's own sign-off report; cells without one left out."""
+    areas = {}
+    for cell in cells:
+        path = os.path.join(folder, cell, "report.json")
+        if not os.path.isfile(path):
+            continue
+        try:
+            report = json.load(open(path))
+            areas[cell] = (float(report["figures"][f"{cell}.area_um2"]), report.get("verdict", ""))
+        except (ValueError, KeyError, TypeError) as e:
+            raise SheetError(f"{path}: no figure {cell}.area_um2 ({e})")
+    return areas
+
+
 def git_last(path):
     """Commit and date of the last commit that changed a file, or None."""
     try:
@@ -437,6 +468,8 @@ def write_sheet(args):
     check_macro_ports(args.macro)
     link = find_link(run)
     ber = read_ber(args.ber)
+    soa = read_soa_sweep(args.soa)
+    areas = read_areas(args.blocks, DRAWN)
     summary = summarise(values)
     by_name = {s["name"]: s for s in specs}
     unknown = sorted(set(summary) - set(by_name))
@@ -481,8 +514,10 @@ def write_sheet(args):
              "approximation; it then releases the mean and restores the hysteresis. An output "
              "buffer shifts the decision to vddl.\n")
     w.append("The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd "
-             "and rhigh resistors and cap_cmim capacitors. The comparator and the trim DAC are "
-             "drawn; the other three blocks are schematics with estimated wire loads.\n")
+             "and rhigh resistors and cap_cmim capacitors. Each is drawn by its own Magic script, "
+             "and every transistor row runs on their extracted netlists (capacitance only); the "
+             "wires between the blocks are still estimates in the top-level SPICE (the macro "
+             "is not assembled yet).\n")
 
     w.append("## Operation\n")
     w.append("After power-up, with rst_n released and the carrier unmodulated, en starts the "
@@ -528,12 +563,25 @@ def write_sheet(args):
                  f"{c.get('params', {}).get('vddl', '')} |")
     w.append("")
 
+    w.append("## Input limit\n")
+    if soa is None:
+        w.append(f"Not in this sheet: the sweep's log `{args.soa}` (written by `make soa-sweep`) "
+                 "was absent when the sheet was made.\n")
+    else:
+        worst = min(soa, key=lambda c: (soa[c], c))
+        written = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(args.soa)))
+        w.append(f"Largest carrier peak at rf_in at which no device of the peak detector sees more "
+                 f"than 3.6 V across any two terminals: {soa[worst]:.2f} V (at {worst}; "
+                 + ", ".join(f"{soa[c]:.2f} V at {c}" for c in sorted(soa, key=corner_key))
+                 + f"). From `make soa-sweep` ({args.soa}, written {written}): the soa_peakdet "
+                 "bench with the peak rising 0.1 V/us from 1.2 V.\n")
+
     w.append("## Electrical characteristics\n")
     w.append("Minimum and maximum are taken over every corner, carrier peak and mismatch seed "
              "that the row names; typical is the median of the row's values at tt (blank where "
              "the run has none). Source says "
-             "what was simulated: the extracted core is the comparator and trim DAC from their "
-             "drawn layouts (capacitance only), with the other blocks as schematics.\n")
+             "what was simulated: extracted blocks from their drawn layouts (capacitance only), "
+             "schematic blocks as drawn on their sheets.\n")
     w.append("| row | min | typ | max | unit | limit | values | source | status |")
     w.append("|---|---|---|---|---|---|---|---|---|")
     absent = []
@@ -589,6 +637,15 @@ def write_sheet(args):
                  f"Run {run_label(stamp)}.\n")
 
     w.append("## Layout\n")
+    if areas:
+        w.append("| block | area (um2) | its own sign-off |\n|---|---|---|")
+        w += [f"| {c} | {areas[c][0]:.0f} | {areas[c][1]} |" for c in DRAWN if c in areas]
+        w.append(f"\nAreas from each block's `signoff run signoff/BLOCK.toml` ({args.blocks}/BLOCK/"
+                 "report.json)" + (", none for " + ", ".join(c for c in DRAWN if c not in areas)
+                                  if len(areas) < len(DRAWN) else "") + ".\n")
+    else:
+        w.append(f"No block's own sign-off report was in {args.blocks} when the sheet was made, "
+                 "so no area is given.\n")
     for cell in DRAWN:
         png = os.path.join(args.layouts, f"{cell}_layout.png")
         if not os.path.isfile(png):
@@ -614,6 +671,8 @@ def main(argv=None):
     p.add_argument("--out", default="doc/datasheet.md")
     p.add_argument("--figures", default="doc", help="where the sheet's own PNGs go")
     p.add_argument("--layouts", default="doc", help="where the layout PNGs are")
+    p.add_argument("--soa", default="build/soa-sweep.log", help="make soa-sweep's log")
+    p.add_argument("--blocks", default="build/signoff", help="where each block's sign-off run is")
     args = p.parse_args(argv)
     try:
         write_sheet(args)

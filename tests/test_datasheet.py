@@ -159,7 +159,8 @@ def make_run(tmp_path):
 def sheet_args(run, figs, ber):
     return [str(run), "--config", case("config.toml"), "--macro",
             os.path.join(ROOT, "spice", "auburn_demod.spice"), "--ber", ber,
-            "--out", str(figs / "datasheet.md"), "--figures", str(figs), "--layouts", str(figs)]
+            "--out", str(figs / "datasheet.md"), "--figures", str(figs), "--layouts", str(figs),
+            "--soa", str(figs / "soa-sweep.log"), "--blocks", str(figs / "blocks")]
 
 
 def test_sheet_from_a_run(tmp_path):
@@ -201,3 +202,40 @@ def test_sheet_fails_on_a_damaged_run(tmp_path, damage):
             f.write("no_such_row,tt,1,V,schematic\n")
     assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
     assert not (figs / "datasheet.md").exists()
+
+
+SWEEP = ["soa_peakdet tt_ramp_0.1: ngspice_cpu_s=50.1, soa_max_v=3.61, vpk_max_soa_v=1.9031, mdet_vgs_v=1.7",
+         "soa_peakdet slow_ramp_0.1: ngspice_cpu_s=60.2, soa_max_v=3.61, vpk_max_soa_v=2.4712",
+         "soa_peakdet fast_ramp_0.1: ngspice_cpu_s=48.0, soa_max_v=3.61, vpk_max_soa_v=1.9102"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_input_peak_is_the_least_corner(tmp_path, order):
+    run, figs = make_run(tmp_path)
+    write_lines(figs / "soa-sweep.log", ["make ..."] + SWEEP[::order])
+    assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 0
+    text = (figs / "datasheet.md").read_text()
+    assert "than 3.6 V across any two terminals: 1.90 V (at tt; 1.90 V at tt, 2.47 V at slow, 1.91 V at fast)" in text
+
+
+def test_sheet_says_when_the_sweep_is_absent_and_fails_when_garbled(tmp_path):
+    run, figs = make_run(tmp_path)
+    assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 0
+    assert "was absent when the sheet was made" in (figs / "datasheet.md").read_text()
+    write_lines(figs / "soa-sweep.log", ["soa_peakdet tt_ramp_0.1: soa_max_v=3.61"])
+    assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
+    write_lines(figs / "soa-sweep.log", ["soa_peakdet tt_ramp_0.1: vpk_max_soa_v=1.9x"])
+    assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
+
+
+def test_block_areas_from_their_reports(tmp_path):
+    run, figs = make_run(tmp_path)
+    os.makedirs(figs / "blocks" / "lpf")
+    (figs / "blocks" / "lpf" / "report.json").write_text(
+        '{"verdict": "SIGNOFF PASS lpf", "figures": {"lpf.area_um2": 11603.6}}')
+    assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 0
+    text = (figs / "datasheet.md").read_text()
+    assert "| lpf | 11604 | SIGNOFF PASS lpf |" in text
+    assert "none for peakdet, comparator, trimdac, outbuf" in text
+    (figs / "blocks" / "lpf" / "report.json").write_text('{"verdict": "x", "figures": {}}')
+    assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
