@@ -98,8 +98,11 @@ diag-window: netlist cosim layout
 # which every terminal pair of the peak detector stays within 3.6 V, at each corner (outside CI)
 .PHONY: soa-sweep
 soa-sweep: netlist layout
-	@set -o pipefail; signoff sim $(CONFIG) soa_peakdet --corner tt,slow,fast --at ramp=0.1 -j 2 \
-	    --out build/signoff/soa-sweep | tee build/soa-sweep.log
+	@signoff sim $(CONFIG) soa_peakdet --corner tt,slow,fast --at ramp=0.1 -j 2 \
+	    --out build/signoff/soa-sweep > build/soa-sweep.log 2>&1; cat build/soa-sweep.log
+	@# the sweep runs past 3.6 V on purpose, so the row reads missed; each corner must print its peak
+	@test $$(grep -c '^soa_peakdet .*vpk_max_soa_v=' build/soa-sweep.log) -eq 3 || \
+	    { echo "soa-sweep: a corner printed no vpk_max_soa_v"; exit 1; }
 	@grep -o '^soa_peakdet [a-z]*\|vpk_max_soa_v=[0-9.]*' build/soa-sweep.log | paste - - | \
 	    sort -t= -k2 -g | head -n 1 | sed 's/^/largest input peak within 3.6 V (worst corner): /'
 

@@ -36,7 +36,7 @@ STAMP_KEYS = ["command", "commit", "date", "verdict"]
 CORNER_ORDER = ["tt", "slow", "fast"]
 LINK_CORNER, LINK_VPK = "slow", 0.4
 DRAWN = ["peakdet", "lpf", "comparator", "trimdac", "outbuf"]
-SOA_LINE = re.compile(r"^soa_peakdet (\w+?)(?:_ramp_[0-9.]+)?: .*\bvpk_max_soa_v=([^,\s]+)")
+SOA_LINE = re.compile(r"^soa_peakdet (\w+)(?: \S+=\S+)*: .*\bvpk_max_soa_v=([^,\s]+)")
 PNG_META = {"Software": "scripts/datasheet.py"}
 
 # macro ports, in the order of the .subckt line of spice/auburn_demod.spice

@@ -204,9 +204,9 @@ def test_sheet_fails_on_a_damaged_run(tmp_path, damage):
     assert not (figs / "datasheet.md").exists()
 
 
-SWEEP = ["soa_peakdet tt_ramp_0.1: ngspice_cpu_s=50.1, soa_max_v=3.61, vpk_max_soa_v=1.9031, mdet_vgs_v=1.7",
-         "soa_peakdet slow_ramp_0.1: ngspice_cpu_s=60.2, soa_max_v=3.61, vpk_max_soa_v=2.4712",
-         "soa_peakdet fast_ramp_0.1: ngspice_cpu_s=48.0, soa_max_v=3.61, vpk_max_soa_v=1.9102"]
+SWEEP = ["soa_peakdet tt ramp=0.1: ngspice_cpu_s=50.1, soa_max_v=3.61, vpk_max_soa_v=1.9031, mdet_vgs_v=1.7",
+         "soa_peakdet slow ramp=0.1: ngspice_cpu_s=60.2, soa_max_v=3.61, vpk_max_soa_v=2.4712",
+         "soa_peakdet fast ramp=0.1: ngspice_cpu_s=48.0, soa_max_v=3.61, vpk_max_soa_v=1.9102"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -222,9 +222,9 @@ def test_sheet_says_when_the_sweep_is_absent_and_fails_when_garbled(tmp_path):
     run, figs = make_run(tmp_path)
     assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 0
     assert "was absent when the sheet was made" in (figs / "datasheet.md").read_text()
-    write_lines(figs / "soa-sweep.log", ["soa_peakdet tt_ramp_0.1: soa_max_v=3.61"])
+    write_lines(figs / "soa-sweep.log", ["soa_peakdet tt ramp=0.1: soa_max_v=3.61"])
     assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
-    write_lines(figs / "soa-sweep.log", ["soa_peakdet tt_ramp_0.1: vpk_max_soa_v=1.9x"])
+    write_lines(figs / "soa-sweep.log", ["soa_peakdet tt ramp=0.1: vpk_max_soa_v=1.9x"])
     assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
 
 
