@@ -1143,3 +1143,46 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   serve all five, if it stays short of a generator library); scripts/soa.py's figure-line reading
   repeats scripts/score_link.py's; tests/test_soa.py has two cases of one shape. None was changed
   for want of a run of the checks after it.
+
+## peakdet on its drawing: safe operating area, extracted gain (issue 12), 2026-12-24 afternoon
+
+- **soa_peakdet missed on wiring capacitors.** The post counted Magic's wiring capacitors (plain
+  C lines of the extraction) as devices: 4.50 / 3.90 / 4.80 V on Cw6, rf_in's wire to vdd. Fix:
+  scripts/soa.py takes the subcircuit's instances (the kit's devices and the isolbox) and names the
+  plain R/C/L lines it leaves out (pytest: a 4.5 V wiring capacitor left out, the same as a cmim
+  counted). Its window (from 1 us) checked on the fast run's waveform: pk, g, dd and vc steady
+  from about 0.5 us, vc within 0.2 V of its end by 1 us.
+- **MDET's V_gs read 2.28 V on the drawing against 1.62 V on the sheet**: Magic names a MOS's two
+  channel ends in either order, and wrote MDET with pk as drain. Fix: the post calls an nmos's
+  drain the channel end at the higher mean voltage (a pmos's the lower); pytest with MDET's ends
+  swapped.
+- **CKS 3.6105 V at fast** (ks to vdd; ks 10 mV below vss): g's metal3 track in the capacitor
+  channel ran 170 um beside ks's (to RB's far end), and their metal4 spines were neighbours
+  (alphabetical order), 14.3 fF between the carrier's node and ks (RKS, CKS: about 1 pF, a high
+  impedance). Fix in layout/peakdet.tcl: RB turned so its g end is at the spine; g's track and
+  spine last in each order with vss beside them, then one empty track and column beside g.
+  g's extracted wiring 22 -> 16.9 fF, g-ks under 0.2 fF. `signoff sim signoff/auburn_demod.toml
+  soa_peakdet --corner tt,slow,fast` (15:00 UTC): soa_max_v 3.3 / 2.7 / 3.6 V (ISO, vdd to vss,
+  the supply itself), met; MDET |V_gs| 1.57 / 1.48 / 1.68 V, |V_gd| 2.33 / 2.28 / 2.33 V,
+  |V_ds| 1.21 / 1.24 / 1.09 V; CKS 3.596 V at fast. Area 17,412 -> 17,687 um2 (`signoff run
+  signoff/peakdet.toml`: drc pass, row met; lvs open, tool).
+- **Every operating point with the drawn peakdet fell to ngspice's transient fallback**
+  ("singular matrix: check node xpd.a_200_13218#"). Magic gives each rhigh bar's body a node of
+  its own, with about 21 fF to the substrate and 0.6 fF to the next bar, but no device terminal:
+  a node of capacitors alone. The kit's rhigh model carries its body capacitance to its bn
+  terminal already (cax, cpx). Fix: scripts/iso_netlist.py drops the capacitors of nodes that no
+  device terminal or port touches and names them in the netlist's header (7 nodes; pytest). The
+  gain bench's operating point then converges (no singular-matrix line in its log).
+- **Gain on the drawing 1.3-1.6% below the sheet's** (R24 asks within 1%): peakdet_gain 0.8573 /
+  0.8765 / 0.8194 against 0.8706 / 0.8882 / 0.8330 (`signoff sim signoff/peakdet.toml gain
+  --corner tt,slow,fast` and a copy of that configuration without layout keys, 15:40 UTC). Before
+  the two fixes above 0.851 / 0.871 / 0.813. Cause: capacitance on g divides CC's coupling;
+  9.0 fF of g's is to the substrate, and its .ext node record puts 522 um2 and 97.6 um of edge on
+  TopMetal1, CC's top plate connection, which Magic's rules charge to the substrate (5.649 aF/um2,
+  37.383 aF/um: 6.6 fF) though the MIM's bottom plate, on in, lies under it. On a copy of the tt
+  run's netlist with those 6.6 fF moved from vss to in, the gain read 0.8639 (99.2% of the
+  sheet's; the unmoved copy 0.8564). Left open (pending review_r24_gain_extracted).
+- **Largest input peak within 3.6 V on the drawing** (`make soa-sweep`, commit 3e794ae, 15:30 UTC,
+  before the body nodes were dropped): 1.93 V at tt, 2.46 V at slow, 1.94 V at fast; MDET's V_gd
+  passes first at each. The target failed on the row's own miss (the sweep runs past 3.6 V on
+  purpose); it now checks that each corner printed its peak instead.
