@@ -138,8 +138,14 @@ DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 ISOCELLS   := peakdet
 ISO_NETS_peakdet := pk,vdd,vss
 
+# cells whose long resistors are joined bar by bar into the sheet's segments for the whole-macro
+# benches (scripts/join_bars.py: the lpf's 112 rppd bars into 12 devices of at most ten bars)
+JOINED     := lpf
+
 layout: netlist $(DRAWN:%=build/layout/%.mag) $(ISOCELLS:%=build/extracted/%_iso.spice)
 	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+	@set -e; for c in $(JOINED); do $(PYTHON) scripts/join_bars.py build/extracted/$$c.spice \
+	    build/extracted/$${c}_joined.spice --cell $$c --bars 10; done
 
 build/extracted/%_iso.spice: build/layout/%.mag build/netlist/%.spice scripts/iso_netlist.py scripts/magic_extract.tcl
 	@mkdir -p build/extracted

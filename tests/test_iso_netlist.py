@@ -44,8 +44,9 @@ def test_series_bars_joined_with_their_capacitance():
     assert sorted(r[1:3]) == ["ks", "vss"] and "l=400.0000u" in r
     assert "R0.R1" not in text
     caps = [l.split() for l in text.splitlines() if l.startswith("Cw")]
-    # 2 fF from the inner node: 1 fF to ks (vss end needs none), and g's 3.5 fF kept
-    assert sum(iso.value(c[3]) for c in caps) == pytest.approx(1e-15 + 3.5e-15)
+    # the inner node's 2 fF to vss sits 100 um from ks on a 400 um chain: 3/4 of it goes to ks
+    # (ks to vss 1.5 fF; the quarter on the vss end lands on vss itself), and g's 3.5 fF is kept
+    assert {(c[1], c[2]): iso.value(c[3]) * 1e15 for c in caps} == pytest.approx({("ks", "vss"): 1.5, ("g", "vss"): 3.5})
 
 
 def test_unmatched_device_keeps_a_marked_name():
@@ -81,11 +82,11 @@ def test_port_mismatch_fails():
         built(magic=read("magic.spice").replace(".subckt cell_flat in pk vdd vss", ".subckt cell_flat pk in vdd vss"))
 
 
-def test_resistor_body_node_capacitance_dropped():
-    # a bar's body node with capacitors alone (to vss and to ks) leaves; g's 3.5 fF to vss stays
+def test_resistor_body_node_kept_to_ground():
+    # a bar's body node with capacitors alone (to vss and to ks) keeps them, held by 1e15 ohm
     magic = read("magic.spice").replace("C1 g vss 3.5f", "C1 g vss 3.5f\nC2 a_200_8658# vss 22f\nC3 ks a_200_8658# 0.1f")
     text = built(magic=magic)
-    assert "a_200_8658#" in text.splitlines()[1] and "a_200_8658#" not in "\n".join(text.splitlines()[2:])
+    assert "a_200_8658#" in text.splitlines()[1] and "Rfloat0 a_200_8658# 0 1e15" in text
     caps = [l.split() for l in text.splitlines() if l.startswith("Cw")]
-    assert sum(iso.value(c[3]) for c in caps) == pytest.approx(1e-15 + 3.5e-15)
-    assert "nodes that no device or port touches: none" in built()
+    assert sum(iso.value(c[3]) for c in caps) * 1e15 == pytest.approx(1.5 + 3.5 + 22 + 0.1)
+    assert "kept by 1e15 ohm to ground: none" in built()
