@@ -221,11 +221,11 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - medium
      - build/extracted/peakdet_iso.spice: Magic's extraction plus the isolbox sized from the drawn
        nBuLay (scripts/iso_netlist.py, tests/test_iso_netlist.py), peakdet's ``extracted``
-     - MDET's body on pk in that netlist; its gain 0.8573 / 0.8765 / 0.8194 against 0.8706 /
+     - MDET's body on pk in that netlist; its gain 0.8570 / 0.8764 / 0.8193 against 0.8706 /
        0.8882 / 0.8330 on the sheet (1.3-1.6% low), not within 1% (pending
        review_r24_gain_extracted, with the extraction's TopMetal1-to-substrate charge on CC's
-       plate as the analysed cause); resistor-body nodes of capacitors alone dropped, so the
-       operating point converges
+       plate as the analysed cause); resistor-body nodes of capacitors alone held by 1e15 ohm, so
+       the operating point converges
    * - R25, R26
      - frame-start acquisition and carrier loss
      - high (for the mode)

@@ -1169,13 +1169,16 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
 - **Every operating point with the drawn peakdet fell to ngspice's transient fallback**
   ("singular matrix: check node xpd.a_200_13218#"). Magic gives each rhigh bar's body a node of
   its own, with about 21 fF to the substrate and 0.6 fF to the next bar, but no device terminal:
-  a node of capacitors alone. The kit's rhigh model carries its body capacitance to its bn
-  terminal already (cax, cpx). Fix: scripts/iso_netlist.py drops the capacitors of nodes that no
-  device terminal or port touches and names them in the netlist's header (7 nodes; pytest). The
-  gain bench's operating point then converges (no singular-matrix line in its log).
-- **Gain on the drawing 1.3-1.6% below the sheet's** (R24 asks within 1%): peakdet_gain 0.8573 /
-  0.8765 / 0.8194 against 0.8706 / 0.8882 / 0.8330 (`signoff sim signoff/peakdet.toml gain
-  --corner tt,slow,fast` and a copy of that configuration without layout keys, 15:40 UTC). Before
+  a node of capacitors alone (the kit's rhigh model carries its own body capacitance as well:
+  16.2 fF for a 169 um bar on an ngspice AC run). First fix: the capacitors of such nodes dropped;
+  but the sign-off takes a project's extracted netlist only if it holds at least half of Magic's
+  capacitance, and the lpf's bodies are 866 of its 1394 fF. Fix kept: such nodes keep their
+  capacitors and get a 1e15 ohm keeper to ground, as the sign-off's own extraction writes them
+  (scripts/join_bars.py, used by scripts/iso_netlist.py; pytest). The gain bench's operating
+  point converges (no singular-matrix line in its log).
+- **Gain on the drawing 1.3-1.6% below the sheet's** (R24 asks within 1%): peakdet_gain 0.8570 /
+  0.8764 / 0.8193 against 0.8706 / 0.8882 / 0.8330 (`signoff sim signoff/peakdet.toml gain
+  --corner tt,slow,fast` and a copy of that configuration without layout keys, 16:20 UTC). Before
   the two fixes above 0.851 / 0.871 / 0.813. Cause: capacitance on g divides CC's coupling;
   9.0 fF of g's is to the substrate, and its .ext node record puts 522 um2 and 97.6 um of edge on
   TopMetal1, CC's top plate connection, which Magic's rules charge to the substrate (5.649 aF/um2,
