@@ -349,6 +349,18 @@ right edge, top to bottom mean, env, pk, tie, vdd, vddl, with vss on the track a
 the shields; pk, env and mean leave on the side of the shifter. Its wiring adds 44 fF to mean
 (C2 is sized for it) and 10 fF to env, which lengthens tau1 by about 6%.
 
+The whole-macro configurations (signoff/auburn_demod.toml, corners/*.toml) take the lpf's
+extraction with its 112 rppd bars joined into the sheet's segments (build/extracted/
+lpf_joined.spice, written by `make layout` through scripts/join_bars.py): series bars of one
+model, width and body, through nodes that touch nothing else, become one device of at most ten
+bars (R2's ten 1000 um segments, R1A and R1B one each); each inner node's capacitance goes to
+the device's ends in proportion to its place along it, and the bars' body nodes keep their
+capacitance, held by 1e15 ohm as the sign-off's extraction writes them. Each bar is an instance
+of the kit's r3_cmc model, and the 112 had doubled the link's run time. signoff/lpf.toml judges
+the full extraction. tau2 on the lpf_tau2 bench, full against joined: 17.486 / 20.692 /
+14.675 us against 17.433 / 20.632 / 14.630 us at tt / slow / fast (`signoff sim
+signoff/lpf.toml tau2 --corner tt,slow,fast` and the same with the joined netlist, 2026-12-24).
+
 The peak detector's drawing is 181.6 x 98.7 um (layout script's print; `signoff run
 signoff/peakdet.toml` gives peakdet.area_um2 = 17687, 2026-12-24, commit 3e794ae), most of its
 width the 169 um rhigh bars. Magic extracts no isolbox, so `make layout` writes
