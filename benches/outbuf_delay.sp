@@ -1,4 +1,4 @@
-outbuf_delay: outbuf alone, in driven with the comparator's output edge: delay to dout, crowbar, supply current
+outbuf_delay: outbuf alone, in driven with the comparator's output edge: delay to dout, crowbar, supply current, largest voltage across a device
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
@@ -20,7 +20,7 @@ xob in dout vdd vddl 0 outbuf
 xld ldx dout vddld 0 sg13g2_buf_1
 cld dout 0 {cload}
 
-.save v(ins) v(in) v(dout) v(xob.o1) v(xob.pl) v(vdd) v(vddl) i(vsup) i(vsupl)
+.save all
 .csparam vdd_c = {vdd}
 .csparam vddl_c = {vddl}
 
@@ -41,23 +41,10 @@ meas tran ilo avg i(vsup) from=0.5u to=0.95u
 meas tran illo avg i(vsupl) from=0.5u to=0.95u
 meas tran ihi avg i(vsup) from=2u to=2.5u
 meas tran ilhi avg i(vsupl) from=2u to=2.5u
-wrdata outbuf_delay.txt v(in) v(xob.o1) v(dout) v(xob.pl)
-* largest voltage across two terminals of one device, over the record (project rule: 3.6 V)
-let vdev = abs(v(in) - v(xob.pl))
-let vdev = vdev + (abs(v(xob.pl) - v(vdd)) - vdev + abs(abs(v(xob.pl) - v(vdd)) - vdev))/2
-let vdev = vdev + (abs(v(in) - v(vdd)) - vdev + abs(abs(v(in) - v(vdd)) - vdev))/2
-let vdev = vdev + (abs(v(xob.o1) - v(xob.pl)) - vdev + abs(abs(v(xob.o1) - v(xob.pl)) - vdev))/2
-let vdev = vdev + (abs(v(xob.o1) - v(vddl)) - vdev + abs(abs(v(xob.o1) - v(vddl)) - vdev))/2
-let vdev = vdev + (abs(v(xob.o1) - v(vdd)) - vdev + abs(abs(v(xob.o1) - v(vdd)) - vdev))/2
-let vdev = vdev + (abs(v(xob.pl) - v(vddl)) - vdev + abs(abs(v(xob.pl) - v(vddl)) - vdev))/2
-let vdev = vdev + (abs(v(vdd) - v(vddl)) - vdev + abs(abs(v(vdd) - v(vddl)) - vdev))/2
-let vdev = vdev + (abs(v(xob.o1) - v(in)) - vdev + abs(abs(v(xob.o1) - v(in)) - vdev))/2
-let vdev = vdev + (abs(v(xob.o1)) - vdev + abs(abs(v(xob.o1)) - vdev))/2
-let vdev = vdev + (abs(v(in)) - vdev + abs(abs(v(in)) - vdev))/2
-let vdev = vdev + (abs(v(dout) - v(xob.o1)) - vdev + abs(abs(v(dout) - v(xob.o1)) - vdev))/2
-let vdev = vdev + (abs(v(dout) - v(vddl)) - vdev + abs(abs(v(dout) - v(vddl)) - vdev))/2
-let vdev = vdev + (abs(v(dout)) - vdev + abs(abs(v(dout)) - vdev))/2
-let vdev_max_v = vecmax(vdev)
+* every node, for the post's device-by-device check against 3.6 V (scripts/soa.py)
+set wr_singlescale
+set wr_vecnames
+wrdata outbuf_delay.dat all
 let delay_rise_us = (tr_out - tr_in)*1e6
 let delay_fall_us = (tf_out - tf_in)*1e6
 let delay_us = (delay_rise_us + delay_fall_us + abs(delay_rise_us - delay_fall_us))/2
@@ -70,7 +57,6 @@ echo "delay_us = $&delay_us"
 echo "idd_lo_ua = $&idd_lo_ua"
 echo "idd_hi_ua = $&idd_hi_ua"
 echo "idd_ua = $&idd_ua"
-echo "vdev_max_v = $&vdev_max_v"
 
 * first stage's threshold: in where o1 crosses vdd/2, on a DC sweep of the input
 dc vin 0 $svdd 1m
@@ -80,7 +66,7 @@ meas dc vth when v(xob.o1)=$vh fall=1
 meas dc crowbar find ivdd at=vth
 meas dc crowbar_l find ivddl at=vth
 meas dc crowbar_pk max ivdd
-wrdata outbuf_dc.txt v(xob.o1) v(dout) ivdd ivddl
+wrdata outbuf_dc.dat v(xob.o1) v(dout) ivdd ivddl
 let vth_v = vth
 let crowbar_ua = crowbar*1e6
 let crowbar_vddl_ua = crowbar_l*1e6

@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Largest voltage across any two terminals of the peak detector's devices (design review R21).
+"""Largest voltage across any two terminals of one block's devices (design review R21).
 
-Post script of the soa_peakdet bench. The devices come from the run's netlist (cells.spice, the
+Post script of the soa_peakdet bench (and the outbuf delay bench). The devices come from the run's netlist (cells.spice, the
 subcircuit of the instance named in run.sp), the voltages from the nodes that the deck wrote to
-soa_peakdet.dat. A device terminal on a node the deck did not save is an error, so a new device
+soa_peakdet.dat (--data). A device terminal on a node the deck did not save is an error, so a new device
 or node is never left out. Devices are the subcircuit's instances (X lines: the kit's transistors,
 resistors, MIM capacitors, the isolbox); plain R, C and L lines are an extraction's wiring
 parasitics, not devices, and are counted and named as left out.
 
-Usage: python3 scripts/soa.py [RUN_DIR] [--cell peakdet] [--from 1e-6] [--limit 3.6]
-RUN_DIR defaults to $SIGNOFF_DIR. Prints soa_max_v, the worst device and pair, MDET's |V_gs|,
-|V_gd| and |V_ds|, and with a rising carrier (amp not constant) the largest peak within the limit.
+Usage: python3 scripts/soa.py [RUN_DIR] [--cell peakdet] [--data soa_peakdet.dat] [--device mdet]
+       [--from 1e-6] [--limit 3.6]
+RUN_DIR defaults to $SIGNOFF_DIR. Prints soa_max_v, the worst device and pair, the named device's
+|V_gs|, |V_gd| and |V_ds| (mdet_vgs_v ...), and with a rising carrier (amp not constant) the largest peak within the limit.
 """
 import argparse
 import math
@@ -159,7 +160,7 @@ def vector_name(node, inst, portmap):
     return f"{inst}.{node}"
 
 
-def measure(run_dir, cell="peakdet", t_from=1e-6, limit=3.6):
+def measure(run_dir, cell="peakdet", t_from=1e-6, limit=3.6, data_file="soa_peakdet.dat"):
     deck = open(os.path.join(run_dir, "run.sp")).read() if os.path.isfile(os.path.join(run_dir, "run.sp")) else None
     cells = os.path.join(run_dir, "cells.spice")
     if deck is None or not os.path.isfile(cells):
@@ -174,7 +175,7 @@ def measure(run_dir, cell="peakdet", t_from=1e-6, limit=3.6):
     if len(nodes) != len(ports):
         raise SoaError(f"{inst} has {len(nodes)} nodes for {len(ports)} ports of {cell}")
     portmap = dict(zip(ports, nodes))
-    data = read_wrdata(os.path.join(run_dir, "soa_peakdet.dat"))
+    data = read_wrdata(os.path.join(run_dir, data_file))
     time = data["time"]
     keep = [k for k, t in enumerate(time) if t >= t_from]
     if len(keep) < 2:
@@ -225,7 +226,7 @@ def device_label(name):
     return name[1:] if name.startswith("x") and len(name) > 1 else name
 
 
-def report(results, data, keep, per_time, limit):
+def report(results, data, keep, per_time, limit, device="mdet"):
     worst = results[0]
     time = data["time"]
     print(f"worst: {device_label(worst[1]).upper()} {volts(worst[2])} = {worst[3]:.4f} V at {time[worst[4]] * 1e6:.4f} us")
@@ -236,12 +237,14 @@ def report(results, data, keep, per_time, limit):
         seen.add(r[1])
         print(f"device {device_label(r[1]).upper()}: largest {volts(r[2])} {r[3]:+.4f} V")
     print(f"soa_max_v = {worst[0]:.4f}")
-    mdet = [r for r in results if device_label(r[1]) == "mdet"]
-    if not mdet:
-        raise SoaError("no device MDET in the netlist")
+    mine = [r for r in results if device_label(r[1]) == device]
+    if not mine:
+        raise SoaError(f"no device {device.upper()} in the netlist")
     for pair in ("gs", "gd", "ds"):
-        got = [r for r in mdet if r[2] == pair]
-        print(f"mdet_v{pair}_v = {got[0][0]:.4f}")
+        got = [r for r in mine if r[2] == pair]
+        if not got:
+            raise SoaError(f"{device.upper()} is no MOS")
+        print(f"{device}_v{pair}_v = {got[0][0]:.4f}")
     amp = data.get("amp")
     if amp is not None and max(amp[k] for k in keep) - min(amp[k] for k in keep) > 1e-3:
         # pairs across the supply (ISO, CKS) sit at the limit plus microvolts of leakage at fast
@@ -257,6 +260,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--cell", default="peakdet")
+    ap.add_argument("--data", default="soa_peakdet.dat")
+    ap.add_argument("--device", default="mdet")
     ap.add_argument("--from", dest="t_from", type=float, default=1e-6)
     ap.add_argument("--limit", type=float, default=3.6)
     args = ap.parse_args(argv)
@@ -264,8 +269,8 @@ def main(argv=None):
         print("soa.py: no run folder (argument or $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        results, data, keep, per_time = measure(args.run_dir, args.cell, args.t_from, args.limit)
-        report(results, data, keep, per_time, args.limit)
+        results, data, keep, per_time = measure(args.run_dir, args.cell, args.t_from, args.limit, args.data)
+        report(results, data, keep, per_time, args.limit, args.device.lower())
     except (SoaError, OSError) as e:
         print(f"soa.py: {e}", file=sys.stderr)
         return 1

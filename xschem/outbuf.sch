@@ -6,23 +6,30 @@ S {}
 E {}
 C {ipin.sym} -220 0 0 0 {name=p1 lab=in}
 C {opin.sym} 540 -20 0 0 {name=p2 lab=dout}
-C {iopin.sym} -220 -300 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -220 -390 0 1 {name=p3 lab=vdd}
 C {iopin.sym} 540 -300 0 0 {name=p4 lab=vddl}
 C {iopin.sym} -220 300 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MPL l=13u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MPL l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -240 0 0 {name=l5 lab=in}
-C {lab_pin.sym} -60 -150 0 0 {name=l9 lab=vddl}
-C {lab_pin.sym} 40 -240 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 40 -150 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} -60 -150 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 40 -240 0 1 {name=l6 lab=pn}
+C {lab_pin.sym} 40 -150 0 1 {name=l7 lab=pn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -330 0 0 {name=MDN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 -330 0 1 {name=l10 lab=vss}
+C {lab_wire.sym} 20 -285 0 0 {name=l11 lab=pn}
 C {lab_wire.sym} 20 -195 0 0 {name=l8 lab=pl}
 C {lab_pin.sym} 40 100 0 1 {name=l1 lab=vss}
 C {lab_wire.sym} 70 -20 0 0 {name=l4 lab=o1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -150 0 0 {name=MP2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N -220 -300 20 -300 {}
-N 20 -300 100 -300 {}
+N -220 -390 -40 -390 {}
+N -40 -390 20 -390 {}
+N 20 -390 20 -360 {}
+N -40 -390 -40 -330 {}
+N -40 -330 -20 -330 {}
+N 20 -330 40 -330 {}
 N 260 -300 320 -300 {}
 N 320 -300 540 -300 {}
 N -220 300 20 300 {}
@@ -63,8 +70,11 @@ T {outbuf: vdd-level comparator output to a vddl-level dout (dout = 1 when in is
 T {as, ad, ps, pd unset: the models compute junction areas from w and ng} -220 -430 0 0 0.18 0.18 {}
 T {MP2 2x MN2: vsg only vddl} 360 -200 0 0 0.15 0.15 {}
 T {MP2, MN2: flip when o1 has risen about 0.5 V} 360 -180 0 0 0.15 0.15 {}
-T {MPL w=0.3u l=13u: crowbar <= 1 uA (0.78 at fast)} 60 -130 0 0 0.15 0.15 {}
-T {(vsg = vdd - vddl: spread 2.2x over corners)} 60 -110 0 0 0.15 0.15 {}
-T {MPL next to o1: in kicks o1 only through MN1} 60 -90 0 0 0.15 0.15 {}
-T {MP1: switch only, holds pl at vdd} 60 -270 0 0 0.15 0.15 {}
+T {MDN: o1, pl and pn rest a body-raised vt (0.5-0.6 V) below vdd} 60 -360 0 0 0.15 0.15 {}
+T {so no kick of in lifts a node of the stack past vdd} 60 -340 0 0 0.15 0.15 {}
+T {MP1: switch only, holds pl at pn} 60 -270 0 0 0.15 0.15 {}
+T {MPL w=0.3u l=15u, gate vss: crowbar <= 1 uA (0.73 at fast)} 60 -190 0 0 0.15 0.15 {}
+T {(vsg = pn: MDN's drop grows with the current)} 60 -170 0 0 0.15 0.15 {}
+T {MP1, MPL wells on pn: o1's dips pass no well on vdd} 60 -130 0 0 0.15 0.15 {}
+T {MPL next to o1: in kicks o1 only through MN1} 60 -110 0 0 0.15 0.15 {}
 T {MN1: unlimited pull-down, trips near its vt} -200 40 0 0 0.15 0.15 {}
