@@ -5,11 +5,11 @@ file mkdir $out
 # ---- devices: name type w l D G S body flags, in rows bottom to top, left to right; flags name
 # the terminals (d g s) taken into the channel below instead of the one above, and r puts the
 # body stub on the ring's right. The limiter MPL alone below, its drain under MP1's; above it the
-# first stage, then the vddl inverter at the right edge, beside dout, which has the channel
-# above the row to itself
+# first stage with the diode MDN beside MP1, then the vddl inverter at the right edge, beside
+# dout; MDN's terminals go up, clear of its body stub, and the channel above holds pn, vdd, in, dout
 set rows {
-    {MPL pmos 0.3 13 pl vddl o1 vdd -}
-    {MP1 pmos 0.5 0.5 vdd in pl vdd ds  MN1 nmos 0.5 0.5 o1 in vss vss dsr
+    {MPL pmos 0.3 15 pl vss o1 pn -}
+    {MP1 pmos 0.5 0.5 pn in pl pn ds  MDN nmos 0.5 0.5 vdd vdd pn vss -  MN1 nmos 0.5 0.5 o1 in vss vss dsr
      MN2 nmos 0.5 0.5 vss o1 dout vss dg  MP2 pmos 1 0.5 dout o1 vddl vddl gsr}
 }
 set ports {in dout vdd vddl vss}
@@ -18,8 +18,8 @@ set NPGAP 2.1
 set NNGAP 0.0
 # the limiter's drain stub on MP1's source stub: pl is one metal2 column
 set ALIGN {0 MPL d 1 MP1 s}
-set ORDER(2) {in dout}
-set ORDER(1) {pl o1 vddl vdd vss}
+set ORDER(2) {pn vdd in dout}
+set ORDER(1) {pl o1 vss vddl pn}
 
 proc devcell {type w l} {
     global cells

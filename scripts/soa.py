@@ -11,7 +11,7 @@ parasitics, not devices, and are counted and named as left out.
 Usage: python3 scripts/soa.py [RUN_DIR] [--cell peakdet] [--data soa_peakdet.dat] [--device mdet]
        [--from 1e-6] [--limit 3.6]
 RUN_DIR defaults to $SIGNOFF_DIR. Prints soa_max_v, the worst device and pair, the named device's
-|V_gs|, |V_gd| and |V_ds| (mdet_vgs_v ...), and with a rising carrier (amp not constant) the largest peak within the limit.
+|V_gs|, |V_gd| and |V_ds| (mdet_vgs_v ...; none with --device ''), and with a rising carrier (amp not constant) the largest peak within the limit.
 """
 import argparse
 import math
@@ -223,7 +223,8 @@ def volts(pair):
 
 
 def device_label(name):
-    return name[1:] if name.startswith("x") and len(name) > 1 else name
+    # Magic's unnamed devices (x0, x1 ...) keep their x
+    return name[1:] if name.startswith("x") and len(name) > 1 and not name[1:].isdigit() else name
 
 
 def report(results, data, keep, per_time, limit, device="mdet"):
@@ -237,6 +238,8 @@ def report(results, data, keep, per_time, limit, device="mdet"):
         seen.add(r[1])
         print(f"device {device_label(r[1]).upper()}: largest {volts(r[2])} {r[3]:+.4f} V")
     print(f"soa_max_v = {worst[0]:.4f}")
+    if not device:
+        return
     mine = [r for r in results if device_label(r[1]) == device]
     if not mine:
         raise SoaError(f"no device {device.upper()} in the netlist")

@@ -151,3 +151,61 @@ def test_channel_ends_in_either_order(run):
     assert vals["mdet_vgd_v"] == pytest.approx(3.8)
     assert vals["mdet_vgs_v"] == pytest.approx(1.6)
     assert "worst: MDET V_gd = -3.8000 V" in text
+
+
+OUTBUF = os.path.join(os.path.dirname(__file__), "cases", "soa_outbuf")
+OUTBUF_ARGS = ["--cell", "outbuf", "--data", "outbuf_delay.dat", "--device", "", "--from", "0"]
+
+
+@pytest.fixture
+def outbuf_run(tmp_path):
+    for f in ("run.sp", "cells.spice", "outbuf_delay.dat"):
+        shutil.copy(os.path.join(OUTBUF, f), tmp_path / f)
+    return tmp_path
+
+
+def outbuf_figures(run_dir, args=OUTBUF_ARGS):
+    out = subprocess.run([sys.executable, SCRIPT, str(run_dir)] + args, capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    return dict(l.split(" = ") for l in out.stdout.splitlines() if " = " in l and not l.startswith("worst")), out.stdout
+
+
+def test_outbuf_rails_only(outbuf_run):
+    # in at vdd across MN1's gate and source, vdd across MDN's gate and body: the rails, no more
+    vals, text = outbuf_figures(outbuf_run)
+    assert float(vals["soa_max_v"]) == pytest.approx(3.6)
+    assert "left out: 2 wiring parasitics" in text
+    assert not [k for k in vals if k.startswith("mdet")]
+
+
+def test_outbuf_kick_and_dip_in_both_orders(outbuf_run):
+    # o1 kicked to 3.65 V as in rises: MN1's drain and MN2's gate 3.65 V above vss
+    edit(outbuf_run / "outbuf_delay.dat", "3.05           3.0", "3.65           3.0")
+    vals, text = outbuf_figures(outbuf_run)
+    assert float(vals["soa_max_v"]) == pytest.approx(3.65)
+    # o1 dips to -0.4 V under pl at 3.0 V: 3.4 V across MPL, the kick stays the worst
+    edit(outbuf_run / "outbuf_delay.dat", "-0.2           3.0", "-0.4           3.0")
+    vals, _ = outbuf_figures(outbuf_run)
+    assert float(vals["soa_max_v"]) == pytest.approx(3.65)
+    # -0.7 V: 3.7 V from MPL's drain to its source and body, now the worst
+    edit(outbuf_run / "outbuf_delay.dat", "-0.4           3.0", "-0.7           3.0")
+    vals, text = outbuf_figures(outbuf_run)
+    assert float(vals["soa_max_v"]) == pytest.approx(3.7)
+    assert "worst: X0 V_d" in text and "-3.7000 V at 2.6000 us" in text
+
+
+def test_outbuf_data_file_named(outbuf_run):
+    # without --data the post looks for the peak detector's file, which this run has not written
+    args = [a for a in OUTBUF_ARGS if a not in ("--data", "outbuf_delay.dat")]
+    out = subprocess.run([sys.executable, SCRIPT, str(outbuf_run)] + args, capture_output=True, text=True)
+    assert out.returncode != 0 and "there is no" in out.stderr
+    edit(outbuf_run / "outbuf_delay.dat", "3.05 ", "3.o5 ")
+    out = subprocess.run([sys.executable, SCRIPT, str(outbuf_run)] + OUTBUF_ARGS, capture_output=True, text=True)
+    assert out.returncode != 0 and "not a number" in out.stderr
+
+
+def test_outbuf_named_device_must_exist(outbuf_run):
+    # Magic's extraction names the devices X0-X5: asking for MN1 by name fails rather than prints nothing
+    args = OUTBUF_ARGS[:5] + ["mn1"] + OUTBUF_ARGS[6:]
+    out = subprocess.run([sys.executable, SCRIPT, str(outbuf_run)] + args, capture_output=True, text=True)
+    assert out.returncode != 0 and "MN1" in out.stderr
