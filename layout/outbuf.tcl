@@ -8,7 +8,7 @@ file mkdir $out
 # first stage with the diode MDN beside MP1, then the vddl inverter at the right edge, beside
 # dout; MDN's terminals go up, clear of its body stub, and the channel above holds pn, vdd, in, dout
 set rows {
-    {MPL pmos 0.3 15 pl vss o1 pn -}
+    {MPL pmos 0.3 17 pl vss o1 pn -}
     {MP1 pmos 0.5 0.5 pn in pl pn ds  MDN nmos 0.5 0.5 vdd vdd pn vss -  MN1 nmos 0.5 0.5 o1 in vss vss dsr
      MN2 nmos 0.5 0.5 vss o1 dout vss dg  MP2 pmos 1 0.5 dout o1 vddl vddl gsr}
 }

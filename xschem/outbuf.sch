@@ -9,7 +9,7 @@ C {opin.sym} 540 -20 0 0 {name=p2 lab=dout}
 C {iopin.sym} -220 -390 0 1 {name=p3 lab=vdd}
 C {iopin.sym} 540 -300 0 0 {name=p4 lab=vddl}
 C {iopin.sym} -220 300 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MPL l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MPL l=17u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -240 0 0 {name=l5 lab=in}
@@ -70,11 +70,11 @@ T {outbuf: vdd-level comparator output to a vddl-level dout (dout = 1 when in is
 T {as, ad, ps, pd unset: the models compute junction areas from w and ng} -220 -430 0 0 0.18 0.18 {}
 T {MP2 2x MN2: vsg only vddl} 360 -200 0 0 0.15 0.15 {}
 T {MP2, MN2: flip when o1 has risen about 0.5 V} 360 -180 0 0 0.15 0.15 {}
-T {MDN: o1, pl and pn rest a body-raised vt (0.5-0.6 V) below vdd} 60 -360 0 0 0.15 0.15 {}
-T {so no kick of in lifts a node of the stack past vdd} 60 -340 0 0 0.15 0.15 {}
+T {MDN: o1, pl and pn rest a body-raised vt (0.58-0.64 V) below vdd} 60 -400 0 0 0.15 0.15 {}
+T {so no kick of in lifts a node of the stack past vdd} 60 -380 0 0 0.15 0.15 {}
 T {MP1: switch only, holds pl at pn} 60 -270 0 0 0.15 0.15 {}
-T {MPL w=0.3u l=15u, gate vss: crowbar <= 1 uA (0.73 at fast)} 60 -190 0 0 0.15 0.15 {}
-T {(vsg = pn: MDN's drop grows with the current)} 60 -170 0 0 0.15 0.15 {}
-T {MP1, MPL wells on pn: o1's dips pass no well on vdd} 60 -130 0 0 0.15 0.15 {}
-T {MPL next to o1: in kicks o1 only through MN1} 60 -110 0 0 0.15 0.15 {}
+T {MPL w=0.3u l=17u, gate vss: crowbar <= 1 uA (fast: 0.65 at the trip, 0.81 at most)} 60 -130 0 0 0.15 0.15 {}
+T {(vsg = pn: MDN's drop grows with the current)} 60 -110 0 0 0.15 0.15 {}
+T {MP1, MPL wells on pn: o1's dips pass no well on vdd} 60 -90 0 0 0.15 0.15 {}
+T {MPL next to o1: in kicks o1 only through MN1} 60 -70 0 0 0.15 0.15 {}
 T {MN1: unlimited pull-down, trips near its vt} -200 40 0 0 0.15 0.15 {}
