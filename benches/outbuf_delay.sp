@@ -33,6 +33,10 @@ set vl = "$&c2"
 set svdd = "$&vdd_c"
 
 tran 0.2n 5u 0 2n
+* every node, for the post's device-by-device check against 3.6 V (scripts/soa.py)
+set wr_singlescale
+set wr_vecnames
+wrdata outbuf_delay.dat all
 meas tran tr_in when v(in)=$vh rise=1
 meas tran tr_out when v(dout)=$vl rise=1
 meas tran tf_in when v(in)=$vh fall=1
@@ -41,10 +45,6 @@ meas tran ilo avg i(vsup) from=0.5u to=0.95u
 meas tran illo avg i(vsupl) from=0.5u to=0.95u
 meas tran ihi avg i(vsup) from=2u to=2.5u
 meas tran ilhi avg i(vsupl) from=2u to=2.5u
-* every node, for the post's device-by-device check against 3.6 V (scripts/soa.py)
-set wr_singlescale
-set wr_vecnames
-wrdata outbuf_delay.dat all
 let delay_rise_us = (tr_out - tr_in)*1e6
 let delay_fall_us = (tf_out - tf_in)*1e6
 let delay_us = (delay_rise_us + delay_fall_us + abs(delay_rise_us - delay_fall_us))/2

@@ -1143,3 +1143,49 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   serve all five, if it stays short of a generator library); scripts/soa.py's figure-line reading
   repeats scripts/score_link.py's; tests/test_soa.py has two cases of one shape. None was changed
   for want of a run of the checks after it.
+## outbuf within 3.6 V (2026-12-24)
+- **3.6047 V across MPL and 3.6018 V across MN1, MN2 and MP2 at fast** on the drawn outbuf of
+  3e794ae, read by the new outbuf_soa row (below) in a scratch clone with the new bench and post
+  (`signoff sim signoff/outbuf.toml delay --corner fast`): worst MPL V_db -3.6047 V at 2.582 us,
+  as in falls (o1 dips 4.7 mV under vss while MN1 lets go, and MPL's well is on vdd); then
+  3.6018 V at 1.005 us, as in rises (MN1's gate-drain overlap and 0.14 fF of in-o1 wiring lift o1
+  over vdd, where MPL holds it through about 1.6 Mohm). Cause: o1 rested at exactly vdd, and a
+  device on o1 had a terminal on vdd.
+- First attempt: a pmos diode MD (w 0.5, l 0.5, body on its source pm) between MPL and o1.
+  Schematic (`signoff sim signoff/outbuf.toml delay --corner tt,slow,fast --schematic`): o1
+  rested only 12 / 27 mV below vdd (tt / fast), since at rest MD carries only MN1's leakage and a
+  pmos at zero vsg leaks about as much; and as in fell, MPL's channel (0.3 x 13 um) drew its charge
+  from the floating pm when MP1 turned on: pm fell to -0.81 V (clamped by MD's drain-to-well
+  junction), MPL V_db -4.11 V at tt, -4.20 V at fast. Dropped.
+- Fix: an nmos diode MDN (w 0.5, l 0.5, drain and gate on vdd, body on vss) feeds the stack at pn.
+  Its body effect holds o1's high level 0.58 / 0.64 / 0.63 V below vdd (tt / slow / fast,
+  extracted) on leakage alone, ten times the kick. MP1 and MPL have their wells on pn, so no device
+  on o1 has a terminal on vdd; MPL's gate moved from vddl to vss (vsg = pn, which falls as MDN's
+  current grows). Every node of the stack stays between vss and pn.
+- Limiter length, MPL gated by vss (schematic, as above): l 13 gave crowbar at the trip 0.69 /
+  0.27 / 0.83 uA; l 15 gave 0.61 / 0.24 / 0.73 uA, but 0.91 uA at fast over the sweep (in between
+  the trip and pn - |vtp|, where MPL saturates; the old buffer's peak was 0.78 uA). Fix: l 17,
+  peak 0.81 uA.
+- `signoff run signoff/outbuf.toml` (2026-12-24 15:14 UTC, tree of commit 37cb971): SIGNOFF PASS,
+  drc and lvs clean, area 236.99 um2 (was 172.6). Extracted, tt / slow / fast: delay fall 31.3 /
+  47.5 / 35.8 ns, rise -10.0 / -3.4 / -14.0 ns (row 0.1 us); crowbar at the trip 0.541 / 0.217 /
+  0.655 uA, peak over the sweep 0.671 / 0.273 / 0.807 uA; trip 0.663 / 0.732 / 0.537 V; rest
+  supply current 0.52 / 0.37 / 0.87 nA; dout 0 and vddl. outbuf_soa 3.3 / 2.7 / 3.6 V: the rails
+  themselves (in across MN1's gate and source, vdd across MDN's gate and body). The largest pair
+  off the rails is MPL V_gs 2.995 V at fast; o1 reaches 2.971 V (5 mV over its rest), and dips to
+  -0.20 V at slow as in falls (MPL's channel charge as pl rises), under no well on vdd.
+- Cost: the slow fall delay went from 31.4 to 47.5 ns. MPL is weaker at slow (0.217 against
+  0.355 uA at the trip: vsg = pn, 1.6 V, and l 17); o1's wiring is unchanged (4.77 fF, 2.92 to vss,
+  1.04 to vddl).
+- The row: the delay bench saves every node and writes them to outbuf_delay.dat; its post is the
+  peak detector's scripts/soa.py, given `--data` and `--device ''` (Magic names the extracted
+  devices X0-X5), which reads every device of the run's netlist and leaves out the 26 wiring
+  capacitors. The deck's own list of node pairs (vdev_max_v) was removed: it named the
+  schematic's nodes and would have missed pn. tests/test_soa.py has four outbuf cases
+  (tests/cases/soa_outbuf).
+- comparator_step, comparator, DAC and outbuf extracted (`signoff sim signoff/auburn_demod.toml
+  comparator_step --corner tt,slow,fast`, 15:15 UTC, l 17): delay at 4 mV beyond the trip, rise /
+  fall, 0.381 / 0.425 us at tt, 0.366 / 0.417 at slow, 0.395 / 0.453 at fast (2 mV: 0.593 / 0.639,
+  0.576 / 0.628, 0.597 / 0.660; 10 mV: 0.208 / 0.240, 0.195 / 0.239, 0.223 / 0.267); at tt 0.379 /
+  0.420 us with the earlier drawn outbuf. Hysteresis 10.43 / 9.15 / 11.82 mV, calibration trip
+  -0.46 / -0.30 / -0.59 mV.
