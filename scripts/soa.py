@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 """Largest voltage across any two terminals of one block's devices (design review R21).
 
-Post script of the soa_peakdet bench (and the outbuf delay bench). The devices come from the run's netlist (cells.spice, the
-subcircuit of the instance named in run.sp), the voltages from the nodes that the deck wrote to
-soa_peakdet.dat (--data). A device terminal on a node the deck did not save is an error, so a new device
-or node is never left out. Devices are the subcircuit's instances (X lines: the kit's transistors,
-resistors, MIM capacitors, the isolbox); plain R, C and L lines are an extraction's wiring
-parasitics, not devices, and are counted and named as left out.
+Post script of the soa_peakdet bench and of outbuf's delay bench. The devices come from the run's
+netlist (cells.spice, the subcircuit of the instance named in run.sp), the voltages from the nodes
+that the deck wrote to soa_peakdet.dat (--data). A device terminal on a node the deck did not save
+is an error, so a new device or node is never left out. Devices are the subcircuit's instances
+(X lines: the kit's transistors, resistors, MIM capacitors, the isolbox); plain R, C and L lines
+are an extraction's wiring parasitics, not devices, and are counted and named as left out.
 
 Usage: python3 scripts/soa.py [RUN_DIR] [--cell peakdet] [--data soa_peakdet.dat] [--device mdet]
        [--from 1e-6] [--limit 3.6]
 RUN_DIR defaults to $SIGNOFF_DIR. Prints soa_max_v, the worst device and pair, the named device's
-|V_gs|, |V_gd| and |V_ds| (mdet_vgs_v ...; none with --device ''), and with a rising carrier (amp not constant) the largest peak within the limit.
+|V_gs|, |V_gd| and |V_ds| (mdet_vgs_v ...; none with --device ''), and with a rising carrier (amp
+not constant) the largest peak within the limit.
 """
 import argparse
 import math
