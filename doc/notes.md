@@ -1189,3 +1189,12 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   0.576 / 0.628, 0.597 / 0.660; 10 mV: 0.208 / 0.240, 0.195 / 0.239, 0.223 / 0.267); at tt 0.379 /
   0.420 us with the earlier drawn outbuf. Hysteresis 10.43 / 9.15 / 11.82 mV, calibration trip
   -0.46 / -0.30 / -0.59 mV.
+- Link at tt, 0.4 V peak, every leaf extracted (`signoff sim signoff/auburn_demod.toml link
+  --corner tt --at vpk=0.4`, 15:14-15:44 UTC, ngspice CPU 1748 s): chip_errors 0, delay 0.958 us
+  (rise 0.837, fall 0.958), supply 9.137 uA, first_high_frac 0.842. The same command on a scratch
+  clone of 3e794ae (the earlier outbuf, 15:45-16:12 UTC, CPU 1662 s): 0, 0.954 us (0.836 / 0.954),
+  9.139 uA, 0.841. The change adds 4 ns to the link's worst edge; the rise from R22's 0.880 us came
+  with the other drawn leaves.
+- Not run: mismatch samples of outbuf, the link at slow and fast or at 1.2 V peak, the calib and
+  trim benches, `signoff run signoff/auburn_demod.toml`, and a planted fault for the outbuf_soa row
+  (the row was checked on the earlier outbuf instead, above).
