@@ -1166,14 +1166,15 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   0.27 / 0.83 uA; l 15 gave 0.61 / 0.24 / 0.73 uA, but 0.91 uA at fast over the sweep (in between
   the trip and pn - |vtp|, where MPL saturates; the old buffer's peak was 0.78 uA). Fix: l 17,
   peak 0.81 uA.
-- `signoff run signoff/outbuf.toml` (2026-12-24 15:14 UTC on 37cb971, again 16:15 UTC on
-  e499aad, same figures): SIGNOFF PASS, drc and lvs clean, area 236.99 um2 (was 172.6). Extracted, tt / slow / fast: delay fall 31.3 /
-  47.5 / 35.8 ns, rise -10.0 / -3.4 / -14.0 ns (row 0.1 us); crowbar at the trip 0.541 / 0.217 /
-  0.655 uA, peak over the sweep 0.671 / 0.273 / 0.807 uA; trip 0.663 / 0.732 / 0.537 V; rest
-  supply current 0.52 / 0.37 / 0.87 nA; dout 0 and vddl. outbuf_soa 3.3 / 2.7 / 3.6 V: the rails
-  themselves (in across MN1's gate and source, vdd across MDN's gate and body). The largest pair
-  off the rails is MPL V_gs 2.995 V at fast; o1 reaches 2.971 V (5 mV over its rest), and dips to
-  -0.20 V at slow as in falls (MPL's channel charge as pl rises), under no well on vdd.
+- `signoff run signoff/outbuf.toml` (2026-12-24 15:14 UTC on 37cb971, again 16:15 UTC on e499aad,
+  same figures): SIGNOFF PASS, drc and lvs clean, area 236.99 um2 (was 172.6). Extracted, tt / slow
+  / fast: delay fall 31.3 / 47.5 / 35.8 ns, rise -10.0 / -3.4 / -14.0 ns (row 0.1 us); crowbar at
+  the trip 0.541 / 0.217 / 0.655 uA, peak over the sweep 0.671 / 0.273 / 0.807 uA; trip 0.663 /
+  0.732 / 0.537 V; rest supply current 0.52 / 0.37 / 0.87 nA; dout 0 and vddl. outbuf_soa 3.3 / 2.7
+  / 3.6 V: the rails themselves (in across MN1's gate and source, vdd across MDN's gate and body).
+  The largest pair off the rails is MPL V_gs 2.995 V at fast; o1 reaches 2.971 V (5 mV over its
+  rest), and dips to -0.20 V at slow as in falls (MPL's channel charge as pl rises), under no well
+  on vdd.
 - Cost: the slow fall delay went from 31.4 to 47.5 ns. MPL is weaker at slow (0.217 against
   0.355 uA at the trip: vsg = pn, 1.6 V, and l 17); o1's wiring is unchanged (4.77 fF, 2.92 to vss,
   1.04 to vddl).
