@@ -5,7 +5,7 @@ Magic's sg13g2 rules take nBuLay out of the substrate but extract no device for 
 takes Magic's flat extraction of a cell (capacitance only), adds the isolbox sized from the drawn
 nBuLay (read from the cell's .mag: the kit's isolbox w and l are the nwell ring's outer sizes,
 0.4 um beyond nBuLay on every side), joins series bars of one resistor into one device and keeps
-each node that no device terminal or port touches by 1e15 ohm to ground (scripts/join_bars.py:
+each node that no device terminal or port touches by 1e12 ohm to ground (scripts/join_bars.py:
 Magic gives each resistor bar's body a node of its own, off the device's terminals; a node of
 capacitors alone leaves the operating point singular), and names each device as the schematic
 does where one device of the schematic has the same model, sizes and nets.
@@ -18,7 +18,7 @@ import sys
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RING_OVER_NBL_UM = 0.4
-from join_bars import RES, NetlistError, join, parse, value  # noqa: E402,F401
+from join_bars import KEEPER_OHM, RES, NetlistError, join, parse, value  # noqa: E402,F401
 
 
 def nbulay_um(mag_text):
@@ -77,7 +77,7 @@ def build(magic_text, mag_text, sch_text, iso_nets, cell):
            {"l": f"{w + 2 * RING_OVER_NBL_UM:.3f}u", "w": f"{h + 2 * RING_OVER_NBL_UM:.3f}u"}]
     lines = [f"* {cell}, Magic's extraction with the isolbox sized from the drawn nBuLay "
              f"({w:.3f} x {h:.3f} um), by scripts/iso_netlist.py",
-             f"* nodes that no device or port touches, kept by 1e15 ohm to ground: "
+             f"* nodes that no device or port touches, kept by {KEEPER_OHM} ohm to ground: "
              + (" ".join(sorted(floating)) or "none"),
              f".subckt {cell} " + " ".join(sports)]
     for e in out + [iso]:
@@ -85,7 +85,7 @@ def build(magic_text, mag_text, sch_text, iso_nets, cell):
     for c in caps:
         lines.append(f"{c[0]} {c[1][0]} {c[1][1]} {c[3]['value']}")
     for i, n in enumerate(sorted(floating)):
-        lines.append(f"Rfloat{i} {n} 0 1e15")
+        lines.append(f"Rfloat{i} {n} 0 {KEEPER_OHM}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n", iso
 

@@ -9,8 +9,11 @@ segments: R2 is ten segments of ten 100 um bars). The capacitance of each inner 
 new device's two ends in proportion to its place along the chain (x / L to the far end), a cap
 between two inner nodes to the four pairs of their ends; caps that land on one node vanish.
 Nodes that no device terminal or port touches (Magic gives each bar's body a node of its own,
-off the device's terminals) keep their capacitors, and each gets a 1e15 ohm keeper to ground, as
-the sign-off's own extraction writes them, so that the operating point is not singular.
+off the device's terminals) keep their capacitors, and each gets a keeper of KEEPER_OHM to
+ground, so that the operating point is not singular. The sign-off's own extraction writes 1e15
+ohm; with that ngspice's matrix is so ill-conditioned that the first 40 us of the link took 430 s
+against 139 s at 1e12 ohm (127 s with the nodes dropped). 1e12 ohm with the nodes' femtofarads
+is a time constant of milliseconds: the nodes still float over any bench.
 
 Usage: python3 scripts/join_bars.py EXTRACTED OUT --cell lpf [--bars 10]
 """
@@ -20,6 +23,7 @@ import sys
 
 RES = ("rhigh", "rppd", "rsil")
 SIZE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
+KEEPER_OHM = "1e12"
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -50,7 +54,7 @@ def lines_of(text):
 def parse(text, cell=None):
     """(name, ports, elements) of the first .subckt (or of CELL); an element is [name, nodes, model, params].
 
-    The extraction's keepers of floating nodes (R lines of 1e15 ohm and more to 0) are left out.
+    The extraction's keepers of floating nodes (R lines of 1e12 ohm and more to 0) are left out.
     """
     lines = lines_of(text)
     heads = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt")
@@ -75,7 +79,7 @@ def parse(text, cell=None):
         elif t[0][0] in "cC" and len(t) >= 4:
             value(t[3])
             elems.append([t[0], t[1:3], "c", {"value": t[3]}])
-        elif t[0][0] in "rR" and len(t) >= 4 and t[2] == "0" and value(t[3]) >= 1e15:
+        elif t[0][0] in "rR" and len(t) >= 4 and t[2] == "0" and value(t[3]) >= 1e12:
             continue
         else:
             raise NetlistError(f"element {t[0]} not expected in an extraction")
@@ -182,7 +186,7 @@ def write(name, ports, devices, caps, floating, header):
     for e in caps:
         lines.append(f"{e[0]} {e[1][0]} {e[1][1]} {e[3]['value']}")
     for i, n in enumerate(sorted(floating)):
-        lines.append(f"Rfloat{i} {n} 0 1e15")
+        lines.append(f"Rfloat{i} {n} 0 {KEEPER_OHM}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -204,7 +208,7 @@ def main(argv=None):
     njoined = sum(e[2] in RES for e in devices)
     header = [f"* {name}: {args.extracted} with {nbars} resistor bars joined into {njoined} devices"
               f" ({args.bars or 'any number of'} bars at most), by scripts/join_bars.py",
-              f"* {len(floating)} nodes that no device or port touches, each kept by 1e15 ohm to ground"]
+              f"* {len(floating)} nodes that no device or port touches, each kept by {KEEPER_OHM} ohm to ground"]
     open(args.out, "w").write(write(name, ports, devices, caps, floating, header))
     print(f"wrote {args.out}: {nbars} bars -> {njoined} devices, {len(caps)} capacitors")
     return 0

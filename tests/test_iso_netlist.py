@@ -83,10 +83,10 @@ def test_port_mismatch_fails():
 
 
 def test_resistor_body_node_kept_to_ground():
-    # a bar's body node with capacitors alone (to vss and to ks) keeps them, held by 1e15 ohm
+    # a bar's body node with capacitors alone (to vss and to ks) keeps them, held by 1e12 ohm
     magic = read("magic.spice").replace("C1 g vss 3.5f", "C1 g vss 3.5f\nC2 a_200_8658# vss 22f\nC3 ks a_200_8658# 0.1f")
     text = built(magic=magic)
-    assert "a_200_8658#" in text.splitlines()[1] and "Rfloat0 a_200_8658# 0 1e15" in text
+    assert "a_200_8658#" in text.splitlines()[1] and "Rfloat0 a_200_8658# 0 1e12" in text
     caps = [l.split() for l in text.splitlines() if l.startswith("Cw")]
     assert sum(iso.value(c[3]) for c in caps) * 1e15 == pytest.approx(1.5 + 3.5 + 22 + 0.1)
-    assert "kept by 1e15 ohm to ground: none" in built()
+    assert "kept by 1e12 ohm to ground: none" in built()

@@ -69,5 +69,5 @@ def test_written_netlist_keeps_the_floating_node(tmp_path):
     out = tmp_path / "out.spice"
     assert jb.main([CASE, str(out), "--cell", "cell", "--bars", "2"]) == 0
     text = out.read_text()
-    assert "Rfloat0 bb 0 1e15" in text and "4 resistor bars joined into 2 devices" in text
+    assert "Rfloat0 bb 0 1e12" in text and "4 resistor bars joined into 2 devices" in text
     assert jb.main([str(tmp_path / "none.spice"), str(out), "--cell", "cell"]) == 1

@@ -1173,8 +1173,8 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   16.2 fF for a 169 um bar on an ngspice AC run). First fix: the capacitors of such nodes dropped;
   but the sign-off takes a project's extracted netlist only if it holds at least half of Magic's
   capacitance, and the lpf's bodies are 866 of its 1394 fF. Fix kept: such nodes keep their
-  capacitors and get a 1e15 ohm keeper to ground, as the sign-off's own extraction writes them
-  (scripts/join_bars.py, used by scripts/iso_netlist.py; pytest). The gain bench's operating
+  capacitors and get a 1e12 ohm keeper to ground (scripts/join_bars.py, used by
+  scripts/iso_netlist.py; pytest; 1e12 rather than the sign-off's 1e15: link run time below). The gain bench's operating
   point converges (no singular-matrix line in its log).
 - **Gain on the drawing 1.3-1.6% below the sheet's** (R24 asks within 1%): peakdet_gain 0.8570 /
   0.8764 / 0.8193 against 0.8706 / 0.8882 / 0.8330 (`signoff sim signoff/peakdet.toml gain
@@ -1246,3 +1246,27 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
 - Not run: mismatch samples of outbuf, the link at slow and fast or at 1.2 V peak, the calib and
   trim benches, `signoff run signoff/auburn_demod.toml`, and a planted fault for the outbuf_soa row
   (the row was checked on the earlier outbuf instead, above).
+
+## the link's run time on five drawn leaves (R27), 2026-12-24
+
+- **The link at tt, 0.4 V took 1533 s of CPU on the five extracted leaves** (`signoff sim
+  signoff/auburn_demod.toml link --corner tt --at vpk=0.4`, 15:42-16:08 UTC, busy machine: 0
+  chip errors, worst edge 0.9413 us), against 422 s with the schematic peakdet and lpf (outbuf
+  section above): past 60% of the bench's 30 min time-out, and the lpf bench (66 us, two lpf
+  instances) did not finish within its 30 min at any corner. The lpf benches at 3 corners ran
+  beside it.
+- Where the time went, on copies of the run's deck cut short (the first 6 or 40 us, calibration
+  included; `/usr/bin/time` on `ngspice -b`): drawn lpf against its sheet 78 s against 40 s
+  (6 us); the drawn peakdet against its sheet 78 against 86 s (no cost). Cause 1: each of the
+  lpf's 112 rppd bars is an instance of the kit's r3_cmc (OSDI) model, against 12 on the sheet.
+  Cause 2: the extraction holds each bar's body as a node of its own, kept by 1e15 ohm to ground;
+  with the bars joined into ten-bar devices (scripts/join_bars.py) the first 40 us took 430 s with
+  those keepers, 139 s with 1e12 ohm keepers and 127 s with the body nodes' capacitors dropped.
+  The whole link with joined bars and 1e15 ohm keepers: 1393 s of CPU, 0 errors, 0.9408 us (full
+  extraction 0.9413 us).
+- Fix (extracted netlist of the whole-macro configurations, no circuit or row changed): the lpf's
+  bars joined into the sheet's ten-bar segments, inner nodes' capacitance to the ends by place,
+  floating body nodes kept with their capacitance by 1e12 ohm (a time constant of milliseconds
+  with their femtofarads). tau2 on the lpf_tau2 bench, full extraction against joined: 17.486 /
+  20.692 / 14.675 us against 17.433 / 20.632 / 14.630 us at tt / slow / fast. signoff/lpf.toml
+  still judges the full extraction.

@@ -355,8 +355,9 @@ lpf_joined.spice, written by `make layout` through scripts/join_bars.py): series
 model, width and body, through nodes that touch nothing else, become one device of at most ten
 bars (R2's ten 1000 um segments, R1A and R1B one each); each inner node's capacitance goes to
 the device's ends in proportion to its place along it, and the bars' body nodes keep their
-capacitance, held by 1e15 ohm as the sign-off's extraction writes them. Each bar is an instance
-of the kit's r3_cmc model, and the 112 had doubled the link's run time. signoff/lpf.toml judges
+capacitance, held by 1e12 ohm to ground (the sign-off's extraction writes 1e15 ohm, which leaves
+ngspice's matrix ill-conditioned). Each bar is an instance of the kit's r3_cmc model; the 112,
+with their 1e15 ohm keepers, had tripled the link's run time. signoff/lpf.toml judges
 the full extraction. tau2 on the lpf_tau2 bench, full against joined: 17.486 / 20.692 /
 14.675 us against 17.433 / 20.632 / 14.630 us at tt / slow / fast (`signoff sim
 signoff/lpf.toml tau2 --corner tt,slow,fast` and the same with the joined netlist, 2026-12-24).
