@@ -18,7 +18,7 @@ import sys
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RING_OVER_NBL_UM = 0.4
-from join_bars import KEEPER_OHM, RES, NetlistError, join, parse, value  # noqa: E402,F401
+from join_bars import KEEPER_OHM, RES, NetlistError, join, parse, value, write  # noqa: E402,F401
 
 
 def nbulay_um(mag_text):
@@ -75,19 +75,11 @@ def build(magic_text, mag_text, sch_text, iso_nets, cell):
     w, h = nbulay_um(mag_text)
     iso = ["XISO", [isosub, nwell, bn], "isolbox",
            {"l": f"{w + 2 * RING_OVER_NBL_UM:.3f}u", "w": f"{h + 2 * RING_OVER_NBL_UM:.3f}u"}]
-    lines = [f"* {cell}, Magic's extraction with the isolbox sized from the drawn nBuLay "
-             f"({w:.3f} x {h:.3f} um), by scripts/iso_netlist.py",
-             f"* nodes that no device or port touches, kept by {KEEPER_OHM} ohm to ground: "
-             + (" ".join(sorted(floating)) or "none"),
-             f".subckt {cell} " + " ".join(sports)]
-    for e in out + [iso]:
-        lines.append(" ".join([e[0]] + e[1] + [e[2]] + [f"{k}={v}" for k, v in e[3].items()]))
-    for c in caps:
-        lines.append(f"{c[0]} {c[1][0]} {c[1][1]} {c[3]['value']}")
-    for i, n in enumerate(sorted(floating)):
-        lines.append(f"Rfloat{i} {n} 0 {KEEPER_OHM}")
-    lines.append(f".ends {cell}")
-    return "\n".join(lines) + "\n", iso
+    header = [f"* {cell}, Magic's extraction with the isolbox sized from the drawn nBuLay "
+              f"({w:.3f} x {h:.3f} um), by scripts/iso_netlist.py",
+              f"* nodes that no device or port touches, kept by {KEEPER_OHM} ohm to ground: "
+              + (" ".join(sorted(floating)) or "none")]
+    return write(cell, sports, out + [iso], caps, floating, header), iso
 
 
 def main(argv=None):

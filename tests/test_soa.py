@@ -60,14 +60,26 @@ def test_worst_in_both_orders(run):
     assert vals["mdet_vgd_v"] == pytest.approx(3.8)
 
 
-def test_device_order_does_not_matter(run):
+def move_mdet_last(run):
     cells = (run / "cells.spice").read_text().splitlines()
     i = [k for k, l in enumerate(cells) if l.startswith("XMDET")][0]
     moved = cells[:i] + cells[i + 2:-1] + cells[i:i + 2] + cells[-1:]
     (run / "cells.spice").write_text("\n".join(moved) + "\n")
+
+
+def swap_mdet_ends(run):
+    # an extraction may write MDET's source first: the drain is still the end at the higher voltage
+    edit(run / "cells.spice", "XMDET vdd g pk pk", "XMDET pk g vdd pk")
+
+
+@pytest.mark.parametrize("change", [move_mdet_last, swap_mdet_ends])
+def test_netlist_order_does_not_matter(run, change):
+    change(run)
     vals, text = figures(run)
     assert vals["soa_max_v"] == pytest.approx(3.8)
-    assert "worst: MDET V_gd" in text
+    assert vals["mdet_vgd_v"] == pytest.approx(3.8)
+    assert vals["mdet_vgs_v"] == pytest.approx(1.6)
+    assert "worst: MDET V_gd = -3.8000 V" in text
 
 
 def test_within_window_only(run):
@@ -142,15 +154,6 @@ def test_wiring_parasitics_are_not_devices(run):
     vals, text = figures(run)
     assert vals["soa_max_v"] == pytest.approx(4.5)
     assert "worst: CW V(top,bot) = 4.5000 V" in text
-
-
-def test_channel_ends_in_either_order(run):
-    # an extraction may write MDET's source first: the drain is still the end at the higher voltage
-    edit(run / "cells.spice", "XMDET vdd g pk pk", "XMDET pk g vdd pk")
-    vals, text = figures(run)
-    assert vals["mdet_vgd_v"] == pytest.approx(3.8)
-    assert vals["mdet_vgs_v"] == pytest.approx(1.6)
-    assert "worst: MDET V_gd = -3.8000 V" in text
 
 
 OUTBUF = os.path.join(os.path.dirname(__file__), "cases", "soa_outbuf")
