@@ -1,8 +1,5 @@
 comparator_hyst: hysteresis width of the comparator alone on slow ramps, with its real loads
 
-.include $ROOT/build/netlist/outbuf.spice
-.include $ROOT/build/netlist/trimdac.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 .param cm=0.8
 

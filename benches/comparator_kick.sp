@@ -1,6 +1,5 @@
 comparator_kick: comparator steps through the lpf's own R and C against low-impedance steps (R15)
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 * env common mode at 0.4 V peak (peakdet bench: 0.41 slow, 0.47 fast)
 .param cm=0.45

@@ -1,6 +1,5 @@
 comparator_step: comparator + trimdac + outbuf: hysteresis, calibration-mode window, step delay, current
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 .param cm=0.8
 

@@ -55,7 +55,6 @@ Ren   en_s   en 1k
 * ---- the macro and its calibration FSM (d_cosim, outputs through sg13g2_buf_1 on vddl)
 .include spice/auburn_demod.spice
 .include spice/cal_fsm_io.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 xdut rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 auburn_demod
 xfsm clk rst_n en dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl 0 cal_fsm_io
 * dout's load: one sg13g2_buf_1 input plus 10 fF (architecture, "Benches and rows")

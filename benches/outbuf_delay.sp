@@ -1,6 +1,5 @@
 outbuf_delay: outbuf alone, in driven with the comparator's output edge: delay to dout, crowbar, supply current, largest voltage across a device
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * slews at vdd/2 of the comparator's out loaded by the drawn outbuf, comparator_step at tt,

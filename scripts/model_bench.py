@@ -18,7 +18,6 @@ import trim_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SRC = [ROOT / "model/auburn_demod_model.sv", ROOT / "model/model_tb.sv"]
-STDCELLS = trim_bench.STDCELLS
 
 # ---- model records
 DT = 20e-9                 # s: model step (10 ns moved no minimum depth, see doc/notes.md)
@@ -402,7 +401,6 @@ def comparator_steps(run, cm, code, lo, hi):
     body = "\n".join([
         supplies(run.vdd, run.vddl, False),
         "ib vbs ibias 1u",
-        ".include " + str(STDCELLS),
         f"vpk pk 0 {pwl(pk)}",
         f"vtie tie_s 0 {pwl(tie)}",
         f"rtie tie_s tie {R_CTRL:g}",
@@ -454,7 +452,6 @@ def link_short(run, name, vpk, depth_pct, code, env0, mean0, tstop_extra=0.3e-6)
         f"vsupl vddl 0 {run.vddl}",
         "* the 1 uA bias drawn from vdd, as in the link",
         "ibias vdd ibias 1u",
-        ".include " + str(STDCELLS),
         f".include {ROOT / 'spice/auburn_demod.spice'}",
         f"vmod mod 0 {pwl(mod)}",
         f"bcar car 0 v = {vpk} * v(mod) * sin(2*pi*10e6*time)",

@@ -67,7 +67,6 @@ DC_SPAN = 1e-3             # V: DC sweeps span this far either side of the coars
 DC_STEP = 5e-6             # V: DC sweep step (the window's resolution)
 CAL_LATCH = 0.05e-3        # V: a calibration-mode window above this is a latch (comparator budget)
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CTRL = ["hyst_en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
 
 
@@ -313,7 +312,6 @@ class Bench:
             f"trim bench: {title}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {STDCELLS}",
             ".include cal_fsm_io.spice",
             f".option method=gear reltol={reltol:g}",
             "* a start for the operating point near the master diode's voltage: without it, 2 of",

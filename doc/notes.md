@@ -1270,3 +1270,12 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   with their femtofarads). tau2 on the lpf_tau2 bench, full extraction against joined: 17.486 /
   20.692 / 14.675 us against 17.433 / 20.632 / 14.630 us at tt / slow / fast. signoff/lpf.toml
   still judges the full extraction.
+- **Every row of the whole-macro sign-off printed "met on the schematic" with five leaves drawn**
+  (`signoff sim signoff/auburn_demod.toml link`: "Schematic of sg13g2_buf_1"): the decks included
+  the kit's standard-cell netlist for sg13g2_buf_1 (the FSM's output drivers and dout's load).
+  Fix: sg13g2_buf_1 is a cell of every configuration that runs those decks, with the kit's library
+  layout (sg13g2_stdcell.gds), so the sign-off extracts it like the five leaves; the decks and the
+  trim and model benches no longer include the kit's netlist. signoff/comparator.toml lists the
+  drawn trimdac and outbuf as well, so its hysteresis bench loads their extractions (10.22 mV at
+  tt, `signoff sim signoff/comparator.toml hyst --corner tt`). The outbuf's delay row at tt:
+  31.3 ns, met (no longer on the schematic).
