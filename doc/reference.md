@@ -235,9 +235,19 @@ beyond each trip.
 
 The comparator alone with its real loads: outbuf with one stdcell input and 10 fF on out, the
 trim DAC at mid code on the pair's drains. Hysteresis on; inp ramps about inn: coarse at 2 mV/us,
-then 0.05 mV/us near each trip. Prints hyst_mv and centre_mv. The comparator is the configured
-(extracted) one; outbuf and the DAC are their schematics, included by the deck from build/netlist.
-The hysteresis row of signoff/auburn_demod.toml (trim bench) runs on all five extracted leaves.
+then 0.05 mV/us near each trip. Prints hyst_mv and centre_mv. The comparator, the DAC, outbuf and
+the stdcell load are all cells of signoff/comparator.toml, so each is its extraction.
+
+### outbuf_delay (signoff/outbuf.toml)
+
+outbuf alone, its input driven by a ramp at the comparator's slews at vdd/2 (57 V/us rising,
+46 V/us falling, from a comparator_step run at tt 2 mV beyond the trip) through 1 kohm, dout on
+one sg13g2_buf_1 input and 10 fF, outbuf's supplies apart from the load's. Prints delay_rise_us
+and delay_fall_us (input at vdd/2 to dout at vddl/2) and delay_us, the worse; the first stage's
+trip vth_v from a DC sweep of the input, the crowbar current at it (crowbar_ua) and its largest
+over the sweep (crowbar_max_ua); the resting supply current idd_ua. Every node is written, and
+scripts/soa.py (--cell outbuf --data outbuf_delay.dat) prints soa_max_v, the largest voltage
+across any two terminals of any outbuf device over the record (row outbuf_soa).
 
 ### trimdac_dnl (signoff/trimdac.toml)
 
@@ -321,6 +331,12 @@ after a 100 mV step; released, mean lags env by more than 20 mV 2 us after a ste
 hyst_en node above 0.9 vdd when 1 and below 0.1 vdd when 0. Prints each check's figure and
 shifter_failures. The row shifters_hv_low runs it at ss, -40 C with vdd raised to 3.6 V and
 vddl at 1.08 V, where the shifter's NMOS has the least overdrive against the PMOS.
+
+## Standard cells
+
+sg13g2_buf_1, the FSM's output drivers and dout's load, is a cell of every configuration that
+loads it, with the kit's library layout (sg13g2_stdcell.gds), so that the sign-off extracts it
+with the five leaves; no deck includes the kit's netlist itself.
 
 ## Layout
 
