@@ -270,7 +270,7 @@ The peak detector with the lpf attached. Its bias is a copy of the comparator's 
 (sg13_hv_nmos w=1u l=4u) fed by 1 uA from its own copy of vdd, so idd_pd_ua counts the peak
 detector alone. The carrier, a 10 MHz sine at 0 V DC, amplitude vpk times the factor on node
 mod, comes through Rs = 1 kohm and 0.5 pF of pad. env and mean carry the comparator's input
-gates (50 fF each) and 8 fF of wire each. One run for each peak amplitude, 0.25, 0.4 and 1.2 V:
+gates and the wire to them (58 fF each, the top level's estimate). One run for each peak amplitude, 0.25, 0.4 and 1.2 V:
 
 | time | event | figures |
 |---|---|---|
@@ -311,7 +311,7 @@ the difference of env between them at 11-12 us over the 40 mV step; env_cm_0v4_v
 Two lpf instances share the supplies and the tie input: xlpf is driven by the peak detector
 itself (its attack, output resistance and 10 MHz sag are the real ones) from a 0.4 V peak
 carrier; xlpf2 by a stiff 10 ns step source at pk, for the filter's own time constants. env and
-mean carry the comparator's input gates (50 fF each) and 8 fF of wire each.
+mean carry the comparator's input gates and the wire to them (58 fF each).
 
 | time | event | figures |
 |---|---|---|
