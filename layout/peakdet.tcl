@@ -42,8 +42,9 @@ proc geom {type w l} {
 # ---- rows, bottom to top: {device type w l nets...}; MOS nets D G S B, rhigh ends, cmim top bottom
 set rows {}
 # sink and mirrors on the substrate
-lappend rows {{MS nmos 0.8 4 pk vbn vss vss} {MN1 nmos 0.5 58 p1 vbn vss vss} {MK nmos 0.5 20 p1 ks rep vss}}
-lappend rows {{MP1 pmos 1 4 p1 p1 vdd vdd} {MP2 pmos 4 4 rep p1 vdd vdd} {MP3 pmos 1 4 vc p1 vdd vdd}}
+lappend rows {{MS nmos 0.95 4 pk vbn vss vss} {MN1 nmos 0.5 58 p1 vbn vss vss} {MK nmos 0.5 20 p1 ks rep vss}}
+lappend rows {{MP1 pmos 1 4 p1 p1 vdd vdd} {MP2 pmos 4 4 rep p1 vdd vdd} {MP3 pmos 1 4 vc p1 vdd vdd}
+    {MPK pmos 0.5 20 ks p1 vdd vdd}}
 # MDET, its cascode and the diodes in one isolated p-well on pk; MR beside it, outside, turned alike
 lappend rows {{MDET nmos 10 0.45 dd g pk pk} {MC nmos 10 0.45 vdd vc dd pk} {MD1 nmos 0.5 4 vc vc m pk}
     {MD2 nmos 0.5 4 m m pk pk} {- gap 5.0} {MR nmos 1.2 6 rep rep vss vss}}
@@ -122,19 +123,21 @@ for {set i 0} {$i < $nrows} {incr i} {
 addnet $isorow vdd
 set ISO 2.5 ;# actives to the nwell ring's outer edge
 
-# g carries the carrier (about 2.2 V peak to peak): its track and spine go to the outside, one empty
-# track from vss, so that it couples into no high-impedance net (ks, rep, vc, dd; design review R21)
+# g carries the carrier (about 2.2 V peak to peak) and ks rests at vss through RKS's megohms with
+# CKS's top plate on it: both go to the outside, ks beside vss, g one empty track beyond, and an
+# empty track on ks's other side, so that no high-impedance net takes the carrier or pk's ripple
+# (design review R21: ks below vss puts more than vdd across CKS)
 proc ordered {nets} {
-    set rest [lsort [lsearch -all -inline -not -regexp $nets {^(g|vss)$}]]
-    foreach n {vss g} {if {$n in $nets} {lappend rest $n}}
+    set rest [lsort [lsearch -all -inline -not -regexp $nets {^(g|vss|ks)$}]]
+    foreach n {ks vss g} {if {$n in $nets} {lappend rest $n}}
     return $rest
 }
 set y 0.0
 for {set i 0} {$i <= $nrows} {incr i} {
     set k 0
     foreach net [ordered $cnets($i)] {
-        # one empty track beside g
-        if {$net eq "g"} {incr k}
+        # one empty track before ks and before g
+        if {$net in {g ks}} {incr k}
         set tracky($i,$net) [expr {round(($y + $TP * ($k + 1)) / 0.005) * 0.005}]
         lappend netch($net) $i
         incr k
@@ -242,8 +245,8 @@ set isobox [list [expr {$ox2 - $ox1 - 0.8}] [expr {$oy2 - $oy1 - 0.8}]]
 set sx -1.0
 foreach net [ordered [array names netch]] {
     if {[llength [lsort -unique $netch($net)]] > 1} {
-        # an empty column either side of g's spine
-        if {$net eq "g"} {set sx [expr {$sx - $TP}]}
+        # an empty column before ks's spine, and either side of g's
+        if {$net in {g ks}} {set sx [expr {$sx - $TP}]}
         set spinex($net) $sx
         set sx [expr {$sx - ($net eq "g" ? 2 : 1) * $TP}]
     }

@@ -15,14 +15,19 @@ CPU_NAMES = ("ngspice_cpu_s", "cpu_s", "ngspice_run_s")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+LOGS = ("run.log", "command.log")   # a deck's run, a command bench's run
+
+
 def run_time(folder):
     """(wall seconds, CPU seconds or None) of one run folder: from its command file's time to
-    the last file written, and the CPU figure that the bench printed in run.log."""
+    the last file written, and the CPU figure that the bench printed in its log (run.log of a
+    deck, command.log of a command bench)."""
     folder = Path(folder)
-    start = folder / "run.log.cmd"
-    log = folder / "run.log"
+    kind = next((k for k in LOGS if (folder / f"{k}.cmd").is_file()), LOGS[0])
+    start = folder / f"{kind}.cmd"
+    log = folder / kind
     if not start.is_file() or not log.is_file():
-        raise FileNotFoundError(f"{folder}: no run.log.cmd or run.log")
+        raise FileNotFoundError(f"{folder}: no {kind}.cmd or {kind}")
     t0 = start.stat().st_mtime
     t1 = max(p.stat().st_mtime for p in folder.rglob("*") if p.is_file())
     cpu = None
@@ -50,7 +55,7 @@ def collect(root, config):
         raise FileNotFoundError(f"{root}: no run folder")
     limits = timeouts(config)
     rows = {}
-    for cmd in sorted(root.rglob("run.log.cmd")):
+    for cmd in sorted(p for k in LOGS for p in root.rglob(f"{k}.cmd")):
         folder = cmd.parent
         bench = bench_of(folder, root)
         if bench not in limits:

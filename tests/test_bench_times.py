@@ -16,16 +16,21 @@ minutes = 30
 [[bench]]
 name = "peakdet"
 deck = "benches/peakdet.sp"
+
+[[bench]]
+name = "trim"
+command = "python3 scripts/trim_bench.py"
+minutes = 10
 """
 
 
-def make_run(root, bench, run, start, end, cpu=None, name="ngspice_cpu_s"):
+def make_run(root, bench, run, start, end, cpu=None, name="ngspice_cpu_s", log="run.log"):
     d = root / "spec" / bench / run
     d.mkdir(parents=True)
-    (d / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (d / "run.log").write_text("x = 1\n" + (f"{name} = {cpu}\n" if cpu is not None else ""))
-    os.utime(d / "run.log.cmd", (start, start))
-    os.utime(d / "run.log", (end, end))
+    (d / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (d / log).write_text("x = 1\n" + (f"{name} = {cpu}\n" if cpu is not None else ""))
+    os.utime(d / f"{log}.cmd", (start, start))
+    os.utime(d / log, (end, end))
     return d
 
 
@@ -89,3 +94,13 @@ def test_missing_and_garbled_fail(tmp_path, config):
     bad = tmp_path / "bad.toml"
     bad.write_text("[[bench]\nname=")
     assert bench_times.main([str(root), str(bad)]) == 1
+
+
+def test_command_bench_runs_are_read(tmp_path, config):
+    root = tmp_path / "run"
+    make_run(root, "link", "tt", 0, 100, 90)
+    make_run(root, "trim", "tt", 0, 420, 400, name="cpu_s", log="command.log")
+    make_run(root, "trim", "tt_sample_1", 0, 60, 50, name="cpu_s", log="command.log")
+    text = bench_times.table(bench_times.collect(root, config))
+    assert "| trim | 2 | 450 | 400 | 420 (tt) | 10 | 70% |" in text
+    assert "over 60% of the time-out: trim tt: 420 s, 70% of 10 min" in text

@@ -30,7 +30,7 @@ C {sg13g2_pr/isolbox.sym} 700 60 0 0 {name=ISO model=isolbox l=23.1u w=16.78u sp
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=pk}
 C {lab_pin.sym} 700 60 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 120 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 330 0 0 {name=MS l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 330 0 0 {name=MS l=4u w=0.95u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 330 0 0 {name=l13 lab=vbn}
 C {sg13g2_pr/cap_cmim.sym} 660 330 0 0 {name=CH0 model=cap_cmim w=23.12u l=23.12u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 740 330 0 0 {name=CH1 model=cap_cmim w=23.12u l=23.12u m=1 spiceprefix=X}
@@ -161,7 +161,8 @@ T {CREP 0.8 pF: carrier on rep about 45 mV} -130 180 0 0 0.15 0.15 {}
 T {at 1.2 V peak, little rectified} -130 200 0 0 0.15 0.15 {}
 T {kick: MK pulls p1, so MP2 feeds rep for 2 us after the vdd ramp;} 40 -440 0 0 0.15 0.15 {}
 T {drain on p1, not vdd: V_gd = -p1, 0.5 V inside the limit} 40 -420 0 0 0.15 0.15 {}
-T {RKS 3 Mohm x CKS 1 pF; ks near 0 in operation} 40 -400 0 0 0.15 0.15 {}
+T {RKS 3 Mohm x CKS 1 pF; MPK 3 nA holds ks near 9 mV,} 40 -400 0 0 0.15 0.15 {}
+T {above its carrier ripple, so CKS stays within vdd} 40 -380 0 0 0.15 0.15 {}
 T {RB 0.5 Mohm rhigh: g settles with Rb Cc (0.7 us at slow),} 90 -70 0 0 0.15 0.15 {}
 T {so env - mean has settled by the first SAR decision} 90 -50 0 0 0.15 0.15 {}
 T {CC 0.8 pF, bottom plate on in:} 40 240 0 0 0.15 0.15 {}
@@ -175,7 +176,17 @@ T {MD1, MD2 0.5u/4u diodes in MDET's well:} 610 -200 0 0 0.15 0.15 {}
 T {vc = pk + 2 V_gs, so dd tracks the envelope} 610 -180 0 0 0.15 0.15 {}
 T {and V_gd of MDET stays near -2.4 V at 1.2 V peak} 610 -160 0 0 0.15 0.15 {}
 T {ISO 23.1u x 16.78u: the nwell ring round MDET, MC, MD1, MD2 (nBuLay 0.4 inside)} 720 20 0 0 0.15 0.15 {}
-T {MS 0.8 uA from vbn: fall slew > 0.2 V/us with CH + C1,} 420 420 0 0 0.15 0.15 {}
+T {MS 0.95 uA from vbn: fall slew > 0.2 V/us with CH + C1 and their wiring,} 420 420 0 0 0.15 0.15 {}
 T {0.03 uA of it offsets the cascode bias} 420 440 0 0 0.15 0.15 {}
 T {CH0 + CH1 1.6 pF: the sag of pk against the slew;} 420 460 0 0 0.15 0.15 {}
 T {two plates, the kit's cmim stops at 30 um} 420 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MPK l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -300 0 0 {name=l30 lab=p1}
+C {lab_pin.sym} 320 -350 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 340 -300 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 320 -240 0 1 {name=l33 lab=ks}
+N 260 -300 280 -300 {}
+N 320 -350 320 -330 {}
+N 320 -300 340 -300 {}
+N 320 -270 320 -240 {}
+T {MPK 0.5/20: a tenth of MP1's 34 nA} 200 -220 0 0 0.15 0.15 {}
