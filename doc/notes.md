@@ -1279,3 +1279,32 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
   drawn trimdac and outbuf as well, so its hysteresis bench loads their extractions (10.22 mV at
   tt, `signoff sim signoff/comparator.toml hyst --corner tt`). The outbuf's delay row at tt:
   31.3 ns, met (no longer on the schematic).
+
+## the first clean-clone CI on five drawn leaves, and its two misses (2026-12-24)
+
+- **CI of d0df79b** (clean clone beside a copy of shared/, `HOME=$(mktemp -d) bash .ci/run`,
+  16:39-17:17 UTC): signoff/auburn_demod.toml FAIL, spec 16 of 18 rows: env_fall_slew 0.2028 /
+  0.1917 / 0.2156 V/us at tt / slow / fast (row at least 0.2; 0.226 / 0.212 / 0.243 on the
+  sheets), soa_peakdet 3.3002 / 2.7002 / 3.6004 V; the fault peakdet_sink_tenth then could catch
+  nothing. make check stopped there, so the other configurations did not run. Bench times (its
+  scripts/bench_times.py table): link 7 runs, 5347 s of CPU, longest 1033 s wall (57% of 30 min);
+  calib longest 427 s, 71% of its 10 min; trim 126 runs 4257 s; model 1543 s.
+- **Fall slew 10% low on the drawing.** Cause: pk carries 144 fF of wiring (rep 56 fF, vss 35 fF,
+  p1 15 fF, vdd 14 fF) beside CH's 1.6 pF, and env its own; the sink MS (0.8 uA, less the
+  stack's 0.03 uA) sets the slew. Fix: MS 0.8 -> 0.95 um wide, 0.95 uA (`signoff sim
+  signoff/auburn_demod.toml peakdet --corner tt,slow,fast`: 0.242 / 0.228 / 0.258 V/us; peakdet
+  current 1.10 / 1.09 / 1.12 uA; start-up 12.0 / 8.3 / 11.8 us; envelope gain at 0.4 V on
+  signoff/peakdet.toml 0.854 / 0.873 / 0.816, row min 0.75).
+- **CKS 0.2-0.4 mV past the supply** (ks below vss at the record's end). ks rests at vss through
+  RKS, and the carrier's ripple on rep and p1 (about 70 mV on rep) reaches it through MK's gate
+  capacitance (w 0.5, l 20 um) and the wiring: a ripple of a few tenths of a millivolt about 0 V,
+  so CKS (vdd to ks) passes vdd on every negative swing, at any drawing. Attempts: (1) ks's
+  tracks and spine beside vss, away from pk (ks-pk wiring 11.8 -> 1.7 fF): 3.6003 V; (2) RKS
+  returned to rep, so ks rests at MK's source: CKS 3.0 V, but the kick's charge (CKS times
+  vdd) then went into rep and the peak detector's start-up grew from 8.6-12 to 23-25 us; (3)
+  kept: MPK (pmos w 0.5, l 20, gate p1), a tenth of MP1's 34 nA into ks, so ks rests about 6 mV
+  above vss: soa_peakdet 3.3 / 2.7 / 3.6 V (the worst pair ISO, vdd to vss itself; CKS 3.594 V at
+  fast), start-up as before. Layout 18,315 um2.
+- **calib's time-out** raised from 10 to 20 min (a run took 427 s on the busy machine; the rule
+  of R27 is 60% of the time-out). bench_times.py now reads command benches' runs too (trim,
+  model, the FSM's).
