@@ -193,39 +193,37 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - MDET's gate-drain voltage past 3.6 V at 1.2 V peak (-3.79 V tt, -4.21 V fast)
      - high
      - MDET's drain on dd, the source of a cascode MC whose gate sits two diodes (MD1, MD2) above
-       pk, all in MDET's isolated p-well; MK's drain moved from vdd to p1
-     - project row soa_peakdet (benches/soa_peakdet.sp, scripts/soa.py with tests/test_soa.py),
-       on the sheet: 3.3 / 2.7 / 3.6 V at tt / slow / fast, MDET V_gd -2.37 / -2.30 / -2.38 V
-       (before: -3.79 / -3.11 / -4.21 V). On the drawn peakdet (its wiring capacitors left out,
-       g kept off ks): 3.3 / 2.7 / 3.6 V, MDET |V_gd| 2.33 / 2.28 / 2.33 V (``signoff sim
-       signoff/auburn_demod.toml soa_peakdet --corner tt,slow,fast``, 2026-12-24 15:00 UTC);
-       largest input peak within 3.6 V on the drawing 1.93 V (tt, worst of three; ``make
-       soa-sweep``)
+       pk, all in MDET's isolated p-well; MK's drain moved from vdd to p1; on the drawing g and ks
+       kept off high-impedance nets, and MPK holds ks about 6 mV above vss so CKS stays within vdd
+     - project row soa_peakdet (benches/soa_peakdet.sp, scripts/soa.py with tests/test_soa.py,
+       a known overstress among its cases), in the clean-clone CI of 2649b7e on the drawn
+       peakdet: 3.3 / 2.7 / 3.6 V at tt / slow / fast (the supply across the isolbox), MDET
+       |V_gd| 2.33 / 2.28 / 2.33 V (before: 3.79 / 3.11 / 4.21 V on the sheet); largest input peak
+       within 3.6 V 1.93 V (``make soa-sweep``, tt, worst of three)
    * - R22
      - ``make typ`` fails on a fresh clone (no comparator.mag)
      - high
      - typ, calib, corners, mismatch and crossings depend on ``layout``; ``make datasheet`` makes
        ``make model`` first when its records are missing
      - fresh clone of 7b6a1ad, ``HOME=$(mktemp -d) make typ``: exit 0 in 573 s, 0 chip errors
-       (design notes, integration of the drawn leaves)
+       (design notes, integration of the drawn leaves); the clean-clone CI of 2649b7e builds
+       every layout from an empty build folder
    * - R23
      - every transistor row printed as met on the schematic
      - medium
      - peakdet, lpf and outbuf drawn (layout/*.tcl), each with its configuration and layout key;
-       the macro is the next issue
-     - lpf.toml and outbuf.toml pass drc, lvs and their rows; peakdet.toml's lvs is refused by the
-       sign-off (pending peakdet:lvs, tool:); the whole auburn_demod sign-off on five extracted
-       leaves has not run yet (pending issue12_ci)
+       sg13g2_buf_1 taken from the kit's library layout; the macro is the next issue
+     - clean-clone CI of 2649b7e: auburn_demod SIGNOFF PASS with no row on the schematic;
+       lpf.toml, outbuf.toml, comparator.toml, trimdac.toml PASS; peakdet.toml OPEN on its lvs
+       alone (pending peakdet:lvs, tool:); the macro's assembly open (pending macro_assembly)
    * - R24
      - Magic extracts no isolbox
      - medium
      - build/extracted/peakdet_iso.spice: Magic's extraction plus the isolbox sized from the drawn
-       nBuLay (scripts/iso_netlist.py, tests/test_iso_netlist.py), peakdet's ``extracted``
-     - MDET's body on pk in that netlist; its gain 0.8570 / 0.8764 / 0.8193 against 0.8706 /
-       0.8882 / 0.8330 on the sheet (1.3-1.6% low), not within 1% (pending
-       review_r24_gain_extracted, with the extraction's TopMetal1-to-substrate charge on CC's
-       plate as the analysed cause); resistor-body nodes of capacitors alone held by 1e15 ohm, so
-       the operating point converges
+       well (scripts/iso_netlist.py, tests/test_iso_netlist.py), peakdet's ``extracted``
+     - MDET's body on pk in that netlist; its gain 0.854 / 0.873 / 0.816 against 0.869 / 0.887 /
+       0.831 on the sheet, 1.5-1.8% low, not within 1% (pending review_r24_gain_extracted, with
+       the extraction's TopMetal1-to-substrate charge on CC's plate as the analysed cause)
    * - R25, R26
      - frame-start acquisition and carrier loss
      - high (for the mode)
@@ -236,10 +234,12 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - medium
      - new benches are short (soa_peakdet, peakdet_gain, lpf_tau2, outbuf_delay); decks print
        their CPU time and ``make check`` prints each bench's CPU and wall time against its
-       time-out (scripts/bench_times.py)
-     - not yet read from a CI run (pending issue12_ci)
+       time-out (scripts/bench_times.py); the lpf's bars joined for the whole-macro runs
+     - README's run-time table from the clean-clone CI of 2649b7e (2523 s); every job under 60%
+       of its time-out except the link at slow, 1.2 V, 67% (pending r27_link_share)
    * - R28
      - model_depth_gap printed as 8.88e-16; stale figures
      - low
      - the model bench rounds the depths and the gap to its searches' resolution
-     - the docs are refreshed from the CI run that closes issue 12, which has not run yet
+     - model_depth_gap reads 0 in the CI of 2649b7e; README, datasheet and pending refreshed from
+       that run

@@ -25,80 +25,111 @@ and the trim DAC sinks at the pair's drains (the cascodes' sources), away from t
 Blocks (one xschem schematic each, sg13_hv MOS, rppd, rhigh and cap_cmim of the kit): `peakdet`,
 `lpf`, `comparator`, `trimdac`, `outbuf` in `xschem/`; the level above, `auburn_demod`, is
 hand-written SPICE in `spice/`; the calibration FSM `cal_fsm` is SystemVerilog in `rtl/`, run in
-ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output drivers. The
-core, comparator and trim DAC, is drawn by one Magic Tcl script each in `layout/` (the kit's
-devices from Magic's sg13g2 generators, in rows, joined by straight metal stripes); `make layout`
-draws and extracts both, and every transistor row runs on their extracted netlists (capacitance
-only). Drawings: doc/comparator_layout.png and doc/trimdac_layout.png (rendered by
-scripts/layout_png.py, `make layout-png`).
+ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output drivers. All five
+blocks are drawn, one Magic Tcl script each in `layout/` (the kit's devices from Magic's sg13g2
+generators, in rows, joined by straight metal stripes); `make layout` draws and extracts them,
+and every transistor row runs on their extracted netlists (capacitance only), with the kit's
+sg13g2_buf_1 extracted from its library layout. The wires between the blocks are still the
+top-level SPICE's estimates: the macro is not assembled yet (signoff/pending, macro_assembly).
+Drawings: doc/peakdet_layout.png, doc/lpf_layout.png, doc/comparator_layout.png,
+doc/trimdac_layout.png, doc/outbuf_layout.png (scripts/layout_png.py, `make layout-png`).
 
 ## Results
 
-Comparator and trim DAC from their extracted layouts (Magic, capacitance only); peakdet, lpf and
-outbuf as schematics; 10% depth. Every figure below comes from the whole `signoff run
-signoff/auburn_demod.toml` inside CI (`HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-97c7116 beside a copy of shared/, 8 cores, 2026-12-24 03:16 UTC), at the corners tt (3.3 V,
-27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C); its verdict was SIGNOFF PASS, as were
-those of signoff/comparator.toml and signoff/trimdac.toml. The rows and limits are the
-specification's, except env_fall_slew and shifters (the project's own). The datasheet
-(doc/datasheet.md) is written from the same run.
+Five blocks from their extracted layouts; 10% depth. Every figure below comes from the CI run
+`HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 2649b7e beside a copy of shared/
+(8 cores, nothing else running, 2026-12-24 17:24-18:06 UTC, exit 0, 2523 s), at the corners tt
+(3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C). Its verdicts: SIGNOFF PASS
+for signoff/auburn_demod.toml, comparator.toml, lpf.toml, outbuf.toml and trimdac.toml; SIGNOFF
+OPEN for peakdet.toml (its lvs, refused by the sign-off for the isolbox: pending, tool). No row
+was printed as met on the schematic. The rows and limits are the specification's, except
+env_fall_slew, soa_peakdet and shifters (the project's own). The datasheet (doc/datasheet.md) is
+written from the same run.
 
 | row (limit) | from | tt | slow | fast |
 |---|---|---|---|---|
 | chip_errors at 0.4 / 1.2 V peak (0) | link, transistors | 0 / 0 | 0 / 0 | 0 / 0 |
-| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 0.880 / 0.677 | 0.961 / 0.749 | 0.926 / 0.674 |
-| supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.11 / 9.28 | | |
-| chip_errors_0v25 (stretch, tt) | link | 0 (delay 1.176 us) | | |
+| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 0.903 / 0.722 | 0.900 / 0.749 | 0.964 / 0.739 |
+| supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.28 / 9.45 | | |
+| chip_errors_0v25 (stretch, tt) | link | 0 (delay 1.173 us) | | |
 | calibration_time at 0.4 / 1.2 V (< 40 us) | calib, with the FSM | 35.5 / 35.5 | 35.5 / 35.5 | 35.5 / 35.5 |
-| hysteresis, nominal seed (6-16 mV) | trim | 10.26 | 8.99 | 11.62 |
-| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.01 to 13.14 | 6.73 to 11.78 | 9.54 to 14.43 |
-| window_centre, 40 seeds a corner (+-3 mV) | trim | -1.38 to +0.52 | -1.06 to +0.32 | -1.24 to +0.41 |
-| offset_before_trim, 40 seeds a corner (reported) | trim | -2.36 to +2.71 | -2.30 to +2.76 | -2.30 to +2.66 |
-| env_fall_slew, 1.2 V peak (>= 0.2 V/us) | peakdet | 0.226 | 0.212 | 0.243 |
+| hysteresis, nominal seed (6-16 mV) | trim | 10.25 | 8.99 | 11.61 |
+| hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.01 to 13.14 | 6.72 to 11.78 | 9.54 to 14.42 |
+| window_centre, 40 seeds a corner (+-3 mV) | trim | -0.79 to +1.03 | -0.66 to +0.64 | -0.53 to +0.98 |
+| offset_before_trim, 40 seeds a corner (reported) | trim | -2.85 to +2.15 | -2.63 to +2.37 | -2.95 to +1.94 |
+| env_fall_slew, 1.2 V peak (>= 0.2 V/us) | peakdet | 0.242 | 0.228 | 0.258 |
+| soa_peakdet, 1.2 V peak (<= 3.6 V) | soa_peakdet | 3.3 | 2.7 | 3.6 |
 | shifters (0 failed checks) | shifters | 0 | 0, and 0 at vdd 3.6 V | 0 |
-| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0 (4.8% and 4.8%) | | |
-| model_ber_5pct (stretch, < 1e-4) | model | 0 in 30000 bits | | |
+| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0 (4.5% and 4.5%) | | |
+| model_ber_5pct (stretch, < 1e-4) | model | 0 | | |
 | logic_bench_failures (0) | fsm_bench, Icarus | 0 | | |
 | logic_reset_unknown (0) | fsm_reset, Icarus | 0 | | |
 | flow_violations (0) | fsm_flow, ORFS | 0 | | |
 | flow_setup_slack / flow_hold_slack (>= 0 ns) | fsm_flow, slow and fast, 5% derate | 9.705 / 0.131 | | |
 
-The model bench (scripts/model_bench.py) fits the real-number model (model/auburn_demod_model.sv)
-at the corner from its own block runs; in that run its delays at 3, 5 and 8 mV beyond the trip
-through the lpf lay within 2.62% of the transistors', s_fall was 0.233 V/us, and the transistors'
-minimum depth came from two waves of short link records from a calibrated start (4.8% decodes,
-4.55% does not). The drawn blocks alone: comparator PASS (DRC clean, LVS match, area 5551 um2,
-hysteresis row 8.96-11.59 mV); trimdac PASS (DRC clean, LVS match, area 11810 um2, worst DNL over
-20 seeds -0.44 LSB, the layout fault caught by LVS). All four planted faults are caught by the rows
-they name: no hysteresis fingers (hysteresis), the peak detector's sink at a tenth
-(env_fall_slew), the SAR's keep and clear swapped (logic_bench_failures), a DAC unit on the wrong
-node (trimdac's LVS).
+soa_peakdet's 3.6 V at fast is the supply itself, across the isolbox (vdd to vss); MDET's largest
+|V_gd| is 2.33 / 2.28 / 2.33 V at tt / slow / fast (on the sheet before design review R21's
+cascode: -3.79 / -3.11 / -4.21 V). The minimum decodable depth of the transistors came from two
+waves of short link records from a calibrated start (4.5% decodes, 4.25% does not), as did the
+model's (4.5%). All three planted faults of the configuration are caught by the rows they name:
+no hysteresis fingers (hysteresis), the peak detector's sink at a tenth (env_fall_slew), the SAR's
+keep and clear swapped (logic_bench_failures).
+
+The drawn blocks alone (same CI run, their own configurations, rows on the extracted netlist):
+
+| block | area (um2) | verdict | row (limit): tt / slow / fast |
+|---|---|---|---|
+| peakdet | 18315 | OPEN (lvs: tool) | env_gain at 0.4 V peak (>= 0.75): 0.854 / 0.873 / 0.816 |
+| lpf | 11604 | PASS | tau2 (14.5-21 us): 17.49 / 20.69 / 14.68 |
+| comparator | 5551 | PASS | hysteresis with drawn DAC and outbuf (6-16 mV): 10.22 / 8.95 / 11.59 |
+| trimdac | 11810 | PASS | DNL over 20 seeds at tt (>= -1 LSB): worst -0.44 |
+| outbuf | 237 | PASS | delay, worse edge (<= 0.1 us): 0.031 / 0.048 / 0.036; outbuf_soa (<= 3.6 V): 3.3 / 2.7 / 3.6 |
+
+The two layout faults are caught by lvs: a DAC unit on the wrong node (trimdac.toml) and one R2
+segment joined to the wrong node (lpf.toml). peakdet's extracted netlist is Magic's extraction
+with the isolbox sized from the drawn well (R24): MDET's body is on pk there, but its envelope
+gain is 1.5-1.8% below the sheet's, not within 1% (pending, review_r24_gain_extracted, with its
+analysis). Largest input peak at which no peak-detector device sees more than 3.6 V: 1.93 V
+(`make soa-sweep` on the CI's clone, 18:15 UTC: 1.93 / 2.46 / 1.95 V at tt / slow / fast).
 
 Outside CI (design notes and doc/design_review.rst, each with its command): the link under
-mismatch on the compact comparator, 8 seeds at slow and 8 at fast, 0 chip errors, worst edge
-0.989 us (the first drawing: 32 seeds, worst 1.174 us, and the window forced to the widest
-seeds' trips at ff, 125 C, 2.7 V with slow passives, 0 errors, 1.344 us); the
-kick bench on the compact comparator, 0.043-0.053 mV on env; the comparator's step delay at the
-eight crossings; the lpf's three attempts on the passive spread; `make model` (bit-error rate
-against depth at tt, slow, fast, doc/model_ber.png). Open, and listed in `signoff/pending` with
-figures and three recorded attempts each: the comparator's delay at 4 mV at three crossings
-(0.513-0.556 us against the plan's 0.5 us budget; 0.471-0.497 us at the locked corners), tau2
-and the mean's residual at two crossings (the passive spread of the specification's rppd and
-cmim), R3's first-high fraction (0.797 at slow against 0.85), and the CI time (49.7 min against
-the 30 min aim). The second circuit fault, on a patched copy through the model bench (outside CI,
-on the comparator of commit 4abdf69), moved s_fall from 0.233 to 0.024 V/us and the model's
-minimum depth from 5.7% to above 20%.
+mismatch, the kick bench, the comparator's step delay and the lpf at the eight crossings, the
+lpf's three attempts on the passive spread, and `make model` (bit-error rate against depth at tt,
+slow, fast, doc/model_ber.png) were last run before the three blocks were drawn. Open, and listed
+in `signoff/pending` with figures: those crossings' budgets, R3's first-high fraction (0.788 at
+slow, 1.2 V, against 0.85), R24's gain within 1%, the link's share of its time-out (below), the
+macro's assembly and the fast-acquire mode.
 
-### Run times (R7)
+### Run times (R27)
 
-The whole `.ci/run` of 97c7116 took 2980 s (49.7 min) with nothing else running, over the 30 min
-aim; the sign-off's spec stage took 2596 s and its faults 329 s. Inside it a link run on the
-extracted core took 647-1170 s, a trim sample about 55 s of CPU, a calib run 352-527 s, the model
-bench at tt 789 s (four ngspice at once) and the flow 367 s. On the CI's clean clone of 97c7116 afterwards, `make model JOBS=4` took 25.8 min (a four-job
-link run under mismatch shared the machine) and `make datasheet` 4.9 min from the CI's run folder.
-A second clean-clone CI, of f182e5c (documents only changed), failed: its tt 1.2 V link ran past
-the link bench's 20 min time-out on the busy cores. The time-out is now 30 min; no whole CI run
-has confirmed that yet.
+The whole `.ci/run` of 2649b7e took 2523 s (42 min) on 8 cores with nothing else running, over
+the specification's 30 min aim (pending, ci_time). Each bench's runs in that CI, from the table
+that `make check` prints after each configuration (scripts/bench_times.py; CPU as the benches
+print it, wall from a run's command file to its last file):
+
+| configuration | bench | runs | CPU s, sum | CPU s, longest | wall s, longest | time-out | share |
+|---|---|---|---|---|---|---|---|
+| auburn_demod | link | 7 | 6194 | 1196 | 1201 (slow, 1.2 V) | 30 min | 67% |
+| auburn_demod | trim | 126 | 5162 | 141 | 142 (tt) | 10 min | 24% |
+| auburn_demod | calib | 6 | 1798 | 364 | 446 (slow, 1.2 V) | 20 min | 37% |
+| auburn_demod | model | 1 | 1456 | 1456 | 613 (tt, four ngspice) | 30 min | 34% |
+| auburn_demod | peakdet | 6 | 195 | 36 | 62 (slow) | 30 min | 3% |
+| auburn_demod | shifters | 4 | 12 | 4 | 8 | 30 min | 0% |
+| auburn_demod | soa_peakdet | 3 | 8 | 3 | 7 | 30 min | 0% |
+| auburn_demod | fsm_flow | 1 | not printed | - | 246 | 10 min | 41% |
+| auburn_demod | fsm_bench, fsm_reset | 3 | not printed | - | 2 | 2 min | 2% |
+| comparator | hyst | 3 | 27 | 11 | 11 | 30 min | 1% |
+| lpf | tau2 | 3 | 29 | 10 | 10 | 30 min | 1% |
+| outbuf | delay | 3 | 4 | 2 | 2 | 30 min | 0% |
+| peakdet | gain | 3 | 13 | 5 | 5 | 30 min | 0% |
+| trimdac | dnl | 20 | 43 | 3 | 4 | 30 min | 0% |
+
+The link at slow, 1.2 V ran 67% of its time-out, over R27's 60% (pending). Drawn as extracted,
+the lpf's 112 rppd bars (each an r3_cmc instance) and their floating bodies held by 1e15 ohm had
+taken a link run to 1533 s of CPU at tt, 0.4 V; the whole-macro configurations now take the lpf's
+extraction with its bars joined into the sheet's ten-bar segments and the bodies held by 1e12 ohm
+(tau2 within 0.3% of the full extraction; design notes). The calib bench's time-out went from 10
+to 20 min after a run took 71% of the 10.
 
 ## Use
 
@@ -109,32 +140,37 @@ Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40` (trim over
 the link at 0.4 V under 16 seeds at slow and at fast), `make diag-window` (the link with the
 window forced to the widest seed's trips, on a patched copy of the comparator's netlist),
 `make crossings` (each block's bench at the eight process, supply, temperature and passive
-crossings), `make layout`, `make layout-png`, `make test`, `make model` (the model bench's
-parameters at tt, slow and fast, then bit-error records on the model); these run outside CI.
-`make fsm-bench`, `make fsm-reset` and `make fsm-flow` run the FSM's bench, reset test and flow
-(also CI benches). `make datasheet` writes doc/datasheet.md and its plots from the whole
-sign-off run in build/signoff/auburn_demod (`make signoff-run`, about 25 min on 8 cores, is
-made first when that run is missing).
+crossings), `make soa-sweep` (the largest carrier peak within 3.6 V), `make layout`, `make
+layout-png`, `make test`, `make model` (the model bench's parameters at tt, slow and fast, then
+bit-error records on the model); these run outside CI. `make fsm-bench`, `make fsm-reset` and
+`make fsm-flow` run the FSM's bench, reset test and flow (also CI benches). `make datasheet`
+writes doc/datasheet.md and its plots from the whole sign-off run in build/signoff/auburn_demod
+(`make signoff-run` is made first when that run is missing, and `make model` when its records
+are).
 
 ## Sign-off
 
 The project needs `signoff` (the project's sign-off tool, on PATH with ngspice 45, xschem, Icarus,
 Magic, netgen, KLayout, Yosys, OpenROAD with the ORFS flow in `FLOW_HOME`, and the IHP SG13G2 kit
-under `PDK_ROOT`). `make check` runs `signoff run signoff/auburn_demod.toml`;
-then `signoff/comparator.toml` and `signoff/trimdac.toml` (the drawn blocks alone: DRC, LVS and
-one row each); each last line is a verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`, each with its reason. `.ci/run` installs what
-the checks use and runs `make check`.
+under `PDK_ROOT`). `make check` runs `signoff run` on signoff/auburn_demod.toml, then on each
+drawn block's own configuration (comparator, lpf, outbuf, peakdet, trimdac: DRC, LVS and their
+rows); each last line is a verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, each with its reason. `.ci/run` installs
+what the checks use and runs `make check`.
 
 ## Layout of the repository
 
 - `xschem/` leaf cells; `spice/` the level above and the FSM's d_cosim bridge; `rtl/` the FSM;
-  `layout/` the core's Magic scripts; `corners/` configurations run outside CI (mismatch, crossings)
+  `layout/` the five blocks' Magic scripts; `corners/` configurations run outside CI (mismatch,
+  crossings, the forced window)
 - `benches/` ngspice decks and the FSM's SystemVerilog bench and reset test; `model/trim_loop.sv`
   the comparator and trim DAC as the FSM sees them; `flow/` the FSM's ORFS configuration
-- `scripts/` the link scorer, the trim bench, the ramp reader and the FSM's flow script
-- `tests/` pytest cases of the scripts; `tests/faults/` planted faults (patches)
-- `signoff/` the sign-off configuration, the locked limits (an unchanged copy) and the pending list
+- `scripts/` the link scorer, the trim and model benches, the ramp reader, the SOA reader, the
+  extracted-netlist builders (isolbox, joined bars), the bench-time table and the FSM's flow
+  script
+- `tests/` pytest cases of the scripts; `tests/cases/` their inputs; `tests/faults/` planted
+  faults (patches)
+- `signoff/` the sign-off configurations, the locked limits (an unchanged copy) and the pending list
 - `doc/datasheet.md` the datasheet; `doc/reference.md` the reference manual; `doc/notes.md` design
-  failures met, with cause and fix; `doc/design_review.rst` the design review table (R1-R20 and
+  failures met, with cause and fix; `doc/design_review.rst` the design review table (R1-R28 and
   the second review's cases)

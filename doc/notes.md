@@ -1308,3 +1308,31 @@ Bench `model` (scripts/model_bench.py) at tt on the extracted core, 2 ngspice ru
 - **calib's time-out** raised from 10 to 20 min (a run took 427 s on the busy machine; the rule
   of R27 is 60% of the time-out). bench_times.py now reads command benches' runs too (trim,
   model, the FSM's).
+
+## closing issue 12 (every block drawn), 2026-12-24
+
+The run that closes it: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of 2649b7e beside a
+copy of shared/, 8 cores, nothing else running, 17:24-18:06 UTC: exit 0, CI wall time 2523 s.
+Verdicts: auburn_demod SIGNOFF PASS (18 of 18 rows, 3 of 3 faults, no row on the schematic),
+comparator, lpf, outbuf, trimdac PASS, peakdet OPEN (lvs: tool, pending peakdet:lvs).
+
+- Rows, worst at tt / slow / fast: chip errors 0 / 0 / 0 (0.4 and 1.2 V; 0 at 0.25 V, tt); delay
+  0.903 / 0.900 / 0.964 us; supply current 9.45 uA (tt, 1.2 V); calibration 35.50 us at every
+  corner; hysteresis 10.25 / 8.99 / 11.61 mV, under 40 seeds 8.01 / 6.72 / 9.54 mV at least and
+  13.14 / 11.78 / 14.42 at most; window centre within -0.79..+1.03 / -0.66..+0.64 /
+  -0.53..+0.98 mV; env_fall_slew 0.242 / 0.228 / 0.258 V/us; soa_peakdet 3.3 / 2.7 / 3.6 V;
+  shifters 0 failed; model_depth_gap 0 pp (4.5% both); FSM rows 0, setup 9.705 ns, hold
+  0.131 ns. Blocks alone: env_gain 0.854 / 0.873 / 0.816; tau2 17.49 / 20.69 / 14.68 us;
+  comparator hysteresis 10.22 / 8.95 / 11.59 mV; DAC DNL worst -0.44 LSB; outbuf delay 31 /
+  48 / 36 ns, outbuf_soa 3.3 / 2.7 / 3.6 V.
+- Areas (each block's own sign-off): peakdet 18,315 um2, lpf 11,604 um2, outbuf 237 um2
+  (comparator 5,551, trimdac 11,810).
+- Largest input peak within 3.6 V: 1.93 V (`make soa-sweep` on the CI's clone, 18:15 UTC:
+  1.93 / 2.46 / 1.95 V at tt / slow / fast, MDET's V_gd first).
+- MDET's V_gd at 1.2 V peak: -3.79 / -3.11 / -4.21 V before R21's cascode (sheet), -2.33 /
+  -2.28 / -2.33 V on the drawing in this run.
+- Per-bench CPU: the README's table (link 6194 s in 7 runs, trim 5162 s in 126, calib 1798 s,
+  model 1456 s; every job under 60% of its time-out except the link at slow, 1.2 V, 67%:
+  pending r27_link_share).
+- Not run on this tree: `make mismatch`, `make crossings`, `make diag-window`, the kick bench;
+  the datasheet's BER curve comes from `make model` on the CI's clone after the run.
