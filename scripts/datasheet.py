@@ -277,7 +277,7 @@ def bench_cells(run, bench):
     for path in found:
         with open(path) as f:
             for line in f:
-                m = re.match(r"\* (\w+)(, extracted by Magic)?\s*$", line)
+                m = re.match(r"\* (\w+)(, extracted by (?:Magic|the project))?\s*$", line)
                 if m and not m.group(1).startswith("sg13g2_"):
                     (extracted if m.group(2) else schematic).add(m.group(1))
     return extracted, schematic - extracted

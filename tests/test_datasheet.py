@@ -149,6 +149,8 @@ def make_run(tmp_path):
     write_lines(run / "spec" / "link" / "slow_depth_0.1_vpk_0.4" / "cells.spice",
                 ["* The cells of bench link", "* comparator, extracted by Magic", ".subckt comparator a b",
                  ".ends", "* sg13g2_buf_1", "* peakdet", "* trimdac, extracted by Magic", "* lpf"])
+    write_lines(run / "spec" / "link" / "slow_depth_0.1_vpk_1.2" / "cells.spice",
+                ["* The cells of bench link", "* lpf, extracted by the project", "* lpf"])
     figs = tmp_path / "doc"
     os.makedirs(figs)
     for cell in ds.DRAWN:
@@ -171,7 +173,8 @@ def test_sheet_from_a_run(tmp_path):
     assert "commit 0123abc" in text and "SIGNOFF OPEN" in text
     assert "| delay | 0.73 | 0.88 | 1.09 | us | at most 1.5 | 6 at tt, slow, fast |" in text
     assert "| env_fall_slew | 0.212 | 0.226 | 0.243 | V/us | at least 0.2 |" in text
-    assert "| extracted comparator, trimdac; schematic lpf, peakdet | met |" in text
+    # lpf extracted in one run (a project's netlist), peakdet in none
+    assert "| extracted comparator, lpf, trimdac; schematic peakdet | met |" in text
     assert "(2 at tt, 2 at slow)" in text
     assert "model_depth_gap: model against transistors" in text      # a row with no value
     for png in ("datasheet_link.png", "datasheet_ber.png", "datasheet_mismatch.png"):

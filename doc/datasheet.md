@@ -1,12 +1,12 @@
 # auburn-demod datasheet
 
-The rows and curves below come from one sign-off run, `signoff run signoff/auburn_demod.toml`, commit 97c7116, 2026-12-24 03:16 UTC, except where a curve names another; its verdict was `SIGNOFF PASS auburn_demod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The sheet was written from that run's `build/signoff/auburn_demod/spec/values.csv` and `table.md` by `make datasheet` (scripts/datasheet.py).
+The rows and curves below come from one sign-off run, `signoff run signoff/auburn_demod.toml`, commit 2649b7e, 2026-12-24 17:24 UTC, except where a curve names another; its verdict was `SIGNOFF PASS auburn_demod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The sheet was written from that run's `build/signoff/auburn_demod/spec/values.csv` and `table.md` by `make datasheet` (scripts/datasheet.py).
 
 ## Description
 
 auburn-demod is a self-calibrating ASK demodulator macro for a passive RFID sensor transponder on IHP SG13G2. It turns the coil's 10 MHz carrier into Manchester chips (100 kbit/s, 5 us chips) at the 1.2 V logic level, error-free at 10% modulation depth over a 2.7 to 3.6 V rectified supply and -40 to 125 C. An NMOS peak detector gives the envelope; two RC low-pass sections give env, and a second, slower one (tau2 near 17.5 us) gives its mean, which is the decision threshold, so no supply-derived reference is needed. A comparator with cross-coupled loads (mirror ratio A = 8/7) decides with hysteresis. At start-up the calibration FSM ties the mean to the envelope, switches part of the cross fingers off (A = 6/7) and searches the 6-bit trim DAC for the comparator's trip by successive approximation; it then releases the mean and restores the hysteresis. An output buffer shifts the decision to vddl.
 
-The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd and rhigh resistors and cap_cmim capacitors. The comparator and the trim DAC are drawn; the other three blocks are schematics with estimated wire loads.
+The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd and rhigh resistors and cap_cmim capacitors. Each is drawn by its own Magic script, and every transistor row runs on their extracted netlists (capacitance only); the wires between the blocks are still estimates in the top-level SPICE (the macro is not assembled yet).
 
 ## Operation
 
@@ -60,32 +60,37 @@ The rows are judged at three corners:
 | slow | ss | 2.7 | -40 | wcs, wcs | 1.08 |
 | fast | ff | 3.6 | 125 | bcs, bcs | 1.32 |
 
+## Input limit
+
+Largest carrier peak at rf_in at which no device of the peak detector sees more than 3.6 V across any two terminals: 1.93 V (at tt; 1.93 V at tt, 2.46 V at slow, 1.95 V at fast). From `make soa-sweep` (build/soa-sweep.log, written 2026-12-24 18:08 UTC): the soa_peakdet bench with the peak rising 0.1 V/us from 1.2 V.
+
 ## Electrical characteristics
 
-Minimum and maximum are taken over every corner, carrier peak and mismatch seed that the row names; typical is the median of the row's values at tt (blank where the run has none). Source says what was simulated: the extracted core is the comparator and trim DAC from their drawn layouts (capacitance only), with the other blocks as schematics.
+Minimum and maximum are taken over every corner, carrier peak and mismatch seed that the row names; typical is the median of the row's values at tt (blank where the run has none). Source says what was simulated: extracted blocks from their drawn layouts (capacitance only), schematic blocks as drawn on their sheets.
 
 | row | min | typ | max | unit | limit | values | source | status |
 |---|---|---|---|---|---|---|---|---|
-| chip_errors_typ | 0 | 0 | 0 |  | at most 0 | 2 at tt | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| chip_errors | 0 | 0 | 0 |  | at most 0 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| window_centre | -1.379 | -0.3954 | 0.5168 | mV | at least -3, at most 3 | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
-| offset_before_trim | -2.357 | -0.06266 | 2.757 | mV | no limit | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | measured (stretch) |
-| hysteresis | 8.992 | 10.26 | 11.62 | mV | at least 6, at most 16 | 3 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
-| calibration_time | 35.5 | 35.5 | 35.5 | us | at most 40 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| delay | 0.6736 | 0.7784 | 0.9607 | us | at most 1.5 | 6 at tt, slow, fast | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| supply_current | 9.114 | 9.195 | 9.275 | uA | at most 16 | 2 at tt | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met |
-| model_depth_gap | 8.882e-16 | 8.882e-16 | 8.882e-16 | pp | at most 1 | 1 at tt | model (real-number SV) against transistors | met |
+| chip_errors_typ | 0 | 0 | 0 |  | at most 0 | 2 at tt | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| chip_errors | 0 | 0 | 0 |  | at most 0 | 6 at tt, slow, fast | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| window_centre | -0.7863 | 0.1542 | 1.027 | mV | at least -3, at most 3 | 120 at tt, slow, fast | extracted comparator, outbuf, trimdac | met |
+| offset_before_trim | -2.954 | -0.568 | 2.369 | mV | no limit | 120 at tt, slow, fast | extracted comparator, outbuf, trimdac | measured (stretch) |
+| hysteresis | 8.988 | 10.25 | 11.61 | mV | at least 6, at most 16 | 3 at tt, slow, fast | extracted comparator, outbuf, trimdac | met |
+| calibration_time | 35.5 | 35.5 | 35.5 | us | at most 40 | 6 at tt, slow, fast | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| delay | 0.7222 | 0.8124 | 0.9642 | us | at most 1.5 | 6 at tt, slow, fast | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| supply_current | 9.28 | 9.366 | 9.452 | uA | at most 16 | 2 at tt | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| model_depth_gap | 0 | 0 | 0 | pp | at most 1 | 1 at tt | model (real-number SV) against transistors | met |
 | logic_bench_failures | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | logic_reset_unknown | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | flow_violations | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | flow_setup_slack | 9.705 | 9.705 | 9.705 | ns | at least 0 | 1 at tt | logic (RTL, flow) | met |
 | flow_hold_slack | 0.1307 | 0.1307 | 0.1307 | ns | at least 0 | 1 at tt | logic (RTL, flow) | met |
-| chip_errors_0v25 | 0 | 0 | 0 |  | at most 0 | 1 at tt | extracted comparator, trimdac; schematic lpf, outbuf, peakdet | met (stretch) |
+| chip_errors_0v25 | 0 | 0 | 0 |  | at most 0 | 1 at tt | extracted comparator, lpf, outbuf, peakdet, trimdac | met (stretch) |
 | model_ber_5pct | 0 | 0 | 0 |  | at most 0.0001 | 1 at tt | model (real-number SV) against transistors | met (stretch) |
-| shifters | 0 | 0 | 0 |  | at most 0 | 3 at tt, slow, fast | extracted comparator; schematic lpf, outbuf | met |
-| shifters_hv_low | 0 |  | 0 |  | at most 0 | 1 at slow | extracted comparator; schematic lpf, outbuf | met |
-| hysteresis_mismatch | 6.726 | 10.18 | 14.43 | mV | at least 6, at most 16 | 120 at tt, slow, fast | extracted comparator, trimdac; schematic outbuf | met |
-| env_fall_slew | 0.2123 | 0.2261 | 0.2426 | V/us | at least 0.2 | 3 at tt, slow, fast | schematic lpf, peakdet | met |
+| shifters | 0 | 0 | 0 |  | at most 0 | 3 at tt, slow, fast | extracted comparator, lpf, outbuf | met |
+| shifters_hv_low | 0 |  | 0 |  | at most 0 | 1 at slow | extracted comparator, lpf, outbuf | met |
+| hysteresis_mismatch | 6.721 | 10.18 | 14.42 | mV | at least 6, at most 16 | 120 at tt, slow, fast | extracted comparator, outbuf, trimdac | met |
+| env_fall_slew | 0.2276 | 0.242 | 0.2578 | V/us | at least 0.2 | 3 at tt, slow, fast | extracted lpf, peakdet | met |
+| soa_peakdet | 2.7 | 3.3 | 3.6 | V | at most 3.6 | 3 at tt, slow, fast | extracted lpf, peakdet | met |
 
 What each row measures:
 
@@ -109,6 +114,7 @@ What each row measures:
 - shifters_hv_low: level shifters switched both ways at ss, -40 C, vdd 3.6 V, vddl 1.08 V: failed checks.
 - hysteresis_mismatch: second review, case 1: hysteresis window width after trim on every one of 40 mismatch seeds at each corner.
 - env_fall_slew: design review R19: envelope fall slew at 1.2 V peak after the carrier steps down (CH and C1 discharged by the peak detector's sink), every corner.
+- soa_peakdet: design review R21: largest voltage across any two terminals of any peak-detector device at a steady 1.2 V peak carrier, every corner (MDET's V_gs, V_gd, V_ds printed beside it).
 
 ## Curves
 
@@ -116,21 +122,39 @@ What each row measures:
 
 ![link at slow, 0.4 V peak](datasheet_link.png)
 
-The whole demodulator at the slow corner with a 0.4 V carrier peak and 10% depth: power-up, calibration with the FSM, the unmodulated idle, four preamble bits and the 16 scored bits (shaded). Run `signoff run signoff/auburn_demod.toml`, commit 97c7116, 2026-12-24 03:16 UTC; file `spec/link/slow_depth_0.1_vpk_0.4/link.dat`.
+The whole demodulator at the slow corner with a 0.4 V carrier peak and 10% depth: power-up, calibration with the FSM, the unmodulated idle, four preamble bits and the 16 scored bits (shaded). Run `signoff run signoff/auburn_demod.toml`, commit 2649b7e, 2026-12-24 17:24 UTC; file `spec/link/slow_depth_0.1_vpk_0.4/link.dat`.
 
 ### Bit-error rate against depth (model)
 
 ![bit-error rate against depth](datasheet_ber.png)
 
-The real-number model's bit-error rate against modulation depth, from `make model` (build/model/ber.csv, 70 records, written 2026-12-24 04:34 UTC). Points with no error are drawn at one over the bits run.
+The real-number model's bit-error rate against modulation depth, from `make model` (build/model/ber.csv, 68 records, written 2026-12-24 18:24 UTC). Points with no error are drawn at one over the bits run.
 
 ### Hysteresis and centre over mismatch
 
 ![hysteresis and centre over seeds](datasheet_mismatch.png)
 
-The window's width and centre after trim on each mismatch seed (40 at tt, 40 at slow, 40 at fast). Run `signoff run signoff/auburn_demod.toml`, commit 97c7116, 2026-12-24 03:16 UTC.
+The window's width and centre after trim on each mismatch seed (40 at tt, 40 at slow, 40 at fast). Run `signoff run signoff/auburn_demod.toml`, commit 2649b7e, 2026-12-24 17:24 UTC.
 
 ## Layout
+
+| block | area (um2) | its own sign-off |
+|---|---|---|
+| peakdet | 18315 | OPEN |
+| lpf | 11604 | PASS |
+| comparator | 5551 | PASS |
+| trimdac | 11810 | PASS |
+| outbuf | 237 | PASS |
+
+Areas from each block's `signoff run signoff/BLOCK.toml` (build/signoff/BLOCK/report.json).
+
+![peakdet layout](peakdet_layout.png)
+
+The peakdet as drawn by layout/peakdet.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in 2649b7e on 2026-12-24.
+
+![lpf layout](lpf_layout.png)
+
+The lpf as drawn by layout/lpf.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in 34a3138 on 2026-12-24.
 
 ![comparator layout](comparator_layout.png)
 
@@ -139,3 +163,7 @@ The comparator as drawn by layout/comparator.tcl, rendered by `make layout-png` 
 ![trimdac layout](trimdac_layout.png)
 
 The trimdac as drawn by layout/trimdac.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in 4eb9dd9 on 2026-12-23.
+
+![outbuf layout](outbuf_layout.png)
+
+The outbuf as drawn by layout/outbuf.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in 37cb971 on 2026-12-24.

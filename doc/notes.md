@@ -1336,3 +1336,9 @@ comparator, lpf, outbuf, trimdac PASS, peakdet OPEN (lvs: tool, pending peakdet:
   pending r27_link_share).
 - Not run on this tree: `make mismatch`, `make crossings`, `make diag-window`, the kick bench;
   the datasheet's BER curve comes from `make model` on the CI's clone after the run.
+- **Datasheet.** `make model JOBS=4` on the CI's clone of 2649b7e (18:08-18:28 UTC, exit 0;
+  build/model/ber.csv, 68 records), then scripts/datasheet.py on that clone's run folder. Its first
+  sheet listed peakdet and lpf as schematics in the source column: the sign-off heads a project's
+  own extracted netlist "extracted by the project", which the script did not read. Fixed (pytest
+  case), and the sheet written again with the fixed script; doc/datasheet.md and its PNGs are
+  that sheet.
