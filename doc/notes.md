@@ -1345,5 +1345,5 @@ comparator, lpf, outbuf, trimdac PASS, peakdet OPEN (lvs: tool, pending peakdet:
 - **Last run of the session:** `.ci/run` on a clean clone of 92d58e2 (documents, the datasheet
   script's reading fix and the pending list changed since 2649b7e), 18:56-19:35 UTC: exit 0,
   CI wall time 2301 s; auburn_demod, comparator, lpf, outbuf, trimdac SIGNOFF PASS, peakdet OPEN
-  (lvs: tool); no job over 60% of its time-out (link longest 1034 s, 57%). The README's figures
+  (lvs: tool); no job over 60% of its time-out (link longest 1008 s, 56%). The README's figures
   stay those of the 2649b7e run.
