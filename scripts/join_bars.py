@@ -118,7 +118,7 @@ def chains(elems, keep):
         if e[2] not in RES or id(e) in seen or len(links.get(id(e), [])) > 1:
             continue
         # walk from a chain's end bar (one inner node at most)
-        run, node_in = [], None
+        run = []
         start = e[1][0] if not any(n == e[1][0] for n, _ in links.get(id(e), [])) else e[1][1]
         bar, node = e, start
         while bar is not None and id(bar) not in seen:
