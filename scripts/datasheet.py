@@ -449,6 +449,81 @@ def read_areas(folder, cells):
     return areas
 
 
+def read_lef(path):
+    """(width, height, pins) of the macro's LEF abstract; a pin is (name, direction, layer, x, y,
+    edge) with the centre of its first shape in um from the macro's lower left corner. None when
+    the file is absent; a LEF without SIZE, or a pin without a shape, is a SheetError."""
+    if not os.path.isfile(path):
+        return None
+    size, pins, pin, origin = None, [], None, (0.0, 0.0)
+    for n, raw in enumerate(open(path), start=1):
+        t = raw.replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "ORIGIN" and pin is None:
+            origin = (fnum(t[1], f"{path}:{n}"), fnum(t[2], f"{path}:{n}"))
+        elif t[0] == "SIZE" and pin is None:
+            if len(t) < 4 or t[2] != "BY":
+                raise SheetError(f"{path}:{n}: garbled SIZE")
+            size = (fnum(t[1], f"{path}:{n}"), fnum(t[3], f"{path}:{n}"))
+        elif t[0] == "PIN" and len(t) > 1:
+            pin = {"name": t[1], "dir": "", "layer": None, "rect": None}
+        elif pin is not None and t[0] == "DIRECTION":
+            pin["dir"] = t[1].lower()
+        elif pin is not None and t[0] == "LAYER" and pin["rect"] is None:
+            pin["layer"] = t[1]
+        elif pin is not None and t[0] == "RECT" and pin["rect"] is None:
+            if len(t) < 5:
+                raise SheetError(f"{path}:{n}: garbled RECT")
+            pin["rect"] = [fnum(v, f"{path}:{n}") for v in t[1:5]]
+        elif pin is not None and t[0] == "END" and len(t) > 1 and t[1] == pin["name"]:
+            if pin["rect"] is None or pin["layer"] is None:
+                raise SheetError(f"{path}: pin {pin['name']} has no shape")
+            pins.append(pin)
+            pin = None
+    if size is None:
+        raise SheetError(f"{path}: no SIZE")
+    if not pins:
+        raise SheetError(f"{path}: no PIN")
+    w, h = size
+    out = []
+    for p in pins:
+        x1, y1, x2, y2 = p["rect"]
+        x, y = (x1 + x2) / 2 + origin[0], (y1 + y2) / 2 + origin[1]
+        edge = min((x, "west"), (w - x, "east"), (y, "south"), (h - y, "north"))[1]
+        out.append((p["name"], p["dir"], p["layer"], x, y, edge))
+    return w, h, out
+
+
+def read_macro_run(folder, cell="auburn_demod", row="macro_delay", bench="macro_step"):
+    """The macro's own sign-off run: stamp, verdict, area, the row's value and the bench's kick
+    figure at each corner. None when the run's folder is absent."""
+    if not os.path.isdir(folder):
+        return None
+    stamp = read_stamp(os.path.join(folder, "run.txt"))
+    path = os.path.join(folder, "report.json")
+    try:
+        report = json.load(open(path))
+        area = float(report["figures"][f"{cell}.area_um2"])
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise SheetError(f"{path}: no figure {cell}.area_um2 ({e})")
+    delay = {v["corner"]: v["value"] for v in read_values(os.path.join(folder, "spec", "values.csv"))
+             if v["row"] == row}
+    if not delay:
+        raise SheetError(f"{folder}: no value of {row}")
+    kick = {}
+    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log"))):
+        corner = os.path.basename(os.path.dirname(log)).split("_")[0]
+        found = re.findall(r"^kick_mv\s*=\s*(\S+)", open(log).read(), re.M)
+        if len(found) != 1:
+            raise SheetError(f"{log}: {len(found)} kick_mv lines")
+        kick[corner] = fnum(found[0], log)
+    if set(kick) != set(delay):
+        raise SheetError(f"{folder}: kick_mv at {sorted(kick)}, {row} at {sorted(delay)}")
+    return {"stamp": stamp, "verdict": report.get("verdict", ""), "area": area, "delay": delay,
+            "kick": kick}
+
+
 def git_last(path):
     """Commit and date of the last commit that changed a file, or None."""
     try:
@@ -470,6 +545,8 @@ def write_sheet(args):
     ber = read_ber(args.ber)
     soa = read_soa_sweep(args.soa)
     areas = read_areas(args.blocks, DRAWN)
+    lef = read_lef(args.lef)
+    macro = read_macro_run(args.macro_run)
     summary = summarise(values)
     by_name = {s["name"]: s for s in specs}
     unknown = sorted(set(summary) - set(by_name))
@@ -515,9 +592,11 @@ def write_sheet(args):
              "buffer shifts the decision to vddl.\n")
     w.append("The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd "
              "and rhigh resistors and cap_cmim capacitors. Each is drawn by its own Magic script, "
-             "and every transistor row runs on their extracted netlists (capacitance only); the "
-             "wires between the blocks are still estimates in the top-level SPICE (the macro "
-             "is not assembled yet).\n")
+             "and every transistor row runs on their extracted netlists (capacitance only). The "
+             "macro places the five and joins them (layout/auburn_demod.tcl); the whole-macro "
+             "benches add the wiring between the blocks as capacitors read from the macro's "
+             "extraction (spice/auburn_demod_wires.spice), and the macro's own row runs on its "
+             "whole extracted netlist.\n")
 
     w.append("## Operation\n")
     w.append("After power-up, with rst_n released and the carrier unmodulated, en starts the "
@@ -646,7 +725,33 @@ def write_sheet(args):
     else:
         w.append(f"No block's own sign-off report was in {args.blocks} when the sheet was made, "
                  "so no area is given.\n")
-    for cell in DRAWN:
+    w.append("### The macro\n")
+    if macro is None:
+        w.append(f"No run of the macro's own sign-off ({args.macro_run}) was there when the sheet "
+                 "was made, so its area and row are not given.\n")
+    else:
+        corners_m = sorted(macro["delay"], key=corner_key)
+        w.append(f"From {run_label(macro['stamp'])}, `{macro['verdict']}`: area "
+                 f"{macro['area']:.0f} um2 (the sign-off's auburn_demod.area_um2).\n")
+        w.append("| corner | delay, 10% step at 0.4 V peak, worse edge (us) | env - mean step "
+                 "when out and dout switch (mV) |\n|---|---|---|")
+        w += [f"| {c} | {macro['delay'][c]:.3f} | {macro['kick'][c]:.2f} |" for c in corners_m]
+        w.append("\nRow macro_delay (at most 1.5 us, the specification's delay limit) on the whole "
+                 "extracted macro, bench macro_step (calibrated start: trim code 100000, hyst_en "
+                 "on); the step of env - mean is read against a replica macro that does not "
+                 "flip, as the comparator's kick bench reads it.\n")
+    if lef is None:
+        w.append(f"No LEF abstract ({args.lef}) was there when the sheet was made, so no port "
+                 "positions are given.\n")
+    else:
+        lw, lh, pins = lef
+        w.append(f"Port positions from the LEF abstract ({args.lef}, written by `make layout` with "
+                 f"Magic's lef write): the macro is {lw:.2f} x {lh:.2f} um, origin at its lower left "
+                 "corner; each port's centre is that of its first shape.\n")
+        w.append("| port | direction | layer | x (um) | y (um) | edge |\n|---|---|---|---|---|---|")
+        w += [f"| {n} | {d} | {ly} | {x:.2f} | {y:.2f} | {e} |" for n, d, ly, x, y, e in pins]
+        w.append("")
+    for cell in ["auburn_demod"] + DRAWN:
         png = os.path.join(args.layouts, f"{cell}_layout.png")
         if not os.path.isfile(png):
             raise SheetError(f"layout picture missing: {png} (make layout-png)")
@@ -655,7 +760,8 @@ def write_sheet(args):
                 f"committed in {last[0]} on {last[1]}" if last else
                 "rendered by `make layout-png` (scripts/layout_png.py); not committed yet")
         w.append(f"![{cell} layout]({rel(png)})\n")
-        w.append(f"The {cell} as drawn by layout/{cell}.tcl, {made}.\n")
+        what = "The macro" if cell == "auburn_demod" else f"The {cell}"
+        w.append(f"{what} as drawn by layout/{cell}.tcl, {made}.\n")
 
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     with open(args.out, "w") as f:
@@ -673,6 +779,9 @@ def main(argv=None):
     p.add_argument("--layouts", default="doc", help="where the layout PNGs are")
     p.add_argument("--soa", default="build/soa-sweep.log", help="make soa-sweep's log")
     p.add_argument("--blocks", default="build/signoff", help="where each block's sign-off run is")
+    p.add_argument("--lef", default="build/lef/auburn_demod.lef", help="the macro's LEF abstract")
+    p.add_argument("--macro-run", default="build/signoff/auburn_demod_macro",
+                   help="the macro's own sign-off run")
     args = p.parse_args(argv)
     try:
         write_sheet(args)

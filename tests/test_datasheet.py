@@ -155,6 +155,8 @@ def make_run(tmp_path):
     os.makedirs(figs)
     for cell in ds.DRAWN:
         shutil.copy(os.path.join(ROOT, "doc", f"{cell}_layout.png"), figs)
+    # any PNG stands for the macro's picture here
+    shutil.copy(os.path.join(ROOT, "doc", "outbuf_layout.png"), figs / "auburn_demod_layout.png")
     return run, figs
 
 
@@ -162,7 +164,8 @@ def sheet_args(run, figs, ber):
     return [str(run), "--config", case("config.toml"), "--macro",
             os.path.join(ROOT, "spice", "auburn_demod.spice"), "--ber", ber,
             "--out", str(figs / "datasheet.md"), "--figures", str(figs), "--layouts", str(figs),
-            "--soa", str(figs / "soa-sweep.log"), "--blocks", str(figs / "blocks")]
+            "--soa", str(figs / "soa-sweep.log"), "--blocks", str(figs / "blocks"),
+            "--lef", str(figs / "none.lef"), "--macro-run", str(figs / "no_macro_run")]
 
 
 def test_sheet_from_a_run(tmp_path):
@@ -242,3 +245,53 @@ def test_block_areas_from_their_reports(tmp_path):
     assert "none for peakdet, comparator, trimdac, outbuf" in text
     (figs / "blocks" / "lpf" / "report.json").write_text('{"verdict": "x", "figures": {}}')
     assert ds.main(sheet_args(run, figs, case("ber.csv"))) == 1
+
+
+# ---- the macro: its LEF's port positions and its own sign-off run
+def test_lef_ports_from_the_lower_left_corner(tmp_path):
+    w, h, pins = ds.read_lef(case("macro.lef"))
+    assert (w, h) == (400.0, 200.0)
+    by = {p[0]: p for p in pins}
+    # ORIGIN 10 5 shifts every shape; each pin's first shape only
+    assert by["rf_in"][2:] == ("Metal5", 1.0, 101.0, "west")
+    assert by["dout"][1:] == ("output", "Metal3", 399.0, 50.5, "east")
+    assert by["ibias"][3:] == (160.5, 1.0, "south")
+    assert ds.read_lef(str(tmp_path / "none.lef")) is None
+
+
+@pytest.mark.parametrize("cut", ["SIZE", "RECT -10.000 95.000"])
+def test_garbled_lef_fails(tmp_path, cut):
+    text = "\n".join(l for l in open(case("macro.lef")).read().splitlines() if cut not in l)
+    path = tmp_path / "m.lef"
+    path.write_text(text)
+    with pytest.raises(ds.SheetError):
+        ds.read_lef(str(path))
+
+
+def test_macro_run_read_and_damaged(tmp_path):
+    m = ds.read_macro_run(case("macro_run"))
+    assert m["area"] == 81234.5 and m["delay"] == {"tt": 0.81, "slow": 1.02}
+    assert m["kick"] == {"tt": 0.45, "slow": 1.5}
+    assert ds.read_macro_run(str(tmp_path / "none")) is None
+    run = tmp_path / "run"
+    shutil.copytree(case("macro_run"), run)
+    os.remove(run / "spec" / "macro_step" / "slow_depth_0.1_vpk_0.4" / "run.log")
+    with pytest.raises(ds.SheetError, match="kick_mv"):
+        ds.read_macro_run(str(run))
+    shutil.copytree(case("macro_run"), tmp_path / "run2")
+    (tmp_path / "run2" / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(ds.SheetError, match="area"):
+        ds.read_macro_run(str(tmp_path / "run2"))
+
+
+def test_sheet_gives_the_macro(tmp_path):
+    run, figs = make_run(tmp_path)
+    args = sheet_args(run, figs, case("ber.csv"))
+    args[args.index("--lef") + 1] = case("macro.lef")
+    args[args.index("--macro-run") + 1] = case("macro_run")
+    assert ds.main(args) == 0
+    text = (figs / "datasheet.md").read_text()
+    assert "area 81234 um2" in text and "commit 0456def" in text
+    assert "| slow | 1.020 | 1.50 |" in text and "| tt | 0.810 | 0.45 |" in text
+    assert "| rf_in | input | Metal5 | 1.00 | 101.00 | west |" in text
+    assert "the macro is 400.00 x 200.00 um" in text
