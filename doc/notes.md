@@ -1347,3 +1347,52 @@ comparator, lpf, outbuf, trimdac PASS, peakdet OPEN (lvs: tool, pending peakdet:
   CI wall time 2301 s; auburn_demod, comparator, lpf, outbuf, trimdac SIGNOFF PASS, peakdet OPEN
   (lvs: tool); no job over 60% of its time-out (link longest 1008 s, 56%). The README's figures
   stay those of the 2649b7e run.
+
+## the macro's bench (issue 13), 2026-12-24
+
+`benches/macro_step.sp`, the row macro_delay of signoff/auburn_demod_macro.toml. Two macros, F and
+the replica R, 15.5 us from a calibrated start (code 100000, hyst_en = 1, pk, env, mean and out by
+.ic, tie held on at mid carrier, then released, half a low chip, the 10% step up at 7 us and down
+at 12 us; trapezoidal, reltol 3e-4, tran 2n with 4 ns steps at most). Developed on a stand-in
+outside git (build/macro_dev.toml: the five leaves drawn and extracted as in
+signoff/auburn_demod.toml, sg13g2_buf_1, and the deck with `.include spice/auburn_demod.spice`,
+so the top-level wires are the estimated ones), not on the drawn macro.
+
+- **Figures on the stand-in** (`signoff sim build/macro_dev.toml macro_step --corner tt`, then
+  slow and fast, 21:25-21:28 UTC, deck of commit 0e9442e), tt / slow / fast: delay rise 0.688 /
+  0.708 / 0.686 us, fall 0.874 / 0.871 / 0.932 us, delay_us 0.874 / 0.871 / 0.932 (row at most
+  1.5); kick rise 0.057 / 0.045 / 0.053 mV, fall 0.017 / 0.019 / 0.024 mV; replica's env within
+  0.136 / 0.181 / 0.100 mV of F's before each flip, its mean 4.2 / 6.1 / 2.8 mV above F's, no flip
+  of R; the mean at 0.40 / 0.42 / 0.37 of the swing before the rise and 0.50 at each corner before
+  the fall; ngspice CPU 41 / 50 / 52 s. The committed configuration on the hierarchical sheets
+  (`signoff sim signoff/auburn_demod_macro.toml macro_step --corner tt --schematic`, 21:23 UTC):
+  0.739 us, kick 0.113 mV, "met on the schematic" until the macro is drawn.
+- **The start sat 80 mV off.** The first .ic guess (0.45 V, comparator_kick's common mode) was
+  the wrong node's level: env settles at 0.350 / 0.369 / 0.388 V at mid carrier, and the record
+  spent its first 3 us falling. Fix: guess 0.37 V. At fast (0.388 V) a slow tail of the peak
+  detector still moved the mean after a 3 us tie (delay 0.950 us against 0.934 with the exact
+  guess); the tie now lasts 4 us (0.932 us).
+- **The mean before the steps.** Released at mid and held low for a whole chip, the mean stood at
+  0.39 / 0.43 / 0.37 of the swing before the rise: more overdrive than the preamble gives. Half
+  a low chip after the release gives the preamble's steady state (0.43 and 0.57 at the chip
+  boundaries for tau2 17.5 us), less the tie switch's release step (about 2 mV, 0.06 of the swing).
+- **A replica held off by its code alone flipped at 12% depth** (slow). As in comparator_kick, R
+  first had F's carrier, tie and .ic with code 111111 (kick at tt 0.062 / 0.026 mV, no drift). But
+  31 LSB is only 15.5 / 18 / 21.7 mV, and env - mean reaches 20.6 mV after the rise: R flipped
+  at 12% depth at slow (23.3 mV), so its margin at 10% was below 3.4 mV. Fix: R's mean raised as
+  well, R tied at a carrier a sixth of the depth higher (1 - depth/3); at 12% depth R then holds
+  at tt and slow.
+- **The replica's raised mean ramps F - R by 0.3 mV/us** (d/tau2 for d = 5 mV), 0.36 mV over the
+  window, six times the kick. First try: an exponential fitted to F - R itself over the 1.5 us
+  before the window, which carried the env difference's own step response (F and R in different
+  states before the fall) into the extrapolation: fall 0.045 mV against 0.026 without offset; and
+  R, released with F, still settled from its higher carrier. Fix: R released at 2 us, F at 4 us;
+  the offset d = mean R - mean F decays to 0 as one exponential, fitted through d 1.5 us before
+  the window and at its start and taken out; the env difference is taken as it is (its own drift,
+  3% of d's, about 0.01 mV over the window): 0.057 / 0.017 mV at tt. What stays unresolved is
+  about 0.02 mV (R's env answers the carrier step slightly otherwise than F's when their states
+  differ): the kick is 0.02-0.06 mV, against 4-8 mV before R15's cascode, as comparator_kick
+  read on the drawn comparator.
+- Time-out 10 min: the longest stand-in run took 52 s of CPU; the drawn macro's wiring and a busy
+  machine may double it. Not run: the drawn macro (not yet drawn), mismatch, other peaks or
+  depths than 0.4 V and 10% (except R's margin check at 12%, tt and slow).
