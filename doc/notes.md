@@ -1372,16 +1372,20 @@ so the top-level wires are the estimated ones), not on the drawn macro.
   spent its first 3 us falling. Fix: guess 0.37 V. At fast (0.388 V) a slow tail of the peak
   detector still moved the mean after a 3 us tie (delay 0.950 us against 0.934 with the exact
   guess); the tie now lasts 4 us (0.932 us).
-- **The mean before the steps.** Released at mid and held low for a whole chip, the mean stood at
-  0.39 / 0.43 / 0.37 of the swing before the rise: more overdrive than the preamble gives. Half
-  a low chip after the release gives the preamble's steady state (0.43 and 0.57 at the chip
-  boundaries for tau2 17.5 us), less the tie switch's release step (about 2 mV, 0.06 of the swing).
+- **The mean before the steps.** Released at mid and held low for a whole 5 us chip, the mean
+  would stand at 0.37 of the swing before the rise (the first record read 0.42 / 0.48 / 0.37, its
+  start still settling): more overdrive than the preamble gives. Half a low chip after the
+  release gives the preamble's steady state (0.43 and 0.57 at the chip boundaries for tau2
+  17.5 us), less the tie switch's release step (about 2 mV, 0.06 of the swing): 0.40 / 0.42 /
+  0.37 before the rise and 0.50 before the fall on the final record, so the fall is the edge with
+  the least overdrive and the worse delay.
 - **A replica held off by its code alone flipped at 12% depth** (slow). As in comparator_kick, R
   first had F's carrier, tie and .ic with code 111111 (kick at tt 0.062 / 0.026 mV, no drift). But
   31 LSB is only 15.5 / 18 / 21.7 mV, and env - mean reaches 20.6 mV after the rise: R flipped
   at 12% depth at slow (23.3 mV), so its margin at 10% was below 3.4 mV. Fix: R's mean raised as
-  well, R tied at a carrier a sixth of the depth higher (1 - depth/3); at 12% depth R then holds
-  at tt and slow.
+  well, R tied at a carrier a sixth of the depth higher (1 - depth/3). On the final deck at 12%
+  depth (`... macro_step --corner tt` and `slow` with `--at depth=0.12`, 21:28 UTC) R holds, its
+  env - mean at most 19.1 / 17.0 mV; at 10% 16.5 / 14.4 / 17.8 mV at tt / slow / fast.
 - **The replica's raised mean ramps F - R by 0.3 mV/us** (d/tau2 for d = 5 mV), 0.36 mV over the
   window, six times the kick. First try: an exponential fitted to F - R itself over the 1.5 us
   before the window, which carried the env difference's own step response (F and R in different
@@ -1395,4 +1399,4 @@ so the top-level wires are the estimated ones), not on the drawn macro.
   read on the drawn comparator.
 - Time-out 10 min: the longest stand-in run took 52 s of CPU; the drawn macro's wiring and a busy
   machine may double it. Not run: the drawn macro (not yet drawn), mismatch, other peaks or
-  depths than 0.4 V and 10% (except R's margin check at 12%, tt and slow).
+  depths than 0.4 V and 10% (except R's check at 12%, tt and slow).
