@@ -130,37 +130,55 @@ check: netlist cosim layout test ## the README's test command: build, pytest, si
 
 # ---- core layout: Magic Tcl scripts draw build/layout/*.mag; signoff extracts and matches each
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# every block with a drawing script; make layout draws and extracts each
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+# every block with a drawing script; make layout draws and extracts each; the macro
+# (layout/auburn_demod.tcl) places the five drawn leaves and has a configuration of its own
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+MACRO      := auburn_demod
 
 # cells with an isolbox: Magic extracts none, so their 'extracted' netlist is Magic's extraction
 # with the isolbox sized from the drawn nBuLay (design review R24); ISO_NETS: isosub,nwell,bn
-ISOCELLS   := peakdet
+ISOCELLS   := peakdet $(MACRO)
 ISO_NETS_peakdet := pk,vdd,vss
+ISO_NETS_$(MACRO) := pk,vdd,vss
 
 # cells whose long resistors are joined bar by bar into the sheet's segments for the whole-macro
 # benches (scripts/join_bars.py: the lpf's 112 rppd bars into 12 devices of at most ten bars)
 JOINED     := lpf
 
-layout: netlist $(DRAWN:%=build/layout/%.mag) $(ISOCELLS:%=build/extracted/%_iso.spice)
-	@set -e; for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c; done
+layout: netlist $(DRAWN:%=build/layout/%.mag) build/lef/$(MACRO).lef $(ISOCELLS:%=build/extracted/%_iso.spice)
+	@set -e; for c in $(DRAWN); do t=signoff/$$c.toml; [ $$c != $(MACRO) ] || t=signoff/$(MACRO)_macro.toml; \
+	  signoff extract $$t $$c; done
 	@set -e; for c in $(JOINED); do $(PYTHON) scripts/join_bars.py build/extracted/$$c.spice \
 	    build/extracted/$${c}_joined.spice --cell $$c --bars 10; done
 
-build/extracted/%_iso.spice: build/layout/%.mag build/netlist/%.spice scripts/iso_netlist.py scripts/magic_extract.tcl
+build/extracted/%.magic.spice: build/layout/%.mag scripts/magic_extract.tcl
 	@mkdir -p build/extracted
-	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_extract.tcl $* > build/extracted/$*.magic.log 2>&1 < /dev/null
+	$(MAGIC) scripts/magic_extract.tcl $* > build/extracted/$*.magic.log 2>&1 < /dev/null
 	@grep -q '^extracted $*' build/extracted/$*.magic.log || { tail -n 5 build/extracted/$*.magic.log; exit 1; }
-	$(PYTHON) scripts/iso_netlist.py build/extracted/$*.magic.spice build/layout/$*.mag build/netlist/$*.spice $@ \
-	    --iso $(ISO_NETS_$*) --cell $*
+
+build/extracted/peakdet_iso.spice: build/extracted/peakdet.magic.spice build/netlist/peakdet.spice scripts/iso_netlist.py
+	$(PYTHON) scripts/iso_netlist.py $< build/layout/peakdet.mag build/netlist/peakdet.spice $@ \
+	    --iso $(ISO_NETS_peakdet) --cell peakdet
+
+# the macro: peakdet's nBuLay, Magic's names (the schematic is hierarchical), the lpf's bars
+# joined into devices of at most ten bars as in the whole-macro benches
+build/extracted/$(MACRO)_iso.spice: build/extracted/$(MACRO).magic.spice spice/$(MACRO).spice scripts/iso_netlist.py
+	$(PYTHON) scripts/iso_netlist.py $< build/layout/peakdet.mag spice/$(MACRO).spice $@ \
+	    --iso $(ISO_NETS_$(MACRO)) --cell $(MACRO) --names magic --bars 10
 
 layout-png: layout           ## doc/CELL_layout.png of each drawn cell
 	$(PYTHON) scripts/layout_png.py $(DRAWN)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@grep -q '^$*: ' build/layout/$*.log || { tail -n 5 build/layout/$*.log; exit 1; }
+
+# the macro after its leaves; its drawing script writes the LEF abstract (Magic's lef write)
+build/layout/$(MACRO).mag: $(LEAVES:%=build/layout/%.mag)
+build/lef/$(MACRO).lef: build/layout/$(MACRO).mag
+	@test -s $@ || { echo "$@ not written by layout/$(MACRO).tcl"; exit 1; }
 
 # ---- the real-number model: each corner's block runs give its parameters (bench model_params),
 # then long bit-error records on the model at 0.4 and 1.2 V peak
