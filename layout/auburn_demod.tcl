@@ -304,7 +304,7 @@ foreach net $ports {
 foreach {net x y layer} [list pk $xpk [expr {([py xpd pk] + [py xlpf pk]) / 2}] metal4 \
         env [expr {$xface + 3}] $yenv metal3 mean [expr {$xface + 3}] $ymean metal3 \
         vbn $xv [expr {$yg - 5}] metal4 out $xjog [expr {$yo + 2}] metal4 \
-        dp $xdp [expr {$ydd - 1}] metal4 dn $xdn [expr {$ydd - 2}] metal5] {
+        dp $xdp [expr {$ydd - 1}] metal4 dn $xdn [expr {$yc + 0.4}] metal5] {
     box values [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
         [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
     label $net center $layer
