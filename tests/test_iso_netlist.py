@@ -90,3 +90,57 @@ def test_resistor_body_node_kept_to_ground():
     caps = [l.split() for l in text.splitlines() if l.startswith("Cw")]
     assert sum(iso.value(c[3]) for c in caps) * 1e15 == pytest.approx(1.5 + 3.5 + 22 + 0.1)
     assert "kept by 1e12 ohm to ground: none" in built()
+
+
+def macro(names="magic", bars=None):
+    text, _ = iso.build(read("macro_magic.spice"), read("cell.mag"), read("macro.spice"),
+                        ["pk", "vdd", "vss"], "macro", names, bars)
+    return text
+
+
+def lengths(text, model="rppd"):
+    return sorted(iso.value(t.split("=")[1]) * 1e6 for d in text.splitlines() if f" {model} " in d
+                  for t in d.split() if t.startswith("l="))
+
+
+def caps_ff(text):
+    return {tuple(l.split()[1:3]): iso.value(l.split()[3]) * 1e15 for l in text.splitlines() if l.startswith("Cw")}
+
+
+def test_magic_names_kept():
+    text, _ = iso.build(read("magic.spice"), read("cell.mag"), read("schematic.spice"), ["pk", "vdd", "vss"], "cell", "magic")
+    assert device(text, "X0")[1:5] == ["pk", "g", "vdd", "pk"]
+    assert device(text, "X6")[1:5] == ["vss", "ks", "g", "vss"]
+    assert "XMDET" not in text and "_x " not in text
+
+
+def test_hierarchical_schematic_compares_ports_only():
+    text = macro()
+    assert text.splitlines()[3] == ".subckt macro in pk vdd vss"
+    assert device(text, "XISO")[1:4] == ["pk", "vdd", "vss"]
+
+
+def test_hierarchical_schematic_gives_no_names():
+    with pytest.raises(iso.NetlistError, match="no device of the extraction"):
+        macro(names="schematic")
+
+
+def test_bars_at_most_per_device():
+    # five bars of 100, 100, 100, 100 and 50 um from pk to m: two, two and one; a2 stays a node
+    text = macro(bars=2)
+    assert lengths(text) == pytest.approx([50, 200, 200])
+    assert caps_ff(text) == pytest.approx({("a2", "vss"): 4.0})
+
+
+def test_bars_unlimited_joins_the_chain():
+    # one 450 um device; a2's 4 fF at 200 um from pk: 250/450 of it to pk, 200/450 to m
+    text = macro()
+    assert lengths(text) == pytest.approx([450])
+    assert caps_ff(text) == pytest.approx({("pk", "vss"): 4.0 * 250 / 450, ("m", "vss"): 4.0 * 200 / 450}, rel=1e-4)
+
+
+def test_bad_bars_and_names_fail():
+    with pytest.raises(iso.NetlistError, match="at most 0 bars"):
+        macro(bars=0)
+    with pytest.raises(iso.NetlistError, match="schematic or magic"):
+        macro(names="layout")
