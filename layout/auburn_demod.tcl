@@ -255,15 +255,23 @@ set xib [px xcmp ibias]
 via via3 $xib [expr {$yib - 0.15}]
 v metal4 $xib [expr {$yib - 0.15}] [expr {$YT - 0.15}]
 
-# ---- out, hyst_en, dout
+# ---- out and hyst_en leave the comparator on metal5, over vss strips on metal4 that shield the
+# comparator's top tracks (tail, pb) from them; their columns end at 68.99 and 73.19 um (y)
 set yo [py xcmp out]
-h metal4 $yo [px xcmp out] $xjog
-v metal4 $xjog $yo [py xob in]
-via via3 $xjog [py xob in]
-h metal3 [py xob in] $xjog $ow
-h metal4 $hy [px xcmp hyst_en] [expr {$ce + 2.35}]
-via via4 [expr {$ce + 2.35}] $hy
-h metal5 $hy [expr {$ce + 2.35}] $XE
+lassign [pt xcmp [lindex $lab(comparator,out) 0] 68.99] xo -
+lassign [pt xcmp [lindex $lab(comparator,hyst_en) 0] 73.19] xh -
+set yob [py xob in]
+via via4 [expr {$xo - 0.15}] $yo
+h metal5 $yo [expr {$xo - 0.15}] $xjog
+h metal4 $yo [expr {$xo + 0.6}] $xe(vss) 0.6
+v metal5 $xjog $yo $yob
+via via4 $xjog $yob
+h metal4 $yob $xjog [expr {$xjog + 0.6}]
+via via3 [expr {$xjog + 0.6}] $yob
+h metal3 $yob [expr {$xjog + 0.6}] $ow
+via via4 [expr {$xh - 0.15}] $hy
+h metal5 $hy [expr {$xh - 0.15}] $XE
+h metal4 $hy [expr {$xh + 0.45}] $xe(vss)
 h metal3 [py xob dout] [px xob dout] $XE
 
 # ---- trims: metal5 stubs down from the DAC's trim columns (it has no metal5), east below it;
@@ -303,7 +311,7 @@ foreach net $ports {
 # inner nets named as in spice/auburn_demod.spice
 foreach {net x y layer} [list pk $xpk [expr {([py xpd pk] + [py xlpf pk]) / 2}] metal4 \
         env [expr {$xface + 3}] $yenv metal3 mean [expr {$xface + 3}] $ymean metal3 \
-        vbn $xv [expr {$yg - 5}] metal4 out $xjog [expr {$yo + 2}] metal4 \
+        vbn $xv [expr {$yg - 5}] metal4 out $xjog [expr {$yo + 2}] metal5 \
         dp $xdp [expr {$ydd - 1}] metal4 dn $xdn [expr {$yc + 0.4}] metal5] {
     box values [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
         [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]

@@ -16,6 +16,8 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech
 # drawn layers only: markers, implants and wells would hide the devices; poly resistor bodies
 # (128/0) and MIM plates (36/0) are drawn layers too
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (31, 0), (128, 0), (36, 0)}
+# the macro: its rails, logic wires and rf_in are on Metal5 too, and it needs more pixels
+MORE = {"auburn_demod": ({(67, 0)}, 1200)}
 
 
 def tag_png(path, text):
@@ -31,6 +33,7 @@ def tag_png(path, text):
 
 
 def render(cell, width=600):
+    shown, width = (SHOWN | MORE[cell][0], MORE[cell][1]) if cell in MORE else (SHOWN, width)
     gds = f"build/extracted/{cell}.gds"
     if not os.path.exists(gds):
         raise FileNotFoundError(f"{gds} missing: run make layout")
@@ -49,7 +52,7 @@ def render(cell, width=600):
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
         it.next()
     text = lay.LayerPropertiesNode()
     text.source = "63/0"
