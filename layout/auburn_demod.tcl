@@ -80,7 +80,7 @@ proc py {inst name} {return [lindex [pin $inst $name] 1]}
 
 set EDGE 2.0 ;# blocks from the macro's edge
 set CLR 1.5 ;# top-level metal from a block, away from its ports
-set RW 2.0 ;# rail width
+set RW 2.0 ;# rail width: about 15 ohm end to end, 0.15 mV at 10 uA
 set RP 3.0 ;# rail pitch
 
 # ---- floorplan: peakdet south-west, the lpf above it with their east faces aligned, the
@@ -109,7 +109,7 @@ lassign $lab(trimdac,tp) - tpy
 lassign $lab(trimdac,tn) - tny
 lassign $lab(comparator,dn) - dny
 set dx [expr {($tpy + $tny - $dpy - $dny) / 2.0}]
-set GAP 5.0
+set GAP 5.0 ;# DAC to comparator: vbn and the pair's crossing
 lassign $cbox(trimdac) tx1 ty1 tx2 ty2
 set dw [expr {$xtie + 2.5}]
 place xdac $dw [expr {$cy0 - $GAP - ($tx2 - $tx1)}]
@@ -129,7 +129,7 @@ set xe(vss) [expr {$ce + 3.85}]
 set xe(vdd) [expr {$xe(vss) + $RP}]
 set xe(vddl) [expr {$xe(vdd) + $RP}]
 set xc(vss) $xvss; set xc(vdd) $xvdd; set xc(vddl) $xvddl
-set ytie 24.0
+set ytie [expr {$dbot - 10.0}]
 foreach net {vss vdd vddl} {
     set y0 [expr {$net eq "vss" ? $ytie - 0.75 : $dbot + 0.45}]
     v metal4 $xc($net) $y0 [expr {$YT - $RW / 2}] $RW
@@ -160,9 +160,7 @@ foreach {net xv} [list vss - vddl [expr {$ce + 1.75}] vdd [expr {$ce + 2.35}]] {
     h metal5 $y $xv $xe($net)
     via via4 $xe($net) $y
 }
-# outbuf: east of the rails, its input level with the comparator's output after a jog
-lassign $cbox(outbuf) x1 y1 x2 y2
-lassign $lab(outbuf,in) - iny
+# outbuf: east of the rails, clear above hyst_en's line; out reaches its input after a jog
 set hy [py xcmp hyst_en]
 place xob [expr {$xe(vddl) + $RW / 2 + $CLR}] [expr {$hy + 1.8}]
 lassign [bb xob] ow - oe -
@@ -317,10 +315,12 @@ foreach {net x y layer} [list pk $xpk [expr {([py xpd pk] + [py xlpf pk]) / 2}] 
         [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
     label $net center $layer
 }
+# the LEF's size: the bounding box from the origin
 select top cell
 lassign [box values] - - W H
 property FIXED_BBOX "0 0 $W $H"
 puts "auburn_demod: [format %.2f $W] x [format %.2f $H] um ([format %.0f [expr {$W * $H}]] um2)"
+# saved from its folder, so that the cell (and its LEF macro) is not named by the path
 select top cell
 set here [pwd]
 cd $out
