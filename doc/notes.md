@@ -1347,3 +1347,84 @@ comparator, lpf, outbuf, trimdac PASS, peakdet OPEN (lvs: tool, pending peakdet:
   CI wall time 2301 s; auburn_demod, comparator, lpf, outbuf, trimdac SIGNOFF PASS, peakdet OPEN
   (lvs: tool); no job over 60% of its time-out (link longest 1008 s, 56%). The README's figures
   stay those of the 2649b7e run.
+
+## the macro's layout (issue 13, parts 1 and 4), 2026-12-24
+
+`layout/auburn_demod.tcl` places the five drawn leaves as subcells, each untouched, and joins them
+with straight stripes; `make layout` draws it after the leaves, writes its LEF with Magic's
+`lef write -hide`, builds `build/extracted/auburn_demod_iso.spice` and runs `signoff extract
+signoff/auburn_demod_macro.toml auburn_demod`.
+
+- **Floorplan.** peakdet in the south-west corner with rf_in (Metal5, 12.8 um onto CC's bottom
+  plate) alone on the west edge; the lpf above it, their east faces aligned, so that pk climbs one
+  channel between peakdet's and the lpf's ports; the comparator east of the lpf's port corner and
+  the trim DAC below it, both turned by Magic's `90v` ((x, y) to (y, x)): the comparator's inputs
+  then face the lpf's ports, its load nodes face the DAC's tp and tn, and out, hyst_en and its
+  rails leave its east face; outbuf east of the comparator; dout, tie, hyst_en and trim0..5 on
+  the east edge; ibias, vdd, vddl, vss on the north edge (ibias at x 267.08 um, above the
+  comparator). Size 377.80 x 236.36 um, 89,297 um2 (the leaves alone 47,517 um2: the DAC,
+  177 um long, sets the width and leaves the north-east corner empty).
+- **Wires** (centre lines, top level only): pk 69.6 um; env 26.6, mean 26.0 (each between the
+  lpf's vss tracks carried on to the comparator); dp and dn 33.24 each, 27.3 of it over the DAC
+  on Metal4 (which it uses only in its spine band), crossing once in the gap at equal lengths; vbn
+  148.9 (peakdet to the DAC's own vbn track, 32.4 over the DAC, 64.0 along the gap to the
+  comparator); out 17.1 from the comparator's face (24.9 from its column's end); tie 288.1; dout
+  57.9; hyst_en 96.2; ibias 80.0 (22.1 over the comparator); trims 155.7-170.7. Rails 2 um wide:
+  three in the channel, three east of the comparator, three along the north edge.
+- **Top-level wire capacitance** (`build/extracted/auburn_demod.magic.spice` less each leaf's own
+  extraction, cthresh 0): pk 8.25 fF, env 7.76, mean 7.65, vbn 10.28, out 3.24, dp 3.28, dn 3.32
+  (their difference 0.04 fF); to vss: 4.81, 7.43, 7.34, 9.95, 1.80, 1.22, 1.26 fF. The estimates in
+  spice/auburn_demod.spice were 5, 8, 8, 10 and 5 fF. Couplings: env-mean 1.24 fF, pk-tie
+  0.027 fF, tie-vbn 0.094 fF, dp-vbn 0.060 and dn-vbn 0.052 fF; env and mean to rf_in, out or tie
+  below 0.01 fF.
+- **Crossings.** tie must cross pk once (the lpf's tie port lies between peakdet's pk and the
+  lpf's): it runs on Metal2 under a vss track on Metal3 there, then down the channel beside a vss
+  column, then east on Metal5 over a vss strip where it crosses vbn. vbn crosses the dp/dn pair in
+  the gap unshielded: both are quiet and the crossing is the same for dp and dn.
+- **Over a block** (each where the block has none of that metal, or along a port's own empty
+  column): tp, tn and vbn on Metal4 over the DAC; ibias on Metal4 over the comparator along its
+  own track's lane; the trims' Metal5 stubs over the DAC's spine band; the comparator's vss, vdd,
+  out and hyst_en and the DAC's vdd and vddl extended to their faces along empty columns.
+- **Sign-off** (`signoff run signoff/auburn_demod_macro.toml --only drc,lvs,pex,lef,faults`,
+  22:05 UTC on 7f449e3): drc, pex, lef and faults pass; lvs fails with "the schematic holds ideal
+  elements, which can't be drawn: cw_pk, cw_env, cw_mean, cw_out, cw_vbn" (the wire loads still in
+  spice/auburn_demod.spice); on a scratch copy without them it fails with "in the schematic,
+  xpd/XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit" (as
+  peakdet:lvs). `signoff extract signoff/auburn_demod_macro.toml auburn_demod` prints "wrote
+  build/extracted/auburn_demod.spice", exit 0: the macro's own netlist matches the hierarchical
+  schematic.
+- **The layout fault** (tests/faults/auburn_demod_env_mean_swap.patch: env on inn, mean on inp;
+  still drc-clean), on a copy: `signoff extract` exits 1 with "build/extracted/
+  auburn_demod_iso.spice is not an extraction of this cell: devices wired differently in the
+  layout: sg13_hv_pmos on xcmp.m1_0.s mean dn, sg13_hv_pmos on xcmp.m1_0.s env dp; ...";
+  `--only faults` passes.
+- **Time.** `make layout` on a clean clone of 2a13168: 24.6 s wall for everything (xschem, six
+  drawings, extractions); the macro's part (draw, LEF, flat extraction, isolbox netlist, signoff
+  extract) 6.3 s.
+- Drawing: [auburn_demod_layout.png](auburn_demod_layout.png) (`python3 scripts/layout_png.py
+  auburn_demod`, 2026-12-24, from the extraction of ef5ed6d).
+
+Failures on the way, each with its cause and fix:
+- **env's via3 landed on no track** (drc: M3.d and V3.c1 at the comparator's inp). Cause: the
+  comparator was placed 11.2 um too high, from the y of inn's label where its x (which the turn
+  makes a y) was meant. Fix: the label's x.
+- **tie's via2 and via3 stacked on no Metal3** (M3.c1, M3.d). Fix: a 0.3 x 0.6 um pad.
+- **366 Gat.b1 and 248 pSD.i errors inside the turned DAC and comparator** on the third drawing.
+  Cause: the script loaded the macro saved by the run before and placed the blocks a second time,
+  shifted, over the first ones; a turned block alone writes the same GDS as unturned (checked by
+  XOR). Fix: the old .mag is deleted before the cell is made.
+- **The LEF macro was named by its path, and its size read 75530 x 47272.** Causes: a cell saved
+  under a path takes the path as its name; FIXED_BBOX is read in the script's units (microns),
+  not Magic's internal ones. Fix: saved from its folder; FIXED_BBOX in microns, from the cell's
+  bounding box.
+- **dn's label lay beside its metal**, so the extraction named the net xdac.tn. Fix: on tn's
+  Metal5 piece.
+- **out and hyst_en first left the comparator on Metal4 across its top channel** (tail, pb, hbl and
+  six more tracks): a switching wire over the block's sensitive nodes. Fix: both on Metal5 over
+  vss strips on Metal4; out's coupling to the comparator's nodes is then within 0.02 fF of the
+  comparator alone, hyst_en's to pb 0.249 against 0.233 fF.
+
+Not done: no simulation of the macro (its row and bench are another branch's); no density or
+antenna check; the lvs item stays open for the isolbox (a row `auburn_demod_macro:lvs` with a
+'tool:' reason, like peakdet:lvs, once the wire loads have left spice/auburn_demod.spice); env's
+7.8 fF moves tau1 by about the 8 fF the benches already carry as cw_env.
