@@ -1386,7 +1386,9 @@ signoff/auburn_demod_macro.toml auburn_demod`.
   own track's lane; the trims' Metal5 stubs over the DAC's spine band; the comparator's vss, vdd,
   out and hyst_en and the DAC's vdd and vddl extended to their faces along empty columns.
 - **Sign-off** (`signoff run signoff/auburn_demod_macro.toml --only drc,lvs,pex,lef,faults`,
-  22:05 UTC on 7f449e3): drc, pex, lef and faults pass; lvs fails with "the schematic holds ideal
+  22:11 UTC on 454376a after `make layout`): drc no violation; pex 4284 fF of wiring (and the 120
+  keepers of floating bar bodies); lef 14 pins, size 377.8 by 236.36 um, no metal outside a PIN or
+  OBS; faults 1 of 1; lvs fails with "the schematic holds ideal
   elements, which can't be drawn: cw_pk, cw_env, cw_mean, cw_out, cw_vbn" (the wire loads still in
   spice/auburn_demod.spice); on a scratch copy without them it fails with "in the schematic,
   xpd/XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit" (as
@@ -1402,7 +1404,7 @@ signoff/auburn_demod_macro.toml auburn_demod`.
   drawings, extractions); the macro's part (draw, LEF, flat extraction, isolbox netlist, signoff
   extract) 6.3 s.
 - Drawing: [auburn_demod_layout.png](auburn_demod_layout.png) (`python3 scripts/layout_png.py
-  auburn_demod`, 2026-12-24, from the extraction of ef5ed6d).
+  auburn_demod`, 2026-12-24 22:12 UTC, from the extraction of 454376a).
 
 Failures on the way, each with its cause and fix:
 - **env's via3 landed on no track** (drc: M3.d and V3.c1 at the comparator's inp). Cause: the
