@@ -151,6 +151,18 @@ layout: netlist $(DRAWN:%=build/layout/%.mag) build/lef/$(MACRO).lef $(ISOCELLS:
 	  signoff extract $$t $$c; done
 	@set -e; for c in $(JOINED); do $(PYTHON) scripts/join_bars.py build/extracted/$$c.spice \
 	    build/extracted/$${c}_joined.spice --cell $$c --bars 10; done
+	$(PYTHON) scripts/wire_caps.py build/extracted/$(MACRO).spice spice/$(MACRO).spice \
+	    build/extracted/$(MACRO)_wires.spice $(WIRE_BLOCKS:%=--block %) --source "$(WIRE_SOURCE)" > /dev/null
+
+# the wiring between the blocks for the whole-macro benches: the macro's extraction less its five
+# blocks' own (as the benches take them); `make wires` renews the committed include, and the
+# macro's sign-off holds the committed one equal to the one just built ([[rebuilt]])
+WIRE_BLOCKS := xpd=build/extracted/peakdet.spice xlpf=build/extracted/lpf_joined.spice \
+	xcmp=build/extracted/comparator.spice xdac=build/extracted/trimdac.spice xob=build/extracted/outbuf.spice
+WIRE_SOURCE := make layout (signoff extract signoff/$(MACRO)_macro.toml $(MACRO), then this script)
+.PHONY: wires
+wires: layout                ## spice/auburn_demod_wires.spice from the drawn macro's extraction
+	cp build/extracted/$(MACRO)_wires.spice spice/$(MACRO)_wires.spice
 
 build/extracted/%.magic.spice: build/layout/%.mag scripts/magic_extract.tcl
 	@mkdir -p build/extracted

@@ -54,8 +54,11 @@ Ren   en_s   en 1k
 
 * ---- the macro and its calibration FSM (d_cosim, outputs through sg13g2_buf_1 on vddl)
 .include spice/auburn_demod.spice
+.include spice/auburn_demod_wires.spice
 .include spice/cal_fsm_io.spice
 xdut rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 auburn_demod
+* the wiring between the blocks, from the macro's extraction
+xwires rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 xdut.pk xdut.vbn xdut.env xdut.mean xdut.out xdut.dp xdut.dn auburn_demod_wires
 xfsm clk rst_n en dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 done vddl 0 cal_fsm_io
 * dout's load: one sg13g2_buf_1 input plus 10 fF (architecture, "Benches and rows")
 xld  dout_b dout vddl 0 sg13g2_buf_1

@@ -17,6 +17,9 @@ import score_link  # noqa: E402
 import trim_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+# the wiring between the blocks (spice/auburn_demod_wires.spice, from the macro's extraction)
+WIRES = ("xwires rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 "
+         "xdut.pk xdut.vbn xdut.env xdut.mean xdut.out xdut.dp xdut.dn auburn_demod_wires")
 MODEL_SRC = [ROOT / "model/auburn_demod_model.sv", ROOT / "model/model_tb.sv"]
 
 # ---- model records
@@ -453,12 +456,14 @@ def link_short(run, name, vpk, depth_pct, code, env0, mean0, tstop_extra=0.3e-6)
         "* the 1 uA bias drawn from vdd, as in the link",
         "ibias vdd ibias 1u",
         f".include {ROOT / 'spice/auburn_demod.spice'}",
+        f".include {ROOT / 'spice/auburn_demod_wires.spice'}",
         f"vmod mod 0 {pwl(mod)}",
         f"bcar car 0 v = {vpk} * v(mod) * sin(2*pi*10e6*time)",
         "rs car rf_in 1k",
         "cpad rf_in 0 0.5p",
         *ctrl_lines(run.vddl, code, 1, 0),
         "xdut rf_in dout tie hyst_en trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vddl 0 auburn_demod",
+        WIRES,
         "xld dout_b dout vddl 0 sg13g2_buf_1",
         "cld dout 0 10f",
         f".ic v(xdut.pk)={env0:.6f} v(xdut.xlpf.n1)={env0:.6f} v(xdut.env)={env0:.6f} v(xdut.mean)={mean0:.6f}",

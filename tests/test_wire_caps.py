@@ -66,3 +66,22 @@ def test_command_line_fails_on_missing_file(tmp_path):
                         str(tmp_path / "none.spice"), os.path.join(CASES, "top.spice"), str(out),
                         "--block", "xa=" + os.path.join(CASES, "blka.spice")], capture_output=True, text=True)
     assert r.returncode != 0 and not out.exists()
+
+
+def test_benches_connect_the_include_to_xdut():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    ports, inner, _ = wire_caps.top_level(open(os.path.join(root, "spice", "auburn_demod.spice")).read(),
+                                          "auburn_demod")
+    head = [l for l in open(os.path.join(root, "spice", "auburn_demod_wires.spice"))
+            if l.startswith(".subckt")]
+    assert head and head[0].split()[2:] == ports + inner
+    want = ["0" if p == "vss" else p for p in ports] + ["xdut." + n for n in inner] + ["auburn_demod_wires"]
+    lines = []
+    for deck in ("link.sp", "calib.sp"):
+        lines += [l.split() for l in open(os.path.join(root, "benches", deck)) if l.startswith("xwires ")]
+    sys.path.insert(0, os.path.join(root, "scripts"))
+    import model_bench
+    lines.append(model_bench.WIRES.split())
+    assert len(lines) == 3
+    for t in lines:
+        assert t[1:] == want
