@@ -29,10 +29,16 @@ ngspice through d_cosim (Icarus) with the kit's sg13g2_buf_1 cells as its output
 blocks are drawn, one Magic Tcl script each in `layout/` (the kit's devices from Magic's sg13g2
 generators, in rows, joined by straight metal stripes); `make layout` draws and extracts them,
 and every transistor row runs on their extracted netlists (capacitance only), with the kit's
-sg13g2_buf_1 extracted from its library layout. The wires between the blocks are still the
-top-level SPICE's estimates: the macro is not assembled yet (signoff/pending, macro_assembly).
-Drawings: doc/peakdet_layout.png, doc/lpf_layout.png, doc/comparator_layout.png,
-doc/trimdac_layout.png, doc/outbuf_layout.png (scripts/layout_png.py, `make layout-png`).
+sg13g2_buf_1 extracted from its library layout. The macro is assembled in Magic too
+(`layout/auburn_demod.tcl`: the five drawn cells placed and joined by straight stripes, rf_in and
+peakdet on the west edge, the logic ports and outbuf on the east), with its LEF abstract
+(build/lef/auburn_demod.lef, Magic's lef write). The level above in `spice/` holds connectivity
+only; the whole-macro benches add the wiring between the blocks from
+`spice/auburn_demod_wires.spice`, generated from the macro's extraction (`make wires`,
+scripts/wire_caps.py), and the macro's own row runs on its whole extracted netlist.
+Drawings: doc/auburn_demod_layout.png, doc/peakdet_layout.png, doc/lpf_layout.png,
+doc/comparator_layout.png, doc/trimdac_layout.png, doc/outbuf_layout.png (scripts/layout_png.py,
+`make layout-png`).
 
 ## Results
 
@@ -140,7 +146,8 @@ Other targets: `make calib`, `make corners`, `make mismatch SEEDS=40` (trim over
 the link at 0.4 V under 16 seeds at slow and at fast), `make diag-window` (the link with the
 window forced to the widest seed's trips, on a patched copy of the comparator's netlist),
 `make crossings` (each block's bench at the eight process, supply, temperature and passive
-crossings), `make soa-sweep` (the largest carrier peak within 3.6 V), `make layout`, `make
+crossings), `make soa-sweep` (the largest carrier peak within 3.6 V), `make layout`, `make wires`
+(renews spice/auburn_demod_wires.spice from the drawn macro), `make
 layout-png`, `make test`, `make model` (the model bench's parameters at tt, slow and fast, then
 bit-error records on the model); these run outside CI. `make fsm-bench`, `make fsm-reset` and
 `make fsm-flow` run the FSM's bench, reset test and flow (also CI benches). `make datasheet`
@@ -152,16 +159,18 @@ are).
 
 The project needs `signoff` (the project's sign-off tool, on PATH with ngspice 45, xschem, Icarus,
 Magic, netgen, KLayout, Yosys, OpenROAD with the ORFS flow in `FLOW_HOME`, and the IHP SG13G2 kit
-under `PDK_ROOT`). `make check` runs `signoff run` on signoff/auburn_demod.toml, then on each
-drawn block's own configuration (comparator, lpf, outbuf, peakdet, trimdac: DRC, LVS and their
-rows); each last line is a verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+under `PDK_ROOT`). `make check` runs `signoff run` on signoff/auburn_demod.toml, then on the
+macro's own configuration (signoff/auburn_demod_macro.toml: DRC, LVS, PEX and LEF of the
+assembled macro, its row on the whole extracted macro, its layout fault), then on each drawn
+block's own configuration (comparator, lpf, outbuf, peakdet, trimdac: DRC, LVS and their rows);
+each last line is a verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, each with its reason. `.ci/run` installs
 what the checks use and runs `make check`.
 
 ## Layout of the repository
 
 - `xschem/` leaf cells; `spice/` the level above and the FSM's d_cosim bridge; `rtl/` the FSM;
-  `layout/` the five blocks' Magic scripts; `corners/` configurations run outside CI (mismatch,
+  `layout/` the five blocks' and the macro's Magic scripts; `corners/` configurations run outside CI (mismatch,
   crossings, the forced window)
 - `benches/` ngspice decks and the FSM's SystemVerilog bench and reset test; `model/trim_loop.sv`
   the comparator and trim DAC as the FSM sees them; `flow/` the FSM's ORFS configuration
