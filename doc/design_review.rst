@@ -198,7 +198,7 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
      - project row soa_peakdet (benches/soa_peakdet.sp, scripts/soa.py with tests/test_soa.py,
        a known overstress among its cases), in the clean-clone CI of 2649b7e on the drawn
        peakdet: 3.3 / 2.7 / 3.6 V at tt / slow / fast (the supply across the isolbox), MDET
-       |V_gd| 2.33 / 2.28 / 2.33 V (before: 3.79 / 3.11 / 4.21 V on the sheet); largest input peak
+       largest V_gd magnitude 2.33 / 2.28 / 2.33 V (before: 3.79 / 3.11 / 4.21 V on the sheet); largest input peak
        within 3.6 V 1.93 V (``make soa-sweep``, tt, worst of three)
    * - R22
      - ``make typ`` fails on a fresh clone (no comparator.mag)
@@ -209,13 +209,23 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        (design notes, integration of the drawn leaves); the clean-clone CI of 2649b7e builds
        every layout from an empty build folder
    * - R23
-     - every transistor row printed as met on the schematic
+     - every transistor row printed as met on the schematic; the macro has no layout, GDS or LEF
      - medium
-     - peakdet, lpf and outbuf drawn (layout/*.tcl), each with its configuration and layout key;
-       sg13g2_buf_1 taken from the kit's library layout; the macro is the next issue
-     - clean-clone CI of 2649b7e: auburn_demod SIGNOFF PASS with no row on the schematic;
-       lpf.toml, outbuf.toml, comparator.toml, trimdac.toml PASS; peakdet.toml OPEN on its lvs
-       alone (pending peakdet:lvs, tool:); the macro's assembly open (pending macro_assembly)
+     - peakdet, lpf and outbuf drawn (``layout/*.tcl``), each with its configuration and layout key;
+       sg13g2_buf_1 taken from the kit's library layout; the macro assembled by
+       layout/auburn_demod.tcl with its LEF (Magic's lef write); the level above holds
+       connectivity only and the whole-macro benches take the wiring between the blocks from the
+       macro's extraction (spice/auburn_demod_wires.spice, scripts/wire_caps.py,
+       tests/test_wire_caps.py, held equal to the built one by the macro's [[rebuilt]]);
+       signoff/auburn_demod_macro.toml with its row macro_delay on the whole extracted macro and
+       the layout fault tests/faults/auburn_demod_env_mean_swap.patch
+     - clean-clone CI of 19baa94: auburn_demod SIGNOFF PASS with no row on the schematic;
+       lpf.toml, outbuf.toml, comparator.toml, trimdac.toml PASS; auburn_demod_macro.toml OPEN on
+       its lvs alone and peakdet.toml likewise (the isolbox refused: pending
+       auburn_demod_macro:lvs and peakdet:lvs, tool:; ``signoff extract`` matches each netlist in
+       their stead); the macro's drc, pex, lef pass, macro_delay 0.901 / 0.898 / 0.962 us at
+       tt / slow / fast, the decision's step on env - mean 0.125 / 0.104 / 0.117 mV, its layout
+       fault caught by the match; area 89,297 um2
    * - R24
      - Magic extracts no isolbox
      - medium
@@ -232,11 +242,13 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
    * - R27
      - every new row a link-length run
      - medium
-     - new benches are short (soa_peakdet, peakdet_gain, lpf_tau2, outbuf_delay); decks print
-       their CPU time and ``make check`` prints each bench's CPU and wall time against its
-       time-out (scripts/bench_times.py); the lpf's bars joined for the whole-macro runs
-     - README's run-time table from the clean-clone CI of 2649b7e (2523 s); every job under 60%
-       of its time-out except the link at slow, 1.2 V, 67% (pending r27_link_share)
+     - new benches are short (soa_peakdet, peakdet_gain, lpf_tau2, outbuf_delay, macro_step from a
+       calibrated start, 15.5 us); decks print their CPU time and ``make check`` prints each
+       bench's CPU and wall time against its time-out (scripts/bench_times.py); the lpf's bars
+       joined for the whole-macro runs
+     - README's run-time table from the clean-clone CI of 19baa94 (2432 s): every job under 60% of
+       its time-out, the link at slow, 1.2 V nearest (58%; 67% in the CI of 2649b7e: pending
+       r27_link_share); macro_step 48 s of CPU at most (8% of 10 min)
    * - R28
      - model_depth_gap printed as 8.88e-16; stale figures
      - low

@@ -451,8 +451,9 @@ def read_areas(folder, cells):
 
 def read_lef(path):
     """(width, height, pins) of the macro's LEF abstract; a pin is (name, direction, layer, x, y,
-    edge) with the centre of its first shape in um from the macro's lower left corner. None when
-    the file is absent; a LEF without SIZE, or a pin without a shape, is a SheetError."""
+    edge): where its shape nearest the macro's boundary meets that edge, in um from the macro's
+    lower left corner (the middle of the shape's side on it). None when the file is absent; a LEF
+    without SIZE, or a pin without a shape, is a SheetError."""
     if not os.path.isfile(path):
         return None
     size, pins, pin, origin = None, [], None, (0.0, 0.0)
@@ -467,17 +468,17 @@ def read_lef(path):
                 raise SheetError(f"{path}:{n}: garbled SIZE")
             size = (fnum(t[1], f"{path}:{n}"), fnum(t[3], f"{path}:{n}"))
         elif t[0] == "PIN" and len(t) > 1:
-            pin = {"name": t[1], "dir": "", "layer": None, "rect": None}
+            pin = {"name": t[1], "dir": "", "layer": None, "rects": []}
         elif pin is not None and t[0] == "DIRECTION":
             pin["dir"] = t[1].lower()
-        elif pin is not None and t[0] == "LAYER" and pin["rect"] is None:
+        elif pin is not None and t[0] == "LAYER":
             pin["layer"] = t[1]
-        elif pin is not None and t[0] == "RECT" and pin["rect"] is None:
-            if len(t) < 5:
+        elif pin is not None and t[0] == "RECT":
+            if len(t) < 5 or pin["layer"] is None:
                 raise SheetError(f"{path}:{n}: garbled RECT")
-            pin["rect"] = [fnum(v, f"{path}:{n}") for v in t[1:5]]
+            pin["rects"].append((pin["layer"], [fnum(v, f"{path}:{n}") for v in t[1:5]]))
         elif pin is not None and t[0] == "END" and len(t) > 1 and t[1] == pin["name"]:
-            if pin["rect"] is None or pin["layer"] is None:
+            if not pin["rects"]:
                 raise SheetError(f"{path}: pin {pin['name']} has no shape")
             pins.append(pin)
             pin = None
@@ -488,10 +489,16 @@ def read_lef(path):
     w, h = size
     out = []
     for p in pins:
-        x1, y1, x2, y2 = p["rect"]
-        x, y = (x1 + x2) / 2 + origin[0], (y1 + y2) / 2 + origin[1]
-        edge = min((x, "west"), (w - x, "east"), (y, "south"), (h - y, "north"))[1]
-        out.append((p["name"], p["dir"], p["layer"], x, y, edge))
+        best = None
+        for layer, (x1, y1, x2, y2) in p["rects"]:
+            x1, x2 = x1 + origin[0], x2 + origin[0]
+            y1, y2 = y1 + origin[1], y2 + origin[1]
+            xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
+            for gap, x, y, edge in ((x1, 0.0, ym, "west"), (w - x2, w, ym, "east"),
+                                    (y1, xm, 0.0, "south"), (h - y2, xm, h, "north")):
+                if best is None or gap < best[0]:
+                    best = (gap, layer, x, y, edge)
+        out.append((p["name"], p["dir"]) + best[1:])
     return w, h, out
 
 
@@ -747,7 +754,7 @@ def write_sheet(args):
         lw, lh, pins = lef
         w.append(f"Port positions from the LEF abstract ({args.lef}, written by `make layout` with "
                  f"Magic's lef write): the macro is {lw:.2f} x {lh:.2f} um, origin at its lower left "
-                 "corner; each port's centre is that of its first shape.\n")
+                 "corner; each port is given where its shape meets the macro's edge.\n")
         w.append("| port | direction | layer | x (um) | y (um) | edge |\n|---|---|---|---|---|---|")
         w += [f"| {n} | {d} | {ly} | {x:.2f} | {y:.2f} | {e} |" for n, d, ly, x, y, e in pins]
         w.append("")

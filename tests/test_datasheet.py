@@ -252,10 +252,20 @@ def test_lef_ports_from_the_lower_left_corner(tmp_path):
     w, h, pins = ds.read_lef(case("macro.lef"))
     assert (w, h) == (400.0, 200.0)
     by = {p[0]: p for p in pins}
-    # ORIGIN 10 5 shifts every shape; each pin's first shape only
-    assert by["rf_in"][2:] == ("Metal5", 1.0, 101.0, "west")
-    assert by["dout"][1:] == ("output", "Metal3", 399.0, 50.5, "east")
-    assert by["ibias"][3:] == (160.5, 1.0, "south")
+    # ORIGIN 10 5 shifts every shape; the point where the shape nearest the boundary meets it
+    assert by["rf_in"][2:] == ("Metal5", 0.0, 101.0, "west")
+    assert by["dout"][1:] == ("output", "Metal3", 400.0, 50.5, "east")
+    assert by["ibias"][3:] == (160.5, 0.0, "south")
+    # dout's metal4 shape lies 10 um from the west and 5 um from the south edge, its metal3 one on
+    # the east edge: the nearer one counts, whichever comes first
+    text = open(case("macro.lef")).read()
+    m3 = "      LAYER Metal3 ;\n        RECT 388.000 45.000 390.000 46.000 ;\n"
+    m4 = "      LAYER Metal4 ;\n        RECT 0.000 0.000 1.000 1.000 ;\n"
+    assert m3 + m4 in text
+    path = tmp_path / "m.lef"
+    path.write_text(text.replace(m3 + m4, m4 + m3))
+    dout = {p[0]: p for p in ds.read_lef(str(path))[2]}["dout"]
+    assert dout[2:] == ("Metal3", 400.0, 50.5, "east")
     assert ds.read_lef(str(tmp_path / "none.lef")) is None
 
 
@@ -293,5 +303,5 @@ def test_sheet_gives_the_macro(tmp_path):
     text = (figs / "datasheet.md").read_text()
     assert "area 81234 um2" in text and "commit 0456def" in text
     assert "| slow | 1.020 | 1.50 |" in text and "| tt | 0.810 | 0.45 |" in text
-    assert "| rf_in | input | Metal5 | 1.00 | 101.00 | west |" in text
+    assert "| rf_in | input | Metal5 | 0.00 | 101.00 | west |" in text
     assert "the macro is 400.00 x 200.00 um" in text

@@ -42,22 +42,23 @@ doc/comparator_layout.png, doc/trimdac_layout.png, doc/outbuf_layout.png (script
 
 ## Results
 
-Five blocks from their extracted layouts; 10% depth. Every figure below comes from the CI run
-`HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 2649b7e beside a copy of shared/
-(8 cores, nothing else running, 2026-12-24 17:24-18:06 UTC, exit 0, 2523 s), at the corners tt
-(3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C). Its verdicts: SIGNOFF PASS
-for signoff/auburn_demod.toml, comparator.toml, lpf.toml, outbuf.toml and trimdac.toml; SIGNOFF
-OPEN for peakdet.toml (its lvs, refused by the sign-off for the isolbox: pending, tool). No row
-was printed as met on the schematic. The rows and limits are the specification's, except
-env_fall_slew, soa_peakdet and shifters (the project's own). The datasheet (doc/datasheet.md) is
-written from the same run.
+Five blocks from their extracted layouts, the wiring between them from the macro's extraction;
+10% depth. Every figure below comes from the CI run `HOME=$(mktemp -d) bash .ci/run` on a clean
+clone of commit 19baa94 beside a copy of shared/ (8 cores, nothing else running, 2026-12-24
+22:21-23:02 UTC, exit 0, 2432 s), at the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and
+fast (ff, 3.6 V, 125 C). Its verdicts: SIGNOFF PASS for signoff/auburn_demod.toml,
+comparator.toml, lpf.toml, outbuf.toml and trimdac.toml; SIGNOFF OPEN for auburn_demod_macro.toml
+and peakdet.toml (each on its lvs alone, refused by the sign-off for the isolbox: pending, tool).
+No row was printed as met on the schematic. The rows and limits are the specification's, except
+env_fall_slew, soa_peakdet, shifters and macro_delay (the project's own; macro_delay has the
+specification's delay limit). The datasheet (doc/datasheet.md) is written from the same run.
 
 | row (limit) | from | tt | slow | fast |
 |---|---|---|---|---|
 | chip_errors at 0.4 / 1.2 V peak (0) | link, transistors | 0 / 0 | 0 / 0 | 0 / 0 |
-| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 0.903 / 0.722 | 0.900 / 0.749 | 0.964 / 0.739 |
+| delay at 0.4 / 1.2 V, worst edge (< 1.5 us) | link | 0.898 / 0.718 | 0.899 / 0.747 | 0.958 / 0.734 |
 | supply_current at 0.4 / 1.2 V (< 16 uA, tt) | link | 9.28 / 9.45 | | |
-| chip_errors_0v25 (stretch, tt) | link | 0 (delay 1.173 us) | | |
+| chip_errors_0v25 (stretch, tt) | link | 0 (delay 1.170 us) | | |
 | calibration_time at 0.4 / 1.2 V (< 40 us) | calib, with the FSM | 35.5 / 35.5 | 35.5 / 35.5 | 35.5 / 35.5 |
 | hysteresis, nominal seed (6-16 mV) | trim | 10.25 | 8.99 | 11.61 |
 | hysteresis_mismatch, 40 seeds a corner (6-16 mV) | trim | 8.01 to 13.14 | 6.72 to 11.78 | 9.54 to 14.42 |
@@ -66,7 +67,7 @@ written from the same run.
 | env_fall_slew, 1.2 V peak (>= 0.2 V/us) | peakdet | 0.242 | 0.228 | 0.258 |
 | soa_peakdet, 1.2 V peak (<= 3.6 V) | soa_peakdet | 3.3 | 2.7 | 3.6 |
 | shifters (0 failed checks) | shifters | 0 | 0, and 0 at vdd 3.6 V | 0 |
-| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0 (4.5% and 4.5%) | | |
+| model_depth_gap, 0.4 V peak (<= 1 pp) | model against transistors | 0.25 (model 4.5%, transistors 4.75%) | | |
 | model_ber_5pct (stretch, < 1e-4) | model | 0 | | |
 | logic_bench_failures (0) | fsm_bench, Icarus | 0 | | |
 | logic_reset_unknown (0) | fsm_reset, Icarus | 0 | | |
@@ -76,8 +77,9 @@ written from the same run.
 soa_peakdet's 3.6 V at fast is the supply itself, across the isolbox (vdd to vss); MDET's largest
 |V_gd| is 2.33 / 2.28 / 2.33 V at tt / slow / fast (on the sheet before design review R21's
 cascode: -3.79 / -3.11 / -4.21 V). The minimum decodable depth of the transistors came from two
-waves of short link records from a calibrated start (4.5% decodes, 4.25% does not), as did the
-model's (4.5%). All three planted faults of the configuration are caught by the rows they name:
+waves of short link records from a calibrated start (4.75% decodes, 4.5% does not; 4.5% and
+4.25% in the CI of 2649b7e, before the wiring came from the macro's extraction); the model's is
+4.5%. All three planted faults of the configuration are caught by the rows they name:
 no hysteresis fingers (hysteresis), the peak detector's sink at a tenth (env_fall_slew), the SAR's
 keep and clear swapped (logic_bench_failures).
 
@@ -96,46 +98,94 @@ segment joined to the wrong node (lpf.toml). peakdet's extracted netlist is Magi
 with the isolbox sized from the drawn well (R24): MDET's body is on pk there, but its envelope
 gain is 1.5-1.8% below the sheet's, not within 1% (pending, review_r24_gain_extracted, with its
 analysis). Largest input peak at which no peak-detector device sees more than 3.6 V: 1.93 V
-(`make soa-sweep` on the CI's clone, 18:15 UTC: 1.93 / 2.46 / 1.95 V at tt / slow / fast).
+(`make soa-sweep` on the CI's clone, 23:04 UTC: 1.93 / 2.46 / 1.95 V at tt / slow / fast).
+
+### The macro
+
+`layout/auburn_demod.tcl` places the five drawn blocks and joins them with straight stripes
+(doc/auburn_demod_layout.png): 377.80 x 236.36 um, 89,297 um2 (auburn_demod.area_um2 of the CI run
+above; the five blocks alone take 47,517 um2, and the trim DAC's 177 um sets the width). Its own
+configuration, signoff/auburn_demod_macro.toml, passes drc, pex, lef, its row and its layout
+fault, with the wiring include held equal to the one its extraction gives ([[rebuilt]]); its
+lvs is open for the isolbox (pending auburn_demod_macro:lvs, tool: the sign-off refuses the
+isolbox in the schematic, as for peakdet), and `signoff extract` matches the macro's own netlist
+against the hierarchical schematic in its stead; the layout fault (env and mean swapped at the
+comparator's pins) fails that match. Row macro_delay on the whole extracted macro (bench
+macro_step: two macros, one a replica that never flips; calibrated start with code 100000 and
+hyst_en on; a 10% envelope step up, then down, at 0.4 V peak):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| macro_delay, worse edge (<= 1.5 us) | 0.901 | 0.898 | 0.962 |
+| delay, rising / falling step (us) | 0.702 / 0.901 | 0.725 / 0.898 | 0.702 / 0.962 |
+| step of env - mean when out and dout switch, rising / falling flip (mV) | 0.125 / 0.041 | 0.104 / 0.046 | 0.117 / 0.030 |
+| replica's env within F's before the flips (mV) | 0.15 | 0.20 | 0.11 |
+
+The coupling of the decision back into env - mean through the top-level wiring and the blocks,
+with the carrier on, is about 0.1 mV, a hundredth of the hysteresis; the falling flip's figure is
+at the bench's resolution (the replica's match). The whole-macro benches of
+signoff/auburn_demod.toml add the wiring between the blocks from spice/auburn_demod_wires.spice
+(generated by scripts/wire_caps.py in `make layout`: the macro's extraction less the blocks'
+own). Its larger capacitors, fF: to vss pk 4.81, env 7.75, mean 8.91, out 1.93, vbn 9.96, dp
+1.24, dn 1.28, dout 3.87, rf_in 0.79, tie 15.23; pk to vddl 2.78; dp to dn 1.97; env to mean 0.11;
+adjacent trim lines 9.1-9.8; nothing from env or mean to rf_in, out, dout, tie or a trim line
+above 0.05 fF. Ports, from the LEF abstract (build/lef/auburn_demod.lef, Magic's lef write; where
+each port's shape meets the macro's edge, from the lower left corner):
+
+| port | layer | x, y (um) | edge |
+|---|---|---|---|
+| rf_in | Metal5 | 0.00, 89.80 | west |
+| dout | Metal3 | 377.80, 123.36 | east |
+| hyst_en | Metal5 | 377.80, 111.13 | east |
+| trim5 .. trim0 | Metal5 | 377.80, 32.03 .. 26.03 (1.2 um apart) | east |
+| tie | Metal5 | 377.80, 24.03 | east |
+| ibias | Metal4 | 267.08, 236.36 | north |
+| vss, vdd, vddl | Metal4 | 185.30, 188.30, 191.30; 236.36 | north |
 
 Outside CI (design notes and doc/design_review.rst, each with its command): the link under
 mismatch, the kick bench, the comparator's step delay and the lpf at the eight crossings, the
-lpf's three attempts on the passive spread, and `make model` (bit-error rate against depth at tt,
-slow, fast, doc/model_ber.png) were last run before the three blocks were drawn. Open, and listed
-in `signoff/pending` with figures: those crossings' budgets, R3's first-high fraction (0.788 at
-slow, 1.2 V, against 0.85), R24's gain within 1%, the link's share of its time-out (below), the
-macro's assembly and the fast-acquire mode.
+lpf's three attempts on the passive spread were last run before the three blocks were drawn;
+`make model` (bit-error rate against depth at tt, slow, fast, doc/model_ber.png) ran on the CI's
+clone after the run above. Open, and listed in `signoff/pending` with figures: those crossings'
+budgets, R3's first-high fraction (0.788 at slow, 1.2 V, against 0.85), R24's gain within 1%,
+the link's share of its time-out (below), the two lvs items refused for the isolbox, and the
+fast-acquire mode.
 
 ### Run times (R27)
 
-The whole `.ci/run` of 2649b7e took 2523 s (42 min) on 8 cores with nothing else running, over
-the specification's 30 min aim (pending, ci_time). Each bench's runs in that CI, from the table
-that `make check` prints after each configuration (scripts/bench_times.py; CPU as the benches
-print it, wall from a run's command file to its last file):
+The whole `.ci/run` of 19baa94 took 2432 s (40.5 min) on 8 cores with nothing else running, over
+the specification's 30 min aim (pending, ci_time); auburn_demod's spec stage took 2015 s and its
+faults 245 s, the macro's configuration about 1.5 min (its spec stage 53 s). Each bench's runs in
+that CI, from the table that `make check` prints after each configuration
+(scripts/bench_times.py; CPU as the benches print it, wall from a run's command file to its last
+file):
 
 | configuration | bench | runs | CPU s, sum | CPU s, longest | wall s, longest | time-out | share |
 |---|---|---|---|---|---|---|---|
-| auburn_demod | link | 7 | 6194 | 1196 | 1201 (slow, 1.2 V) | 30 min | 67% |
-| auburn_demod | trim | 126 | 5162 | 141 | 142 (tt) | 10 min | 24% |
-| auburn_demod | calib | 6 | 1798 | 364 | 446 (slow, 1.2 V) | 20 min | 37% |
-| auburn_demod | model | 1 | 1456 | 1456 | 613 (tt, four ngspice) | 30 min | 34% |
-| auburn_demod | peakdet | 6 | 195 | 36 | 62 (slow) | 30 min | 3% |
-| auburn_demod | shifters | 4 | 12 | 4 | 8 | 30 min | 0% |
-| auburn_demod | soa_peakdet | 3 | 8 | 3 | 7 | 30 min | 0% |
-| auburn_demod | fsm_flow | 1 | not printed | - | 246 | 10 min | 41% |
-| auburn_demod | fsm_bench, fsm_reset | 3 | not printed | - | 2 | 2 min | 2% |
+| auburn_demod | link | 7 | 5478 | 1041 | 1045 (slow, 1.2 V) | 30 min | 58% |
+| auburn_demod | trim | 126 | 4794 | 133 | 133 (tt) | 10 min | 22% |
+| auburn_demod | calib | 6 | 1781 | 369 | 451 (slow, 1.2 V) | 20 min | 38% |
+| auburn_demod | model | 1 | 1545 | 1545 | 628 (tt, four ngspice) | 30 min | 35% |
+| auburn_demod | peakdet | 6 | 207 | 39 | 54 (tt) | 30 min | 3% |
+| auburn_demod | shifters | 4 | 12 | 3 | 6 | 30 min | 0% |
+| auburn_demod | soa_peakdet | 3 | 9 | 3 | 8 | 30 min | 0% |
+| auburn_demod | fsm_flow | 1 | not printed | - | 253 | 10 min | 42% |
+| auburn_demod | fsm_bench, fsm_reset | 3 | not printed | - | 1 | 2 min | 1% |
+| auburn_demod_macro | macro_step | 3 | 138 | 48 | 48 (slow) | 10 min | 8% |
 | comparator | hyst | 3 | 27 | 11 | 11 | 30 min | 1% |
-| lpf | tau2 | 3 | 29 | 10 | 10 | 30 min | 1% |
-| outbuf | delay | 3 | 4 | 2 | 2 | 30 min | 0% |
-| peakdet | gain | 3 | 13 | 5 | 5 | 30 min | 0% |
-| trimdac | dnl | 20 | 43 | 3 | 4 | 30 min | 0% |
+| lpf | tau2 | 3 | 27 | 10 | 10 | 30 min | 1% |
+| outbuf | delay | 3 | 3 | 1 | 2 | 30 min | 0% |
+| peakdet | gain | 3 | 14 | 5 | 5 | 30 min | 0% |
+| trimdac | dnl | 20 | 44 | 3 | 4 | 30 min | 0% |
 
-The link at slow, 1.2 V ran 67% of its time-out, over R27's 60% (pending). Drawn as extracted,
-the lpf's 112 rppd bars (each an r3_cmc instance) and their floating bodies held by 1e15 ohm had
-taken a link run to 1533 s of CPU at tt, 0.4 V; the whole-macro configurations now take the lpf's
-extraction with its bars joined into the sheet's ten-bar segments and the bodies held by 1e12 ohm
-(tau2 within 0.3% of the full extraction; design notes). The calib bench's time-out went from 10
-to 20 min after a run took 71% of the 10.
+No job ran over 60% of its time-out; the link at slow, 1.2 V came nearest (58%; 67% in the CI of
+2649b7e, 56% in that of 92d58e2, on the same netlists but for the wiring: pending,
+r27_link_share). Drawn as extracted, the lpf's 112 rppd bars (each an r3_cmc instance) and their
+floating bodies held by 1e15 ohm had taken a link run to 1533 s of CPU at tt, 0.4 V; the
+whole-macro configurations now take the lpf's extraction with its bars joined into the sheet's
+ten-bar segments and the bodies held by 1e12 ohm (tau2 within 0.3% of the full extraction; design
+notes), and so does the macro's own extracted netlist. The calib bench's time-out went from 10 to
+20 min after a run took 71% of the 10.
 
 ## Use
 

@@ -1483,3 +1483,44 @@ Not done: no simulation of the macro (its row and bench are another branch's); n
 antenna check; the lvs item stays open for the isolbox (a row `auburn_demod_macro:lvs` with a
 'tool:' reason, like peakdet:lvs, once the wire loads have left spice/auburn_demod.spice); env's
 7.8 fF moves tau1 by about the 8 fF the benches already carry as cw_env.
+
+## integration of the macro (issue 13), 2026-12-24
+
+- **The level above holds connectivity only.** The five estimated wire capacitors left
+  spice/auburn_demod.spice (pk 5, env 8, mean 8, out 5, vbn 10 fF, about 0.1 fF/um of an assumed
+  run). The whole-macro benches (link, calib, the model bench) now connect
+  spice/auburn_demod_wires.spice to their macro instance xdut; scripts/wire_caps.py writes it in
+  `make layout` from the macro's extraction (`make wires` renews the committed copy), and
+  signoff/auburn_demod_macro.toml holds the committed file equal to the one just built. ngspice
+  takes hierarchical node names (xdut.env) on an instance line at the top, so the include needs no
+  port of the macro for the inner nets (checked on a two-resistor deck: the node charged as RC
+  with the capacitor there). A calib run at tt with the include (`signoff sim
+  signoff/auburn_demod.toml calib --corner tt`, 21:53-21:57 UTC, with the include built from the
+  macro's first drawing, 2da078b): done
+  35.50 us, code 32 at 0.4 and 1.2 V peak, as before.
+- **Wiring now used by the benches** (spice/auburn_demod_wires.spice from the drawing as merged in
+  04f144a, `make wires` at 22:16 UTC): to vss pk 4.81, env 7.75, mean 8.91, out 1.93, vbn 9.96,
+  dp 1.24, dn 1.28, dout 3.87, rf_in 0.79 fF; to the supplies pk 0.63 (vdd) and 2.78 (vddl), out
+  1.04 (vdd); between nets dp-dn 1.97, env-mean 0.11, tie-trim0 4.70, trim k to k+1 9.1-9.8 fF;
+  nothing from env or mean to rf_in, out, dout, tie or the trims above 0.05 fF. Against the
+  estimates: pk 8.2 against 5, env 8.0 against 8, mean 9.1 against 8, out 3.2 against 5, vbn 10.0
+  against 10 fF (each its sum over the other nets). The layout's notes (above) give env-mean
+  1.24 fF: that sum left in the comparator's own inp-inn coupling (1.03 fF in
+  build/extracted/comparator.spice), which the benches already carry; the top level adds 0.11 fF.
+- **The macro's sign-off** (`signoff run signoff/auburn_demod_macro.toml`, 22:16-22:18 UTC, the
+  tree of bf56c20): SIGNOFF OPEN on lvs alone (the isolbox, pending auburn_demod_macro:lvs, tool);
+  lock, rebuilt, lef, pex, drc, spec, faults pass; auburn_demod.area_um2 = 89297. Row macro_delay
+  on the whole extracted macro: 0.901 / 0.898 / 0.962 us at tt / slow / fast (rise 0.702 / 0.725 /
+  0.702, fall 0.901 / 0.898 / 0.962: the fall has the least overdrive, the mean at 0.50 of the
+  swing before it against 0.39 / 0.42 / 0.36 before the rise). Coupling, env - mean against the
+  replica when out and dout switch: 0.125 / 0.104 / 0.117 mV on the rise, 0.041 / 0.046 /
+  0.030 mV on the fall (the stand-in with estimated wires read 0.057 / 0.045 / 0.053 mV on the
+  rise); the replica's env within 0.15 / 0.20 / 0.11 mV of F's before the windows, so the fall's
+  figure is at the bench's resolution. ngspice 48 / 49 / 59 s of CPU (10 min time-out). The
+  waveforms at tt (env, mean, out, dout of both macros, F - R) were plotted and read: one flip of F
+  each way, none of R, F - R flat within 0.2 mV after 6 us.
+- **lvs**: the sign-off sends a layout with an isolbox to the kit's KLayout deck and then refuses
+  the schematic's isolbox, as for peakdet alone; a planted fault cannot turn that item from pass
+  to fail, so the macro's layout fault (env and mean swapped at the comparator) is judged by
+  `signoff extract`, whose match of the project's netlist against the schematic exits 1 with
+  "is not an extraction of this cell" on the patched copy and 0 on the macro.

@@ -231,6 +231,26 @@ beyond each trip.
 | delay_cross_Nmv_us | from R's env - mean crossing the trip to F's dout |
 | kick_env_mv, kick_mean_mv | the largest difference of F's env (mean) from R's after a flip |
 
+### macro_step (signoff/auburn_demod_macro.toml, row macro_delay)
+
+Two whole macros, F and a replica R, each its full extraction with peakdet's isolbox
+(build/extracted/auburn_demod_iso.spice), on carriers from one 10 MHz source through their own
+1 kohm and 0.5 pF, 0.4 V peak; bias 1 uA each, logic at vddl through 1 kohm, dout on one
+sg13g2_buf_1 input and 10 fF. F starts calibrated: code 100000 forced on trim0..5, hyst_en = 1,
+pk, env, mean and out by .ic near their level at mid carrier, tie held on for 4 us at the carrier
+between its two levels, then released; half a low chip, the 10% envelope step up at 7 us and
+down at 12 us (0.2 us edges), so that the mean is near the middle of the swing before each step as
+in the preamble. R has code 111111 and is tied until 2 us at a carrier a third of the depth below
+full, so its mean stays 3-6 mV above F's and its comparator never flips; from 4.6 us its carrier
+is F's. 15.5 us, trapezoidal, reltol 3e-4, 4 ns steps at most.
+
+| figure | definition |
+|---|---|
+| delay_rise_us, delay_fall_us, delay_us | from the carrier step's 50% point to F's dout at vddl/2, each edge; the worse (row macro_delay) |
+| kick_rise_mv, kick_fall_mv, kick_mv | the largest change of (env - mean) of F less R's, from 0.2 us before F's dout flip to 1 us after, against its value at the start, R's decaying mean offset taken out as one exponential through two points before the window; the worse edge |
+| replica_env_mv, replica_mean_mv, replica_flips | R's env within that of F over the 0.5 us before each window; R's mean above F's; R's dout crossings (must be 0, or no kick is printed) |
+| mean_pos_rise, mean_pos_fall | F's mean in the swing before each step (0.5 the middle) |
+
 ### comparator_hyst (signoff/comparator.toml)
 
 The comparator alone with its real loads: outbuf with one stdcell input and 10 fF on out, the
@@ -386,6 +406,31 @@ and scripts/iso_netlist.py, which adds the isolbox sized from the drawn well (l 
 outer sizes; terminals pk, vdd, vss as on the sheet) and stops if no NMOS of the extraction has
 its body on pk. In that netlist MDET, MC, MD1 and MD2 have their bodies on pk; signoff/peakdet.toml and signoff/auburn_demod.toml take that netlist as peakdet's
 extracted one.
+
+The macro (layout/auburn_demod.tcl) places the five drawn cells as subcells, each untouched, and
+joins them with straight stripes: peakdet in the south-west corner with rf_in alone on the west
+edge; the lpf above it, their port faces aligned so that pk climbs one channel; the comparator
+and the trim DAC turned by Magic's 90v east of the lpf's ports, the comparator's inputs facing
+the lpf, its load nodes facing the DAC's tp and tn; outbuf east of the comparator; dout, tie,
+hyst_en and trim0..5 on the east edge; ibias, vdd, vddl and vss on the north edge. env and mean run
+between vss tracks from the lpf to the comparator; dp and dn as one pair of equal length; vbn on
+its own wire; out and hyst_en leave the comparator on metal5 over vss strips; rails 2 um wide. The
+script writes the LEF abstract (build/lef/auburn_demod.lef, Magic's `lef write -hide`). Magic's
+flat extraction of the macro with peakdet's isolbox added and the lpf's bars joined into devices
+of at most ten bars (scripts/iso_netlist.py --names magic --bars 10) is the macro's extracted
+netlist (build/extracted/auburn_demod_iso.spice); `signoff extract signoff/auburn_demod_macro.toml
+auburn_demod` matches it against the hierarchical schematic (the five sheets and the level above).
+
+The level above (spice/auburn_demod.spice) holds connectivity only. The benches that build the
+macro from its blocks' own extractions (link, calib, the model bench) connect the subcircuit
+auburn_demod_wires of spice/auburn_demod_wires.spice to the macro instance xdut, its ports the
+macro's followed by xdut's top-level nets (pk, vbn, env, mean, out, dp, dn). scripts/wire_caps.py
+writes it in `make layout` (`make wires` copies it into spice/): each capacitor is the macro's
+extracted capacitance between two top-level nets less the same in the five blocks' extractions
+as the benches take them (lpf's with its bars joined), the blocks' ports mapped through the
+instance lines; capacitance from a top-level net to a net inside a block goes to vss, between two
+supplies it is left out, below 0.05 fF it is dropped. signoff/auburn_demod_macro.toml holds the
+committed file equal to the one just built ([[rebuilt]]).
 
 ## Diagnostics outside CI
 
