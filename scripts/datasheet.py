@@ -738,11 +738,11 @@ def write_sheet(args):
                  "was made, so its area and row are not given.\n")
     else:
         corners_m = sorted(macro["delay"], key=corner_key)
-        w.append(f"From {run_label(macro['stamp'])}, `{macro['verdict']}`: area "
+        w.append(f"From {run_label(macro['stamp'])}, `{macro['stamp']['verdict']}`: area "
                  f"{macro['area']:.0f} um2 (the sign-off's auburn_demod.area_um2).\n")
         w.append("| corner | delay, 10% step at 0.4 V peak, worse edge (us) | env - mean step "
                  "when out and dout switch (mV) |\n|---|---|---|")
-        w += [f"| {c} | {macro['delay'][c]:.3f} | {macro['kick'][c]:.2f} |" for c in corners_m]
+        w += [f"| {c} | {macro['delay'][c]:.3f} | {macro['kick'][c]:.3f} |" for c in corners_m]
         w.append("\nRow macro_delay (at most 1.5 us, the specification's delay limit) on the whole "
                  "extracted macro, bench macro_step (calibrated start: trim code 100000, hyst_en "
                  "on); the step of env - mean is read against a replica macro that does not "

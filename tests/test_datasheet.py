@@ -302,6 +302,7 @@ def test_sheet_gives_the_macro(tmp_path):
     assert ds.main(args) == 0
     text = (figs / "datasheet.md").read_text()
     assert "area 81234 um2" in text and "commit 0456def" in text
-    assert "| slow | 1.020 | 1.50 |" in text and "| tt | 0.810 | 0.45 |" in text
+    assert "| slow | 1.020 | 1.500 |" in text and "| tt | 0.810 | 0.450 |" in text
+    assert "`SIGNOFF OPEN auburn_demod_macro (not signed off)`" in text
     assert "| rf_in | input | Metal5 | 0.00 | 101.00 | west |" in text
     assert "the macro is 400.00 x 200.00 um" in text
