@@ -1,12 +1,12 @@
 # auburn-demod datasheet
 
-The rows and curves below come from one sign-off run, `signoff run signoff/auburn_demod.toml`, commit 2649b7e, 2026-12-24 17:24 UTC, except where a curve names another; its verdict was `SIGNOFF PASS auburn_demod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The sheet was written from that run's `build/signoff/auburn_demod/spec/values.csv` and `table.md` by `make datasheet` (scripts/datasheet.py).
+The rows and curves below come from one sign-off run, `signoff run signoff/auburn_demod.toml`, commit 19baa94, 2026-12-24 22:22 UTC, except where a curve names another; its verdict was `SIGNOFF PASS auburn_demod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The sheet was written from that run's `build/signoff/auburn_demod/spec/values.csv` and `table.md` by `make datasheet` (scripts/datasheet.py).
 
 ## Description
 
 auburn-demod is a self-calibrating ASK demodulator macro for a passive RFID sensor transponder on IHP SG13G2. It turns the coil's 10 MHz carrier into Manchester chips (100 kbit/s, 5 us chips) at the 1.2 V logic level, error-free at 10% modulation depth over a 2.7 to 3.6 V rectified supply and -40 to 125 C. An NMOS peak detector gives the envelope; two RC low-pass sections give env, and a second, slower one (tau2 near 17.5 us) gives its mean, which is the decision threshold, so no supply-derived reference is needed. A comparator with cross-coupled loads (mirror ratio A = 8/7) decides with hysteresis. At start-up the calibration FSM ties the mean to the envelope, switches part of the cross fingers off (A = 6/7) and searches the 6-bit trim DAC for the comparator's trip by successive approximation; it then releases the mean and restores the hysteresis. An output buffer shifts the decision to vddl.
 
-The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd and rhigh resistors and cap_cmim capacitors. Each is drawn by its own Magic script, and every transistor row runs on their extracted netlists (capacitance only); the wires between the blocks are still estimates in the top-level SPICE (the macro is not assembled yet).
+The analog blocks (peakdet, lpf, comparator, trimdac, outbuf) use sg13_hv MOS, rppd and rhigh resistors and cap_cmim capacitors. Each is drawn by its own Magic script, and every transistor row runs on their extracted netlists (capacitance only). The macro places the five and joins them (layout/auburn_demod.tcl); the whole-macro benches add the wiring between the blocks as capacitors read from the macro's extraction (spice/auburn_demod_wires.spice), and the macro's own row runs on its whole extracted netlist.
 
 ## Operation
 
@@ -62,7 +62,7 @@ The rows are judged at three corners:
 
 ## Input limit
 
-Largest carrier peak at rf_in at which no device of the peak detector sees more than 3.6 V across any two terminals: 1.93 V (at tt; 1.93 V at tt, 2.46 V at slow, 1.95 V at fast). From `make soa-sweep` (build/soa-sweep.log, written 2026-12-24 18:08 UTC): the soa_peakdet bench with the peak rising 0.1 V/us from 1.2 V.
+Largest carrier peak at rf_in at which no device of the peak detector sees more than 3.6 V across any two terminals: 1.93 V (at tt; 1.93 V at tt, 2.46 V at slow, 1.95 V at fast). From `make soa-sweep` (build/soa-sweep.log, written 2026-12-24 23:04 UTC): the soa_peakdet bench with the peak rising 0.1 V/us from 1.2 V.
 
 ## Electrical characteristics
 
@@ -76,9 +76,9 @@ Minimum and maximum are taken over every corner, carrier peak and mismatch seed 
 | offset_before_trim | -2.954 | -0.568 | 2.369 | mV | no limit | 120 at tt, slow, fast | extracted comparator, outbuf, trimdac | measured (stretch) |
 | hysteresis | 8.988 | 10.25 | 11.61 | mV | at least 6, at most 16 | 3 at tt, slow, fast | extracted comparator, outbuf, trimdac | met |
 | calibration_time | 35.5 | 35.5 | 35.5 | us | at most 40 | 6 at tt, slow, fast | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
-| delay | 0.7222 | 0.8124 | 0.9642 | us | at most 1.5 | 6 at tt, slow, fast | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
-| supply_current | 9.28 | 9.366 | 9.452 | uA | at most 16 | 2 at tt | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
-| model_depth_gap | 0 | 0 | 0 | pp | at most 1 | 1 at tt | model (real-number SV) against transistors | met |
+| delay | 0.7184 | 0.8084 | 0.9583 | us | at most 1.5 | 6 at tt, slow, fast | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| supply_current | 9.28 | 9.366 | 9.451 | uA | at most 16 | 2 at tt | extracted comparator, lpf, outbuf, peakdet, trimdac | met |
+| model_depth_gap | 0.25 | 0.25 | 0.25 | pp | at most 1 | 1 at tt | model (real-number SV) against transistors | met |
 | logic_bench_failures | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | logic_reset_unknown | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
 | flow_violations | 0 | 0 | 0 |  | at most 0 | 1 at tt | logic (RTL, flow) | met |
@@ -122,19 +122,19 @@ What each row measures:
 
 ![link at slow, 0.4 V peak](datasheet_link.png)
 
-The whole demodulator at the slow corner with a 0.4 V carrier peak and 10% depth: power-up, calibration with the FSM, the unmodulated idle, four preamble bits and the 16 scored bits (shaded). Run `signoff run signoff/auburn_demod.toml`, commit 2649b7e, 2026-12-24 17:24 UTC; file `spec/link/slow_depth_0.1_vpk_0.4/link.dat`.
+The whole demodulator at the slow corner with a 0.4 V carrier peak and 10% depth: power-up, calibration with the FSM, the unmodulated idle, four preamble bits and the 16 scored bits (shaded). Run `signoff run signoff/auburn_demod.toml`, commit 19baa94, 2026-12-24 22:22 UTC; file `spec/link/slow_depth_0.1_vpk_0.4/link.dat`.
 
 ### Bit-error rate against depth (model)
 
 ![bit-error rate against depth](datasheet_ber.png)
 
-The real-number model's bit-error rate against modulation depth, from `make model` (build/model/ber.csv, 68 records, written 2026-12-24 18:24 UTC). Points with no error are drawn at one over the bits run.
+The real-number model's bit-error rate against modulation depth, from `make model` (build/model/ber.csv, 68 records, written 2026-12-24 23:15 UTC). Points with no error are drawn at one over the bits run.
 
 ### Hysteresis and centre over mismatch
 
 ![hysteresis and centre over seeds](datasheet_mismatch.png)
 
-The window's width and centre after trim on each mismatch seed (40 at tt, 40 at slow, 40 at fast). Run `signoff run signoff/auburn_demod.toml`, commit 2649b7e, 2026-12-24 17:24 UTC.
+The window's width and centre after trim on each mismatch seed (40 at tt, 40 at slow, 40 at fast). Run `signoff run signoff/auburn_demod.toml`, commit 19baa94, 2026-12-24 22:22 UTC.
 
 ## Layout
 
@@ -147,6 +147,41 @@ The window's width and centre after trim on each mismatch seed (40 at tt, 40 at 
 | outbuf | 237 | PASS |
 
 Areas from each block's `signoff run signoff/BLOCK.toml` (build/signoff/BLOCK/report.json).
+
+### The macro
+
+From `signoff run signoff/auburn_demod_macro.toml`, commit 19baa94, 2026-12-24 22:59 UTC, `SIGNOFF OPEN auburn_demod_macro (not signed off): 7 passed; open: lvs; not applicable: goals`: area 89297 um2 (the sign-off's auburn_demod.area_um2).
+
+| corner | delay, 10% step at 0.4 V peak, worse edge (us) | env - mean step when out and dout switch (mV) |
+|---|---|---|
+| tt | 0.901 | 0.125 |
+| slow | 0.898 | 0.104 |
+| fast | 0.962 | 0.117 |
+
+Row macro_delay (at most 1.5 us, the specification's delay limit) on the whole extracted macro, bench macro_step (calibrated start: trim code 100000, hyst_en on); the step of env - mean is read against a replica macro that does not flip, as the comparator's kick bench reads it.
+
+Port positions from the LEF abstract (build/lef/auburn_demod.lef, written by `make layout` with Magic's lef write): the macro is 377.80 x 236.36 um, origin at its lower left corner; each port is given where its shape meets the macro's edge.
+
+| port | direction | layer | x (um) | y (um) | edge |
+|---|---|---|---|---|---|
+| rf_in | input | Metal5 | 0.00 | 89.80 | west |
+| dout | output | Metal3 | 377.80 | 123.36 | east |
+| tie | input | Metal5 | 377.80 | 24.03 | east |
+| hyst_en | input | Metal5 | 377.80 | 111.13 | east |
+| trim0 | input | Metal5 | 377.80 | 26.03 | east |
+| trim1 | input | Metal5 | 377.80 | 27.23 | east |
+| trim2 | input | Metal5 | 377.80 | 28.43 | east |
+| trim3 | input | Metal5 | 377.80 | 29.63 | east |
+| trim4 | input | Metal5 | 377.80 | 30.83 | east |
+| trim5 | input | Metal5 | 377.80 | 32.03 | east |
+| ibias | input | Metal4 | 267.08 | 236.36 | north |
+| vdd | inout | Metal4 | 188.30 | 236.36 | north |
+| vddl | inout | Metal4 | 191.30 | 236.36 | north |
+| vss | inout | Metal4 | 185.30 | 236.36 | north |
+
+![auburn_demod layout](auburn_demod_layout.png)
+
+The macro as drawn by layout/auburn_demod.tcl, rendered by `make layout-png` (scripts/layout_png.py) from `make layout`; committed in 51251a4 on 2026-12-24.
 
 ![peakdet layout](peakdet_layout.png)
 
