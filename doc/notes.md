@@ -1524,3 +1524,12 @@ antenna check; the lvs item stays open for the isolbox (a row `auburn_demod_macr
   to fail, so the macro's layout fault (env and mean swapped at the comparator) is judged by
   `signoff extract`, whose match of the project's netlist against the schematic exits 1 with
   "is not an extraction of this cell" on the patched copy and 0 on the macro.
+- **CI runs of this issue.** Clean clone of 19baa94 beside a copy of shared/, `HOME=$(mktemp -d)
+  bash .ci/run`, 22:21-23:02 UTC, nothing else running: exit 0, 2432 s; auburn_demod,
+  comparator, lpf, outbuf, trimdac SIGNOFF PASS; auburn_demod_macro and peakdet OPEN (lvs, tool);
+  no job over 60% of its time-out (link at slow, 1.2 V 1045 s, 58%). The README's and the
+  datasheet's figures come from this run (the datasheet with `make model` and `make soa-sweep` on
+  its clone afterwards, 23:04-23:20 UTC). Clean clone of 514ad58 (documents only changed),
+  23:20-00:06 UTC: exit 0, 2723 s, the same verdicts; the link at slow, 1.2 V 1128 s, 63% of its
+  time-out, over R27's 60%, with every bench's CPU 3-23% above the run of 19baa94 on the same
+  netlists (pending r27_link_share, ci_time).
