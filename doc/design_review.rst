@@ -247,8 +247,8 @@ carry the commands and the full figures; ``signoff/pending`` carries what is sti
        bench's CPU and wall time against its time-out (scripts/bench_times.py); the lpf's bars
        joined for the whole-macro runs
      - README's run-time table from the clean-clone CI of 19baa94 (2432 s): every job under 60% of
-       its time-out, the link at slow, 1.2 V nearest (58%; 67% in the CI of 2649b7e: pending
-       r27_link_share); macro_step 48 s of CPU at most (8% of 10 min)
+       its time-out, the link at slow, 1.2 V nearest (58%; 63% in the CI of 514ad58, 67% in that
+       of 2649b7e: pending r27_link_share); macro_step 48 s of CPU at most (8% of 10 min)
    * - R28
      - model_depth_gap printed as 8.88e-16; stale figures
      - low

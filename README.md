@@ -178,9 +178,10 @@ file):
 | peakdet | gain | 3 | 14 | 5 | 5 | 30 min | 0% |
 | trimdac | dnl | 20 | 44 | 3 | 4 | 30 min | 0% |
 
-No job ran over 60% of its time-out; the link at slow, 1.2 V came nearest (58%; 67% in the CI of
-2649b7e, 56% in that of 92d58e2, on the same netlists but for the wiring: pending,
-r27_link_share). Drawn as extracted, the lpf's 112 rppd bars (each an r3_cmc instance) and their
+In that run no job went over 60% of its time-out; the link at slow, 1.2 V came nearest (58%). It was over it
+in the CI of 514ad58 (documents only changed; 1128 s, 63%, auburn_demod's benches' CPU 3-22% higher, the
+whole CI 2723 s) and in that of 2649b7e (67%), under it in that of 92d58e2 (56%): pending,
+r27_link_share. Drawn as extracted, the lpf's 112 rppd bars (each an r3_cmc instance) and their
 floating bodies held by 1e15 ohm had taken a link run to 1533 s of CPU at tt, 0.4 V; the
 whole-macro configurations now take the lpf's extraction with its bars joined into the sheet's
 ten-bar segments and the bodies held by 1e12 ohm (tau2 within 0.3% of the full extraction; design

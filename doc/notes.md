@@ -1531,5 +1531,5 @@ antenna check; the lvs item stays open for the isolbox (a row `auburn_demod_macr
   datasheet's figures come from this run (the datasheet with `make model` and `make soa-sweep` on
   its clone afterwards, 23:04-23:20 UTC). Clean clone of 514ad58 (documents only changed),
   23:20-00:06 UTC: exit 0, 2723 s, the same verdicts; the link at slow, 1.2 V 1128 s, 63% of its
-  time-out, over R27's 60%, with every bench's CPU 3-23% above the run of 19baa94 on the same
-  netlists (pending r27_link_share, ci_time).
+  time-out, over R27's 60%, with the CPU of auburn_demod's benches 3-22% above the run of
+  19baa94 on the same netlists (pending r27_link_share, ci_time).
