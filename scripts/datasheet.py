@@ -434,18 +434,22 @@ def read_soa_sweep(path):
     return peaks
 
 
+def read_area(path, cell):
+    """(area in um2, verdict) of CELL from a sign-off report."""
+    try:
+        report = json.load(open(path))
+        return float(report["figures"][f"{cell}.area_um2"]), report.get("verdict", "")
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise SheetError(f"{path}: no figure {cell}.area_um2 ({e})")
+
+
 def read_areas(folder, cells):
     """{cell: area in um2} from each drawn block's own sign-off report; cells without one left out."""
     areas = {}
     for cell in cells:
         path = os.path.join(folder, cell, "report.json")
-        if not os.path.isfile(path):
-            continue
-        try:
-            report = json.load(open(path))
-            areas[cell] = (float(report["figures"][f"{cell}.area_um2"]), report.get("verdict", ""))
-        except (ValueError, KeyError, TypeError) as e:
-            raise SheetError(f"{path}: no figure {cell}.area_um2 ({e})")
+        if os.path.isfile(path):
+            areas[cell] = read_area(path, cell)
     return areas
 
 
@@ -508,12 +512,7 @@ def read_macro_run(folder, cell="auburn_demod", row="macro_delay", bench="macro_
     if not os.path.isdir(folder):
         return None
     stamp = read_stamp(os.path.join(folder, "run.txt"))
-    path = os.path.join(folder, "report.json")
-    try:
-        report = json.load(open(path))
-        area = float(report["figures"][f"{cell}.area_um2"])
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise SheetError(f"{path}: no figure {cell}.area_um2 ({e})")
+    area = read_area(os.path.join(folder, "report.json"), cell)[0]
     delay = {v["corner"]: v["value"] for v in read_values(os.path.join(folder, "spec", "values.csv"))
              if v["row"] == row}
     if not delay:
@@ -527,8 +526,7 @@ def read_macro_run(folder, cell="auburn_demod", row="macro_delay", bench="macro_
         kick[corner] = fnum(found[0], log)
     if set(kick) != set(delay):
         raise SheetError(f"{folder}: kick_mv at {sorted(kick)}, {row} at {sorted(delay)}")
-    return {"stamp": stamp, "verdict": report.get("verdict", ""), "area": area, "delay": delay,
-            "kick": kick}
+    return {"stamp": stamp, "area": area, "delay": delay, "kick": kick}
 
 
 def git_last(path):
