@@ -20,11 +20,13 @@ set res {
     R1B 91 10 n1 env
 }
 # capacitors over the bars (bottom plates on vss shield the bars from the top plates):
-# name, side, top-plate net, left edge of its metal5
+# name, side, top-plate net, left edge of its metal5 (each plate is its side plus 1.2 um); plates
+# 10 um or wider keep 0.6 um from any metal5 that runs beside them over 10 um (Mn.f): C1A's
+# 25.3 um plate ends at 71.2 um and C1B's 10.1 um plate begins 0.8 um on
 set caps {
     C2 44.15 mean -0.5
     C1A 24.1 n1 45.9
-    C1B 8.9 env 71.7
+    C1B 8.9 env 72.0
 }
 # ---- transistors: name type w l D G S body; the tie switch and its shifter, far from C2
 set mos {
